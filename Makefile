@@ -1,0 +1,34 @@
+TCLSH ?= tclsh
+NENMIX = $(TCLSH) bin/nenmix
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+
+.PHONY: all sizing netlist layout layoutcheck optest signoff test clean
+
+all: signoff
+
+sizing: build/mixer.sizing.tcl
+build/mixer.sizing.tcl: design/first_cut.sizing.tcl nenmix/sizing.tcl
+	$(NENMIX) sizing
+
+netlist: build/netlist/mixer_core.spice
+build/netlist/mixer_core.spice: build/mixer.sizing.tcl nenmix/netlist.tcl
+	$(NENMIX) netlist
+
+layout: build/gds/mixer_core.gds
+build/gds/mixer_core.gds: build/mixer.sizing.tcl nenmix/layout.tcl
+	$(NENMIX) layout
+
+layoutcheck: build/gds/mixer_core.gds
+	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer_core.gds
+
+optest: build/netlist/mixer_core.spice
+	$(NENMIX) optest
+
+signoff: netlist layout
+	signoff run signoff/mixer.toml
+
+test:
+	PYTHON_EXE=$(PYTHON_EXE) tests/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,10 @@
+sizing design/first_cut.sizing.tcl
+rf_ghz 2.400
+lo_ghz 2.390
+if_mhz 10
+lo_dbm 0
+source_ohm 50
+if_load_pf 0.5
+tail_ma 1.6
+target_gain_db 10
+target_nf_db 15

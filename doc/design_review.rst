@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. Where that test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - serious
+     - A fixed drain-source noise source on a switch keeps injecting through the conducting partner while the switch is off. At tt the switch term reads 16 to 17 dB above the Darabi-Abidi value, so a true NF near 11.7 dB reads about 23 dB. The static check cannot see it, since an off device has g_m near zero.
+     - Switch noise, white and flicker, sits in series with the gate, referred at the LO crossing. Other devices keep drain-source sources. The static check gains a third state at the crossing.
+     - Not built yet (step 6, noise method): the single-pair tone and flicker tests within 1 dB, and a patched copy with drain-source switch sources that must fail them.
+   * - DR-2
+     - serious
+     - Sign-off refuses a bench that has both ``command`` and ``post``, so no specification row would load.
+     - The ``noise_figure`` command bench runs the checker itself.
+     - Not built yet (step 6): ``signoff run --only spec`` loads every bench, and ``report.json`` holds ``nf_dsb_db_check`` at every corner.
+   * - DR-3
+     - serious
+     - A 25 MHz IF tone sits at bin 12.5 of a 0.5 µs window and reads 3.9 dB low (a 73 MHz bandwidth reported as about 19 MHz). A 0.8 µs IIP3 window leaks -13 dBc of the 12 MHz tone into the 14 MHz IM3 bin.
+     - Every tone on the 2 MHz grid (24 MHz in place of 25), every window a whole number of 500 ns periods, and every bench and the checker refuse a tone that is not a whole number of cycles.
+     - Not built yet (step 5, benches and checker): a checker case with a 25 MHz tone must fail, bandwidth-bench gains at 10 and 50 MHz match single-tone runs within 0.2 dB, and the IIP3 slope is 3 ± 0.3.
+   * - DR-4
+     - serious
+     - Eight 1 µs segments over 9 to 11 MHz give 24 values and a standard deviation near 0.9 dB. Correct sources then miss the 1 dB static check about one time in four per state, and a true 14.3 dB reads over 15 dB nearly one time in five.
+     - The estimator averages every bin from 3 to 40 MHz divided by its known shape, about 150 values from 4 µs (0.36 dB), printed with each figure. The static check runs 10 µs per state.
+     - Not built yet (step 6): the estimator on synthetic noise of known density over 100 seeds spreads at most 0.4 dB, and sources of doubled power fail the static check.
+   * - DR-5
+     - serious
+     - trrandom sets a breakpoint at every sample. A 10 ps hold raised a 1 µs run from 100,000 to 445,000 time points and its CPU time 3.4 times, which breaks the CI budget.
+     - 25 ps holds under a 10 ps maximum step, one continuous window per corner, and a budget rebuilt from measured extracted runs with the faults at full cost.
+     - Partly: CI prints the wall time of every step (``tests/run``). The noise runs themselves come with step 6.
+   * - DR-6
+     - serious
+     - NF sized at tt misses at the hot corners. At ss_hot the RF pair's gm/ID falls to about 7, the load rises, and the switch flicker term grows with (I/g_m)², about 14.3 dB against 15 dB. A 1 pF coupling capacitor against 100 fF loses 0.8 dB.
+     - The sizer holds every target at every sign-off corner from that corner's tables, with a two-sigma guard on NF, and sizes the coupling for at least 0.92 of the EMF at the gates.
+     - Not built yet (step 3, sizer; step 7, long-form NF at the hot corners on the extracted netlist).
+   * - DR-7
+     - serious
+     - Mixer headroom binds hot, not cold. I·R_L reaches about 0.73 V at ss_hot and at the fast-hot crossing at 1.62 V, and with the 0.2 V LO lift and the RF pair's V_DS,sat the stack needs about 1.66 V.
+     - The stack is computed at every corner with the LO lift and the IIP3 test's IF swing, and less than 50 mV of V_DS - V_DS,sat on any device is refused.
+     - Partly: ``make optest`` (``nenmix optest``, ``benches/core_op.sp``) runs the core on the schematic at the five sign-off corners and the review crossings with the LO at the crossing and at each static peak, and fails under 50 mV. The ``headroom`` bench with the LO running and the IIP3 slope check at the hot corners come with step 5.
+   * - DR-8
+     - serious
+     - In the ΔV_BE loop both branches stand as tall as the small PNP's V_BE (0.90 V at -40 °C), and a self-biased NMOS loop needs about 1.71 V at ss_cold, more than 1.62 V.
+     - An NMOS-input amplifier holds the emitters equal and drives the PMOS sources, so a branch needs about 1.05 V. A start-up branch stays.
+     - Not built yet (step 3, PTAT reference): supply sweep from 1.4 to 1.98 V at ss_cold and ff_hot, and supply ramps of 1 µs and 100 µs at every corner.
+   * - DR-9
+     - moderate
+     - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
+     - nfet_01v8 swept at V_SB from 0 to 1.0 V in 0.2 V steps and at V_DS of 0.2 and 0.9 V, every device looked up at its own bias.
+     - Not built yet (step 2, tables): lookups at V_SB = 0.6 and 0.9 V within 2 % of a one-device ``.op`` in gm/I_D, and a lookup at 1.1 V that fails naming V_SB.

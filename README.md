@@ -1,0 +1,46 @@
+# Nenmix
+
+Nenmix sizes double-balanced Gilbert-cell downconversion mixers from equations and gm/ID tables, and builds the sized cell through schematic, layout, sign-off and characterisation. Its first product is an inductorless mixer on SKY130 for a 2.4 GHz sensor-link receiver with a 10 MHz low IF.
+
+The tool is a Tcl 8.6 package (`nenmix/`) with a command-line front end (`bin/nenmix`). It writes SPICE netlists and ngspice decks, draws the layout with Magic's SKY130 device generators, and hands the result to `signoff`. Python with numpy serves only the independent checks in `checks/`.
+
+## Commands
+
+On a fresh clone, two commands do all the work.
+
+| command | what it does |
+|---|---|
+| `make` | the main job: sizing, schematic, layout, then `signoff run signoff/mixer.toml` |
+| `make test` | unit tests, the flow from source, the layout check, the core operating-point test and the whole sign-off run; the last line is `N passed, N failed` |
+
+`bash .ci/run` installs what the tests use and then runs `make test`. Smaller targets: `make netlist`, `make layout`, `make layoutcheck`, `make optest`.
+
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
+
+## Tools
+
+| tool | version | use |
+|---|---|---|
+| Tcl | 8.6 (with tcltest) | the tool and its unit tests |
+| ngspice | 45 | every simulation, in batch mode, one thread a run |
+| Magic | 8.3 | layout, from the SKY130 device generators |
+| netgen | 1.5 | LVS, through `signoff` |
+| KLayout | 0.30 (Python module `klayout`) | DRC through `signoff`, and `checks/layout_check.py` |
+| Python | 3.11 with numpy 2.4 and pytest 9.2 (`$PYTHON_EXE`) | own checks and their tests |
+| signoff | 1.6 | the project's sign-off: DRC, LVS, extraction, specification rows and planted faults |
+| SKY130 | sky130A under `$PDK_ROOT` | models from `libs.tech/combined/sky130.lib.spice` |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `nenmix/` | the Tcl package |
+| `bin/` | `nenmix`, the front end |
+| `design/` | the mixer's targets and the current sizing |
+| `benches/` | ngspice decks |
+| `checks/` | the layout check |
+| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `tests/` | tcltest and pytest files, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | design review, sizing notes |
+
+The specification is locked. `signoff/mixer.limits.toml` is an exact copy of the locked file, `signoff/pending` may only narrow the locked pending list, and `signoff run` compares both with the lock.
