@@ -1,0 +1,53 @@
+namespace eval nenmix::points {
+    variable groups {rf quad tail}
+    variable quantities {current_ua_per_um gm_id vgs vdsat ft_ghz}
+}
+
+# one unit finger of each group at its first-cut bias, at the corner of an operating-point case
+proc nenmix::points::measure {sizing name folder} {
+    variable groups
+    variable quantities
+    if {![dict exists $nenmix::optest::cases $name]} {
+        error "no case $name"
+    }
+    set corner [dict get $nenmix::optest::cases $name]
+    set lines [list "* unit_points at $name"]
+    lappend lines {*}[nenmix::optest::models [dict get $corner process] [dict get $corner passives]]
+    lappend lines ".temp [dict get $corner temp]"
+    foreach {parameter path} {
+        unit_width unit_width rf_length {rf_pair length} rf_fingers {rf_pair fingers}
+        quad_length {quad length} quad_fingers {quad fingers}
+        tail_length {tail length} tail_fingers {tail fingers} tail_ma {bias tail_ma}
+        tail_vds {headroom tail_vds} switch_source {headroom switch_source}
+    } {
+        lappend lines ".param $parameter=[dict get $sizing {*}$path]"
+    }
+    lappend lines ".include \"[file normalize [file join $nenmix::home design unit_points.sp]]\"" .end
+
+    file mkdir $folder
+    set channel [open [file join $folder unit_points.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    lassign [nenmix::optest::simulate $folder unit_points.sp] text
+    set found [nenmix::optest::parse $text]
+    set values {}
+    foreach group $groups {
+        foreach quantity $quantities {
+            dict set values $group $quantity [nenmix::optest::value $found ${quantity}_$group]
+        }
+    }
+    return $values
+}
+
+proc nenmix::command::points {args} {
+    set source [option args -sizing build/mixer.sizing.tcl]
+    set output [option args -o build/points]
+    set name [option args -case tt]
+    done $args
+
+    set values [nenmix::points::measure [nenmix::sizing::read $source] $name [file join $output $name]]
+    puts [format "%-5s %9s %7s %7s %7s %7s" group "uA/um" gm/ID V_GS V_DSsat fT_GHz]
+    dict for {group row} $values {
+        puts [format "%-5s %9.2f %7.2f %7.3f %7.3f %7.1f" $group {*}[dict values $row]]
+    }
+}

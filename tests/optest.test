@@ -1,0 +1,218 @@
+package require tcltest
+::tcltest::configure {*}$argv
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require nenmix
+namespace import ::tcltest::test
+set start [pwd]
+cd $root
+
+set cases [file join $root tests cases optest]
+set scratch [file join $root build tests optest]
+file delete -force $scratch
+file mkdir $scratch
+set sizing [nenmix::sizing::read [file join $root design first_cut.sizing.tcl]]
+set netlist [file join $scratch mixer_core.spice]
+nenmix::netlist::write $sizing $netlist
+
+proc captured {name} {
+    nenmix::optest::slurp [file join $::cases $name]
+}
+
+proc judged {name} {
+    nenmix::optest::judge [captured $name] 0.05
+}
+
+proc worst {name} {
+    set result [judged $name]
+    lmap key {device state margin} {dict get $result $key}
+}
+
+# limit
+test optest-limit-1 {49 mV of margin fails} -body {
+    dict get [judged margin_49mv.log] pass
+} -result 0
+
+test optest-limit-2 {51 mV of margin passes} -body {
+    dict get [judged margin_51mv.log] pass
+} -result 1
+
+test optest-limit-3 {the margin is read in volts} -body {
+    format %.4f [dict get [judged margin_49mv.log] margin]
+} -result 0.0490
+
+# worst pick
+test optest-worst-1 {rf_n at the lop peak is worse than sw_3 at the crossing} -body {
+    worst worst_rf_n.log
+} -result {rf_n lop_high 0.07}
+
+test optest-worst-2 {sw_3 at the crossing is worse than rf_n at the lop peak} -body {
+    worst worst_sw_3.log
+} -result {sw_3 cross 0.07}
+
+# outputs that can't be judged
+test optest-broken-1 {a missing device line is an error} -body {
+    judged missing_device.log
+} -returnCodes error -result {no line margin_sw_2_lon_high in the output}
+
+test optest-broken-2 {a missing node line is an error} -body {
+    judged missing_node.log
+} -returnCodes error -result {no line idd_ma_cross in the output}
+
+test optest-broken-3 {a garbled number is an error} -body {
+    judged garbled.log
+} -returnCodes error -result {margin_rf_p_cross is not a number: '1.8590e-O1'}
+
+test optest-broken-4 {an empty output is an error} -body {
+    judged empty.log
+} -returnCodes error -result {the output holds no results}
+
+test optest-broken-5 {a NaN is an error} -body {
+    judged nan.log
+} -returnCodes error -result {margin_sw_4_lop_high is NaN}
+
+# pending misses
+test optest-miss-1 {only exact miss:core_op rows are read, not miss:*} -body {
+    nenmix::optest::misses [file join $cases pending]
+} -result {ss_hot {the tail sits below its margin at the crossing}}
+
+test optest-miss-2 {a listed failing case is a miss and fails nothing} -body {
+    nenmix::optest::settle [dict create ss_hot [judged margin_49mv.log]] \
+        [nenmix::optest::misses [file join $cases pending]]
+} -result {{{ss_hot tail cross 49.0 miss}} {}}
+
+test optest-miss-3 {an unlisted failing case fails} -body {
+    lassign [nenmix::optest::settle [dict create ss_cold [judged margin_49mv.log]] \
+        [nenmix::optest::misses [file join $cases pending]]] rows problems
+    list [lindex $rows 0 end] $problems
+} -result {FAIL {{ss_cold: tail at cross has 49.0 mV of V_DS - V_DS,sat}}}
+
+test optest-miss-4 {a listed case that passes is refused} -body {
+    lassign [nenmix::optest::settle [dict create ss_hot [judged margin_51mv.log]] \
+        [nenmix::optest::misses [file join $cases pending]]] rows problems
+    list [lindex $rows 0 end] $problems
+} -result {pass {{ss_hot passes, so the row miss:core_op:ss_hot must be removed from the pending list}}}
+
+test optest-miss-5 {a listed case that can't run still fails} -body {
+    lassign [nenmix::optest::settle [dict create ss_hot {error {no line v_tail_cross in the output}}] \
+        [nenmix::optest::misses [file join $cases pending]]] rows problems
+    list [lindex $rows 0 end] $problems
+} -result {ERROR {{ss_hot: no line v_tail_cross in the output}}}
+
+test optest-miss-6 {a row for an unknown case is refused} -body {
+    nenmix::optest::misses [file join $cases pending_unknown]
+} -returnCodes error -match glob -result {*miss:core_op:sf_hot names no case of core_op}
+
+test optest-miss-7 {a row without a reason is refused} -body {
+    nenmix::optest::misses [file join $cases pending_bare]
+} -returnCodes error -match glob -result {*miss:core_op:tt needs a reason}
+
+# corner header
+proc includes {process passives pattern} {
+    lsearch -all -inline -glob [nenmix::optest::models $process $passives] $pattern
+}
+
+test optest-header-1 {high resistors and capacitors swap in res_high and res_high__cap_high} -body {
+    list [llength [includes ss high *res_nom*]] [llength [includes ss high *cap_nom*]] \
+        [llength [includes ss high *res_typical*]] \
+        [lmap line [includes ss high *high*] {file tail [lindex $line 1]}]
+} -result {0 0 0 {parameters_res_high.spice parameters_cap_high.spice res_high__cap_high.spice res_high__cap_high__lin.spice}}
+
+test optest-header-2 {low resistors and capacitors swap in res_low__cap_low} -body {
+    lmap line [includes ff low *rescap*] {file tail [lindex $line 1]}
+} -result {res_low__cap_low.spice res_low__cap_low__lin.spice}
+
+test optest-header-3 {tt with nominal passives keeps res_nom} -body {
+    lmap line [includes tt nominal *_nom*] {file tail [lindex $line 1]}
+} -result {parameters_res_nom.spice parameters_cap_nom.spice}
+
+test optest-header-4 {every include is a whole path to a file} -body {
+    set lines [includes ss high .include*]
+    list [llength $lines] [lsearch -all -inline -not -exact \
+        [lmap line $lines {expr {[file pathtype [lindex $line 1]] eq "absolute" && [file exists [lindex $line 1]]}}] 1]
+} -result {13 {}}
+
+test optest-header-5 {the case sets temperature, supply and bias factor} -body {
+    set text [split [nenmix::optest::header ff_hot_1v62 $sizing mixer_core.spice] \n]
+    list [lsearch -inline $text .temp*] [lsearch -inline $text ".param vdd=*"] \
+        [lsearch -inline $text ".param bias_factor=*"] [llength [lsearch -all $text *res_low__cap_low*]]
+} -result {{.temp 125} {.param vdd=1.62} {.param bias_factor=1.58} 2}
+
+test optest-cpu-1 {cpu time is the children's user and system time} -body {
+    nenmix::optest::cpu "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
+} -result 62.75
+
+# inputs that are missing
+test optest-input-1 {a missing sizing file is an error} -body {
+    nenmix::command::optest -sizing [file join $scratch none.sizing.tcl] -o $scratch
+} -returnCodes error -match glob -result {sizing file * is missing}
+
+test optest-input-2 {a missing netlist is an error} -body {
+    nenmix::command::optest -sizing design/first_cut.sizing.tcl \
+        -netlist [file join $scratch none.spice] -o $scratch
+} -returnCodes error -match glob -result {netlist * is missing}
+
+test optest-input-3 {an unknown case is an error} -body {
+    nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist \
+        -pending [file join $cases pending] -o $scratch -only sf_hot
+} -returnCodes error -match glob -result {no case sf_hot*}
+
+test optest-input-4 {without ngspice the case fails and is reported} -setup {
+    set path $env(PATH)
+    set env(PATH) ""
+    auto_reset
+} -body {
+    set output [file join $scratch no_ngspice]
+    list [catch {nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist \
+        -pending [file join $cases pending] -o $output -only ss_hot} message] $message \
+        [string match "*ss_hot: ngspice is not on the path*" [nenmix::optest::slurp [file join $output report.txt]]]
+} -cleanup {
+    set env(PATH) $path
+    auto_reset
+} -output {*} -match glob -result {1 {1 problem in */report.txt} 1}
+
+# ngspice: rf_p at the crossing against a lone device at the same bias
+test optest-ngspice-1 {the reported margin of rf_p matches a one-device operating point} -body {
+    set folder [file join $scratch tt]
+    file mkdir $folder
+    set channel [open [file join $folder core_op.sp] w]
+    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist]
+    close $channel
+    set values [nenmix::optest::parse [lindex [nenmix::optest::simulate $folder] 0]]
+    foreach name {margin_rf_p_cross v_switch_p_cross v_rf_cross v_tail_cross} {
+        set $name [nenmix::optest::value $values $name]
+    }
+
+    set single [file join $scratch single]
+    file mkdir $single
+    set lines [list "* one rf pair device at the crossing"]
+    lappend lines {*}[nenmix::optest::models tt nominal] ".temp 27"
+    lappend lines "vd d 0 dc $v_switch_p_cross" "vg g 0 dc $v_rf_cross" "vs s 0 dc $v_tail_cross"
+    lappend lines "x1 d g s 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizing unit_width] l=[dict get $sizing rf_pair length] nf=1 m=[dict get $sizing rf_pair fingers]"
+    lappend lines .control op \
+        "let vds = @m.x1.msky130_fd_pr__nfet_01v8\[vds\]" \
+        "let vdsat = @m.x1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+        "print vds vdsat" \
+        "dc vd $v_tail_cross [expr {$v_tail_cross + 0.8}] 0.002" \
+        "let drain = -i(vd)" "let across = v(d) - v(s)" \
+        "let slope = (drain\[300\] - drain\[200\]) / (across\[300\] - across\[200\])" \
+        "let knee = (drain\[200\] - slope * across\[200\]) / (drain\[1\] / across\[1\] - slope)" \
+        "print knee" .endc .end
+    set channel [open [file join $single core_op.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set alone [nenmix::optest::parse [lindex [nenmix::optest::simulate $single] 0]]
+    set vds [nenmix::optest::value $alone vds]
+    set vdsat [nenmix::optest::value $alone vdsat]
+    set knee [nenmix::optest::value $alone knee]
+
+    # The model's vds is taken inside the series resistances, about 1.5 mV short of the terminals here.
+    # The tangent at the origin of the output curve meets the saturated line at half of V_DS,sat for a
+    # square-law device, so twice the knee checks vdsat without the model's own figure; it reads about 1.3x.
+    list [expr {abs($vds - ($v_switch_p_cross - $v_tail_cross)) < 0.005}] \
+        [expr {2 * $knee / $vdsat > 0.8 && 2 * $knee / $vdsat < 1.6}] \
+        [expr {abs($margin_rf_p_cross - ($vds - $vdsat)) < 1e-4}]
+} -result {1 1 1}
+
+cd $start
+::tcltest::cleanupTests
