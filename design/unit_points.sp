@@ -20,6 +20,9 @@ xtail tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={tail_le
 vtail_target tail_target 0 dc {tail_vds}
 etail tail_gate 0 tail_drain tail_target 1000
 
+* one load strip, xstrip between strip and ground, comes with the header
+vstrip strip 0 dc 1
+
 .control
 set num_threads=1
 op
@@ -31,4 +34,6 @@ foreach group rf quad tail
   let ft_ghz_$group = 1e-9*@m.x{$group}.msky130_fd_pr__nfet_01v8[gm]/(2*pi*@m.x{$group}.msky130_fd_pr__nfet_01v8[cgg])
   print current_ua_per_um_$group gm_id_$group vgs_$group vdsat_$group ft_ghz_$group
 end
+let load_strip_ohm = -1/i(vstrip)
+print load_strip_ohm
 .endc

@@ -22,6 +22,7 @@ proc nenmix::points::measure {sizing name folder} {
     } {
         lappend lines ".param $parameter=[dict get $sizing {*}$path]"
     }
+    lappend lines "xstrip strip 0 0 [dict get $sizing load model] l=[dict get $sizing load length]"
     lappend lines ".include \"[file normalize [file join $nenmix::home design unit_points.sp]]\"" .end
 
     file mkdir $folder
@@ -36,6 +37,7 @@ proc nenmix::points::measure {sizing name folder} {
             dict set values $group $quantity [nenmix::optest::value $found ${quantity}_$group]
         }
     }
+    dict set values load_strip_ohm [nenmix::optest::value $found load_strip_ohm]
     return $values
 }
 
@@ -47,7 +49,8 @@ proc nenmix::command::points {args} {
 
     set values [nenmix::points::measure [nenmix::sizing::read $source] $name [file join $output $name]]
     puts [format "%-5s %9s %7s %7s %7s %7s" group "uA/um" gm/ID V_GS V_DSsat fT_GHz]
-    dict for {group row} $values {
-        puts [format "%-5s %9.2f %7.2f %7.3f %7.3f %7.1f" $group {*}[dict values $row]]
+    foreach group $nenmix::points::groups {
+        puts [format "%-5s %9.2f %7.2f %7.3f %7.3f %7.1f" $group {*}[dict values [dict get $values $group]]]
     }
+    puts [format "load strip %.1f ohm" [dict get $values load_strip_ohm]]
 }

@@ -1,0 +1,123 @@
+First-cut sizing of mixer_core
+==============================
+
+The first cut of ``mixer_core`` was sized from the budget of the plan, before the gm/ID tables and the sizer exist. Its values are one Tcl dict, ``design/first_cut.sizing.tcl``, which ``nenmix sizing`` copies to ``build/mixer.sizing.tcl``, where the sizer will write later. The schematic writer, the layout generator and the benches read only that dict.
+
+Every figure below comes from ngspice 45 on the schematic with ``libs.tech/combined/sky130.lib.spice``, from two commands. ``nenmix points -case CASE`` biases one unit finger of each group at its first-cut current density and drain voltage and one load strip (``design/unit_points.sp``), at the models, passives and temperature of the case but at the nominal current. ``make optest`` runs ``benches/core_op.sp`` on the whole core at the cases below with the bias current scaled by the PTAT factor of each case. The figures were taken with the dict as committed with this note.
+
+Values
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - entry
+     - value
+     - how it was picked
+   * - unit finger
+     - W = 2.0 µm
+     - One finger width for every nfet group, so that W changes by finger count only and the tables need one width.
+   * - RF pair
+     - L = 0.15 µm, 32 fingers (W = 64 µm) each
+     - 0.8 mA per device gives 12.5 µA/µm, where ``nenmix points`` reads gm/I_D = 12.5 /V at tt (10.4 at ss_hot, 13.8 at ss_cold), inside the budget's 10 to 14. V_DS,sat is 0.10 V at tt and 0.14 V at ss_hot, and f_T is 33 GHz at tt.
+   * - LO quad
+     - L = 0.15 µm, 40 fingers (W = 80 µm) each
+     - W·L = 12 µm², inside the budget's 10 to 15 µm². At the LO crossing each device carries 0.4 mA (5 µA/µm, gm/I_D 16.2 at tt) with V_DS,sat of 0.07 V. L = 0.15 µm was preferred to 0.3 µm at the same area, because the halved current density keeps V_DS,sat of the conducting switch low at the LO peak, where the source node has risen by the LO lift (0.205 V at tt in ``make optest``).
+   * - tail
+     - L = 0.5 µm, 160 fingers (W = 320 µm)
+     - The longer channel gives the tail output resistance and lets it track the mirror input. 1.6 mA gives 5 µA/µm, where V_DS,sat is 0.13 V at tt and 0.18 V at ss_hot. A first try with 96 fingers and a tail V_DS of 0.25 V failed ``make optest`` at ss_hot (4.2 mV), ff_hot (-14.8 mV) and ff_hot_1v62 (-16.3 mV), in each case at the tail, so the tail was widened and its V_DS raised.
+   * - loads
+     - res_high_po_2p85, L = 8.39 µm, two parallel strips a side
+     - A strip reads 1098.9 Ω at tt, so a load is 549 Ω, inside the budget's 450 to 650 Ω. It reads 606 Ω at ss_cold, 657 Ω at ss_hot, 459 Ω at ff_cold and 497 Ω at ff_hot. Each strip covers 23.9 µm², so a load covers 47.8 µm², above the 16 µm² that the offset budget needs.
+   * - bias
+     - 1.6 mA tail, mirror input of 6 fingers
+     - The tail current of the architecture's first cut. The mirror input gives a 6:160 ratio, 60 µA at tt, inside the 0.15 mA of bias branches.
+   * - headroom targets
+     - tail V_DS 0.30 V, quad source 0.55 V, LO 0.57 V differential, margin 50 mV
+     - The replica bias of the top cell will hold the tail drain and the quad source at these values, and the operating-point test holds them with bench replicas. 0.57 V is the differential LO amplitude at the gates for 0 dBm from 50 Ω with 0.92 of the EMF arriving.
+
+Operating point
+---------------
+
+``make optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The tail current comes from an ideal reference into the mirror input, whose drain a bench servo holds at the tail V_DS target, and the RF and LO common modes come from diode-connected replicas of one RF device and one quad device carrying the ideal branch currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 14 12 12 12 10
+
+   * - case
+     - bias
+     - I(VDD), mA
+     - IF, V
+     - switch source at crossing / peak, V
+     - worst device, state
+     - margin, mV
+     - verdict
+   * - tt, 1.80 V
+     - 1.00×
+     - 1.584
+     - 1.365
+     - 0.551 / 0.756
+     - tail, crossing
+     - 133.9
+     - pass
+   * - ss_cold, 1.62 V
+     - 0.67×
+     - 1.085
+     - 1.291
+     - 0.544 / 0.754
+     - tail, crossing
+     - 174.7
+     - pass
+   * - ss_hot, 1.62 V
+     - 1.17×
+     - 1.871
+     - 1.006
+     - 0.533 / 0.722
+     - tail, crossing
+     - 79.0
+     - pass
+   * - ff_cold, 1.98 V
+     - 0.91×
+     - 1.413
+     - 1.655
+     - 0.566 / 0.785
+     - tail, crossing
+     - 167.2
+     - pass
+   * - ff_hot, 1.98 V
+     - 1.58×
+     - 2.461
+     - 1.368
+     - 0.556 / 0.750
+     - tail, crossing
+     - 61.6
+     - pass
+   * - ff_hot_1v62, 1.62 V
+     - 1.58×
+     - 2.458
+     - 1.009
+     - 0.533 / 0.722
+     - tail, crossing
+     - 59.8
+     - pass
+   * - ss_hot_split, 1.62 V
+     - 1.58×
+     - 2.510
+     - 0.796
+     - 0.520 / 0.677
+     - sw_2, LO peak
+     - -60.7
+     - listed miss
+
+At ss_hot the conducting switch keeps 143 mV at the LO peak and the RF pair 117 mV at the crossing, so the tail binds at every sign-off corner. The last two cases come from the second review of the plan (``doc/design_review.rst``). ff_hot_1v62 passes. ss_hot_split fails and stays listed as ``miss:core_op:ss_hot_split`` in ``signoff/pending`` until the PTAT resistor is made of the loads' resistor type.
+
+Known weak points
+-----------------
+
+The gain is not simulated yet. A hand estimate at ss_cold, (2/π)·g_m·R_L with g_m = 13.8 /V × 0.536 mA and R_L = 606 Ω, gives 9.1 dB before the coupling loss and the switching loss, short of the budget's 10 dB there and close to the 8 dB limit. Raising R_L to 650 Ω at tt would lower the IF node at ss_hot by about 0.11 V and take the conducting switch's margin from 143 mV to about 30 mV, so the load, the RF pair's gm/I_D and the headroom targets are left to the sizer, which holds every row at every corner.
+
+Every device is written as one instance with ``m`` equal to its finger count. ngspice then draws one mismatch sample for all fingers of a device, with the spread of a single finger, so a mismatch run on the schematic overstates the mismatch. The extracted netlist has each finger as a device of its own.
+
+The bench replicas and the mirror servo are ideal. The top cell's replica bias will set the tail V_DS and the quad source with its own errors, which the operating-point test does not see.
