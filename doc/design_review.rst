@@ -60,3 +60,33 @@ First review
      - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
      - nfet_01v8 swept at V_SB from 0 to 1.0 V in 0.2 V steps and at V_DS of 0.2 and 0.9 V, every device looked up at its own bias.
      - Not built yet (step 2, tables): lookups at V_SB = 0.6 and 0.9 V within 2 % of a one-device ``.op`` in gm/I_D, and a lookup at 1.1 V that fails naming V_SB.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Each one held for the plan. The shortest simulation that shows a case was run where the part exists, and the rule for a part that does not exist yet stands in the reason of its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - row
+     - failing case
+     - fix
+     - covered by
+   * - R2-1
+     - The loads are res_high_po and the PTAT resistor was to be res_xhigh_po. The kit gives the two their own sheet resistance, corner offsets (+45/-48 Ω of 325 Ω/sq against ±300 Ω of 2000 Ω/sq) and Monte Carlo draws, while every sign-off corner moves both the same way. With loads high and the PTAT resistor low at ss_hot the bias is 1.58× in place of 1.17×, and the conducting switch at the LO peak keeps -60.7 mV of V_DS - V_DS,sat (``make optest``, case ss_hot_split). With the PTAT resistor high and the loads low at ss_cold the gain falls by about 2.6 dB (hand estimate, not simulated).
+     - The PTAT resistor is to be made of res_high_po strips of the loads' width, so that I·R_L depends on a ratio of like resistors.
+     - Not built yet (step 3, PTAT reference). The rule stands in the row ``unbuilt:cell:ptat_reference``, and ss_hot_split stays in ``make optest`` as the listed miss ``miss:core_op:ss_hot_split``.
+   * - R2-2
+     - Fast and hot at 1.62 V with low resistors carries 1.58× bias against 1.17× at ss_hot, while the sizer and the sign-off corners see ff_hot only at 1.98 V, and the crossing runs judge no row.
+     - The sizer is to hold ff at 125 °C and 1.62 V with low resistors as a corner, and conversion_gain, iip3 and noise_figure are to run there against the limits.
+     - Partly: ``make optest`` runs the core there (case ff_hot_1v62) and fails under 50 mV. The first cut keeps 59.8 mV at the tail. The sizer corner and the crossing rows are not built yet (rows ``unbuilt:step:sizer`` and ``unbuilt:study:crossings``).
+   * - R2-3
+     - The noise figure row compares one 4 µs estimate (0.36 dB sigma) with 15 dB. A true 15.3 dB at ff_hot reads 15.0 dB or less about one time in five, and with a fixed seed such a pass repeats on every run.
+     - The bench is to print ``nf_dsb_db`` as the estimate plus two standard deviations, and the raw estimate under another name, with a longer window where the margin is too small.
+     - Not built yet (step 6). The rule stands in the row ``mixer:spec:noise_figure*``.
+   * - R2-4
+     - At ff_hot the budget leaves 8.5 % below 3 mA, and ΔV_BE is 97.5 mV there, so 8.3 mV of amplifier offset alone reaches the limit. With 3 mV of offset sigma and 3 % in the PMOS copies, about one part in 40 exceeds 3 mA, and no run applies mismatch to the supply current.
+     - A three-sigma reference error is to fit within 3 mA, and supply_current at ff_hot and conversion_gain at ss_cold are to run with mismatch.
+     - Not built yet (steps 3 and 7). The rule stands in the rows ``mixer:spec:supply_current*`` and ``unbuilt:study:monte_carlo_400``.
