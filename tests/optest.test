@@ -214,5 +214,24 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
         [expr {abs($margin_rf_p_cross - ($vds - $vdsat)) < 1e-4}]
 } -result {1 1 1}
 
+# ngspice: supply current and IF node of the tt case against the bias and the load, by hand
+test optest-ngspice-2 {I(VDD) and the IF node follow from the tail current and the load} -body {
+    set folder [file join $scratch tt_stack]
+    file mkdir $folder
+    set channel [open [file join $folder core_op.sp] w]
+    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist]
+    close $channel
+    set values [nenmix::optest::parse [lindex [nenmix::optest::simulate $folder] 0]]
+    set idd [nenmix::optest::value $values idd_ma_cross]
+    set ifp [nenmix::optest::value $values v_ifp_cross]
+
+    # one res_high_po strip of 2.85 um is 345.8/(w+0.156) + 325*(l+0.247)/w ohm at the model's tnom
+    set width [dict get $sizing load width]
+    set strip [expr {345.8 / ($width + 0.1558) + 325.0 * ([dict get $sizing load length] + 0.247) / $width}]
+    set load [expr {$strip / [dict get $sizing load strips]}]
+    set expected [expr {1.8 - 0.5e-3 * $idd * $load}]
+    list [expr {abs($idd / [dict get $sizing bias tail_ma] - 1) < 0.03}] [expr {abs($ifp - $expected) < 0.01}]
+} -result {1 1}
+
 cd $start
 ::tcltest::cleanupTests
