@@ -30,45 +30,45 @@ proc worst {name} {
 
 # limit
 test optest-limit-1 {49 mV of margin fails} -body {
-    dict get [judged margin_49mv.log] pass
+    dict get [judged margin_49mv.out] pass
 } -result 0
 
 test optest-limit-2 {51 mV of margin passes} -body {
-    dict get [judged margin_51mv.log] pass
+    dict get [judged margin_51mv.out] pass
 } -result 1
 
 test optest-limit-3 {the margin is read in volts} -body {
-    format %.4f [dict get [judged margin_49mv.log] margin]
+    format %.4f [dict get [judged margin_49mv.out] margin]
 } -result 0.0490
 
 # worst pick
 test optest-worst-1 {rf_n at the lop peak is worse than sw_3 at the crossing} -body {
-    worst worst_rf_n.log
+    worst worst_rf_n.out
 } -result {rf_n lop_high 0.07}
 
 test optest-worst-2 {sw_3 at the crossing is worse than rf_n at the lop peak} -body {
-    worst worst_sw_3.log
+    worst worst_sw_3.out
 } -result {sw_3 cross 0.07}
 
 # outputs that can't be judged
 test optest-broken-1 {a missing device line is an error} -body {
-    judged missing_device.log
+    judged missing_device.out
 } -returnCodes error -result {no line margin_sw_2_lon_high in the output}
 
 test optest-broken-2 {a missing node line is an error} -body {
-    judged missing_node.log
+    judged missing_node.out
 } -returnCodes error -result {no line idd_ma_cross in the output}
 
 test optest-broken-3 {a garbled number is an error} -body {
-    judged garbled.log
+    judged garbled.out
 } -returnCodes error -result {margin_rf_p_cross is not a number: '1.8590e-O1'}
 
 test optest-broken-4 {an empty output is an error} -body {
-    judged empty.log
+    judged empty.out
 } -returnCodes error -result {the output holds no results}
 
 test optest-broken-5 {a NaN is an error} -body {
-    judged nan.log
+    judged nan.out
 } -returnCodes error -result {margin_sw_4_lop_high is NaN}
 
 # pending misses
@@ -77,18 +77,18 @@ test optest-miss-1 {only exact miss:core_op rows are read, not miss:*} -body {
 } -result {ss_hot {the tail sits below its margin at the crossing}}
 
 test optest-miss-2 {a listed failing case is a miss and fails nothing} -body {
-    nenmix::optest::settle [dict create ss_hot [judged margin_49mv.log]] \
+    nenmix::optest::settle [dict create ss_hot [judged margin_49mv.out]] \
         [nenmix::optest::misses [file join $cases pending]]
 } -result {{{ss_hot tail cross 49.0 miss}} {}}
 
 test optest-miss-3 {an unlisted failing case fails} -body {
-    lassign [nenmix::optest::settle [dict create ss_cold [judged margin_49mv.log]] \
+    lassign [nenmix::optest::settle [dict create ss_cold [judged margin_49mv.out]] \
         [nenmix::optest::misses [file join $cases pending]]] rows problems
     list [lindex $rows 0 end] $problems
 } -result {FAIL {{ss_cold: tail at cross has 49.0 mV of V_DS - V_DS,sat}}}
 
 test optest-miss-4 {a listed case that passes is refused} -body {
-    lassign [nenmix::optest::settle [dict create ss_hot [judged margin_51mv.log]] \
+    lassign [nenmix::optest::settle [dict create ss_hot [judged margin_51mv.out]] \
         [nenmix::optest::misses [file join $cases pending]]] rows problems
     list [lindex $rows 0 end] $problems
 } -result {pass {{ss_hot passes, so the row miss:core_op:ss_hot must be removed from the pending list}}}
@@ -214,7 +214,7 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
         [expr {abs($margin_rf_p_cross - ($vds - $vdsat)) < 1e-4}]
 } -result {1 1 1}
 
-# ngspice: supply current and IF node of the tt case against the bias and the load, by hand
+# ngspice: supply current and IF node of the tt case against the bias and the load resistance from the model equation
 test optest-ngspice-2 {I(VDD) and the IF node follow from the tail current and the load} -body {
     set folder [file join $scratch tt_stack]
     file mkdir $folder
