@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 
-.PHONY: all sizing netlist layout layoutcheck optest signoff test clean
+.PHONY: all sizing netlist layout layoutcheck optest signoff python test clean
 
 all: signoff
 
@@ -27,7 +27,10 @@ optest: build/netlist/mixer_core.spice
 signoff: netlist layout
 	signoff run signoff/mixer.toml
 
-test:
+python:
+	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check --no-cache-dir pytest==9.2.0 numpy==2.4.6 klayout==0.30.12
+
+test: python
 	PYTHON_EXE=$(PYTHON_EXE) tests/run
 
 clean:

@@ -11,9 +11,9 @@ On a fresh clone, two commands do all the work.
 | command | what it does |
 |---|---|
 | `make` | the main job: sizing, schematic, layout, then `signoff run signoff/mixer.toml` |
-| `make test` | unit tests, the flow from source, the layout check, the core operating-point test and the whole sign-off run; the last line is `N passed, N failed` |
+| `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test and the whole sign-off run; the last line is `N passed, N failed` |
 
-`bash .ci/run` installs what the tests use and then runs `make test`. Smaller targets: `make netlist`, `make layout`, `make layoutcheck`, `make optest`.
+`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make netlist`, `make layout`, `make layoutcheck`, `make optest`.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
