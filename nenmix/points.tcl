@@ -12,16 +12,9 @@ proc nenmix::points::measure {sizing name folder} {
     }
     set corner [dict get $nenmix::optest::cases $name]
     set lines [list "* unit_points at $name"]
-    lappend lines {*}[nenmix::optest::models [dict get $corner process] [dict get $corner passives]]
+    lappend lines {*}[nenmix::spice::models [dict get $corner process] [dict get $corner passives]]
     lappend lines ".temp [dict get $corner temp]"
-    foreach {parameter path} {
-        unit_width unit_width rf_length {rf_pair length} rf_fingers {rf_pair fingers}
-        quad_length {quad length} quad_fingers {quad fingers}
-        tail_length {tail length} tail_fingers {tail fingers} tail_ma {bias tail_ma}
-        tail_vds {headroom tail_vds} switch_source {headroom switch_source}
-    } {
-        lappend lines ".param $parameter=[dict get $sizing {*}$path]"
-    }
+    lappend lines {*}[nenmix::spice::parameters $sizing]
     lappend lines "xstrip strip 0 0 [dict get $sizing load model] l=[dict get $sizing load length]"
     lappend lines ".include \"[file normalize [file join $nenmix::home design unit_points.sp]]\"" .end
 
@@ -29,15 +22,15 @@ proc nenmix::points::measure {sizing name folder} {
     set channel [open [file join $folder unit_points.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    lassign [nenmix::optest::simulate $folder unit_points.sp] text
-    set found [nenmix::optest::parse $text]
+    lassign [nenmix::spice::simulate $folder unit_points.sp] text
+    set found [nenmix::spice::parse $text]
     set values {}
     foreach group $groups {
         foreach quantity $quantities {
-            dict set values $group $quantity [nenmix::optest::value $found ${quantity}_$group]
+            dict set values $group $quantity [nenmix::spice::value $found ${quantity}_$group]
         }
     }
-    dict set values load_strip_ohm [nenmix::optest::value $found load_strip_ohm]
+    dict set values load_strip_ohm [nenmix::spice::value $found load_strip_ohm]
     return $values
 }
 

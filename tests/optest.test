@@ -16,7 +16,7 @@ set netlist [file join $scratch mixer_core.spice]
 nenmix::netlist::write $sizing $netlist
 
 proc captured {name} {
-    nenmix::optest::slurp [file join $::cases $name]
+    nenmix::spice::slurp [file join $::cases $name]
 }
 
 proc judged {name} {
@@ -109,7 +109,7 @@ test optest-miss-7 {a row without a reason is refused} -body {
 
 # corner header
 proc includes {process passives pattern} {
-    lsearch -all -inline -glob [nenmix::optest::models $process $passives] $pattern
+    lsearch -all -inline -glob [nenmix::spice::models $process $passives] $pattern
 }
 
 test optest-header-1 {high resistors and capacitors swap in res_high and res_high__cap_high} -body {
@@ -139,7 +139,7 @@ test optest-header-5 {the case sets temperature, supply and bias factor} -body {
 } -result {{.temp 125} {.param vdd=1.62} {.param bias_factor=1.58} 2}
 
 test optest-cpu-1 {cpu time is the children's user and system time} -body {
-    nenmix::optest::cpu "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
+    nenmix::spice::cpu "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
 } -result 62.75
 
 # inputs that are missing
@@ -165,7 +165,7 @@ test optest-input-4 {without ngspice the case fails and is reported} -setup {
     set output [file join $scratch no_ngspice]
     list [catch {nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist \
         -pending [file join $cases pending] -o $output -only ss_hot} message] $message \
-        [string match "*ss_hot: ngspice is not on the path*" [nenmix::optest::slurp [file join $output report.txt]]]
+        [string match "*ss_hot: ngspice is not on the path*" [nenmix::spice::slurp [file join $output report.txt]]]
 } -cleanup {
     set env(PATH) $path
     auto_reset
@@ -178,15 +178,15 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
     set channel [open [file join $folder core_op.sp] w]
     puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist]
     close $channel
-    set values [nenmix::optest::parse [lindex [nenmix::optest::simulate $folder] 0]]
+    set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
     foreach name {margin_rf_p_cross v_switch_p_cross v_rf_cross v_tail_cross} {
-        set $name [nenmix::optest::value $values $name]
+        set $name [nenmix::spice::value $values $name]
     }
 
     set single [file join $scratch single]
     file mkdir $single
     set lines [list "* one rf pair device at the crossing"]
-    lappend lines {*}[nenmix::optest::models tt nominal] ".temp 27"
+    lappend lines {*}[nenmix::spice::models tt nominal] ".temp 27"
     lappend lines "vd d 0 dc $v_switch_p_cross" "vg g 0 dc $v_rf_cross" "vs s 0 dc $v_tail_cross"
     lappend lines "x1 d g s 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizing unit_width] l=[dict get $sizing rf_pair length] nf=1 m=[dict get $sizing rf_pair fingers]"
     lappend lines .control op \
@@ -201,10 +201,10 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
     set channel [open [file join $single core_op.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    set alone [nenmix::optest::parse [lindex [nenmix::optest::simulate $single] 0]]
-    set vds [nenmix::optest::value $alone vds]
-    set vdsat [nenmix::optest::value $alone vdsat]
-    set knee [nenmix::optest::value $alone knee]
+    set alone [nenmix::spice::parse [lindex [nenmix::spice::simulate $single core_op.sp] 0]]
+    set vds [nenmix::spice::value $alone vds]
+    set vdsat [nenmix::spice::value $alone vdsat]
+    set knee [nenmix::spice::value $alone knee]
 
     # The model's vds is taken inside the series resistances, about 1.5 mV short of the terminals here.
     # The tangent at the origin of the output curve meets the saturated line at half of V_DS,sat for a
@@ -221,9 +221,9 @@ test optest-ngspice-2 {I(VDD) and the IF node follow from the tail current and t
     set channel [open [file join $folder core_op.sp] w]
     puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist]
     close $channel
-    set values [nenmix::optest::parse [lindex [nenmix::optest::simulate $folder] 0]]
-    set idd [nenmix::optest::value $values idd_ma_cross]
-    set ifp [nenmix::optest::value $values v_ifp_cross]
+    set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
+    set idd [nenmix::spice::value $values idd_ma_cross]
+    set ifp [nenmix::spice::value $values v_ifp_cross]
 
     # one res_high_po strip of 2.85 um is 345.8/(w+0.156) + 325*(l+0.247)/w ohm at the model's tnom
     set width [dict get $sizing load width]

@@ -27,7 +27,7 @@ test points-gm-id-second-simulation {gm/I_D agrees with a finite difference} -bo
     set drain [expr {[dict get $sizing headroom switch_source] - [dict get $sizing headroom tail_vds]}]
     set second [makeDirectory points_second]
     set lines [list "* gm/id by difference"]
-    lappend lines {*}[nenmix::optest::models tt nominal] ".temp 27"
+    lappend lines {*}[nenmix::spice::models tt nominal] ".temp 27"
     lappend lines "xm d g 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizing unit_width] l=[dict get $sizing rf_pair length] nf=1"
     lappend lines "vd d 0 dc $drain" "vg g 0 dc $vgs"
     lappend lines .control "set num_threads=1"
@@ -38,10 +38,10 @@ test points-gm-id-second-simulation {gm/I_D agrees with a finite difference} -bo
     set channel [open [file join $second deck.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    lassign [nenmix::optest::simulate $second deck.sp] text
-    set values [nenmix::optest::parse $text]
-    set low [nenmix::optest::value $values current_low]
-    set high [nenmix::optest::value $values current_high]
+    lassign [nenmix::spice::simulate $second deck.sp] text
+    set values [nenmix::spice::parse $text]
+    set low [nenmix::spice::value $values current_low]
+    set high [nenmix::spice::value $values current_high]
     set difference [expr {2 * ($high - $low) / 0.01 / ($high + $low)}]
     set ratio [expr {$difference / [dict get $measured rf gm_id]}]
     expr {$ratio > 0.97 && $ratio < 1.03 ? "agree" : "differ: $difference against [dict get $measured rf gm_id]"}
@@ -52,7 +52,7 @@ test points-unknown-case {an unknown case fails} -body {
 } -returnCodes error -result {no case nokit_hot}
 
 test points-missing-line {a result line missing from the output fails} -body {
-    nenmix::optest::value [nenmix::optest::parse "gm_id_rf = 12.0\n"] vdsat_rf
+    nenmix::spice::value [nenmix::spice::parse "gm_id_rf = 12.0\n"] vdsat_rf
 } -returnCodes error -result {no line vdsat_rf in the output}
 
 removeDirectory points

@@ -1,0 +1,159 @@
+namespace eval nenmix::spice {
+    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+
+    # deck parameter and its place in the sizing dict
+    variable sizing_parameters {
+        unit_width unit_width
+        rf_length {rf_pair length} rf_fingers {rf_pair fingers}
+        quad_length {quad length} quad_fingers {quad fingers}
+        tail_length {tail length} tail_fingers {tail fingers}
+        mirror_fingers {bias mirror_fingers} tail_ma {bias tail_ma}
+        tail_vds {headroom tail_vds} switch_source {headroom switch_source}
+        lo_amplitude {headroom lo_amplitude}
+    }
+}
+
+proc nenmix::spice::parameters {sizing} {
+    variable sizing_parameters
+    lmap {parameter path} $sizing_parameters {
+        format ".param %s=%s" $parameter [dict get $sizing {*}$path]
+    }
+}
+
+# model cards of one section, with the sections it calls written out
+proc nenmix::spice::section {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set folder [file dirname $path]
+    set cards {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            set inside [expr {[regexp {^\.lib\s+(\S+)\s*$} $line -> found] && $found eq $name}]
+            continue
+        }
+        if {[string match .endl* $line]} {
+            return $cards
+        }
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
+        if {[string match ".lib *" $line]} {
+            lappend cards {*}[section [file join $folder [lindex $words 1]] [lindex $words 2]]
+        } elseif {[string match ".include *" $line]} {
+            lappend cards ".include [file join $folder [lindex $words 1]]"
+        } elseif {[string match .* $line]} {
+            lappend cards $line
+        }
+    }
+    error "$path has no section $name"
+}
+
+# the kit pairs passive corners with tt only, so they are swapped into the section
+proc nenmix::spice::models {process passives} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "model library $library is missing"
+    }
+    if {$passives ni {nominal high low}} {
+        error "passive corner is nominal, high or low, not $passives"
+    }
+    set text [join [section $library $process] \n]
+    if {$passives ne "nominal"} {
+        if {[string first res_nom $text] < 0} {
+            error "section $process of $library names no passive corner to replace"
+        }
+        set text [string map [list res_nom res_$passives cap_nom cap_$passives] $text]
+        set text [string map [list res_typical__cap_typical res_${passives}__cap_$passives] $text]
+    }
+    split $text \n
+}
+
+# run one deck in its own folder; returns the output and the cpu seconds
+proc nenmix::spice::simulate {folder deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the path"
+    }
+    set settings {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join [lmap line [split [string trim $settings] \n] {string trim $line}] \n]
+    close $channel
+    foreach log {output.log error.log times.log} {
+        file delete [file join $folder $log]
+    }
+
+    # sh reports the child's cpu time, which ngspice does not print in an openmp build
+    set script {
+        cd "$1" || exit 1
+        SPICE_USERINIT_DIR=. ngspice -b "$2" >output.log 2>error.log
+        status=$?
+        times >times.log
+        exit $status
+    }
+    set failed [catch {exec sh -c $script sh [file normalize $folder] $deck} message]
+    set output [slurp [file join $folder output.log]]
+    set errors [slurp [file join $folder error.log]]
+    set complaints [failures "$output\n$errors"]
+    if {$failed || [llength $complaints]} {
+        set reason [expr {[llength $complaints] ? [lindex $complaints 0] : $message}]
+        error "ngspice failed in $folder: $reason"
+    }
+    return [list $output [cpu [slurp [file join $folder times.log]]]]
+}
+
+proc nenmix::spice::slurp {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc nenmix::spice::failures {text} {
+    set pattern {^\s*(error|fatal)\M|simulation\(s\) aborted|interrupted due to error|no such command|not a valid .* line|undefined parameter|unable to open|can't find model|too (few|many) parameters|doanalyses:}
+    lsearch -all -inline -regexp -nocase [split $text \n] $pattern
+}
+
+# the second line of sh's times holds the children's user and system time
+proc nenmix::spice::cpu {text} {
+    set seconds 0.0
+    foreach {- minutes fraction} [regexp -all -inline {(\d+)m([\d.]+)s} [lindex [split [string trim $text] \n] 1]] {
+        set seconds [expr {$seconds + 60 * $minutes + $fraction}]
+    }
+    return $seconds
+}
+
+proc nenmix::spice::parse {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc nenmix::spice::value {values name} {
+    variable number
+    if {![dict exists $values $name]} {
+        error "no line $name in the output"
+    }
+    set value [dict get $values $name]
+    if {[string match -nocase *nan* $value]} {
+        error "$name is NaN"
+    }
+    if {![regexp $number $value]} {
+        error "$name is not a number: '$value'"
+    }
+    expr {double($value)}
+}
