@@ -4,15 +4,17 @@ namespace eval nenmix::optest {
     variable nodes {v_ifp v_ifn v_switch_p v_switch_n v_tail v_lop v_lon v_rf v_bias idd_ma}
     variable deck benches/core_op.sp
 
-    # the last two are crossings, fast and hot at the lowest supply, and high loads with the ptat resistor low
+    # Bias factors of the plan's budget. The last two are crossings: fast and hot at the lowest
+    # supply, and high loads under a bias that rests on a resistor of another type at its low
+    # corner, which the bench's scaled current stands for until the reference cell feeds the mirror.
     variable cases {
         tt           {process tt temp 27  vdd 1.80 passives nominal factor 1.00}
-        ss_cold      {process ss temp -40 vdd 1.62 passives high    factor 0.67}
-        ss_hot       {process ss temp 125 vdd 1.62 passives high    factor 1.17}
-        ff_cold      {process ff temp -40 vdd 1.98 passives low     factor 0.91}
-        ff_hot       {process ff temp 125 vdd 1.98 passives low     factor 1.58}
-        ff_hot_1v62  {process ff temp 125 vdd 1.62 passives low     factor 1.58}
-        ss_hot_split {process ss temp 125 vdd 1.62 passives high    factor 1.58}
+        ss_cold      {process ss temp -40 vdd 1.62 passives high    factor 0.70}
+        ss_hot       {process ss temp 125 vdd 1.62 passives high    factor 1.12}
+        ff_cold      {process ff temp -40 vdd 1.98 passives low     factor 0.93}
+        ff_hot       {process ff temp 125 vdd 1.98 passives low     factor 1.50}
+        ff_hot_1v62  {process ff temp 125 vdd 1.62 passives low     factor 1.50}
+        ss_hot_split {process ss temp 125 vdd 1.62 passives high    factor 1.50}
     }
 }
 
@@ -58,24 +60,7 @@ proc nenmix::optest::judge {text limit} {
 # rows miss:core_op:CASE of the pending list, as a dict of reasons
 proc nenmix::optest::misses {path} {
     variable cases
-    if {![file readable $path]} {
-        error "pending list $path is missing"
-    }
-    set found {}
-    foreach line [split [nenmix::spice::slurp $path] \n] {
-        if {![regexp {^\s*(miss:core_op:\S*)\s*(.*?)\s*$} $line -> key reason]} {
-            continue
-        }
-        set name [string range $key [string length miss:core_op:] end]
-        if {![dict exists $cases $name]} {
-            error "$path: $key names no case of core_op"
-        }
-        if {$reason eq ""} {
-            error "$path: $key needs a reason"
-        }
-        dict set found $name $reason
-    }
-    return $found
+    nenmix::pending::misses $path core_op [dict keys $cases]
 }
 
 # table rows and the problems that fail the command

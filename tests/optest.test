@@ -136,7 +136,7 @@ test optest-header-5 {the case sets temperature, supply and bias factor} -body {
     set text [split [nenmix::optest::header ff_hot_1v62 $sizing mixer_core.spice] \n]
     list [lsearch -inline $text .temp*] [lsearch -inline $text ".param vdd=*"] \
         [lsearch -inline $text ".param bias_factor=*"] [llength [lsearch -all $text *res_low__cap_low*]]
-} -result {{.temp 125} {.param vdd=1.62} {.param bias_factor=1.58} 2}
+} -result {{.temp 125} {.param vdd=1.62} {.param bias_factor=1.50} 2}
 
 test optest-cpu-1 {cpu time is the children's user and system time} -body {
     nenmix::spice::cpu "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
