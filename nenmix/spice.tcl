@@ -71,17 +71,28 @@ proc nenmix::spice::models {process passives} {
     split $text \n
 }
 
-# run one deck in its own folder; returns the output and the cpu seconds
-proc nenmix::spice::simulate {folder deck} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the path"
+# sh reports the child's cpu time, which ngspice does not print in an openmp build
+namespace eval nenmix::spice {
+    variable runner {
+        cd "$1" || exit 1
+        SPICE_USERINIT_DIR=. ngspice -b "$2" >output.log 2>error.log
+        status=$?
+        times >times.log
+        exit $status
     }
-    set settings {
+    variable settings {
         set num_threads=1
         set ng_nomodcheck
         set norefvalue
         set numdgt=10
         set ngbehavior=hsa
+    }
+}
+
+proc nenmix::spice::prepare {folder} {
+    variable settings
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the path"
     }
     set channel [open [file join $folder .spiceinit] w]
     puts $channel [join [lmap line [split [string trim $settings] \n] {string trim $line}] \n]
@@ -89,16 +100,10 @@ proc nenmix::spice::simulate {folder deck} {
     foreach log {output.log error.log times.log} {
         file delete [file join $folder $log]
     }
+}
 
-    # sh reports the child's cpu time, which ngspice does not print in an openmp build
-    set script {
-        cd "$1" || exit 1
-        SPICE_USERINIT_DIR=. ngspice -b "$2" >output.log 2>error.log
-        status=$?
-        times >times.log
-        exit $status
-    }
-    set failed [catch {exec sh -c $script sh [file normalize $folder] $deck} message]
+# the output and cpu seconds of a finished run, or an error naming the first complaint
+proc nenmix::spice::collect {folder failed message} {
     set output [slurp [file join $folder output.log]]
     set errors [slurp [file join $folder error.log]]
     set complaints [failures "$output\n$errors"]
@@ -107,6 +112,68 @@ proc nenmix::spice::simulate {folder deck} {
         error "ngspice failed in $folder: $reason"
     }
     return [list $output [cpu [slurp [file join $folder times.log]]]]
+}
+
+# run one deck in its own folder; returns the output and the cpu seconds
+proc nenmix::spice::simulate {folder deck} {
+    variable runner
+    prepare $folder
+    set failed [catch {exec sh -c $runner sh [file normalize $folder] $deck} message]
+    collect $folder $failed $message
+}
+
+# decks given as folder and deck pairs, at most jobs at once; a dict by folder of
+# {output ... cpu ...} or {error ...}
+proc nenmix::spice::simulate_many {work jobs} {
+    variable runner
+    variable pool
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a whole number of at least 1, not '$jobs'"
+    }
+    set pool [dict create waiting $work running 0 results {}]
+    while {[llength [dict get $pool waiting]] || [dict get $pool running]} {
+        while {[dict get $pool running] < $jobs && [llength [dict get $pool waiting]]} {
+            set waiting [dict get $pool waiting]
+            set waiting [lassign $waiting folder deck]
+            dict set pool waiting $waiting
+            if {[catch {
+                prepare $folder
+                set channel [open |[list sh -c $runner sh [file normalize $folder] $deck 2>@1] r]
+            } message]} {
+                dict set pool results $folder [dict create error $message]
+                continue
+            }
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list nenmix::spice::finished $channel $folder]
+            dict incr pool running
+        }
+        vwait nenmix::spice::pool
+    }
+    return [dict get $pool results]
+}
+
+proc nenmix::spice::finished {channel folder} {
+    variable pool
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    if {[catch {collect $folder $failed $message} result]} {
+        set result [dict create error $result]
+    } else {
+        set result [dict create output [lindex $result 0] cpu [lindex $result 1]]
+    }
+    dict set pool results $folder $result
+    dict incr pool running -1
+}
+
+proc nenmix::spice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
 }
 
 proc nenmix::spice::slurp {path} {
