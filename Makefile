@@ -2,13 +2,17 @@ TCLSH ?= tclsh
 NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 
-.PHONY: all sizing netlist layout layoutcheck optest signoff python test clean
+.PHONY: all sizing tables netlist layout layoutcheck optest signoff python test clean
 
 all: signoff
 
 sizing: build/mixer.sizing.tcl
 build/mixer.sizing.tcl: design/first_cut.sizing.tcl nenmix/sizing.tcl
 	$(NENMIX) sizing
+
+tables: build/tables/tables.txt
+build/tables/tables.txt: build/mixer.sizing.tcl nenmix/gmid.tcl nenmix/spice.tcl
+	$(NENMIX) gmid
 
 netlist: build/netlist/mixer_core.spice
 build/netlist/mixer_core.spice: build/mixer.sizing.tcl nenmix/netlist.tcl

@@ -31,7 +31,9 @@ foreach group rf quad tail
   let gm_id_$group = @m.x{$group}.msky130_fd_pr__nfet_01v8[gm]/@m.x{$group}.msky130_fd_pr__nfet_01v8[id]
   let vgs_$group = @m.x{$group}.msky130_fd_pr__nfet_01v8[vgs]
   let vdsat_$group = @m.x{$group}.msky130_fd_pr__nfet_01v8[vdsat]
-  let ft_ghz_$group = 1e-9*@m.x{$group}.msky130_fd_pr__nfet_01v8[gm]/(2*pi*@m.x{$group}.msky130_fd_pr__nfet_01v8[cgg])
+  * the model's cgg leaves out the overlap capacitances
+  let cgg_$group = @m.x{$group}.msky130_fd_pr__nfet_01v8[cgg] + @m.x{$group}.msky130_fd_pr__nfet_01v8[cgso] + @m.x{$group}.msky130_fd_pr__nfet_01v8[cgdo] + @m.x{$group}.msky130_fd_pr__nfet_01v8[cgbo]
+  let ft_ghz_$group = 1e-9*@m.x{$group}.msky130_fd_pr__nfet_01v8[gm]/(2*pi*cgg_$group)
   print current_ua_per_um_$group gm_id_$group vgs_$group vdsat_$group ft_ghz_$group
 end
 let load_strip_ohm = -1/i(vstrip)
