@@ -59,12 +59,12 @@ First review
      - moderate
      - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
      - nfet_01v8 swept at V_SB from 0 to 1.0 V in 0.2 V steps and at V_DS of 0.2 and 0.9 V, every device looked up at its own bias.
-     - Not built yet (step 2, tables): lookups at V_SB = 0.6 and 0.9 V within 2 % of a one-device ``.op`` in gm/I_D, and a lookup at 1.1 V that fails naming V_SB.
+     - ``tests/tables.test``, cases tables-vsb-0.6 and tables-vsb-0.9 (gm/I_D within 2 % of a one-device ``.op``, at -1.88 % both) and tables-vsb-1.1 (the lookup fails naming V_SB). I_D/W between the two V_DS points misses its 3 % and stands as ``miss:tables:id_w_between_vds`` (``doc/tables.rst``).
 
 Second review
 -------------
 
-A second reading of the plan and the specification gave four more cases. Each one held for the plan. The shortest simulation that shows a case was run where the part exists, and the rule for a part that does not exist yet stands in the reason of its row in ``signoff/pending``.
+A second reading of the plan and the specification gave four more cases. Each one held, and the plan was changed. The shortest simulation that shows a case was run where the part exists, and the rule for a part that does not exist yet stands in the reason of its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +76,51 @@ A second reading of the plan and the specification gave four more cases. Each on
      - covered by
    * - R2-1
      - The loads are res_high_po and the PTAT resistor was to be res_xhigh_po. The kit gives the two their own sheet resistance, corner offsets (+45/-48 Ω of 325 Ω/sq against ±300 Ω of 2000 Ω/sq) and Monte Carlo draws, while every sign-off corner moves both the same way. With loads high and the PTAT resistor low at ss_hot the bias is 1.58× in place of 1.17×, and the conducting switch at the LO peak keeps -60.7 mV of V_DS - V_DS,sat (``make optest``, case ss_hot_split). With the PTAT resistor high and the loads low at ss_cold the gain falls by about 2.6 dB (hand estimate, not simulated).
-     - The PTAT resistor is to be made of res_high_po strips of the loads' width, so that I·R_L depends on a ratio of like resistors.
-     - Not built yet (step 3, PTAT reference). The rule stands in the row ``unbuilt:cell:ptat_reference``, and ss_hot_split stays in ``make optest`` as the listed miss ``miss:core_op:ss_hot_split``.
+     - I·R_L must rest on ratios of like resistors. The first fix made the PTAT resistor res_high_po. After R3-2 the core keeps res_xhigh_po and a voltage-to-current stage forces its PTAT voltage across a res_high_po resistor in strips of the loads' width.
+     - Not built yet (step 3, PTAT reference). The rule stands in the row ``unbuilt:cell:ptat_reference``. ss_hot_split stays in ``make optest`` at 1.50× bias as the listed miss ``miss:core_op:ss_hot_split`` (-24.7 mV at the conducting switch at the LO peak), until the reference is in place.
    * - R2-2
-     - Fast and hot at 1.62 V with low resistors carries 1.58× bias against 1.17× at ss_hot, while the sizer and the sign-off corners see ff_hot only at 1.98 V, and the crossing runs judge no row.
-     - The sizer is to hold ff at 125 °C and 1.62 V with low resistors as a corner, and conversion_gain, iip3 and noise_figure are to run there against the limits.
-     - Partly: ``make optest`` runs the core there (case ff_hot_1v62) and fails under 50 mV. The first cut keeps 59.8 mV at the tail. The sizer corner and the crossing rows are not built yet (rows ``unbuilt:step:sizer`` and ``unbuilt:study:crossings``).
+     - Fast and hot at 1.62 V with low resistors carries the highest bias (1.50× in the Budget table), while the sizer and the sign-off corners see ff_hot only at 1.98 V, and the crossing runs judge no row.
+     - The sizer is to hold ff at 125 °C and 1.62 V with low resistors as a sixth corner, and conversion_gain, iip3 and noise_figure are to run there against the limits.
+     - Partly: ``make optest`` runs the core there (case ff_hot_1v62) and fails under 50 mV. The first cut keeps 64.7 mV at the tail. The sizer corner and the crossing rows are not built yet (rows ``unbuilt:step:sizer`` and ``unbuilt:study:crossings``).
    * - R2-3
      - The noise figure row compares one 4 µs estimate (0.36 dB sigma) with 15 dB. A true 15.3 dB at ff_hot reads 15.0 dB or less about one time in five, and with a fixed seed such a pass repeats on every run.
      - The bench is to print ``nf_dsb_db`` as the estimate plus two standard deviations, and the raw estimate under another name, with a longer window where the margin is too small.
      - Not built yet (step 6). The rule stands in the row ``mixer:spec:noise_figure*``.
    * - R2-4
-     - At ff_hot the budget leaves 8.5 % below 3 mA, and ΔV_BE is 97.5 mV there, so 8.3 mV of amplifier offset alone reaches the limit. With 3 mV of offset sigma and 3 % in the PMOS copies, about one part in 40 exceeds 3 mA, and no run applies mismatch to the supply current.
-     - A three-sigma reference error is to fit within 3 mA, and supply_current at ff_hot and conversion_gain at ss_cold are to run with mismatch.
-     - Not built yet (steps 3 and 7). The rule stands in the rows ``mixer:spec:supply_current*`` and ``unbuilt:study:monte_carlo_400``.
+     - At ff_hot the budget leaves 8.5 % below 3 mA, and ΔV_BE is 97.5 mV there, so 8.3 mV of amplifier offset alone reaches the limit. With 3 mV of offset sigma and 3 % in the PMOS copies, about one part in 40 exceeds 3 mA, and no run applied mismatch to the supply current.
+     - The locked specification gained ``supply_current_mismatch`` (40 samples at ff_hot, each at most 3 mA) and ``conversion_gain_mismatch`` (40 samples at ss_cold, each at least 8 dB), and the typical total current is held at or under 1.85 mA.
+     - Not built yet (steps 3 and 7). Both rows stand under the wildcards ``mixer:spec:supply_current*`` and ``mixer:spec:conversion_gain*``, and the 400-sample run under ``unbuilt:study:monte_carlo_400``.
+
+Review of the changed reference
+-------------------------------
+
+The reference and budget changes that followed the second review were read once more against the requirements and the plan. Five faults were shown, and the plan was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - row
+     - failing case
+     - fix
+     - covered by
+   * - R3-1
+     - ΔV_BE of the pnp_05v5 pair grows with current (63.0, 72.5 and 76.6 mV at 1, 10 and 15 µA at 27 °C), so a 10 µA core with a 7 kΩ resistor gave 0.68×, 1.14× and 1.59× at ss_cold, ss_hot and ff_hot in place of the Budget table's factors.
+     - The core runs at about 3 µA, the tables hold V_BE(I) of both PNPs at every corner, and the sizer solves the loop from them.
+     - Partly: ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.02 mV. The loop solution and the reference's current at the five corners within 3 % come with steps 3 (rows ``unbuilt:cell:ptat_reference`` and ``unbuilt:step:sizer``).
+   * - R3-2
+     - The second review's fix had replaced the named res_xhigh_po of the PTAT resistor with res_high_po.
+     - The core keeps res_xhigh_po (R1, and R2 for a PTAT voltage), and a voltage-to-current stage forces that voltage across R3 in res_high_po.
+     - Not built yet (step 3). The split case in ``make optest`` with the reference in place, row ``unbuilt:cell:ptat_reference``.
+   * - R3-3
+     - The sizer held NF + 2σ ≤ 15 dB while the bench also reports the estimate plus 2σ, so a block on the sizer's bound fails about half the time.
+     - The sizer holds predicted NF ≤ 15 dB - 4σ (about 13.5 dB).
+     - Not built yet (step 3, sizer). Row ``unbuilt:step:sizer``.
+   * - R3-4
+     - Three sampled benches of 40 runs each made about 45 CPU minutes with 0.8 µs runs, and CI reached about 60 minutes on two cores.
+     - The single-tone benches get a 100 ns short form, proved against the long form, and the budget was rebuilt at about 90 CPU minutes.
+     - Partly: CI prints the wall time of every step. The benches come with step 5.
+   * - R3-5
+     - The PTAT amplifier's inputs follow V_BE, about 0.61 V hot at a 3 µA core, where an nfet_01v8 input pair leaves its tail about 0.06 V.
+     - An nfet_01v8_lvt input pair, the supply sweep at ss_hot too, and every device of the core and both amplifiers held to 50 mV of V_DS - V_DS,sat.
+     - Not built yet (step 3). Row ``unbuilt:cell:ptat_reference``.

@@ -20,7 +20,7 @@ Values
      - One finger width for every nfet group, so that W changes by finger count only and the tables need one width.
    * - RF pair
      - L = 0.15 µm, 32 fingers (W = 64 µm) each
-     - 0.8 mA per device gives 12.5 µA/µm, where ``nenmix points`` reads gm/I_D = 12.5 /V at tt (10.4 at ss_hot, 13.8 at ss_cold), inside the budget's 10 to 14. V_DS,sat is 0.10 V at tt and 0.14 V at ss_hot, and f_T is 33 GHz at tt.
+     - 0.8 mA per device gives 12.5 µA/µm, where ``nenmix points`` reads gm/I_D = 12.5 /V at tt (10.4 at ss_hot, 13.8 at ss_cold), inside the budget's 10 to 14. V_DS,sat is 0.10 V at tt and 0.14 V at ss_hot, and f_T is 20 GHz at tt, with the overlap capacitances counted in C_gg (``doc/tables.rst``).
    * - LO quad
      - L = 0.15 µm, 40 fingers (W = 80 µm) each
      - W·L = 12 µm², inside the budget's 10 to 15 µm². At the LO crossing each device carries 0.4 mA (5 µA/µm, gm/I_D 16.2 at tt) with V_DS,sat of 0.07 V. L = 0.15 µm was preferred to 0.3 µm at the same area, because the halved current density keeps V_DS,sat of the conducting switch low at the LO peak, where the source node has risen by the LO lift (0.205 V at tt in ``make optest``).
@@ -63,60 +63,60 @@ Operating point
      - 133.9
      - pass
    * - ss_cold, 1.62 V
-     - 0.67×
-     - 1.085
-     - 1.291
-     - 0.544 / 0.754
+     - 0.70×
+     - 1.134
+     - 1.276
+     - 0.544 / 0.753
      - tail, crossing
-     - 174.7
+     - 173.0
      - pass
    * - ss_hot, 1.62 V
-     - 1.17×
-     - 1.871
-     - 1.006
-     - 0.533 / 0.722
+     - 1.12×
+     - 1.792
+     - 1.032
+     - 0.535 / 0.725
      - tail, crossing
-     - 79.0
+     - 82.7
      - pass
    * - ff_cold, 1.98 V
-     - 0.91×
-     - 1.413
-     - 1.655
-     - 0.566 / 0.785
+     - 0.93×
+     - 1.444
+     - 1.648
+     - 0.566 / 0.784
      - tail, crossing
-     - 167.2
+     - 166.2
      - pass
    * - ff_hot, 1.98 V
-     - 1.58×
-     - 2.461
-     - 1.368
-     - 0.556 / 0.750
+     - 1.50×
+     - 2.338
+     - 1.399
+     - 0.558 / 0.753
      - tail, crossing
-     - 61.6
+     - 66.5
      - pass
    * - ff_hot_1v62, 1.62 V
-     - 1.58×
-     - 2.458
-     - 1.009
-     - 0.533 / 0.722
+     - 1.50×
+     - 2.335
+     - 1.039
+     - 0.536 / 0.726
      - tail, crossing
-     - 59.8
+     - 64.7
      - pass
    * - ss_hot_split, 1.62 V
-     - 1.58×
-     - 2.510
-     - 0.796
-     - 0.520 / 0.677
-     - sw_2, LO peak
-     - -60.7
+     - 1.50×
+     - 2.386
+     - 0.837
+     - 0.523 / 0.693
+     - sw_1, LO peak
+     - -24.7
      - listed miss
 
-At ss_hot the conducting switch keeps 143 mV at the LO peak and the RF pair 117 mV at the crossing, so the tail binds at every sign-off corner. The last two cases come from the second review of the plan (``doc/design_review.rst``). ff_hot_1v62 passes. ss_hot_split fails and stays listed as ``miss:core_op:ss_hot_split`` in ``signoff/pending`` until the PTAT resistor is made of the loads' resistor type.
+The bias factors are the Budget table's. At ss_hot the conducting switch keeps 170 mV at the LO peak and the RF pair 121 mV at the crossing, so the tail binds at every sign-off corner. The last two cases come from the second review of the plan (``doc/design_review.rst``). ff_hot_1v62 passes. ss_hot_split puts the loads at their high corner under the 1.50× bias of a reference resistor of another type at its low corner. It fails and stays listed as ``miss:core_op:ss_hot_split`` in ``signoff/pending`` until the PTAT reference, whose voltage-to-current stage is made of the loads' resistor type, feeds the mirror.
 
 Known weak points
 -----------------
 
-The gain is not simulated yet. A hand estimate at ss_cold, (2/π)·g_m·R_L with g_m = 13.8 /V × 0.536 mA and R_L = 606 Ω, gives 9.1 dB before the coupling loss and the switching loss, short of the budget's 10 dB there and close to the 8 dB limit. Raising R_L to 650 Ω at tt would lower the IF node at ss_hot by about 0.11 V and take the conducting switch's margin from 143 mV to about 30 mV, so the load, the RF pair's gm/I_D and the headroom targets are left to the sizer, which holds every row at every corner.
+The gain is not simulated yet. A hand estimate at ss_cold, (2/π)·g_m·R_L with g_m = 13.8 /V × 0.56 mA (0.70× of 0.8 mA) and R_L = 606 Ω, gives 9.5 dB before the coupling loss and the switching loss, short of the budget's 10 dB there and close to the 8 dB limit. Raising R_L to 650 Ω at tt would lower the IF node at ss_hot by about 0.11 V and take the conducting switch's margin at the LO peak from 170 mV to about 60 mV, so the load, the RF pair's gm/I_D and the headroom targets are left to the sizer, which holds every row at every corner.
 
 Every device is written as one instance with ``m`` equal to its finger count. ngspice then draws one mismatch sample for all fingers of a device, with the spread of a single finger, so a mismatch run on the schematic overstates the mismatch. The extracted netlist has each finger as a device of its own.
 

@@ -1,0 +1,186 @@
+gm/ID tables
+============
+
+The sizer reads the process from tables of one unit finger, built by ``make tables`` (``nenmix gmid``) from the kit's models in ``libs.tech/combined/sky130.lib.spice``. One ngspice run is made per process and temperature corner (tt, ss, ff, sf and fs at -40, 27 and 125 °C), fifteen runs in all, each loading the models once and running in one thread. The runs go in parallel up to the core count (``-jobs``). The tables go to ``build/tables/``. The tables are not committed.
+
+Transistor tables
+-----------------
+
+Every transistor is swept at the layout's unit finger width (``unit_width`` of the sizing dict, 2.0 µm) with nf = 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 24 20 14
+
+   * - device
+     - L, µm
+     - V_GS
+     - V_DS
+     - V_SB
+   * - nfet_01v8
+     - 0.15, 0.30
+     - 0 to 1.8 V, 10 mV steps
+     - 0.2 and 0.9 V
+     - 0 to 1.0 V, 0.2 V steps
+   * - pfet_01v8
+     - 0.35
+     - 0 to 1.8 V, 10 mV steps
+     - 0.2 and 0.9 V
+     - 0
+
+One file is written per device, length and corner, 45 in all, for example ``nfet_01v8_l0p15_ss_m40.tsv``. Comment lines start with ``#`` and name the device, W, L, corner and model file. The first other line names the tab-separated columns. pfet voltages and currents are written as magnitudes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - column
+     - unit
+     - quantity
+   * - vgs, vds, vsb
+     - V
+     - bias of the point
+   * - id_w
+     - A/m
+     - drain current over W (numerically µA/µm)
+   * - gm_id
+     - 1/V
+     - g_m / I_D
+   * - gds_id
+     - 1/V
+     - g_ds / I_D
+   * - cgg_w
+     - F/m
+     - total gate capacitance over W, the model's cgg plus the overlap capacitances cgso, cgdo and cgbo
+   * - ft
+     - Hz
+     - g_m / (2π·C_gg)
+   * - sid_10meg_w
+     - A²/(Hz·m)
+     - drain noise current density over W at 10 MHz
+   * - sid_1g_w
+     - A²/(Hz·m)
+     - drain noise current density over W at 1 GHz
+
+The model's own cgg leaves out the overlap capacitances, so they are added. Without them f_T of the RF pair finger read 33 GHz at tt. With them it reads 19.8 GHz, and the gate admittance of an AC run agrees with the table's C_gg within 0.6 %.
+
+The noise columns come from a ``.noise`` run at every V_GS step. Each finger's drain current is copied by a current-controlled source into a shared noiseless node, and the per-device output noise of each finger is read at 10 MHz and 1 GHz. At 1 GHz the flicker part is negligible, so ``nenmix::gmid::gamma`` gives γ = S_id(1 GHz) / (4kT·g_m), and ``nenmix::gmid::flicker`` gives the flicker density at 10 MHz as the difference of the two columns. The noise runs cost little (the fifteen runs take about 24 s of CPU time in all), so they use the full 10 mV step.
+
+PNP tables
+----------
+
+The same runs write a V_BE table for both pnp_05v5 sizes (W0p68L0p68 and W3p40L3p40) at every corner, 30 files, for example ``pnp_05v5_w3p40_tt_27.tsv``. The emitter is fed from 0.1 to 100 µA at ten points a decade, with the collector and base at ground. The columns are ``ie`` in A and ``vbe`` in V. The PNP moves little with the process corner (at 25 µA and 27 °C the small device's V_BE spans 846.1 to 850.4 mV over the five corners), so temperature sets most of its spread. The PTAT loop is solved from these tables, because ΔV_BE of the pair grows with current (``doc/design_review.rst``, R3-1).
+
+Lookups
+-------
+
+``nenmix::gmid::point DEVICE LENGTH CORNER -vds V -vsb V`` with exactly one of ``-vgs``, ``-gm_id`` or ``-id_w`` returns every column at that point, and ``nenmix::gmid::lookup`` returns one column. The point is found on each of the (up to four) neighbouring V_DS and V_SB curves and then blended across V_SB and V_DS. Along V_GS and across the curves id_w, ft and both noise columns are interpolated in their logarithm and the other columns linearly. A gm/I_D is looked up on the strong-inversion side of its peak, where it falls with V_GS. A value outside the grid, a V_DS or V_SB outside the sweep, or a gm/I_D above the curve's peak stops the lookup with an error that names the quantity, its value and the table's range. ``nenmix::gmid::vbe SIZE CORNER CURRENT`` and ``delta_vbe`` interpolate V_BE in the logarithm of the current.
+
+Every device is looked up at its own V_DS and V_SB. The quad's source sits at 0.4 to 0.62 V and the PTAT amplifier's inputs near 0.9 V, which the V_SB range covers (``doc/design_review.rst``, DR-9).
+
+A loaded table is checked before use: its columns and grid must match the sweep, every value must be a number, and id_w, ft and the noise columns must be positive. A truncated or garbled file, or a missing corner, stops the lookup with the file's name.
+
+Checks against second simulations
+---------------------------------
+
+``tests/tables.test`` compares one point of each kind of column with a simulation that does not read the tables. The figures below are from ``make tables`` followed by ``tclsh tests/all.tcl -file tables.test`` on the committed sizing. Each test prints its figure as a ``compare`` line, and ``make test`` prints them all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 14 14 14
+
+   * - column
+     - second simulation
+     - table
+     - error
+     - limit
+   * - gm_id
+     - central difference of I_D over V_GS, RF pair finger off the grid (12.5 µA/µm, V_DS 0.25 V, V_SB 0.30 V, tt)
+     - 12.35 /V
+     - -0.90 %
+     - 3 %
+   * - id_w
+     - ``.op`` at the table's V_GS for the same point
+     - 12.5 A/m
+     - +1.46 %
+     - 3 %
+   * - gds_id
+     - central difference of I_D over V_DS
+     - 0.607 /V
+     - -1.61 %
+     - 3 %
+   * - cgg_w
+     - imaginary part of the gate admittance of an AC run at 100 MHz
+     - 1.217 nF/m
+     - -0.53 %
+     - 3 %
+   * - ft
+     - frequency where the AC current gain \|i_d/i_g\| falls to one
+     - 24.6 GHz
+     - +7.04 %
+     - 10 %
+   * - sid_10meg_w, sid_1g_w
+     - ``.noise`` of one device on the grid
+     - 6.19e-17, 5.27e-18 A²/(Hz·m)
+     - 0.00 %
+     - 2 %
+   * - pfet id_w, gm_id
+     - ``.op`` and central difference of one pfet_01v8 finger
+     - 0.0501 A/m, 16.46 /V
+     - 0.00 %, +0.09 %
+     - 3 %
+   * - gm_id (DR-9)
+     - central difference at V_SB 0.6 and 0.9 V, V_DS 0.45 V, 5 µA/µm
+     - 16.27, 16.34 /V
+     - -1.88 %, -1.88 %
+     - 2 %
+   * - vbe
+     - ``.op`` of each PNP at 3 µA, tt
+     - 0.77407, 0.70839 V
+     - -0.013, -0.001 mV
+     - 0.5 mV
+
+The f_T check sits on the grid at V_DS 0.9 V and V_GS 0.8 V, so its table figure differs from the RF pair's 19.8 GHz. The table's f_T is g_m/(2π·C_gg) from the operating point, while the AC run finds where the current gain falls to one, and the 7 % between them was not traced further. The noise second simulation uses the same noise model as the table runs, so its 0.00 % shows that the tables are read and scaled correctly, not that the model is right.
+
+A lookup at V_SB = 1.1 V fails and names V_SB (``tests/tables.test``, case tables-vsb-1.1).
+
+Known weak points
+-----------------
+
+V_DS is swept at two points only, so a lookup between 0.2 and 0.9 V is a straight line through two points of a curved characteristic. At V_DS = 0.45 V and a looked-up 5 µA/µm, a one-device ``.op`` at the looked-up V_GS carries 6.5 % and 6.2 % more current at V_SB 0.6 and 0.9 V, against a 3 % limit. It stands in ``signoff/pending`` as ``miss:tables:id_w_between_vds``. gm/I_D at the same points is within 2 %, at 1.88 %, with little margin.
+
+Figures
+-------
+
+``nenmix tablefigures`` prints the RF pair finger at its first-cut density at three corners. The run behind the table below was ``make tables`` on the committed sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 36
+
+   * - corner
+     - V_GS, V
+     - gm/I_D, 1/V
+     - f_T, GHz
+     - γ
+     - ΔV_BE at 1, 3, 10 µA, mV
+   * - tt, 27 °C
+     - 0.872
+     - 12.35
+     - 19.8
+     - 1.73
+     - 63.0, 65.7, 72.5
+   * - ss, -40 °C
+     - 0.944
+     - 13.78
+     - 21.8
+     - 1.73
+     - 49.5, 51.3, 56.2
+   * - ff, 125 °C
+     - 0.801
+     - 10.98
+     - 17.7
+     - 1.74
+     - 82.3, 86.5, 97.4
+
+The fifteen runs take about 6 to 15 s of wall time and 24 to 60 s of CPU time on eight cores, depending on the machine's load. ``make test`` prints the figure of its own run.

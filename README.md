@@ -2,7 +2,7 @@
 
 Nenmix sizes double-balanced Gilbert-cell downconversion mixers from equations and gm/ID tables, and builds the sized cell through schematic, layout, sign-off and characterisation. Its first product is an inductorless mixer on SKY130 for a 2.4 GHz sensor-link receiver with a 10 MHz low IF.
 
-The tool is a Tcl 8.6 package (`nenmix/`) with a command-line front end (`bin/nenmix`). It writes SPICE netlists and ngspice decks, draws the layout with Magic's SKY130 device generators, and hands the result to `signoff`. Python with numpy serves only the independent checks in `checks/`.
+The tool is a Tcl 8.6 package (`nenmix/`) with a command-line front end (`bin/nenmix`). It characterises the process into gm/ID tables, holds the hand equations of the mixer (`nenmix::equations`), writes SPICE netlists and ngspice decks, draws the layout with Magic's SKY130 device generators, and hands the result to `signoff`. Python with numpy serves only the independent checks in `checks/`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh clone, two commands do all the work.
 | `make` | the main job: sizing, schematic, layout, then `signoff run signoff/mixer.toml` |
 | `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test and the whole sign-off run; the last line is `N passed, N failed` |
 
-`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make netlist`, `make layout`, `make layoutcheck`, `make optest`.
+`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make netlist`, `make layout`, `make layoutcheck`, `make optest`, and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix tablefigures` prints the RF pair finger and the PNP pair from those tables, and `nenmix cut` cuts a small table for the tests.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
@@ -40,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 | `benches/` | ngspice decks |
 | `checks/` | the layout check |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
-| `tests/` | tcltest and pytest files, `cases/`, `fixtures/`, `faults/` |
-| `doc/` | design review, sizing notes |
+| `tests/` | tcltest and pytest files, `cases/` (test inputs the project writes, with the cut tables in `cases/gmid/`), `fixtures/`, `faults/` |
+| `doc/` | design review, first-cut sizing notes, the gm/ID tables (`tables.rst`) and the equations (`equations.rst`) |
 
 The specification is locked. `signoff/mixer.limits.toml` is an exact copy of the locked file, `signoff/pending` may only narrow the locked pending list, and `signoff run` compares both with the lock.
