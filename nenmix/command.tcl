@@ -35,8 +35,11 @@ proc nenmix::command::sizing {args} {
 proc nenmix::command::netlist {args} {
     set input [option args -sizing build/mixer.sizing.tcl]
     set output [option args -o build/netlist/mixer_core.spice]
+    set reference [option args -reference build/netlist/ptat_reference.spice]
     done $args
-    nenmix::netlist::write [nenmix::sizing::read $input] $output $input
+    set sizing [nenmix::sizing::read $input]
+    nenmix::netlist::write $sizing $output $input
+    nenmix::reference::write $sizing $reference $input
 }
 
 proc nenmix::command::gmid {args} {

@@ -7,7 +7,27 @@ namespace eval nenmix::sizing {
         load {model width length strips}
         bias {tail_ma mirror_fingers}
         headroom {tail_vds switch_source lo_amplitude margin}
+        reference {source cascode_bias pnp unit_resistor r1_units r2_units r3_strips pair pair_load sink
+            converter_pair converter_load output compensation startup_pull startup_sense startup_switch}
     }
+
+    # reference entries that hold a device; a count stands alone
+    variable reference_devices {
+        source {width length fingers}
+        cascode_bias {width length}
+        unit_resistor {model width length}
+        pair {width length fingers}
+        pair_load {width length}
+        sink {width length fingers}
+        converter_pair {width length fingers}
+        converter_load {width length}
+        output {width length fingers ratio}
+        compensation {width length fingers}
+        startup_pull {width length}
+        startup_sense {width length}
+        startup_switch {width length}
+    }
+    variable reference_counts {r1_units r2_units r3_strips}
 }
 
 # read a sizing dict and refuse one with a missing or non-numeric entry
@@ -30,6 +50,10 @@ proc nenmix::sizing::check {sizing {source sizing}} {
     dict for {group keys} $required {
         if {![dict exists $sizing $group]} {
             error "$source: $group is missing"
+        }
+        if {$group eq "reference"} {
+            reference $sizing $source
+            continue
         }
         if {[llength $keys] == 0} {
             number $sizing $group $source
@@ -66,4 +90,42 @@ proc nenmix::sizing::number {sizing path source} {
 # total width of a transistor group in um
 proc nenmix::sizing::width {sizing group} {
     expr {[dict get $sizing unit_width] * [dict get $sizing $group fingers]}
+}
+
+proc nenmix::sizing::reference {sizing source} {
+    variable reference_devices
+    variable reference_counts
+    set reference [dict get $sizing reference]
+    if {[catch {dict size $reference}]} {
+        error "$source: reference is not a dict"
+    }
+    dict for {entry keys} $reference_devices {
+        foreach key $keys {
+            if {![dict exists $reference $entry $key]} {
+                error "$source: reference $entry $key is missing"
+            }
+            if {$key ne "model"} {
+                number $sizing [list reference $entry $key] $source
+            }
+        }
+    }
+    foreach size {small large} {
+        if {![dict exists $reference pnp $size]} {
+            error "$source: reference pnp $size is missing"
+        }
+    }
+    set counts $reference_counts
+    foreach entry {source pair sink converter_pair output compensation} {
+        lappend counts [list $entry fingers]
+    }
+    lappend counts {output ratio}
+    foreach path $counts {
+        if {![dict exists $reference {*}$path]} {
+            error "$source: reference [join $path { }] is missing"
+        }
+        set count [dict get $reference {*}$path]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$source: reference [join $path { }] must be a whole number of at least 1, not '$count'"
+        }
+    }
 }
