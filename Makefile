@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 
-.PHONY: all sizing tables netlist layout layoutcheck optest signoff python test clean
+.PHONY: all sizing tables netlist layout layoutcheck optest ptattest signoff python test clean
 
 all: signoff
 
@@ -14,19 +14,25 @@ tables: build/tables/tables.txt
 build/tables/tables.txt: build/mixer.sizing.tcl nenmix/gmid.tcl nenmix/spice.tcl
 	$(NENMIX) gmid
 
-netlist: build/netlist/mixer_core.spice
-build/netlist/mixer_core.spice: build/mixer.sizing.tcl nenmix/netlist.tcl
+netlist: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice
+build/netlist/mixer_core.spice build/netlist/ptat_reference.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/reference.tcl
 	$(NENMIX) netlist
 
-layout: build/gds/mixer_core.gds
-build/gds/mixer_core.gds: build/mixer.sizing.tcl nenmix/layout.tcl
+layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds
+build/gds/mixer_core.gds build/gds/ptat_reference.gds &: build/mixer.sizing.tcl nenmix/layout.tcl nenmix/reference_layout.tcl
 	$(NENMIX) layout
 
 layoutcheck: build/gds/mixer_core.gds
 	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer_core.gds
 
-optest: build/netlist/mixer_core.spice
+optest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice
 	$(NENMIX) optest
+
+# the reference on its schematic and on Magic's extraction through signoff
+ptattest: build/netlist/ptat_reference.spice build/gds/ptat_reference.gds build/tables/tables.txt
+	$(NENMIX) ptattest -view schematic
+	signoff extract signoff/mixer.toml ptat_reference
+	$(NENMIX) ptattest -view extracted
 
 signoff: netlist layout
 	signoff run signoff/mixer.toml

@@ -45,8 +45,8 @@ namespace eval nenmix::layout {
     variable prologue {units internal
 snap internal
 drc off
-cellname create mixer_core
-load mixer_core
+cellname create @cell@
+load @cell@
 box values 0 0 0 0
 box position 1um 1um
 set perum [lindex [box values] 0]
@@ -702,17 +702,21 @@ proc nenmix::layout::core {sizing} {
 }
 
 proc nenmix::layout::magic_script {sizing gds} {
+    wrap mixer_core [dict get [core $sizing] script] $gds
+}
+
+# the prologue, the body and the gds write, stopping at the first error
+proc nenmix::layout::wrap {cell body gds} {
     variable prologue
-    set core [core $sizing]
-    set lines [list $prologue "if \{\[catch \{"]
-    foreach line [dict get $core script] {
+    set lines [list [string map [list @cell@ $cell] $prologue] "if \{\[catch \{"]
+    foreach line $body {
         lappend lines "    $line"
     }
     lappend lines \
         "    select top cell" \
         "    gds write [list $gds]" \
         "\} message\]\} \{" \
-        {    puts stderr "mixer_core: $message"} \
+        "    puts stderr \"$cell: \$message\"" \
         {    exit 1} \
         "\}" \
         "exit 0"
@@ -720,6 +724,11 @@ proc nenmix::layout::magic_script {sizing gds} {
 }
 
 proc nenmix::layout::build {sizing gds} {
+    run mixer_core [magic_script $sizing [file normalize $gds]] $gds
+}
+
+# run a Magic script for one cell in build/layout, where its log is kept
+proc nenmix::layout::run {cell text gds} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -729,13 +738,13 @@ proc nenmix::layout::build {sizing gds} {
     set gds [file normalize $gds]
     file mkdir $folder [file dirname $gds]
     file delete -force $gds
-    set path [file join $folder mixer_core.tcl]
+    set path [file join $folder $cell.tcl]
     set channel [open $path w]
-    puts -nonewline $channel [magic_script $sizing $gds]
+    puts -nonewline $channel $text
     close $channel
 
-    set log [file join $folder magic.log]
-    set errors [file join $folder magic.err]
+    set log [file join $folder $cell.log]
+    set errors [file join $folder $cell.err]
     set here [pwd]
     cd $folder
     set status [catch {
@@ -756,6 +765,9 @@ proc nenmix::layout::build {sizing gds} {
 proc nenmix::command::layout {args} {
     set input [option args -sizing build/mixer.sizing.tcl]
     set output [option args -o build/gds/mixer_core.gds]
+    set reference [option args -reference build/gds/ptat_reference.gds]
     done $args
-    nenmix::layout::build [nenmix::sizing::read $input] $output
+    set sizing [nenmix::sizing::read $input]
+    nenmix::layout::build $sizing $output
+    nenmix::reference_layout::build $sizing $reference
 }
