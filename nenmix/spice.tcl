@@ -48,8 +48,9 @@ proc nenmix::spice::section {path name} {
     error "$path has no section $name"
 }
 
-# the kit pairs passive corners with tt only, so they are swapped into the section
-proc nenmix::spice::models {process passives} {
+# the kit pairs passive corners with tt only, so they are swapped into the section; a split
+# gives single parameters of the passive file, named in full, the values of another corner
+proc nenmix::spice::models {process passives {split {}}} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -68,7 +69,37 @@ proc nenmix::spice::models {process passives} {
         set text [string map [list res_nom res_$passives cap_nom cap_$passives] $text]
         set text [string map [list res_typical__cap_typical res_${passives}__cap_$passives] $text]
     }
-    split $text \n
+    set lines [split $text \n]
+    if {[dict size $split]} {
+        set lines [apart $lines $passives $split]
+    }
+    return $lines
+}
+
+# the passive parameter file written into the deck, with the split parameters from their own corner
+proc nenmix::spice::apart {lines passives split} {
+    set corner [expr {$passives eq "nominal" ? "nom" : $passives}]
+    set index [lsearch -regexp $lines "^\\.include .*/parameters_res_$corner\\.spice\$"]
+    if {$index < 0} {
+        error "the models include no parameters_res_$corner.spice to split"
+    }
+    set path [lindex [lindex $lines $index] 1]
+    set cards [split [slurp $path] \n]
+    dict for {name other} $split {
+        if {$other ni {nominal high low}} {
+            error "passive corner is nominal, high or low, not $other"
+        }
+        set other [expr {$other eq "nominal" ? "nom" : $other}]
+        set source [file join [file dirname $path] parameters_res_$other.spice]
+        set pattern "^\\.param\\s+$name\\s*="
+        set found [lsearch -regexp -inline [split [slurp $source] \n] $pattern]
+        set place [lsearch -regexp $cards $pattern]
+        if {$found eq "" || $place < 0} {
+            error "no parameter $name in $path and $source"
+        }
+        lset cards $place $found
+    }
+    lreplace $lines $index $index {*}$cards
 }
 
 # sh reports the child's cpu time, which ngspice does not print in an openmp build
