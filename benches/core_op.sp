@@ -3,21 +3,22 @@
 vvdd VDD 0 dc {vdd}
 xdut VDD 0 RFP RFN LOP LON IFP IFN BIAS mixer_core
 
-* tail mirror input, its drain held at the tail's drain voltage as the replica bias will hold it
-ibias 0 mirror_drain dc {1m*tail_ma*bias_factor*mirror_fingers/tail_fingers}
+* tail mirror input fed by the reference, its drain held at the tail's drain voltage as the replica bias will hold it
+xref VDD 0 reference_out ptat_reference
+vreference reference_out mirror_drain dc 0
 xmirror mirror_drain BIAS 0 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={tail_length} nf=1 m={mirror_fingers}
 vmirror_target mirror_target 0 dc {tail_vds}
 ebias BIAS 0 mirror_drain mirror_target 1000
 
-* rf gate common mode from a replica of one rf pair device
-irf_replica 0 rf_cm dc {1m*tail_ma*bias_factor/2}
+* rf gate common mode from a replica of one rf pair device at the reference's share
+frf_replica 0 rf_cm vreference {tail_fingers/(2*mirror_fingers)}
 xrf_replica rf_cm rf_cm rf_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={rf_length} nf=1 m={rf_fingers}
 vrf_source rf_source 0 dc {tail_vds}
 vrfp RFP rf_cm dc 0
 vrfn RFN rf_cm dc 0
 
 * lo common mode from a replica of one quad device, the offset set by vstate
-ilo_replica 0 lo_cm dc {1m*tail_ma*bias_factor/4}
+flo_replica 0 lo_cm vreference {tail_fingers/(4*mirror_fingers)}
 xlo_replica lo_cm lo_cm lo_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={quad_length} nf=1 m={quad_fingers}
 vlo_source lo_source 0 dc {switch_source}
 vstate state 0 dc 0
@@ -50,8 +51,10 @@ foreach level -1 0 1
   let v_rf_$state = v(RFP)
   let v_bias_$state = v(BIAS)
   let idd_ma_$state = -1000*i(vvdd)
+  let itail_ma_$state = 1000*@m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
+  let iref_ua_$state = 1e6*i(vreference)
   print v_ifp_$state v_ifn_$state v_switch_p_$state v_switch_n_$state v_tail_$state
-  print v_lop_$state v_lon_$state v_rf_$state v_bias_$state idd_ma_$state
+  print v_lop_$state v_lon_$state v_rf_$state v_bias_$state idd_ma_$state itail_ma_$state iref_ua_$state
 
   * control variables hold no arithmetic, so the count goes through a vector
   let index = $index + 1

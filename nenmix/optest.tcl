@@ -4,29 +4,30 @@ namespace eval nenmix::optest {
     variable nodes {v_ifp v_ifn v_switch_p v_switch_n v_tail v_lop v_lon v_rf v_bias idd_ma}
     variable deck benches/core_op.sp
 
-    # Bias factors of the plan's budget. The last two are crossings: fast and hot at the lowest
-    # supply, and high loads under a bias that rests on a resistor of another type at its low
-    # corner, which the bench's scaled current stands for until the reference cell feeds the mirror.
+    # the sign-off corners, the fast-hot crossing at the lowest supply, and the two resistor
+    # types at opposite corners
     variable cases {
-        tt           {process tt temp 27  vdd 1.80 passives nominal factor 1.00}
-        ss_cold      {process ss temp -40 vdd 1.62 passives high    factor 0.70}
-        ss_hot       {process ss temp 125 vdd 1.62 passives high    factor 1.12}
-        ff_cold      {process ff temp -40 vdd 1.98 passives low     factor 0.93}
-        ff_hot       {process ff temp 125 vdd 1.98 passives low     factor 1.50}
-        ff_hot_1v62  {process ff temp 125 vdd 1.62 passives low     factor 1.50}
-        ss_hot_split {process ss temp 125 vdd 1.62 passives high    factor 1.50}
+        tt            {process tt temp 27  vdd 1.80 passives nominal}
+        ss_cold       {process ss temp -40 vdd 1.62 passives high}
+        ss_hot        {process ss temp 125 vdd 1.62 passives high}
+        ff_cold       {process ff temp -40 vdd 1.98 passives low}
+        ff_hot        {process ff temp 125 vdd 1.98 passives low}
+        ff_hot_1v62   {process ff temp 125 vdd 1.62 passives low}
+        ss_hot_split  {process ss temp 125 vdd 1.62 passives high split {sw_sky130_fd_pr__res_xhigh_po_rs low}}
+        ss_cold_split {process ss temp -40 vdd 1.62 passives high split {sw_sky130_fd_pr__res_high_po_rs low}}
     }
 }
 
-proc nenmix::optest::header {name sizing netlist} {
+proc nenmix::optest::header {name sizing netlist reference} {
     variable cases
     variable deck
     set corner [dict get $cases $name]
+    set split [expr {[dict exists $corner split] ? [dict get $corner split] : {}}]
     set lines [list "* core_op at $name"]
-    lappend lines {*}[nenmix::spice::models [dict get $corner process] [dict get $corner passives]]
+    lappend lines {*}[nenmix::spice::models [dict get $corner process] [dict get $corner passives] $split]
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines {*}[nenmix::spice::parameters $sizing] ".param bias_factor=[dict get $corner factor]"
-    lappend lines ".include \"[file normalize $netlist]\""
+    lappend lines {*}[nenmix::spice::parameters $sizing]
+    lappend lines ".include \"[file normalize $netlist]\"" ".include \"[file normalize $reference]\""
     lappend lines ".include \"[file normalize [file join $nenmix::home $deck]]\""
     lappend lines .end
     return "[join $lines \n]\n"
@@ -108,14 +109,17 @@ proc nenmix::optest::table {rows times} {
 proc nenmix::command::optest {args} {
     set source [option args -sizing build/mixer.sizing.tcl]
     set netlist [option args -netlist build/netlist/mixer_core.spice]
+    set reference [option args -reference build/netlist/ptat_reference.spice]
     set output [option args -o build/optest]
     set pending [option args -pending signoff/pending]
     set only [option args -only ""]
     done $args
 
     set sizing [nenmix::sizing::read $source]
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing"
+    foreach path [list $netlist $reference] {
+        if {![file readable $path]} {
+            error "netlist $path is missing"
+        }
     }
     set deck [file join $nenmix::home $nenmix::optest::deck]
     if {![file readable $deck]} {
@@ -138,7 +142,7 @@ proc nenmix::command::optest {args} {
         set folder [file join $output $name]
         file mkdir $folder
         set channel [open [file join $folder core_op.sp] w]
-        puts -nonewline $channel [nenmix::optest::header $name $sizing $netlist]
+        puts -nonewline $channel [nenmix::optest::header $name $sizing $netlist $reference]
         close $channel
         if {[catch {
             lassign [nenmix::spice::simulate $folder core_op.sp] text seconds

@@ -14,6 +14,8 @@ file mkdir $scratch
 set sizing [nenmix::sizing::read [file join $root design first_cut.sizing.tcl]]
 set netlist [file join $scratch mixer_core.spice]
 nenmix::netlist::write $sizing $netlist
+set reference [file join $scratch ptat_reference.spice]
+nenmix::reference::write $sizing $reference
 
 proc captured {name} {
     nenmix::spice::slurp [file join $::cases $name]
@@ -132,11 +134,13 @@ test optest-header-4 {every include is a whole path to a file} -body {
         [lmap line $lines {expr {[file pathtype [lindex $line 1]] eq "absolute" && [file exists [lindex $line 1]]}}] 1]
 } -result {13 {}}
 
-test optest-header-5 {the case sets temperature, supply and bias factor} -body {
-    set text [split [nenmix::optest::header ff_hot_1v62 $sizing mixer_core.spice] \n]
+test optest-header-5 {the case sets temperature and supply, and a split takes one sheet resistance from the other corner} -body {
+    set text [split [nenmix::optest::header ss_hot_split $sizing mixer_core.spice ptat_reference.spice] \n]
     list [lsearch -inline $text .temp*] [lsearch -inline $text ".param vdd=*"] \
-        [lsearch -inline $text ".param bias_factor=*"] [llength [lsearch -all $text *res_low__cap_low*]]
-} -result {{.temp 125} {.param vdd=1.62} {.param bias_factor=1.50} 2}
+        [regexp {corner_factor\*-300\.0} [lsearch -inline $text "*sw_sky130_fd_pr__res_xhigh_po_rs *"]] \
+        [regexp {corner_factor\*45\.0} [lsearch -inline $text "*sw_sky130_fd_pr__res_high_po_rs *"]] \
+        [llength [lsearch -all $text *ptat_reference.spice*]]
+} -result {{.temp 125} {.param vdd=1.62} 1 1 1}
 
 test optest-cpu-1 {cpu time is the children's user and system time} -body {
     nenmix::spice::cpu "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
@@ -176,7 +180,7 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
     set folder [file join $scratch tt]
     file mkdir $folder
     set channel [open [file join $folder core_op.sp] w]
-    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist]
+    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist $reference]
     close $channel
     set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
     foreach name {margin_rf_p_cross v_switch_p_cross v_rf_cross v_tail_cross} {
@@ -215,23 +219,29 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
 } -result {1 1 1}
 
 # ngspice: supply current and IF node of the tt case against the bias and the load resistance from the model equation
-test optest-ngspice-2 {I(VDD) and the IF node follow from the tail current and the load} -body {
+test optest-ngspice-2 {the tail copies the reference, and the IF node and I(VDD) follow from the tail current and the load} -body {
     set folder [file join $scratch tt_stack]
     file mkdir $folder
     set channel [open [file join $folder core_op.sp] w]
-    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist]
+    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist $reference]
     close $channel
     set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
     set idd [nenmix::spice::value $values idd_ma_cross]
+    set tail [nenmix::spice::value $values itail_ma_cross]
+    set iref [nenmix::spice::value $values iref_ua_cross]
     set ifp [nenmix::spice::value $values v_ifp_cross]
 
     # one res_high_po strip of 2.85 um is 345.8/(w+0.156) + 325*(l+0.247)/w ohm at the model's tnom
     set width [dict get $sizing load width]
     set strip [expr {345.8 / ($width + 0.1558) + 325.0 * ([dict get $sizing load length] + 0.247) / $width}]
     set load [expr {$strip / [dict get $sizing load strips]}]
-    set expected [expr {1.8 - 0.5e-3 * $idd * $load}]
-    list [expr {abs($idd / [dict get $sizing bias tail_ma] - 1) < 0.03}] [expr {abs($ifp - $expected) < 0.01}]
-} -result {1 1}
+    set expected [expr {1.8 - 0.5 * $tail * 1e-3 * $load}]
+    set copied [expr {1e-3 * $iref * [dict get $sizing tail fingers] / [dict get $sizing bias mirror_fingers]}]
+
+    # the reference draws its output and about 34 uA of its own
+    list [expr {abs($tail / $copied - 1) < 0.03}] [expr {abs($ifp - $expected) < 0.01}] \
+        [expr {$idd - $tail > 1e-3 * $iref && $idd - $tail < 1e-3 * $iref + 0.05}]
+} -result {1 1 1}
 
 cd $start
 ::tcltest::cleanupTests
