@@ -54,7 +54,7 @@ First review
      - serious
      - In the ΔV_BE loop both branches stand as tall as the small PNP's V_BE (0.90 V at -40 °C), and a self-biased NMOS loop needs about 1.71 V at ss_cold, more than 1.62 V.
      - An NMOS-input amplifier holds the emitters equal and drives the PMOS sources, so a branch needs about 1.05 V. A start-up branch stays.
-     - Not built yet (step 3, PTAT reference): supply sweep from 1.4 to 1.98 V at ss_cold and ff_hot, and supply ramps of 1 µs and 100 µs at every corner.
+     - ``make ptattest`` on the schematic and the extracted netlist (``doc/ptat_reference.rst``): rows supply and margin at ss_cold, ss_hot and ff_hot (current at 1.62 V within 0.9 % of that at 1.98 V, least margin 63.5 mV), rows ramp and startup for ramps of 1 µs and 100 µs at the five sign-off corners, and the planted fault ``startup_sense_off``, which must fail the ramps.
    * - DR-9
      - moderate
      - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
@@ -77,7 +77,7 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - R2-1
      - The loads are res_high_po and the PTAT resistor was to be res_xhigh_po. The kit gives the two their own sheet resistance, corner offsets (+45/-48 Ω of 325 Ω/sq against ±300 Ω of 2000 Ω/sq) and Monte Carlo draws, while every sign-off corner moves both the same way. With loads high and the PTAT resistor low at ss_hot the bias is 1.58× in place of 1.17×, and the conducting switch at the LO peak keeps -60.7 mV of V_DS - V_DS,sat (``make optest``, case ss_hot_split). With the PTAT resistor high and the loads low at ss_cold the gain falls by about 2.6 dB (hand estimate, not simulated).
      - I·R_L must rest on ratios of like resistors. The first fix made the PTAT resistor res_high_po. After R3-2 the core keeps res_xhigh_po and a voltage-to-current stage forces its PTAT voltage across a res_high_po resistor in strips of the loads' width.
-     - Not built yet (step 3, PTAT reference). The rule stands in the row ``unbuilt:cell:ptat_reference``. ss_hot_split stays in ``make optest`` at 1.50× bias as the listed miss ``miss:core_op:ss_hot_split`` (-24.7 mV at the conducting switch at the LO peak), until the reference is in place.
+     - ``make optest``, cases ss_hot_split and ss_cold_split with the reference feeding the mirror (82.3 and 163.2 mV, both at the tail; the conducting switch keeps 167 mV at the LO peak where the scaled ideal current had left -24.7 mV), and ``make ptattest`` rows split (I·R_L of a load strip within 2.4 % of the unsplit corner).
    * - R2-2
      - Fast and hot at 1.62 V with low resistors carries the highest bias (1.50× in the Budget table), while the sizer and the sign-off corners see ff_hot only at 1.98 V, and the crossing runs judge no row.
      - The sizer is to hold ff at 125 °C and 1.62 V with low resistors as a sixth corner, and conversion_gain, iip3 and noise_figure are to run there against the limits.
@@ -107,11 +107,11 @@ The reference and budget changes that followed the second review were read once 
    * - R3-1
      - ΔV_BE of the pnp_05v5 pair grows with current (63.0, 72.5 and 76.6 mV at 1, 10 and 15 µA at 27 °C), so a 10 µA core with a 7 kΩ resistor gave 0.68×, 1.14× and 1.59× at ss_cold, ss_hot and ff_hot in place of the Budget table's factors.
      - The core runs at about 3 µA, the tables hold V_BE(I) of both PNPs at every corner, and the sizer solves the loop from them.
-     - Partly: ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.02 mV. The loop solution and the reference's current at the five corners within 3 % come with steps 3 (rows ``unbuilt:cell:ptat_reference`` and ``unbuilt:step:sizer``).
+     - ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.02 mV. ``make ptattest`` rows current hold the reference's output at the five sign-off corners and ff_hot_1v62 within 3 % of the loop solved from those tables (``nenmix::reference::solve``, at most 0.87 % apart). The sizer's use of the solution comes with step 3 (row ``unbuilt:step:sizer``).
    * - R3-2
      - The second review's fix had replaced the named res_xhigh_po of the PTAT resistor with res_high_po.
      - The core keeps res_xhigh_po (R1, and R2 for a PTAT voltage), and a voltage-to-current stage forces that voltage across R3 in res_high_po.
-     - Not built yet (step 3). The split case in ``make optest`` with the reference in place, row ``unbuilt:cell:ptat_reference``.
+     - As R2-1: ``make optest`` cases ss_hot_split and ss_cold_split, and ``make ptattest`` rows split on both netlists.
    * - R3-3
      - The sizer held NF + 2σ ≤ 15 dB while the bench also reports the estimate plus 2σ, so a block on the sizer's bound fails about half the time.
      - The sizer holds predicted NF ≤ 15 dB - 4σ (about 13.5 dB).
@@ -123,4 +123,4 @@ The reference and budget changes that followed the second review were read once 
    * - R3-5
      - The PTAT amplifier's inputs follow V_BE, about 0.61 V hot at a 3 µA core, where an nfet_01v8 input pair leaves its tail about 0.06 V.
      - An nfet_01v8_lvt input pair, the supply sweep at ss_hot too, and every device of the core and both amplifiers held to 50 mV of V_DS - V_DS,sat.
-     - Not built yet (step 3). Row ``unbuilt:cell:ptat_reference``.
+     - ``make ptattest`` rows margin at ss_cold, ss_hot and ff_hot at 1.62 V over every transistor but the start-up branch and the gate capacitors, on both netlists. The core amplifier's tail binds at ss_hot with 63.5 mV.

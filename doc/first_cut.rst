@@ -3,7 +3,7 @@ First-cut sizing of mixer_core
 
 The first cut of ``mixer_core`` was sized from the budget of the plan, before the gm/ID tables and the sizer exist. Its values are one Tcl dict, ``design/first_cut.sizing.tcl``, which ``nenmix sizing`` copies to ``build/mixer.sizing.tcl``, where the sizer will write later. The schematic writer, the layout generator and the benches read only that dict.
 
-Every figure below comes from ngspice 45 on the schematic with ``libs.tech/combined/sky130.lib.spice``, from two commands. ``nenmix points -case CASE`` biases one unit finger of each group at its first-cut current density and drain voltage and one load strip (``design/unit_points.sp``), at the models, passives and temperature of the case but at the nominal current. ``make optest`` runs ``benches/core_op.sp`` on the whole core at the cases below with the bias current scaled by the PTAT factor of each case. The figures were taken with the dict as committed with this note.
+Every figure below comes from ngspice 45 on the schematic with ``libs.tech/combined/sky130.lib.spice``, from two commands. ``nenmix points -case CASE`` biases one unit finger of each group at its first-cut current density and drain voltage and one load strip (``design/unit_points.sp``), at the models, passives and temperature of the case but at the nominal current. ``make optest`` runs ``benches/core_op.sp`` on the whole core at the cases below, with the bias from the PTAT reference. The figures were taken with the dict as committed with this note.
 
 Values
 ------
@@ -40,14 +40,15 @@ Values
 Operating point
 ---------------
 
-``make optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The tail current comes from an ideal reference into the mirror input, whose drain a bench servo holds at the tail V_DS target, and the RF and LO common modes come from diode-connected replicas of one RF device and one quad device carrying the ideal branch currents.
+``make optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The tail current comes from ``ptat_reference`` (``doc/ptat_reference.rst``) into the mirror input, whose drain a bench servo holds at the tail V_DS target. The RF and LO common modes come from diode-connected replicas of one RF device and one quad device, fed by bench current sources that copy the reference's output at the branch ratios. I(VDD) holds the core, the reference and its output, but not the replicas.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 14 12 12 12 10
+   :widths: 16 9 9 9 9 14 12 10 10
 
    * - case
-     - bias
+     - I_REF, µA
+     - tail, mA
      - I(VDD), mA
      - IF, V
      - switch source at crossing / peak, V
@@ -55,68 +56,84 @@ Operating point
      - margin, mV
      - verdict
    * - tt, 1.80 V
-     - 1.00×
-     - 1.584
-     - 1.365
-     - 0.551 / 0.756
+     - 59.3
+     - 1.567
+     - 1.661
+     - 1.370
+     - 0.552 / 0.756
      - tail, crossing
-     - 133.9
+     - 134.5
      - pass
    * - ss_cold, 1.62 V
-     - 0.70×
-     - 1.134
-     - 1.276
+     - 41.1
+     - 1.110
+     - 1.174
+     - 1.283
      - 0.544 / 0.753
      - tail, crossing
-     - 173.0
+     - 173.8
      - pass
    * - ss_hot, 1.62 V
-     - 1.12×
-     - 1.792
-     - 1.032
-     - 0.535 / 0.725
+     - 65.9
+     - 1.759
+     - 1.863
+     - 1.042
+     - 0.535 / 0.726
      - tail, crossing
-     - 82.7
+     - 84.3
      - pass
    * - ff_cold, 1.98 V
-     - 0.93×
-     - 1.444
-     - 1.648
+     - 55.3
+     - 1.430
+     - 1.518
+     - 1.652
      - 0.566 / 0.784
      - tail, crossing
-     - 166.2
+     - 166.6
      - pass
    * - ff_hot, 1.98 V
-     - 1.50×
-     - 2.338
-     - 1.399
+     - 89.7
+     - 2.329
+     - 2.472
+     - 1.401
      - 0.558 / 0.753
      - tail, crossing
-     - 66.5
+     - 66.9
      - pass
    * - ff_hot_1v62, 1.62 V
-     - 1.50×
-     - 2.335
-     - 1.039
+     - 89.1
+     - 2.312
+     - 2.453
+     - 1.045
      - 0.536 / 0.726
      - tail, crossing
-     - 64.7
+     - 65.6
      - pass
    * - ss_hot_split, 1.62 V
-     - 1.50×
-     - 2.386
-     - 0.837
-     - 0.523 / 0.693
-     - sw_1, LO peak
-     - -24.7
-     - listed miss
+     - 67.5
+     - 1.801
+     - 1.915
+     - 1.029
+     - 0.535 / 0.725
+     - tail, crossing
+     - 82.3
+     - pass
+   * - ss_cold_split, 1.62 V
+     - 53.0
+     - 1.427
+     - 1.506
+     - 1.284
+     - 0.543 / 0.751
+     - tail, crossing
+     - 163.2
+     - pass
 
-The bias factors are the Budget table's. At ss_hot the conducting switch keeps 170 mV at the LO peak and the RF pair 121 mV at the crossing, so the tail binds at every sign-off corner. The last two cases come from the second review of the plan (``doc/design_review.rst``). ff_hot_1v62 passes. ss_hot_split puts the loads at their high corner under the 1.50× bias of a reference resistor of another type at its low corner. It fails and stays listed as ``miss:core_op:ss_hot_split`` in ``signoff/pending`` until the PTAT reference, whose voltage-to-current stage is made of the loads' resistor type, feeds the mirror.
+The figures are from ``make optest`` with the committed sizing. At ss_hot the conducting switch keeps 181 mV at the LO peak and the RF pair 122 mV at the crossing, so the tail binds at every corner. The last three cases come from the reviews of the plan (``doc/design_review.rst``). The split cases set the kit's sheet resistance of res_xhigh_po and res_high_po at opposite corners. At ss_hot_split the reference's current rises 2.4 % over ss_hot, and the loads rise with res_high_po, while the conducting switch keeps 167 mV at the LO peak. With the scaled ideal current that stood in before the reference was built, the same split left -24.7 mV at the LO peak.
 
 Known weak points
 -----------------
 
-The gain is not simulated yet. A hand estimate at ss_cold, (2/π)·g_m·R_L with g_m = 13.8 /V × 0.56 mA (0.70× of 0.8 mA) and R_L = 606 Ω, gives 9.5 dB before the coupling loss and the switching loss, short of the budget's 10 dB there and close to the 8 dB limit. Raising R_L to 650 Ω at tt would lower the IF node at ss_hot by about 0.11 V and take the conducting switch's margin at the LO peak from 170 mV to about 60 mV, so the load, the RF pair's gm/I_D and the headroom targets are left to the sizer, which holds every row at every corner.
+The gain is not simulated yet. A hand estimate at ss_cold, (2/π)·g_m·R_L with g_m = 13.8 /V × 0.56 mA (0.70× of 0.8 mA) and R_L = 606 Ω, gives 9.5 dB before the coupling loss and the switching loss, short of the budget's 10 dB there and close to the 8 dB limit. Raising R_L to 650 Ω at tt would lower the IF node at ss_hot by about 0.11 V and take the conducting switch's margin at the LO peak from 181 mV to about 70 mV, so the load, the RF pair's gm/I_D and the headroom targets are left to the sizer, which holds every row at every corner.
 
 Every device is written as one instance with ``m`` equal to its finger count. ngspice then draws one mismatch sample for all fingers of a device, with the spread of a single finger, so a mismatch run on the schematic overstates the mismatch. The extracted netlist has each finger as a device of its own.
 

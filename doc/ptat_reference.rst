@@ -1,0 +1,202 @@
+PTAT reference
+==============
+
+``ptat_reference`` delivers the current that feeds the tail mirror input of the mixer. Its output current is ΔV_BE·(R2/R1)·k/R3, where ΔV_BE is the difference of the base-emitter voltages of two pnp_05v5 devices at equal current, R1 and R2 are res_xhigh_po, R3 is res_high_po in strips of the loads' width, and k is the output mirror ratio. The product of the output current and a load strip then rests on ΔV_BE and two ratios of like resistors, so the mixer's I·R_L follows temperature and does not move when the two resistor types spread apart (``doc/design_review.rst``, R2-1 and R3-2). The cell is written by ``nenmix netlist`` and drawn by ``nenmix layout`` from the ``reference`` group of the sizing dict.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - port
+     - direction
+     - description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground, the only net that taps the substrate
+   * - IREF
+     - out
+     - reference current, sourced into the tail mirror input, whose drain the mixer holds near the tail's V_DS
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - part
+     - devices
+     - function
+   * - core
+     - xq_small (W0p68L0p68), xq_large (W3p40L3p40), R1 (r1_units of res_xhigh_po_1p41)
+     - The amplifier holds the two emitters equal, so ΔV_BE appears across R1 and sets the core current, about 2.8 µA at tt.
+   * - current sources
+     - xsource_a/b/c, pfet_01v8 L 0.35 µm, with cascodes xcascode_a/b/c
+     - Three equal copies feed the small emitter, R1 and R2. The cascodes, biased from the long diode xcascode_bias, hold the three drains at one voltage, so the copy into R2 does not see the 0.4 to 0.6 V lower drain of the PTAT node. Without them the copy read 2.5 % (hot) to 10 % (cold) high.
+   * - core amplifier
+     - xpair_a/b (nfet_01v8_lvt), xpair_load_a/b, xtail, xsink_bias, xamplifier_bias
+     - A one-stage amplifier whose output drives the source gates. Its inputs follow V_BE down to 0.62 V at 125 °C, so the pair is low-threshold (R3-5). Each half carries the current of one source finger and its load is a source finger, so the mirror node and the output sit at the same voltage and the systematic offset stays under 0.2 mV.
+   * - PTAT voltage
+     - R2 (r2_units of the same res_xhigh_po unit)
+     - V_PTAT = ΔV_BE·R2/R1, about 0.29 V at tt.
+   * - voltage-to-current stage
+     - xconverter_a/b (pfet_01v8 pair), xconverter_load_a/b, xconverter_bias, xoutput_sense, xoutput, R3
+     - The pair forces V_PTAT across R3 through xoutput_sense, and xoutput carries ratio times that current to IREF.
+   * - compensation
+     - xcompensation_core, xcompensation_converter (pfet_01v8 gate capacitors to VDD)
+     - The dominant pole of each loop sits at the amplifier output.
+   * - start-up
+     - xstartup_pull (pfet, W 0.5 µm, L 20 µm), xstartup_sense, xstartup
+     - While the small emitter is low, the weak pull-up turns xstartup on, which pulls the source gates down. Once the core conducts, xstartup_sense holds the switch off.
+
+Every branch draws from VDD and is counted in the cell's supply current. The sizes are in ``design/first_cut.sizing.tcl`` under ``reference``.
+
+Proof
+-----
+
+``make ptattest`` (``nenmix ptattest``) runs the benches below on the schematic (``build/netlist/ptat_reference.spice``) and on the netlist that ``signoff extract`` writes from the layout (``build/extracted/ptat_reference.spice``), one ngspice thread a run, and fails on any row that is not listed in ``signoff/pending``. IREF is held at the tail's drain voltage from the sizing dict (0.3 V), as the mixer's mirror input will hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - bench
+     - what is run
+     - limit
+   * - current
+     - ``.op`` at the five sign-off corners and at ff, 125 °C, 1.62 V. The calculation solves I·R1 = ΔV_BE(I) from the PNP tables of ``make tables`` and takes R1, R2 and R3 from a lone resistor of each type in the same run (``nenmix::reference::solve``).
+     - within 3 % of the calculation (R3-1)
+   * - split
+     - ss_hot with res_xhigh_po at its low corner and res_high_po at its high one, and ss_cold with the reverse, by giving the kit's sheet-resistance parameter of one type the other corner's value. The figure is the output current times one load strip.
+     - within 3 % of the unsplit corner (R2-1, R3-2)
+   * - supply
+     - DC sweep of VDD from 1.4 to 1.98 V at ss_cold, ss_hot and ff_hot, and V_DS - V_DS,sat of every transistor but the start-up branch and the gate capacitors at 1.62 V.
+     - current at 1.62 V within 2 % of that at 1.98 V; margin at least 50 mV (DR-8, R3-5)
+   * - ramp
+     - VDD from 0 V in 1 µs and in 100 µs at each sign-off corner, read 20 µs after the ramp ends.
+     - within 1 % of the DC value; start-up switch current under 1 % of the core current
+   * - loop
+     - Both loops opened at their amplifier outputs, with voltage and current injection at the same break (Tian's method), from an AC run at the DC point.
+     - phase margin at least 45 degrees at tt, ss_cold, ss_hot and ff_hot
+
+The bench copy of the netlist gets 0 V sense sources on the start-up switch and the large PNP, and the two loop breaks, by renaming the pins of the devices that a rule picks (a device model, its gate net and the net to move), so the same rules serve the schematic and the extracted netlist.
+
+Layout
+------
+
+``nenmix layout`` draws the cell with Magic's SKY130 device generators (``nenmix/reference_layout.tcl``) in two guard rings: the PMOS devices in one n-well ringed by an n-tap to VDD, and the resistors, the PNP pair and the NMOS devices inside a p-tap ring to VSS, which is the only net that taps the substrate. The two amplifier pairs are interdigitated (ABBA with a dummy at each end), R1's two units sit among R2's nine in one array of eleven strips, every resistor array has a dummy strip at each end tied to VSS, and the two PNPs stand side by side. The pnp_05v5 generator gives the kit's fixed device layout of each size, which Magic writes into the GDS as a subcell. The ports are labelled on metal3 at the cell edge, VSS at the bottom and VDD and IREF at the top.
+
+``signoff run`` checks the cell in DRC (KLayout and Magic, no violation), LVS with device sizes (58 devices and 3 ports match, PNPs included) and extraction (416.9 fF of wiring). The cell is 39.1 µm × 93.4 µm, 3650.4 µm² (LVS figure ``ptat_reference.area_um2``).
+
+Results
+-------
+
+From ``make ptattest`` on the committed sizing. The schematic and the extracted netlist give the same DC figures to the digits shown, because the extraction adds capacitance and no resistance. The extracted runs took 7.7 s wall and 55 s CPU for 25 runs on eight cores, the schematic runs 4.0 s and 28 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 14 14
+
+   * - corner
+     - I_out, µA
+     - calculated, µA
+     - error
+     - I_DD, µA
+     - own, µA
+   * - tt
+     - 59.34
+     - 59.50
+     - -0.27 %
+     - 93.58
+     - 34.23
+   * - ss_cold
+     - 41.12
+     - 41.48
+     - -0.87 %
+     - 64.22
+     - 23.11
+   * - ss_hot
+     - 65.94
+     - 66.09
+     - -0.22 %
+     - 103.83
+     - 37.89
+   * - ff_cold
+     - 55.27
+     - 55.39
+     - -0.22 %
+     - 87.91
+     - 32.64
+   * - ff_hot
+     - 89.68
+     - 89.55
+     - +0.14 %
+     - 142.99
+     - 53.32
+   * - ff_hot_1v62
+     - 89.10
+     - 89.55
+     - -0.50 %
+     - 140.93
+     - 51.83
+
+"Own" is the supply current less the output. The output spans 0.69× (ss_cold) to 1.51× (ff_hot) of tt, as the Budget table expects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - figure
+     - schematic
+     - extracted
+   * - split, I·R_L against unsplit
+     - ss_hot_split +2.41 % (88.69 against 86.60 mV), ss_cold_split -0.06 %
+     - the same
+   * - supply, 1.62 V against 1.98 V
+     - ss_cold -0.86 %, ss_hot -0.61 %, ff_hot -0.64 %
+     - the same
+   * - least margin at 1.62 V
+     - ss_cold converter_bias 125.4 mV, ss_hot tail 63.5 mV, ff_hot tail 88.4 mV
+     - the same
+   * - ramp end against DC
+     - under 0.001 % at every corner for both ramps, start-up current at most 0.006 % of the core's
+     - under 0.001 %, start-up current at most 0.001 %
+   * - phase margin, core loop
+     - 82.8° to 83.5°, crossing at 9.9 to 15.5 MHz
+     - 78.9° to 79.8°, crossing at 8.9 to 13.9 MHz
+   * - phase margin, converter loop
+     - 67.3° to 69.1°, crossing at 10.7 to 15.9 MHz
+     - 63.4° to 65.7°, crossing at 9.7 to 14.3 MHz
+   * - DC loop gain, core and converter
+     - 29.9 to 31.5 dB and 51.4 to 54.0 dB
+     - the same
+
+The split at ss_hot moves I·R_L by 2.4 %, because the low res_xhigh_po raises the core current and ΔV_BE grows with it. This is the rise that the sizer's solved loop carries.
+
+Checks of the benches themselves
+--------------------------------
+
+``tests/ptattest.test`` holds a case just inside and one just past each limit, the least margin picked in both orders, missing, failed and garbled runs, and these comparisons with a second reading:
+
+* The loop-gain run on two linear loops of known gain 1000/((1 + jf/1 kHz)(1 + jf/1 MHz)) finds the crossing within 0.02 % and the phase margin (51.9°) within 0.01 % of the hand calculation.
+* The output current against 4·V(vr)/R3 with R3 from the lone strip (-0.01 %), the core current against the drop across R1 over R1 (+0.04 %), the output device's V_DS against VDD less the IREF voltage (-0.06 %), the sweep at 1.62 V against the ``.op`` there (0.000 %), the start-up current through its sense source against the device's own current at its peak in the 1 µs ramp (-0.22 %), and the load strip against the model's formula (-0.10 %).
+* ``nenmix::reference::solve`` against the cut PNP tables, where ΔV_BE of 65.7 mV and 22 kΩ give about 2.98 µA.
+
+The planted fault ``startup_sense_off`` ties the start-up sense gate to VDD. The ``.op`` still finds the operating point, but every ramp ends with the core off, and ``signoff run`` requires ``nenmix ptattest`` to fail on it.
+
+Known weak points
+-----------------
+
+The core loop has about 30 dB of gain, so the emitters meet within 0.2 mV only because the amplifier's halves carry the current of one source finger each, which cancels its systematic offset. Random offset is not simulated yet: 3 mV of amplifier offset moves the output by about 4.5 %, which the mismatch rows of the supply current and the gain (step 7) must show.
+
+The start-up pull-up draws 0.5 to 0.7 µA at all times. The lone-resistor readings of R1, R2 and R3 use the same models as the circuit, so the current comparison checks the loop solution and the mirrors, not the resistor models.
+
+The kit's resistor models can put ngspice's operating point on a false solution with the emitters apart (seen once on the extracted netlist at tt, and on an earlier schematic at ff, -40 °C, 1.98 V). The benches solve again with other settings when the emitters are more than 2 mV apart, and every figure of a run whose emitters stay apart is refused.
+
+Magic's extraction here gives capacitance only, so the extracted figures hold no wiring resistance.
