@@ -8,3 +8,12 @@ if_load_pf 0.5
 tail_ma 1.6
 target_gain_db 10
 target_nf_db 15
+iip3_dbm -12
+supply_ma 3.0
+bandwidth_mhz 55
+margin_mv 50
+coupling 0.92
+quad_area_min 10
+quad_area_max 15
+tail_vds 0.26
+switch_source 0.49

@@ -1,0 +1,916 @@
+namespace eval nenmix::sizer {
+    variable boltzmann 1.380649e-23
+    variable pi [expr {acos(-1)}]
+
+    # the five sign-off corners and the fast-hot crossing at the lowest supply with low resistors
+    variable corners {
+        tt          {process tt temp 27  vdd 1.80 passives nominal table tt_27}
+        ss_cold     {process ss temp -40 vdd 1.62 passives high    table ss_m40}
+        ss_hot      {process ss temp 125 vdd 1.62 passives high    table ss_125}
+        ff_cold     {process ff temp -40 vdd 1.98 passives low     table ff_m40}
+        ff_hot      {process ff temp 125 vdd 1.98 passives low     table ff_125}
+        ff_hot_1v62 {process ff temp 125 vdd 1.62 passives low     table ff_125}
+    }
+
+    # choices the search walks through
+    variable choices {
+        rf_fingers {24 28 32 40 48 56 64 72 80 96}
+        quad_length {0.15 0.3}
+        quad_fingers {18 20 22 24 34 36 40 44 48}
+        load_ohm {450 475 500 525 550 575 600 625 650}
+        tail_fingers {96 112 128 144 160 192 224}
+    }
+
+    # Estimates that no table holds, each named where it is used in doc/sizing.rst.
+    variable estimates {
+        vdsat_factor 1.2
+        gate_line_f 60e-15
+        if_node_f_per_um 1.0e-15
+        poly_sheet 48.2
+        estimator_sigma_db 0.36
+        avt_nfet 5e-3
+        avt_pfet 5e-3
+        mirror_sigma 0.01
+        startup_a 0.7e-6
+        iip3_test_dbm -25.0
+    }
+}
+
+# a corner's resistor and capacitor values from one small run: a load strip per um and its
+# heads, a PTAT unit resistor, and a MIM capacitor per um2 and per um of edge
+proc nenmix::sizer::passive_deck {corner sizing} {
+    set load [dict get $sizing load]
+    set unit [dict get $sizing reference unit_resistor]
+    set lines [list "* sizer passives"]
+    lappend lines {*}[nenmix::spice::models [dict get $corner process] [dict get $corner passives]]
+    lappend lines ".temp [dict get $corner temp]"
+    foreach name {short long} length {4.0 12.0} {
+        lappend lines "v$name $name 0 dc 0.02" "x$name $name 0 0 [dict get $load model] l=$length"
+    }
+    lappend lines "vunit unit 0 dc 0.03" "xunit unit 0 0 [dict get $unit model] l=[dict get $unit length]"
+    foreach name {small large} side {10 20} {
+        lappend lines "vc$name c$name 0 dc 0 ac 1" "xc$name c$name 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+    }
+
+    # one tail finger at four current densities, its drain held at the tail's V_DS by its gate,
+    # since no table holds the tail's length
+    set width [dict get $sizing unit_width]
+    lappend lines "vtarget target 0 dc [dict get $sizing headroom tail_vds]"
+    foreach index {1 2 3 4} density {2 4 8 16} {
+        lappend lines "itail$index 0 tail$index dc [expr {$density * 1e-6 * $width}]" \
+            "etail$index gate$index 0 tail$index target 1000" \
+            "xtail$index tail$index gate$index 0 0 sky130_fd_pr__nfet_01v8 w=$width l=[dict get $sizing tail length] nf=1"
+    }
+    lappend lines .control "set num_threads=1" op
+    lappend lines "let r_short = -0.02 / i(vshort)" "let r_long = -0.02 / i(vlong)" "let r_unit = -0.03 / i(vunit)"
+    lappend lines "print r_short r_long r_unit"
+    foreach index {1 2 3 4} {
+        lappend lines "let vdsat_$index = @m.xtail$index.msky130_fd_pr__nfet_01v8\[vdsat\]" "print vdsat_$index"
+    }
+    lappend lines "ac lin 1 10meg 10meg"
+    lappend lines "let c_small = abs(imag(i(vcsmall))) / (2 * pi * 10e6)" "let c_large = abs(imag(i(vclarge))) / (2 * pi * 10e6)"
+    lappend lines "print c_small c_large" .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc nenmix::sizer::passives {values} {
+    foreach name {r_short r_long r_unit c_small c_large} {
+        set $name [nenmix::spice::value $values $name]
+    }
+    set tail {}
+    foreach index {1 2 3 4} density {2 4 8 16} {
+        lappend tail $density [nenmix::spice::value $values vdsat_$index]
+    }
+    set sheet [expr {($r_long - $r_short) / 8.0}]
+    set head [expr {$r_short - 4.0 * $sheet}]
+
+    # C = area x a + edge x p, with sides of 10 and 20 um
+    set perimeter [expr {($c_large - 4.0 * $c_small) / (80.0 - 160.0)}]
+    set area [expr {($c_small - 40.0 * $perimeter) / 100.0}]
+    if {$sheet <= 0 || $r_unit <= 0 || $area <= 0} {
+        error "the passive run gave no usable values: $values"
+    }
+    dict create strip_sheet $sheet strip_head $head unit $r_unit mim_area $area mim_edge $perimeter tail $tail
+}
+
+# the tail finger's V_DS,sat at a current density in A/m (uA/um), between the run's four densities
+proc nenmix::sizer::tail_vdsat {passive density} {
+    set points [dict get $passive tail]
+    set low [lindex $points 0]
+    set high [lindex $points end-1]
+    if {$density < $low || $density > $high} {
+        error "the tail's current density $density uA/um is outside the run's $low to $high uA/um"
+    }
+    foreach {d0 v0} [lrange $points 0 end-2] {d1 v1} [lrange $points 2 end] {
+        if {$d1 ne "" && $density <= $d1} {
+            set fraction [expr {log($density / $d0) / log($d1 / $d0)}]
+            return [expr {$v0 + $fraction * ($v1 - $v0)}]
+        }
+    }
+}
+
+proc nenmix::sizer::strip_ohm {passive length} {
+    expr {[dict get $passive strip_head] + [dict get $passive strip_sheet] * $length}
+}
+
+proc nenmix::sizer::mim {passive size} {
+    set width [dict get $size width]
+    set length [dict get $size length]
+    set units [expr {[dict exists $size units] ? [dict get $size units] : 1}]
+    expr {$units * ([dict get $passive mim_area] * $width * $length + [dict get $passive mim_edge] * 2.0 * ($width + $length))}
+}
+
+# square MIM sizes in the order of their area: one unit up to the largest side the generator
+# draws, then two units, and so on
+proc nenmix::sizer::mim_sizes {} {
+    set sizes {}
+    for {set units 1} {$units <= 4} {incr units} {
+        for {set side 5.0} {$side <= 30.0} {set side [expr {$side + 0.5}]} {
+            if {$units > 1 && $units * $side * $side <= ($units - 1) * 900.0} {
+                continue
+            }
+            lappend sizes [dict create width $side length $side units $units]
+        }
+    }
+    return $sizes
+}
+
+# a transistor group's point at a current, with V_DS,sat from gm/I_D; points are kept, since
+# the search asks for the same ones many times
+proc nenmix::sizer::device {corner length fingers width current vds vsb} {
+    variable estimates
+    variable known
+    set key [list [dict get $corner table] $length $fingers $width [format %.4g $current] [format %.3f $vds] [format %.3f $vsb]]
+    if {[info exists known] && [dict exists $known $key]} {
+        return [dict get $known $key]
+    }
+    set table_length $length
+    set density [expr {$current / ($fingers * $width * 1e-6)}]
+    if {$length ni {0.15 0.3}} {
+
+        # a longer device is read from the 0.3 um table at the same current per square
+        set density [expr {$density * 0.3 / $length}]
+        set table_length 0.3
+    }
+    set point [nenmix::gmid::point nfet_01v8 $table_length [dict get $corner table] -vds $vds -vsb $vsb -id_w $density]
+    set gm [expr {[dict get $point gm_id] * $current}]
+    dict set point gm $gm
+    dict set point gds [expr {[dict get $point gds_id] * $current}]
+    dict set point vdsat [expr {[dict get $estimates vdsat_factor] / [dict get $point gm_id]}]
+    dict set point cgg [expr {[dict get $point cgg_w] * $fingers * $width * 1e-6 * $length / $table_length}]
+    dict set point sid_thermal [expr {[dict get $point sid_1g_w] * $fingers * $width * 1e-6}]
+    dict set point sid_flicker [expr {([dict get $point sid_10meg_w] - [dict get $point sid_1g_w]) * $fingers * $width * 1e-6}]
+    dict set known $key $point
+    return $point
+}
+
+# drain current of the rf pair's curve against V_GS, for the third-order term
+proc nenmix::sizer::curve {corner length vds vsb} {
+    set table [nenmix::gmid::table nfet_01v8 $length [dict get $corner table]]
+    set voltages {}
+    set currents {}
+    for {set step 0} {$step <= 180} {incr step} {
+        set vgs [expr {$step * 0.01}]
+        if {$vgs < 0.3} {
+            continue
+        }
+        lappend voltages $vgs
+        lappend currents [nenmix::gmid::lookup nfet_01v8 $length [dict get $corner table] id_w -vds $vds -vsb $vsb -vgs $vgs]
+    }
+    list $voltages $currents
+}
+
+# I/W at V_GS on a curve, cubic through the four nearest points
+proc nenmix::sizer::on_curve {curve vgs} {
+    lassign $curve voltages currents
+    set index [expr {int(floor(($vgs - [lindex $voltages 0]) / 0.01))}]
+    set index [expr {max(1, min($index, [llength $voltages] - 3))}]
+    set x [expr {($vgs - [lindex $voltages $index]) / 0.01}]
+    lassign [lrange $currents [expr {$index - 1}] [expr {$index + 2}]] a b c d
+    set a [expr {log($a)}]
+    set b [expr {log($b)}]
+    set c [expr {log($c)}]
+    set d [expr {log($d)}]
+    expr {exp($b + 0.5 * $x * ($c - $a + $x * (2.0 * $a - 5.0 * $b + 4.0 * $c - $d + $x * (3.0 * ($b - $c) + $d - $a))))}
+}
+
+# differential output current of the pair at a differential input, the tail fixed
+proc nenmix::sizer::pair_current {curve width tail input} {
+    set low 0.3
+    set high 1.8
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set total [expr {$width * ([on_curve $curve [expr {$middle + $input / 2.0}]] + [on_curve $curve [expr {$middle - $input / 2.0}]])}]
+        if {$total > $tail} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    expr {$width * ([on_curve $curve [expr {$low + $input / 2.0}]] - [on_curve $curve [expr {$low - $input / 2.0}]])}
+}
+
+# peak differential input at the third-order intercept, from a least-squares odd fit up to
+# 1/(gm/I_D), where the fifth-order term still describes the pair (about 2 n U_T in weak inversion)
+proc nenmix::sizer::intercept {curve width tail span} {
+    set sums [lrepeat 9 0.0]
+    set rights [lrepeat 3 0.0]
+    for {set step 1} {$step <= 12} {incr step} {
+        set x [expr {$step * $span / 12.0}]
+        set y [pair_current $curve $width $tail $x]
+        set powers [list $x [expr {$x ** 3}] [expr {$x ** 5}]]
+        for {set row 0} {$row < 3} {incr row} {
+            lset rights $row [expr {[lindex $rights $row] + [lindex $powers $row] * $y}]
+            for {set column 0} {$column < 3} {incr column} {
+                set index [expr {3 * $row + $column}]
+                lset sums $index [expr {[lindex $sums $index] + [lindex $powers $row] * [lindex $powers $column]}]
+            }
+        }
+    }
+    lassign [solve3 $sums $rights] a1 a3
+    if {$a3 >= 0 || $a1 <= 0} {
+        error "the pair's third-order term has the wrong sign (a1 $a1, a3 $a3)"
+    }
+    expr {sqrt(4.0 / 3.0 * abs($a1 / $a3))}
+}
+
+# Cramer's rule for three equations
+proc nenmix::sizer::solve3 {m r} {
+    set det [determinant $m]
+    if {abs($det) < 1e-300} {
+        error "singular fit"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set copy $m
+        for {set row 0} {$row < 3} {incr row} {
+            lset copy [expr {3 * $row + $column}] [lindex $r $row]
+        }
+        lappend result [expr {[determinant $copy] / $det}]
+    }
+    return $result
+}
+
+proc nenmix::sizer::determinant {m} {
+    lassign $m a b c d e f g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
+# |gate / source EMF| of a coupling capacitor into a gate with its bias resistor, and |gate / pin|
+proc nenmix::sizer::coupling {frequency capacitor load bias source} {
+    variable pi
+    set omega [expr {2.0 * $pi * $frequency}]
+    set denominator [expr {1.0 + ($omega * $bias * $load) ** 2}]
+    set load_re [expr {$bias / $denominator}]
+    set load_im [expr {-$omega * $bias * $bias * $load / $denominator}]
+    set series_im [expr {$load_im - 1.0 / ($omega * $capacitor)}]
+    list [nenmix::equations::coupling_ratio -frequency $frequency -capacitor $capacitor -load $load -bias $bias -source $source] \
+        [expr {hypot($load_re, $load_im) / hypot($load_re, $series_im)}]
+}
+
+# the reference's output and core currents at a corner, from the pnp tables and the passives
+proc nenmix::sizer::reference {sizing corner passive} {
+    variable loops
+    set r [dict get $sizing reference]
+    set unit [dict get $passive unit]
+    set strip [strip_ohm $passive [dict get $sizing load length]]
+    set r1 [expr {[dict get $r r1_units] * $unit}]
+    set r2 [expr {[dict get $r r2_units] * $unit}]
+    set r3 [expr {[dict get $r r3_strips] * $strip}]
+    set ratio [dict get $r output ratio]
+
+    # the loop does not see R3, so one solution serves every strip count
+    set key [list [dict get $corner table] $r1 $r2]
+    if {![info exists loops] || ![dict exists $loops $key]} {
+        dict set loops $key [nenmix::reference::solve [dict get $corner table] $r1 $r2 1.0 1.0]
+    }
+    set solved [dict get $loops $key]
+    dict set solved output [expr {$ratio * [dict get $solved ptat] / $r3}]
+    dict set solved sense [expr {[dict get $solved ptat] / $r3}]
+    return $solved
+}
+
+# the reference's own draw: three core copies, the amplifier's bias and tail, the converter's bias,
+# half a copy in the cascode bias, the resistor branch and the start-up pull-up
+proc nenmix::sizer::reference_supply {solved} {
+    variable estimates
+    expr {6.5 * [dict get $solved core] + [dict get $solved sense] + [dict get $solved output] + [dict get $estimates startup_a]}
+}
+
+# relative standard deviation of the reference current from offsets and copies (Pelgrom)
+proc nenmix::sizer::reference_sigma {sizing solved} {
+    variable estimates
+    set r [dict get $sizing reference]
+    set pair [dict get $r pair]
+    set converter [dict get $r converter_pair]
+    set area [expr {[dict get $pair width] * [dict get $pair length] * [dict get $pair fingers]}]
+    set core [expr {sqrt(2.0) * [dict get $estimates avt_nfet] / sqrt($area)}]
+    set area [expr {[dict get $converter width] * [dict get $converter length] * [dict get $converter fingers]}]
+    set stage [expr {sqrt(2.0) * [dict get $estimates avt_pfet] / sqrt($area)}]
+    expr {sqrt(($core / [dict get $solved delta_vbe]) ** 2 + ($stage / [dict get $solved ptat]) ** 2 \
+        + 2.0 * [dict get $estimates mirror_sigma] ** 2)}
+}
+
+# the quad's source node at the LO peak, where one switch carries the whole pair current
+proc nenmix::sizer::peak_node {corner sizing current gate if_node switch_source} {
+    set low $switch_source
+    set high [expr {$gate - 0.15}]
+    set length [dict get $sizing quad length]
+    set fingers [dict get $sizing quad fingers]
+    set width [dict get $sizing unit_width]
+    for {set step 0} {$step < 14} {incr step} {
+        set node [expr {($low + $high) / 2.0}]
+        set vsb [expr {min($node, 1.0)}]
+        set vds [expr {max(0.2, min(0.9, $if_node - $node))}]
+        set point [device $corner $length $fingers $width $current $vds $vsb]
+        if {$node + [dict get $point vgs] > $gate} {
+            set high $node
+        } else {
+            set low $node
+        }
+    }
+    list $node $point
+}
+
+proc nenmix::sizer::dbm {volts source} {
+    expr {10.0 * log10($volts * $volts / (8.0 * $source) / 1e-3)}
+}
+
+# every figure of one sizing at one corner
+proc nenmix::sizer::predict {sizing design name corner passive curve} {
+    variable pi
+    variable boltzmann
+    variable estimates
+    set width [dict get $sizing unit_width]
+    set vdd [dict get $corner vdd]
+    set source [dict get $design source_ohm]
+    set top [dict get $sizing top]
+
+    # bias, and the tail's V_DS and the switch source from the replicas
+    set solved [reference $sizing $corner $passive]
+    set iref [dict get $solved output]
+    lassign [replica_nodes $sizing $passive $iref] tail_vds switch_source
+    set tail [expr {$iref * [dict get $sizing tail fingers] / [dict get $sizing bias mirror_fingers]}]
+    set load [expr {[strip_ohm $passive [dict get $sizing load length]] / [dict get $sizing load strips]}]
+    set if_node [expr {$vdd - $tail / 2.0 * $load}]
+
+    # Devices at the LO crossing. Each replica is diode-connected, so it needs less V_GS than the
+    # device it stands for at the same current; the tail and the switch source sit lower by
+    # the difference, which is read from the tables with one pass of correction.
+    set quad_vds [expr {max(0.2, min(0.9, $if_node - $switch_source))}]
+    set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
+        [expr {$tail / 4.0}] $quad_vds $switch_source]
+    set replica [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
+        [expr {$tail / 4.0}] [expr {min(0.9, [dict get $quad vgs])}] $switch_source]
+    set switch_source [expr {$switch_source + [dict get $replica vgs] - [dict get $quad vgs]}]
+    set quad_vds [expr {max(0.2, min(0.9, $if_node - $switch_source))}]
+    set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
+        [expr {$tail / 4.0}] $quad_vds $switch_source]
+    set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
+        [expr {$tail / 2.0}] [expr {max(0.2, $switch_source - $tail_vds)}] $tail_vds]
+    set replica [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
+        [expr {$tail / 2.0}] [expr {min(0.9, [dict get $rf vgs])}] $tail_vds]
+    set tail_vds [expr {$tail_vds + [dict get $replica vgs] - [dict get $rf vgs]}]
+    set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
+        [expr {$tail / 2.0}] [expr {max(0.2, $switch_source - $tail_vds)}] $tail_vds]
+    set tail_vdsat [tail_vdsat $passive [expr {1e6 * $tail / ([dict get $sizing tail fingers] * $width)}]]
+
+    # coupling of the rf and lo pins, each side from half the differential source
+    set frequency [expr {1e9 * [dict get $design rf_ghz]}]
+    set bias_r [expr {[dict get $passive unit] * [dict get $top bias_resistor length] / [dict get $sizing reference unit_resistor length]}]
+    set rf_c [mim $passive [dict get $top rf_coupling]]
+    set lo_c [mim $passive [dict get $top lo_coupling]]
+    set rf_load [expr {[dict get $rf cgg] + [dict get $estimates gate_line_f]}]
+    set lo_load [expr {2.0 * [dict get $quad cgg] + [dict get $estimates gate_line_f]}]
+    lassign [coupling $frequency $rf_c $rf_load $bias_r [expr {$source / 2.0}]] rf_ratio rf_pin
+    lassign [coupling [expr {1e9 * [dict get $design lo_ghz]}] $lo_c $lo_load $bias_r [expr {$source / 2.0}]] lo_ratio -
+    set lo_emf [expr {sqrt(8.0 * $source * 1e-3 * pow(10.0, [dict get $design lo_dbm] / 10.0))}]
+    set lo_amplitude [expr {$lo_emf * $lo_ratio}]
+
+    # IF node: the load against the conducting switch, which the rf pair's drain resistance
+    # cascodes (equation 6's r_ds1 seen at the output), the switches' drains and the filter
+    set conducting [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
+        [expr {$tail / 2.0}] $quad_vds $switch_source]
+    set rds [expr {(1.0 + [dict get $conducting gm] / [dict get $rf gds]) / [dict get $conducting gds]}]
+    set rout [nenmix::equations::parallel $load $rds]
+    set c_if [expr {[mim $passive [dict get $top if_filter]] + 1e-12 * [dict get $design if_load_pf] \
+        + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
+    set pole [nenmix::equations::if_pole -resistance $rout -capacitance $c_if]
+    set if_loss [nenmix::equations::pole_loss -frequency [expr {1e6 * [dict get $design if_mhz]}] -pole $pole]
+
+    # gain from the pins and from the source EMF
+    set core_gain [expr {2.0 / $pi * [dict get $rf gm] * $rout * $if_loss}]
+    set gain [expr {$core_gain * $rf_pin}]
+    set emf_gain [expr {$core_gain * $rf_ratio}]
+
+    # noise: equation 5 at the gates, its internal terms raised by the coupling loss, and the switch flicker
+    set gate_resistance [expr {[dict get $estimates poly_sheet] * $width / (3.0 * [dict get $sizing rf_pair length] * [dict get $sizing rf_pair fingers])}]
+    set quad_resistance [expr {[dict get $estimates poly_sheet] * $width / (3.0 * [dict get $sizing quad length] * [dict get $sizing quad fingers])}]
+    set kelvin [expr {[dict get $corner temp] + 273.15}]
+    set gamma3 [expr {[dict get $rf sid_thermal] / (4.0 * $boltzmann * $kelvin * [dict get $rf gm])}]
+    set gamma1 [expr {[dict get $quad sid_thermal] / (4.0 * $boltzmann * $kelvin * [dict get $quad gm])}]
+    set c [expr {2.0 / $pi}]
+    set full [nenmix::equations::noise_factor_ssb -alpha 1.0 -c $c -gamma3 $gamma3 -rg3 $gate_resistance \
+        -gm3 [dict get $rf gm] -gamma1 $gamma1 -gm1 [dict get $quad gm] -gm2 [dict get $quad gm] -rg1 $quad_resistance \
+        -rl $load -rs $source]
+    set folded [expr {1.0 / ($c * $c)}]
+    set ssb [expr {$folded + ($full - $folded) / ($rf_ratio * $rf_ratio)}]
+    set gate_density [expr {2.0 * max(0.0, [dict get $quad sid_flicker]) / ([dict get $quad gm] ** 2)}]
+    set flicker_current [nenmix::equations::switch_flicker -current [expr {$tail / 2.0}] -amplitude $lo_amplitude -density [expr {max($gate_density, 1e-40)}]]
+    set flicker_out [expr {2.0 * $flicker_current * $rout * $rout}]
+    set flicker_factor [expr {$flicker_out / (2.0 * $emf_gain * $emf_gain * 4.0 * $boltzmann * 290.0 * $source)}]
+    set nf_plain [expr {10.0 * log10($ssb / 2.0 + $flicker_factor)}]
+    set nf_without_flicker [expr {10.0 * log10($ssb / 2.0)}]
+    set nf_guarded [expr {$nf_plain + 4.0 * [dict get $estimates estimator_sigma_db]}]
+
+    # third-order intercept of the rf pair, referred to the available power of the source
+    set gate_intercept [intercept_kept $name $curve [expr {[dict get $sizing rf_pair fingers] * $width * 1e-6}] $tail \
+        [expr {1.0 / [dict get $rf gm_id]}]]
+    set iip3 [dbm [expr {$gate_intercept / $rf_ratio}] $source]
+
+    # headroom with the LO at its crossing and at its peak, less the IF swing of the IIP3 test
+    set test_emf [expr {sqrt(8.0 * $source * 1e-3 * pow(10.0, [dict get $estimates iip3_test_dbm] / 10.0))}]
+    set swing [expr {$emf_gain * $test_emf}]
+    set lo_gate [expr {$switch_source + [dict get $quad vgs] + $lo_amplitude / 2.0}]
+    lassign [peak_node $corner $sizing [expr {$tail / 2.0}] $lo_gate $if_node $switch_source] node peak
+    set margins [dict create \
+        tail [expr {$tail_vds - $tail_vdsat}] \
+        rf [expr {$switch_source - $tail_vds - [dict get $rf vdsat]}] \
+        quad_crossing [expr {$if_node - $swing - $switch_source - [dict get $quad vdsat]}] \
+        quad_peak [expr {$if_node - $swing - $node - [dict get $peak vdsat]}]]
+    set static [dict create \
+        tail [dict get $margins tail] rf [dict get $margins rf] \
+        quad_crossing [expr {[dict get $margins quad_crossing] + $swing}] \
+        quad_peak [expr {[dict get $margins quad_peak] + $swing}]]
+    lassign [lsort -real -stride 2 -index 1 $margins] device least
+
+    # supply, with the reference's three-sigma error on everything it biases
+    set supply [expr {$tail + [reference_supply $solved] + [replica_supply $sizing $iref]}]
+    set sigma [reference_sigma $sizing $solved]
+
+    dict create corner $name gain_db [nenmix::equations::decibels $gain] emf_gain_db [nenmix::equations::decibels $emf_gain] \
+        nf_dsb_db $nf_plain nf_guarded_db $nf_guarded nf_no_flicker_db $nf_without_flicker \
+        flicker_share [expr {$flicker_factor / ($ssb / 2.0 + $flicker_factor)}] \
+        iip3_dbm $iip3 idd_ma [expr {1e3 * $supply}] idd_3sigma_ma [expr {1e3 * $supply * (1.0 + 3.0 * $sigma)}] \
+        bw_mhz [expr {$pole / 1e6}] rf_coupling $rf_ratio lo_coupling $lo_ratio lo_amplitude $lo_amplitude \
+        margin_mv [expr {1e3 * $least}] margin_device $device margins $margins static_margins $static swing $swing iref_ua [expr {1e6 * $iref}] \
+        tail_ma [expr {1e3 * $tail}] load_ohm $load rout $rout gm_id_rf [dict get $rf gm_id] if_node $if_node lift [expr {$node - $switch_source}] tail_vds $tail_vds switch_source $switch_source \
+        sigma $sigma
+}
+
+# the copy of the reference current and the replica feeds of the top cell
+proc nenmix::sizer::replica_supply {sizing iref} {
+    set top [dict get $sizing top]
+    set copy [expr {$iref * [dict get $top copy_fingers] / [dict get $sizing bias mirror_fingers]}]
+    set feed [dict get $top replica_feed]
+    expr {$copy * ([dict get $feed input] + [dict get $feed rf] + [dict get $feed lo]) / [dict get $feed input]}
+}
+
+# intercepts are kept by corner, width and the tail current to 1 %
+proc nenmix::sizer::intercept_kept {name curve width tail span} {
+    variable intercepts
+    set rounded [expr {exp(round(log($tail) * 100.0) / 100.0)}]
+    set key [list $name $width $rounded]
+    if {![info exists intercepts] || ![dict exists $intercepts $key]} {
+        dict set intercepts $key [intercept $curve $width $rounded $span]
+    }
+    dict get $intercepts $key
+}
+
+proc nenmix::sizer::forget {} {
+    variable known
+    variable intercepts
+    variable loops
+    set known {}
+    set intercepts {}
+    set loops {}
+}
+
+# the limits a sizing is held to at every corner, as {figure sense limit}
+proc nenmix::sizer::limits {design} {
+    variable estimates
+    list \
+        [list gain_db min [dict get $design target_gain_db]] \
+        [list nf_guarded_db max [dict get $design target_nf_db]] \
+        [list iip3_dbm min [dict get $design iip3_dbm]] \
+        [list idd_3sigma_ma max [dict get $design supply_ma]] \
+        [list bw_mhz min [dict get $design bandwidth_mhz]] \
+        [list margin_mv min [dict get $design margin_mv]] \
+        [list rf_coupling min [dict get $design coupling]] \
+        [list lo_coupling min [dict get $design coupling]]
+}
+
+# the violations of one prediction, each {figure corner value limit shortfall}
+proc nenmix::sizer::violations {prediction limits} {
+    set found {}
+    foreach limit $limits {
+        lassign $limit figure sense bound
+        set value [dict get $prediction $figure]
+        set shortfall [expr {$sense eq "min" ? $bound - $value : $value - $bound}]
+        if {$shortfall > 0} {
+            lappend found [list $figure [dict get $prediction corner] $value $bound $shortfall]
+        }
+    }
+    return $found
+}
+
+# the reference's resistor counts and the mirror ratio that come nearest the tail target at tt
+proc nenmix::sizer::bias {sizing design passive corner} {
+    set target [expr {1e-3 * [dict get $design tail_ma]}]
+    set best {}
+
+    # the smallest reference current of at least 40 uA that the strips can hit within 2 %
+    foreach mirror {2 3 4 5 6 7 8 9 10 12} {
+        if {$best ne "" && [lindex $best 0] < 0.02} {
+            break
+        }
+        set iref [expr {$target * $mirror / [dict get $sizing tail fingers]}]
+        if {$iref < 40e-6 || $iref > 80e-6 || (2 * [dict get $sizing rf_pair fingers] * $mirror) % [dict get $sizing tail fingers]} {
+            continue
+        }
+        foreach r2 {8 9 10} {
+            for {set r3 10} {$r3 <= 40} {incr r3} {
+                dict set sizing reference r2_units $r2
+                dict set sizing reference r3_strips $r3
+                set solved [reference $sizing $corner $passive]
+                set ptat [dict get $solved ptat]
+                if {$ptat < 0.25 || $ptat > 0.34} {
+                    continue
+                }
+                set error [expr {abs([dict get $solved output] / $iref - 1)}]
+                if {$best eq "" || $error < [lindex $best 0]} {
+                    set best [list $error $mirror $r2 $r3]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "no mirror ratio and reference resistors give $target A of tail at tt"
+    }
+    lassign $best - mirror r2 r3
+    dict set sizing bias mirror_fingers $mirror
+    dict set sizing reference r2_units $r2
+    dict set sizing reference r3_strips $r3
+    return $sizing
+}
+
+# The replica feeds, whose counts keep the replicas at the density of the devices they stand for,
+# nearest 25 uA for the rf replica and 20 uA for the lo replica; then the strips under them for
+# the tail and switch-source targets at tt.
+proc nenmix::sizer::feeds {sizing design passive iref} {
+    set top [dict get $sizing top]
+    set copy [expr {$iref * [dict get $top copy_fingers] / [dict get $sizing bias mirror_fingers]}]
+    set input [dict get $top replica_feed input]
+    set tail [dict get $sizing tail fingers]
+    set product [expr {$input * $tail}]
+    foreach name {rf lo} share {2 4} fingers [list [dict get $sizing rf_pair fingers] [dict get $sizing quad fingers]] target {25e-6 20e-6} {
+        set best {}
+        for {set out 1} {$out <= 40} {incr out} {
+            set numerator [expr {$share * [dict get $top copy_fingers] * $out * $fingers}]
+            if {$numerator % $product} {
+                continue
+            }
+            set error [expr {abs($copy * $out / $input - $target)}]
+            if {$best eq "" || $error < [lindex $best 0]} {
+                set best [list $error $out]
+            }
+        }
+        if {$best eq ""} {
+            error "no $name replica feed gives a whole replica with $fingers fingers against a $tail-finger tail"
+        }
+        dict set sizing top replica_feed $name [lindex $best 1]
+    }
+    set strip [strip_ohm $passive [dict get $sizing load length]]
+    set rf_current [expr {$copy * [dict get $sizing top replica_feed rf] / $input}]
+    set lo_current [expr {$copy * [dict get $sizing top replica_feed lo] / $input}]
+    set tail_strips [expr {max(1, round([dict get $design tail_vds] / ($rf_current * $strip)))}]
+    set switch_strips [expr {max(1, round([dict get $design switch_source] / ($lo_current * $strip)))}]
+    dict set sizing top tail_strips $tail_strips
+    dict set sizing top switch_strips $switch_strips
+    dict set sizing headroom tail_vds [format %.3f [expr {$rf_current * $strip * $tail_strips}]]
+    dict set sizing headroom switch_source [format %.3f [expr {$lo_current * $strip * $switch_strips}]]
+    return $sizing
+}
+
+# the tail's V_DS and the switch source at a corner: the replica currents through their strips
+proc nenmix::sizer::replica_nodes {sizing passive iref} {
+    set top [dict get $sizing top]
+    set copy [expr {$iref * [dict get $top copy_fingers] / [dict get $sizing bias mirror_fingers]}]
+    set input [dict get $top replica_feed input]
+    set strip [strip_ohm $passive [dict get $sizing load length]]
+    list [expr {$copy * [dict get $top replica_feed rf] / $input * $strip * [dict get $top tail_strips]}] \
+        [expr {$copy * [dict get $top replica_feed lo] / $input * $strip * [dict get $top switch_strips]}]
+}
+
+# Moving the switch source trades the rf pair's margin against the quad's, each about volt for
+# volt, and the node scales from corner to corner with its replica's I R. The strip count that
+# gives the best smallest margin over the corners is kept.
+proc nenmix::sizer::balance {sizing predictions} {
+    set strips [dict get $sizing top switch_strips]
+    set best {}
+    for {set count [expr {max(1, $strips - 4)}]} {$count <= $strips + 4} {incr count} {
+        set least Inf
+        foreach prediction $predictions {
+            set shift [expr {[dict get $prediction switch_source] * ($count - $strips) / double($strips)}]
+            set margins [dict get $prediction margins]
+            set least [expr {min($least, [dict get $margins tail], [dict get $margins rf] + $shift,
+                [dict get $margins quad_crossing] - $shift, [dict get $margins quad_peak] - $shift)}]
+        }
+        if {$best eq "" || $least > [lindex $best 0]} {
+            set best [list $least $count]
+        }
+    }
+    set count [lindex $best 1]
+    dict set sizing headroom switch_source [format %.3f [expr {[dict get $sizing headroom switch_source] * $count / double($strips)}]]
+    dict set sizing top switch_strips $count
+    return $sizing
+}
+
+# the smallest MIM that passes the coupling limit at every corner
+proc nenmix::sizer::coupling_size {design passives loads frequency limit} {
+    set source [expr {[dict get $design source_ohm] / 2.0}]
+    foreach size [mim_sizes] {
+        set pass 1
+        dict for {name passive} $passives {
+            set capacitor [mim $passive $size]
+            lassign [coupling $frequency $capacitor [dict get $loads $name] [dict get $loads bias_$name] $source] ratio
+            if {$ratio < $limit} {
+                set pass 0
+                break
+            }
+        }
+        if {$pass} {
+            return $size
+        }
+    }
+    return [lindex [mim_sizes] end]
+}
+
+# one candidate: caps chosen for it, then every corner predicted
+proc nenmix::sizer::candidate {sizing design data} {
+    variable corners
+    variable estimates
+    set passives [dict get $data passives]
+    set width [dict get $sizing unit_width]
+    set tt [dict get $corners tt]
+
+    # load length for the asked resistance at tt, and the reference for the tail target
+    set load_ohm [dict get $sizing load ohm]
+    set strip [expr {[dict get $sizing load strips] * $load_ohm}]
+    set passive [dict get $passives tt]
+    dict set sizing load length [format %.2f [expr {($strip - [dict get $passive strip_head]) / [dict get $passive strip_sheet]}]]
+    dict unset sizing load ohm
+    set sizing [bias $sizing $design $passive $tt]
+    set sizing [feeds $sizing $design $passive [dict get [reference $sizing $tt $passive] output]]
+
+    # gate loads at each corner, then the coupling capacitors
+    set loads {}
+    set lo_loads {}
+    dict for {name corner} $corners {
+        set passive [dict get $passives $name]
+        set solved [reference $sizing $corner $passive]
+        set tail [expr {[dict get $solved output] * [dict get $sizing tail fingers] / [dict get $sizing bias mirror_fingers]}]
+        set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width [expr {$tail / 2.0}] \
+            [expr {[dict get $sizing headroom switch_source] - [dict get $sizing headroom tail_vds]}] [dict get $sizing headroom tail_vds]]
+        set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width [expr {$tail / 4.0}] \
+            0.6 [dict get $sizing headroom switch_source]]
+        set bias_r [expr {[dict get $passive unit] * [dict get $sizing top bias_resistor length] / [dict get $sizing reference unit_resistor length]}]
+        dict set loads $name [expr {[dict get $rf cgg] + [dict get $estimates gate_line_f]}]
+        dict set loads bias_$name $bias_r
+        dict set lo_loads $name [expr {2.0 * [dict get $quad cgg] + [dict get $estimates gate_line_f]}]
+        dict set lo_loads bias_$name $bias_r
+    }
+    set limit [dict get $design coupling]
+    dict set sizing top rf_coupling [coupling_size $design $passives $loads [expr {1e9 * [dict get $design rf_ghz]}] $limit]
+    dict set sizing top lo_coupling [coupling_size $design $passives $lo_loads [expr {1e9 * [dict get $design lo_ghz]}] $limit]
+
+    # predictions, first with no IF filter to find the largest that keeps the bandwidth
+    dict set sizing top if_filter {width 5.0 length 5.0 units 1}
+    foreach pass {open balanced filtered} {
+        set predictions {}
+        dict for {name corner} $corners {
+            lappend predictions [predict $sizing $design $name $corner [dict get $passives $name] [dict get $data curves $name]]
+        }
+        if {$pass eq "filtered"} {
+            break
+        }
+        if {$pass eq "open"} {
+            set sizing [balance $sizing $predictions]
+            continue
+        }
+        set chosen {}
+        foreach prediction $predictions {
+            set name [dict get $prediction corner]
+            set passive [dict get $passives $name]
+
+            # the MIM takes what the bandwidth leaves of the node's capacitance
+            set fixed [expr {1e-12 * [dict get $design if_load_pf] + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
+            set wanted [expr {(1.0 / (2.0 * acos(-1) * 1e6 * [dict get $design bandwidth_mhz] * [dict get $prediction rout])) - $fixed}]
+            set fits [lindex [mim_sizes] 0]
+            foreach size [mim_sizes] {
+                if {[mim $passive $size] > $wanted} {
+                    break
+                }
+                set fits $size
+            }
+            if {$chosen eq "" || [mim $passive $fits] < [mim $passive $chosen]} {
+                set chosen $fits
+            }
+        }
+        dict set sizing top if_filter $chosen
+    }
+    list $sizing $predictions
+}
+
+# the fewest tail fingers that keep twice the margin at every corner, the tail current following
+# the first cut's reference from corner to corner; the guard covers the tail's drain sitting
+# below its target, which make optest shows (about 30 mV at tt)
+proc nenmix::sizer::tail_choice {design base data} {
+    variable corners
+    variable choices
+    set tt [reference $base [dict get $corners tt] [dict get $data passives tt]]
+    set guard [expr {2e-3 * [dict get $design margin_mv]}]
+    foreach fingers [dict get $choices tail_fingers] {
+        set pass 1
+        dict for {name corner} $corners {
+            set passive [dict get $data passives $name]
+            set solved [reference $base $corner $passive]
+            set tail [expr {1e-3 * [dict get $design tail_ma] * [dict get $solved output] / [dict get $tt output]}]
+            set vdsat [tail_vdsat $passive [expr {1e6 * $tail / ($fingers * [dict get $base unit_width])}]]
+            if {[dict get $base headroom tail_vds] - $vdsat < $guard} {
+                set pass 0
+                break
+            }
+        }
+        if {$pass} {
+            return $fingers
+        }
+    }
+    error "no tail of [join [dict get $choices tail_fingers] {, }] fingers keeps [expr {1e3 * $guard}] mV of margin at every corner"
+}
+
+# every candidate of the search; the one with the lowest guarded NF at its worst corner among
+# those that hold every limit, or an error naming the binding limit and corner of the nearest
+proc nenmix::sizer::search {design base data {narrower {}}} {
+    variable choices
+    set choices_kept $choices
+    set choices [dict merge $choices $narrower]
+    try {
+        search_choices $design $base $data
+    } finally {
+        set choices $choices_kept
+    }
+}
+
+proc nenmix::sizer::search_choices {design base data} {
+    variable choices
+    set limits [limits $design]
+    dict set base tail fingers [tail_choice $design $base $data]
+    set best {}
+    set nearest {}
+    set failures {}
+    foreach rf [dict get $choices rf_fingers] {
+        foreach quad_length [dict get $choices quad_length] {
+            foreach quad [dict get $choices quad_fingers] {
+                set area [expr {$quad * [dict get $base unit_width] * $quad_length}]
+                if {$area < [dict get $design quad_area_min] || $area > [dict get $design quad_area_max]} {
+                    continue
+                }
+                foreach load [dict get $choices load_ohm] {
+                    set sizing $base
+                    dict set sizing rf_pair fingers $rf
+                    dict set sizing quad length $quad_length
+                    dict set sizing quad fingers $quad
+                    dict set sizing load ohm $load
+                    if {[catch {candidate $sizing $design $data} result]} {
+                        lappend failures $result
+                        continue
+                    }
+                    lassign $result sized predictions
+                    set found {}
+                    foreach prediction $predictions {
+                        lappend found {*}[violations $prediction $limits]
+                    }
+                    if {[llength $found]} {
+                        set nearest [closer $nearest $found $sized]
+                        continue
+                    }
+                    set worst [tcl::mathfunc::max {*}[lmap prediction $predictions {dict get $prediction nf_guarded_db}]]
+                    if {$best eq "" || $worst < [lindex $best 0]} {
+                        set best [list $worst $sized $predictions]
+                    }
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        if {$nearest eq ""} {
+            error "no candidate could be sized: [lindex $failures 0]"
+        }
+        lassign [lindex $nearest 1] figure corner value bound
+        error "no sizing holds every limit: the nearest misses $figure at $corner ([format %.4g $value] against [format %.4g $bound])"
+    }
+    lrange $best 1 2
+}
+
+# keeps the candidate whose summed shortfall, each in its figure's own unit, is least
+proc nenmix::sizer::closer {nearest found sizing} {
+    set total 0.0
+    set worst {}
+    foreach violation $found {
+        lassign $violation figure corner value bound shortfall
+        set scale [expr {[string match *coupling $figure] ? 0.01 : ([string match idd* $figure] ? 0.1 : ($figure eq "margin_mv" ? 10.0 : ($figure eq "bw_mhz" ? 5.0 : 1.0)))}]
+        set total [expr {$total + $shortfall / $scale}]
+        if {$worst eq "" || $shortfall / $scale > [lindex $worst 5]} {
+            set worst [list $figure $corner $value $bound $shortfall [expr {$shortfall / $scale}]]
+        }
+    }
+    if {$nearest eq "" || $total < [lindex $nearest 0]} {
+        return [list $total $worst $sizing]
+    }
+    return $nearest
+}
+
+# the design file: a dict of the targets and conditions, every entry but the base sizing a number
+proc nenmix::sizer::design {path} {
+    set text [nenmix::spice::slurp $path]
+    if {$text eq ""} {
+        error "design file $path is missing or empty"
+    }
+    if {[catch {dict size $text}]} {
+        error "design file $path is not a Tcl dict"
+    }
+    foreach name {sizing rf_ghz lo_ghz if_mhz lo_dbm source_ohm if_load_pf tail_ma target_gain_db target_nf_db
+            iip3_dbm supply_ma bandwidth_mhz margin_mv coupling quad_area_min quad_area_max tail_vds switch_source} {
+        if {![dict exists $text $name]} {
+            error "design file $path: $name is missing"
+        }
+        if {$name ne "sizing" && ![string is double -strict [dict get $text $name]]} {
+            error "design file $path: $name must be a number, not '[dict get $text $name]'"
+        }
+    }
+    return $text
+}
+
+# the passives of every corner from one short run each, and the rf pair's curves
+proc nenmix::sizer::data {base folder jobs} {
+    variable corners
+    set work {}
+    dict for {name corner} $corners {
+        set run [file join $folder $name]
+        file mkdir $run
+        nenmix::gmid::write [file join $run passives.sp] [passive_deck $corner $base]
+        lappend work $run passives.sp
+    }
+    set results [nenmix::spice::simulate_many $work $jobs]
+    set data {}
+    set vds [expr {max(0.2, [dict get $base headroom switch_source] - [dict get $base headroom tail_vds])}]
+    dict for {name corner} $corners {
+        set result [dict get $results [file join $folder $name]]
+        if {[dict exists $result error]} {
+            error "passives at $name: [dict get $result error]"
+        }
+        dict set data passives $name [passives [nenmix::spice::parse [dict get $result output]]]
+        dict set data curves $name [curve $corner [dict get $base rf_pair length] $vds [dict get $base headroom tail_vds]]
+    }
+    return $data
+}
+
+proc nenmix::sizer::prediction_table {predictions command} {
+    set columns {corner gain_db nf_dsb_db nf_guarded_db nf_no_flicker_db flicker_share iip3_dbm idd_ma idd_3sigma_ma
+        bw_mhz rf_coupling lo_coupling margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
+    set lines [list "# prediction of every figure at every corner, written by $command" \
+        "# nf_guarded_db is nf_dsb_db plus four estimator sigmas; idd_3sigma_ma adds the reference's three-sigma error" \
+        [join $columns \t]]
+    foreach prediction $predictions {
+        lappend lines [join [lmap column $columns {
+            set value [dict get $prediction $column]
+            expr {[string is double -strict $value] ? [format %.4g $value] : $value}
+        }] \t]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc nenmix::command::size {args} {
+    set command [concat nenmix size $args]
+    set design_path [option args -design design/mixer.tcl]
+    set output [option args -o build/mixer.sizing.tcl]
+    set prediction [option args -prediction build/mixer.prediction.tsv]
+    set tables [option args -tables $nenmix::gmid::folder]
+    set runs [option args -runs build/sizer]
+    done $args
+
+    set start [clock milliseconds]
+    set design [nenmix::sizer::design $design_path]
+    set base [nenmix::sizing::read [dict get $design sizing]]
+    nenmix::gmid::folder $tables
+    nenmix::sizer::forget
+    set data [nenmix::sizer::data $base $runs 1]
+    lassign [nenmix::sizer::search $design $base $data] sizing predictions
+    nenmix::sizing::check $sizing $output
+    file mkdir [file dirname $output]
+    nenmix::gmid::write $output "[join [lmap {key value} $sizing {list $key $value}] \n]\n"
+    nenmix::gmid::write $prediction [nenmix::sizer::prediction_table $predictions $command]
+    puts [nenmix::spice::slurp $prediction]
+    puts [format "sized in %.1f s wall on one core" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}

@@ -1,0 +1,179 @@
+package require tcltest
+::tcltest::configure {*}$argv
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require nenmix
+namespace import ::tcltest::test
+
+# the sizer reads the built tables; make tables runs first
+nenmix::gmid::folder [file join $root build tables]
+set scratch [file join $root build tests sizer]
+file delete -force $scratch
+file mkdir $scratch
+set design [nenmix::sizer::design [file join $root design mixer.tcl]]
+set base [nenmix::sizing::read [file join $root design first_cut.sizing.tcl]]
+nenmix::sizer::forget
+set data [nenmix::sizer::data $base [file join $scratch passives] [nenmix::spice::cores]]
+
+# a few candidates, enough to find the edge of a target
+set narrow {rf_fingers {32 48} quad_length {0.15} quad_fingers {48} load_ohm {500 550}}
+
+proc compare {name measured expected tolerance} {
+    set error [expr {$measured / $expected - 1}]
+    puts [format "compare %-28s %.5g against %.5g, %+.3f %% (limit %.1f %%)" $name $measured $expected \
+        [expr {100 * $error}] [expr {100 * $tolerance}]]
+    expr {abs($error) <= $tolerance ? "within" : $error}
+}
+
+proc designed {args} {
+    set changed $::design
+    foreach {key value} $args {
+        dict set changed $key $value
+    }
+    return $changed
+}
+
+# design file
+test sizer-design-1 {a missing design file fails} -body {
+    nenmix::sizer::design [file join $scratch none.tcl]
+} -returnCodes error -match glob -result {design file * is missing or empty}
+
+test sizer-design-2 {a design file that is no dict fails} -body {
+    nenmix::sizer::design [::tcltest::makeFile "sizing design/first_cut.sizing.tcl rf_ghz \{2.4" garbled.tcl]
+} -returnCodes error -match glob -result {design file * is not a Tcl dict}
+
+test sizer-design-3 {a word for a number fails, naming the entry} -body {
+    set text [dict replace $design target_gain_db ten]
+    nenmix::sizer::design [::tcltest::makeFile $text worded.tcl]
+} -returnCodes error -match glob -result {*target_gain_db must be a number, not 'ten'}
+
+test sizer-design-4 {a missing entry fails, naming it} -body {
+    nenmix::sizer::design [::tcltest::makeFile [dict remove $design supply_ma] short.tcl]
+} -returnCodes error -match glob -result {*supply_ma is missing}
+
+# limits, a value just inside and one just past each sense
+test sizer-violations-1 {a minimum just past fails and just inside passes} -body {
+    set limits {{gain_db min 10.0}}
+    list [llength [nenmix::sizer::violations {corner tt gain_db 9.99} $limits]] \
+        [llength [nenmix::sizer::violations {corner tt gain_db 10.01} $limits]]
+} -result {1 0}
+
+test sizer-violations-2 {a maximum just past fails and just inside passes} -body {
+    set limits {{idd_3sigma_ma max 3.0}}
+    list [nenmix::sizer::violations {corner ff_hot idd_3sigma_ma 3.01} $limits] \
+        [llength [nenmix::sizer::violations {corner ff_hot idd_3sigma_ma 2.99} $limits]]
+} -result {{{idd_3sigma_ma ff_hot 3.01 3.0 0.009999999999999787}} 0}
+
+test sizer-closer-1 {the candidate with the smaller shortfall is kept, in both orders} -body {
+    set small {{gain_db tt 9.9 10.0 0.1}}
+    set large {{gain_db ss_cold 9.0 10.0 1.0}}
+    list [lindex [nenmix::sizer::closer [nenmix::sizer::closer {} $small a] $large b] 2] \
+        [lindex [nenmix::sizer::closer [nenmix::sizer::closer {} $large b] $small a] 2]
+} -result {a a}
+
+# passives and the tail finger
+test sizer-mim-1 {a MIM is area times a plus edge times p} -body {
+    # 2 fF/um2 over 10 x 20 um and 0.15 fF/um over 60 um of edge: 400 + 9 = 409 fF
+    format %.1f [expr {1e15 * [nenmix::sizer::mim {mim_area 2e-15 mim_edge 0.15e-15} {width 10.0 length 20.0}]}]
+} -result 409.0
+
+test sizer-passives-1 {a missing value of the passive run fails} -body {
+    nenmix::sizer::passives {r_short 600 r_long 1500}
+} -returnCodes error -result {no line r_unit in the output}
+
+test sizer-tail-1 {the tail's V_DS,sat is interpolated in the logarithm of the density} -body {
+    set passive {tail {2 0.08 4 0.10 8 0.13 16 0.18}}
+    list [nenmix::sizer::tail_vdsat $passive 4.0] [format %.4f [nenmix::sizer::tail_vdsat $passive [expr {sqrt(32.0)}]]]
+} -result {0.1 0.1150}
+
+test sizer-tail-2 {a density beyond the run fails} -body {
+    nenmix::sizer::tail_vdsat {tail {2 0.08 4 0.10 8 0.13 16 0.18}} 20.0
+} -returnCodes error -result {the tail's current density 20.0 uA/um is outside the run's 2 to 16 uA/um}
+
+# hand calculations
+test sizer-coupling-1 {with a large bias resistor the pin ratio is the capacitive divider} -body {
+    lassign [nenmix::sizer::coupling 2.4e9 1e-12 0.1e-12 1e12 25.0] - pin
+    format %.5f $pin
+} -result [format %.5f [expr {1.0 / 1.1}]]
+
+test sizer-intercept-1 {a pair in weak inversion has its input intercept at 4 n U_T} -body {
+    # I = I0 exp(V / (n U_T)) with n U_T = 35 mV gives dI = I_tail tanh(v / 2 n U_T), so A = 4 n U_T = 0.14 V
+    set voltages {}
+    set currents {}
+    for {set step 30} {$step <= 180} {incr step} {
+        lappend voltages [expr {$step * 0.01}]
+        lappend currents [expr {1e-3 * exp(($step * 0.01 - 0.8) / 0.035)}]
+    }
+    compare intercept_weak [nenmix::sizer::intercept [list $voltages $currents] 1e-6 1e-6 0.035] 0.14 0.02
+} -result within
+
+# the search
+test sizer-search-1 {an infeasible gain stops naming the gain and a corner} -body {
+    nenmix::sizer::search [designed target_gain_db 20] $base $data $narrow
+} -returnCodes error -match regexp -result {no sizing holds every limit: the nearest misses gain_db at (tt|ss_cold|ss_hot|ff_cold|ff_hot|ff_hot_1v62) }
+
+test sizer-search-2 {a gain just inside the edge is met and one just past it is not} -body {
+    set edge {}
+    foreach rf {32 48} {
+        foreach load {500 550} {
+            set sizing $base
+            dict set sizing rf_pair fingers $rf
+            dict set sizing quad fingers 48
+            dict set sizing load ohm $load
+            dict set sizing tail fingers [nenmix::sizer::tail_choice $design $base $data]
+            lassign [nenmix::sizer::candidate $sizing $design $data] - predictions
+            set found {}
+            foreach prediction $predictions {
+                lappend found {*}[nenmix::sizer::violations $prediction [nenmix::sizer::limits [designed target_gain_db 0]]]
+            }
+            if {![llength $found]} {
+                lappend edge [tcl::mathfunc::min {*}[lmap prediction $predictions {dict get $prediction gain_db}]]
+            }
+        }
+    }
+    set edge [tcl::mathfunc::max {*}$edge]
+    set inside [catch {nenmix::sizer::search [designed target_gain_db [expr {$edge - 0.05}]] $base $data $narrow}]
+    set past [catch {nenmix::sizer::search [designed target_gain_db [expr {$edge + 0.05}]] $base $data $narrow} message]
+    list $inside $past [string match "*misses gain_db*" $message]
+} -result {0 1 1}
+
+test sizer-tables-1 {a missing corner's table stops the sizer, naming the file} -setup {
+    set partial [file join $scratch partial]
+    file mkdir $partial
+    foreach path [glob [file join $root build tables *.tsv]] {
+        if {![string match *ss_125* $path]} {
+            file copy -force $path $partial
+        }
+    }
+    nenmix::gmid::folder $partial
+    nenmix::sizer::forget
+} -body {
+    nenmix::sizer::data $base [file join $scratch partial_runs] 2
+} -cleanup {
+    nenmix::gmid::folder [file join $root build tables]
+    nenmix::sizer::forget
+} -returnCodes error -match glob -result {*nfet_01v8_l0p15_ss_125.tsv*}
+
+# the sized design against second simulations of the top cell; make sizing and make netlist run first
+set sized [nenmix::sizing::read [file join $root build mixer.sizing.tcl]]
+set netlists [lmap cell {mixer_core ptat_reference mixer} {file join $root build netlist $cell.spice}]
+
+test sizer-second-1 {coupling, margins, tail and supply at tt against an ac and an operating-point run of the top cell} -body {
+    nenmix::sizer::forget
+    set tt [dict get $nenmix::sizer::corners tt]
+    set data [nenmix::sizer::data $sized [file join $scratch sized] [nenmix::spice::cores]]
+    set prediction [nenmix::sizer::predict $sized $design tt $tt [dict get $data passives tt] [dict get $data curves tt]]
+    set top [dict get [nenmix::top::run $sized $netlists [file join $scratch top] tt [nenmix::spice::cores]] tt]
+    set margins [dict get $prediction static_margins]
+    set output [nenmix::spice::parse [nenmix::spice::slurp [file join $scratch top tt op output.log]]]
+    list [compare rf_coupling [dict get $prediction rf_coupling] [dict get $top rf_coupling] 0.02] \
+        [compare lo_coupling [dict get $prediction lo_coupling] [dict get $top lo_coupling] 0.02] \
+        [compare tail_ma [dict get $prediction tail_ma] [dict get $top itail_ma] 0.05] \
+        [compare idd_ma [dict get $prediction idd_ma] [dict get $top idd_ma] 0.05] \
+        [compare margin_tail [dict get $margins tail] [nenmix::spice::value $output margin_tail_cross] 0.3] \
+        [compare margin_rf [dict get $margins rf] [nenmix::spice::value $output margin_rf_p_cross] 0.3] \
+        [compare margin_quad_crossing [dict get $margins quad_crossing] [nenmix::spice::value $output margin_sw_1_cross] 0.3] \
+        [compare margin_quad_peak [dict get $margins quad_peak] [nenmix::spice::value $output margin_sw_1_lop_high] 0.3]
+} -result {within within within within within within within within}
+
+::tcltest::cleanupTests
