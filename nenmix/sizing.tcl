@@ -9,6 +9,7 @@ namespace eval nenmix::sizing {
         headroom {tail_vds switch_source lo_amplitude margin}
         reference {source cascode_bias pnp unit_resistor r1_units r2_units r3_strips pair pair_load sink
             converter_pair converter_load output compensation startup_pull startup_sense startup_switch}
+        top {copy_fingers replica_feed tail_strips switch_strips bias_resistor rf_coupling lo_coupling if_filter}
     }
 
     # reference entries that hold a device; a count stands alone
@@ -51,8 +52,8 @@ proc nenmix::sizing::check {sizing {source sizing}} {
         if {![dict exists $sizing $group]} {
             error "$source: $group is missing"
         }
-        if {$group eq "reference"} {
-            reference $sizing $source
+        if {$group in {reference top}} {
+            $group $sizing $source
             continue
         }
         if {[llength $keys] == 0} {
@@ -126,6 +127,46 @@ proc nenmix::sizing::reference {sizing source} {
         set count [dict get $reference {*}$path]
         if {![string is integer -strict $count] || $count < 1} {
             error "$source: reference [join $path { }] must be a whole number of at least 1, not '$count'"
+        }
+    }
+}
+
+# the top cell's entries; a capacitor may be split into equal units, one unless given
+proc nenmix::sizing::top {sizing source} {
+    set top [dict get $sizing top]
+    if {[catch {dict size $top}]} {
+        error "$source: top is not a dict"
+    }
+    set entries {
+        replica_feed {width length input rf lo}
+        bias_resistor {model width length}
+        rf_coupling {width length}
+        lo_coupling {width length}
+        if_filter {width length}
+    }
+    dict for {entry keys} $entries {
+        foreach key $keys {
+            if {![dict exists $top $entry $key]} {
+                error "$source: top $entry $key is missing"
+            }
+            if {$key ne "model"} {
+                number $sizing [list top $entry $key] $source
+            }
+        }
+    }
+    set counts {copy_fingers tail_strips switch_strips {replica_feed input} {replica_feed rf} {replica_feed lo}}
+    foreach capacitor {rf_coupling lo_coupling if_filter} {
+        if {[dict exists $top $capacitor units]} {
+            lappend counts [list $capacitor units]
+        }
+    }
+    foreach path $counts {
+        if {![dict exists $top {*}$path]} {
+            error "$source: top [join $path { }] is missing"
+        }
+        set count [dict get $top {*}$path]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$source: top [join $path { }] must be a whole number of at least 1, not '$count'"
         }
     }
 }
