@@ -3,24 +3,23 @@
 vvdd VDD 0 dc {vdd}
 xdut VDD 0 RFP RFN LOP LON IFP IFN BIAS mixer_core
 
-* tail mirror input fed by the reference, its drain held at the tail's drain voltage as the replica bias will hold it
+* tail mirror input fed by the reference, with the top cell's cascode on the rf common mode
 xref VDD 0 reference_out ptat_reference
-vreference reference_out mirror_drain dc 0
+vreference reference_out BIAS dc 0
+xmirror_cascode BIAS rf_cm mirror_drain 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={rf_length} nf=1 m={mirror_cascode_fingers}
 xmirror mirror_drain BIAS 0 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={tail_length} nf=1 m={mirror_fingers}
-vmirror_target mirror_target 0 dc {tail_vds}
-ebias BIAS 0 mirror_drain mirror_target 1000
 
-* rf gate common mode from a replica of one rf pair device at the reference's share
-frf_replica 0 rf_cm vreference {tail_fingers/(2*mirror_fingers)}
-xrf_replica rf_cm rf_cm rf_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={rf_length} nf=1 m={rf_fingers}
-vrf_source rf_source 0 dc {tail_vds}
+* rf gate common mode from the top cell's rf replica on its strips, fed by a copy of the reference
+frf_replica 0 rf_cm vreference {rf_copy_gain}
+xrf_replica rf_cm rf_cm rf_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={rf_length} nf=1 m={rf_replica_fingers}
+xtail_strips rf_source 0 0 tail_strips
 vrfp RFP rf_cm dc 0
 vrfn RFN rf_cm dc 0
 
-* lo common mode from a replica of one quad device, the offset set by vstate
-flo_replica 0 lo_cm vreference {tail_fingers/(4*mirror_fingers)}
-xlo_replica lo_cm lo_cm lo_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={quad_length} nf=1 m={quad_fingers}
-vlo_source lo_source 0 dc {switch_source}
+* lo common mode from the top cell's lo replica on its strips, the offset set by vstate
+flo_replica 0 lo_cm vreference {lo_copy_gain}
+xlo_replica lo_cm lo_cm lo_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={quad_length} nf=1 m={lo_replica_fingers}
+xswitch_strips lo_source 0 0 switch_strips
 vstate state 0 dc 0
 elop LOP lo_cm state 0 {lo_amplitude/2}
 elon LON lo_cm state 0 {-lo_amplitude/2}

@@ -26,11 +26,29 @@ proc nenmix::optest::header {name sizing netlist reference} {
     set lines [list "* core_op at $name"]
     lappend lines {*}[nenmix::spice::models [dict get $corner process] [dict get $corner passives] $split]
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines {*}[nenmix::spice::parameters $sizing]
+    lappend lines {*}[nenmix::spice::parameters $sizing] {*}[replicas $sizing]
     lappend lines ".include \"[file normalize $netlist]\"" ".include \"[file normalize $reference]\""
     lappend lines ".include \"[file normalize [file join $nenmix::home $deck]]\""
     lappend lines .end
     return "[join $lines \n]\n"
+}
+
+# the top cell's replica counts and strips, with the share of the reference that each replica carries
+proc nenmix::optest::replicas {sizing} {
+    set counts [nenmix::top::counts $sizing]
+    set top [dict get $sizing top]
+    set feed [dict get $top replica_feed]
+    set copy [expr {double([dict get $top copy_fingers]) / [dict get $sizing bias mirror_fingers] / [dict get $feed input]}]
+    set lines [list ".param rf_replica_fingers=[dict get $counts rf_replica] lo_replica_fingers=[dict get $counts lo_replica]" \
+        ".param mirror_cascode_fingers=[dict get $counts mirror_cascode]" \
+        ".param rf_copy_gain=[expr {$copy * [dict get $feed rf]}] lo_copy_gain=[expr {$copy * [dict get $feed lo]}]"]
+    set model [dict get $sizing load model]
+    set length [dict get $sizing load length]
+    foreach name {tail_strips switch_strips} {
+        lappend lines ".subckt $name top bottom VSS" \
+            {*}[nenmix::reference::chain strip $model $length [dict get $top $name] top bottom] ".ends $name"
+    }
+    return $lines
 }
 
 # worst v_ds - v_ds,sat over every device and state; the node lines must be there too
