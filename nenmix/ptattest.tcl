@@ -32,21 +32,22 @@ namespace eval nenmix::ptattest {
         startup 0.01
         phase 45.0
         balance 0.002
+        converter 0.01
     }
 
     variable mos_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
 
-    # The kit's poly resistor models can leave the operating point on a solution with the
-    # emitters apart, so it is solved again with other settings until the emitters meet.
+    # The kit's poly resistor models can leave the operating point on a false solution, with the
+    # emitters apart or R3 away from the PTAT voltage, so it is solved again with other settings.
     variable operating_point {
         op
-        let balance = abs(v(xref.ea) - v(xref.eb))
-        if balance > 2m
+        let bad = (abs(v(xref.ea) - v(xref.eb)) gt 2m) + (abs(v(xref.vr) - v(xref.ptat)) gt 10m)
+        if bad > 0
           option gminsteps=0
           op
-          let balance = abs(v(xref.ea) - v(xref.eb))
+          let bad = (abs(v(xref.ea) - v(xref.eb)) gt 2m) + (abs(v(xref.vr) - v(xref.ptat)) gt 10m)
         end
-        if balance > 2m
+        if bad > 0
           option noopiter
           op
         end
@@ -216,10 +217,14 @@ proc nenmix::ptattest::op_deck {name corner sizing netlist transistors {split {}
     return "[join $lines \n]\n"
 }
 
+# gmin stepping on the kit's resistor models overflows at some corners, so the sweep's first
+# point is found by source stepping alone
 proc nenmix::ptattest::sweep_deck {name corner sizing netlist} {
     set lines [header "ptattest supply sweep at $name" $corner $sizing $netlist]
-    lappend lines .control "set num_threads=1" "dc vvdd 1.4 1.98 0.02"
+    lappend lines ".option gminsteps=0" .control "set num_threads=1" "dc vvdd 1.4 1.98 0.02"
     lappend lines "let current = i(vload)" "meas dc i_1v62 find current at=1.62"
+    lappend lines "let apart = v(xref.ea) - v(xref.eb)" "meas dc apart_1v62 find apart at=1.62"
+    lappend lines "let off = v(xref.vr) - v(xref.ptat)" "meas dc off_1v62 find off at=1.62"
     lappend lines "let i_1v40 = current\[0\]" "let i_1v98 = current\[length(current) - 1\]" "print i_1v40 i_1v98"
     lappend lines .endc .end
     return "[join $lines \n]\n"
@@ -242,15 +247,17 @@ proc nenmix::ptattest::ramp_deck {name corner sizing netlist rise} {
 proc nenmix::ptattest::loop_deck {name corner sizing netlist} {
     set lines [header "ptattest loop gain at $name" $corner $sizing $netlist]
     lappend lines .control "set num_threads=1" {*}[operating_point]
-    lappend lines "let loop_ea = v(xref.ea)" "let loop_eb = v(xref.eb)" "print loop_ea loop_eb"
-    set plot 0
+    lappend lines "let loop_ea = v(xref.ea)" "let loop_eb = v(xref.eb)" "let loop_vr = v(xref.vr)" "let loop_ptat = v(xref.ptat)"
+    lappend lines "print loop_ea loop_eb loop_vr loop_ptat"
     foreach loop {core converter} node {pg_amp po_amp} {
         set v "v.xref.vbreak_$loop"
         set i "i.xref.ibreak_$loop"
-        lappend lines "alter @$v\[acmag\]=1" "ac dec 40 1 10g" "alter @$v\[acmag\]=0"
-        lappend lines "alter @$i\[acmag\]=1" "ac dec 40 1 10g" "alter @$i\[acmag\]=0"
-        set first ac[incr plot]
-        set second ac[incr plot]
+
+        # the plots are named from the run, since a repeated operating point moves their numbers
+        lappend lines "alter @$v\[acmag\]=1" "ac dec 40 1 10g" "set voltage_$loop = \$curplot" "alter @$v\[acmag\]=0"
+        lappend lines "alter @$i\[acmag\]=1" "ac dec 40 1 10g" "set current_$loop = \$curplot" "alter @$i\[acmag\]=0"
+        set first "{\$voltage_$loop}"
+        set second "{\$current_$loop}"
         set x "v(xref.$node)"
         lappend lines "let t_$loop = -1/(1-1/(2*($first.i($v)*$second.$x - $first.$x*$second.i($v)) + $first.$x + $second.i($v)))"
         lappend lines "let gain_$loop = db(t_$loop)" "let phase_$loop = 180/pi*cph(t_$loop)"
@@ -329,8 +336,10 @@ proc nenmix::ptattest::figures {sizing outputs} {
             dict set op $key [nenmix::spice::value $values $key]
         }
         set balance [expr {abs([dict get $op ea] - [dict get $op eb])}]
-        if {$balance > [dict get $limits balance] || [dict get $op iout] <= 0 || [dict get $op icore] <= 0} {
-            error "op_$name found no valid operating point (emitters [dict get $op ea] and [dict get $op eb] V, output [dict get $op iout] A)"
+        set converter [expr {abs([dict get $op vr] - [dict get $op ptat])}]
+        if {$balance > [dict get $limits balance] || $converter > [dict get $limits converter]
+                || [dict get $op iout] <= 0 || [dict get $op icore] <= 0} {
+            error "op_$name found no valid operating point (emitters [dict get $op ea] and [dict get $op eb] V, R3 at [dict get $op vr] against [dict get $op ptat] V, output [dict get $op iout] A)"
         }
         if {[catch {least $values} worst]} {
             error "op_$name: $worst"
@@ -360,6 +369,10 @@ proc nenmix::ptattest::figures {sizing outputs} {
         set values [nenmix::spice::parse [output $outputs sweep_$name]]
         set low [nenmix::spice::value $values i_1v62]
         set high [nenmix::spice::value $values i_1v98]
+        if {abs([nenmix::spice::value $values apart_1v62]) > [dict get $limits balance]
+                || abs([nenmix::spice::value $values off_1v62]) > [dict get $limits converter]} {
+            error "sweep_$name found no valid operating point at 1.62 V (emitters [nenmix::spice::value $values apart_1v62] V and R3 [nenmix::spice::value $values off_1v62] V apart)"
+        }
         set op [dict get $figures op [dict get $low_supply $name]]
         dict set figures supply $name [list $low $high [expr {$low / $high - 1}] {*}[dict get $op worst]]
     }
@@ -425,8 +438,9 @@ proc nenmix::ptattest::items {} {
 proc nenmix::ptattest::loop_figures {run values} {
     variable limits
     set balance [expr {abs([nenmix::spice::value $values loop_ea] - [nenmix::spice::value $values loop_eb])}]
-    if {$balance > [dict get $limits balance]} {
-        error "$run found no valid operating point (emitters [format %.4f $balance] V apart)"
+    set converter [expr {abs([nenmix::spice::value $values loop_vr] - [nenmix::spice::value $values loop_ptat])}]
+    if {$balance > [dict get $limits balance] || $converter > [dict get $limits converter]} {
+        error "$run found no valid operating point (emitters [format %.4f $balance] V and R3 [format %.4f $converter] V apart)"
     }
     set row {}
     foreach loop {core converter} {
@@ -439,6 +453,9 @@ proc nenmix::ptattest::loop_figures {run values} {
         }
         if {abs($start) > 30.0} {
             error "$run: the $loop loop starts at $start degrees, so its feedback is not negative"
+        }
+        if {$crossing < 1e3} {
+            error "$run: the $loop loop crosses unity at $crossing Hz, so its operating point is not the circuit's"
         }
         lappend row $loop [list $gain $crossing [expr {180.0 + $phase}]]
     }

@@ -174,7 +174,7 @@ test ptattest-output-4 {emitters apart mean no valid operating point} -body {
 } -returnCodes error -match glob -result {op_tt found no valid operating point*}
 
 proc loop_values {args} {
-    set values {loop_ea 0.7715 loop_eb 0.7714 dc_gain_core 30.0 dc_phase_core -0.1 crossing_core 1e7 phase_at_core -97.0
+    set values {loop_ea 0.7715 loop_eb 0.7714 loop_vr 0.2935 loop_ptat 0.2943 dc_gain_core 30.0 dc_phase_core -0.1 crossing_core 1e7 phase_at_core -97.0
         dc_gain_converter 50.0 dc_phase_converter -0.1 crossing_converter 1e7 phase_at_converter -112.0}
     dict merge $values $args
 }
@@ -197,7 +197,15 @@ test ptattest-loop-values-4 {a missing crossing fails} -body {
 
 test ptattest-loop-values-5 {emitters apart mean the loop was opened at no valid operating point} -body {
     nenmix::ptattest::loop_figures loop_tt [loop_values loop_eb 3.5]
-} -returnCodes error -result {loop_tt found no valid operating point (emitters 2.7285 V apart)}
+} -returnCodes error -result {loop_tt found no valid operating point (emitters 2.7285 V and R3 0.0008 V apart)}
+
+test ptattest-loop-values-6 {R3 away from the PTAT voltage means no valid operating point} -body {
+    nenmix::ptattest::loop_figures loop_tt [loop_values loop_ptat 3.56]
+} -returnCodes error -match glob -result {loop_tt found no valid operating point*}
+
+test ptattest-loop-values-7 {a crossing at a few hertz is refused} -body {
+    nenmix::ptattest::loop_figures loop_tt [loop_values crossing_converter 65.7]
+} -returnCodes error -match glob -result {loop_tt: the converter loop crosses unity at 65.7 Hz*}
 
 test ptattest-netlist-1 {a netlist without the cell fails} -body {
     nenmix::ptattest::decks $sizing [::tcltest::makeFile ".subckt other VDD VSS IREF\n.ends\n" other.spice]

@@ -1,10 +1,12 @@
 * two linear loops in place of ptat_reference, each T = 1000 / ((1 + jf/1k) (1 + jf/1meg)),
-* written for tests/ptattest.test; the break sources are the ones ptattest adds, and ea and eb
-* stand for the emitters that the operating point checks
+* written for tests/ptattest.test; the break sources are the ones ptattest adds; ea, eb
+* and vr and ptat stand for the nodes that the operating point checks
 .subckt ptat_reference VDD VSS IREF
 rout IREF VSS 1k
 rea ea VSS 1k
 reb eb VSS 1k
+rvr vr VSS 1k
+rptat ptat VSS 1k
 ecore_gain core_a VSS VSS pg 1000
 rcore_1 core_a core_b 1k
 ccore_1 core_b VSS 159.155n
