@@ -2,20 +2,21 @@ TCLSH ?= tclsh
 NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 
-.PHONY: all sizing tables netlist layout layoutcheck optest ptattest signoff python test clean
+.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest signoff python test clean
 
 all: signoff
 
-sizing: build/mixer.sizing.tcl
-build/mixer.sizing.tcl: design/first_cut.sizing.tcl nenmix/sizing.tcl
-	$(NENMIX) sizing
-
+# the tables take the unit finger of the first cut, from which the sizer starts
 tables: build/tables/tables.txt
-build/tables/tables.txt: build/mixer.sizing.tcl nenmix/gmid.tcl nenmix/spice.tcl
-	$(NENMIX) gmid
+build/tables/tables.txt: design/first_cut.sizing.tcl nenmix/gmid.tcl nenmix/spice.tcl
+	$(NENMIX) gmid -sizing design/first_cut.sizing.tcl
 
-netlist: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice
-build/netlist/mixer_core.spice build/netlist/ptat_reference.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/reference.tcl
+sizing: build/mixer.sizing.tcl
+build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl design/first_cut.sizing.tcl build/tables/tables.txt nenmix/sizer.tcl nenmix/sizing.tcl nenmix/reference.tcl
+	$(NENMIX) size
+
+netlist: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice
+build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/reference.tcl nenmix/top.tcl
 	$(NENMIX) netlist
 
 layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds
@@ -27,6 +28,9 @@ layoutcheck: build/gds/mixer_core.gds
 
 optest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice
 	$(NENMIX) optest
+
+toptest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice
+	$(NENMIX) toptest
 
 # the reference on its schematic and on Magic's extraction through signoff
 ptattest: build/netlist/ptat_reference.spice build/gds/ptat_reference.gds build/tables/tables.txt

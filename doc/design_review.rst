@@ -43,18 +43,18 @@ First review
    * - DR-6
      - serious
      - NF sized at tt misses at the hot corners. At ss_hot the RF pair's gm/ID falls to about 7, the load rises, and the switch flicker term grows with (I/g_m)², about 14.3 dB against 15 dB. A 1 pF coupling capacitor against 100 fF loses 0.8 dB.
-     - The sizer holds every target at every sign-off corner from that corner's tables, with a two-sigma guard on NF, and sizes the coupling for at least 0.92 of the EMF at the gates.
-     - Not built yet (step 3, sizer; step 7, long-form NF at the hot corners on the extracted netlist).
+     - The sizer holds every target at every sign-off corner from that corner's tables, with a guard on NF (four estimator sigmas after R3-3), and sizes the coupling for at least 0.92 of the EMF at the gates.
+     - Partly: ``make sizing`` holds NF + 4σ ≤ 15 dB and coupling ≥ 0.92 at six corners from each corner's tables (``doc/sizing.rst``), and ``tests/sizer.test`` (sizer-second-1) checks the coupling at tt against an AC run of the top cell. The long-form NF at the hot corners on the extracted netlist comes with step 7.
    * - DR-7
      - serious
      - Mixer headroom binds hot, not cold. I·R_L reaches about 0.73 V at ss_hot and at the fast-hot crossing at 1.62 V, and with the 0.2 V LO lift and the RF pair's V_DS,sat the stack needs about 1.66 V.
      - The stack is computed at every corner with the LO lift and the IIP3 test's IF swing, and less than 50 mV of V_DS - V_DS,sat on any device is refused.
-     - Partly: ``make optest`` (``nenmix optest``, ``benches/core_op.sp``) runs the core on the schematic at the five sign-off corners and the review crossings with the LO at the crossing and at each static peak, and fails under 50 mV. The ``headroom`` bench with the LO running and the IIP3 slope check at the hot corners come with step 5.
+     - Partly: ``make sizing`` computes the stack at six corners with the LO lift and the IIP3 test's IF swing and refuses under 50 mV, and ``tests/sizer.test`` (sizer-second-1) compares its margins with the top cell's operating point. ``make optest`` (the core with the reference and the top cell's replicas fed by ideal copies) and ``make toptest`` (the whole top cell) run the sign-off corners and the review crossings with the LO at the crossing and at each static peak, and fail under 50 mV. The ``headroom`` bench with the LO running and the IIP3 slope check at the hot corners come with step 5.
    * - DR-8
      - serious
      - In the ΔV_BE loop both branches stand as tall as the small PNP's V_BE (0.90 V at -40 °C), and a self-biased NMOS loop needs about 1.71 V at ss_cold, more than 1.62 V.
      - An NMOS-input amplifier holds the emitters equal and drives the PMOS sources, so a branch needs about 1.05 V. A start-up branch stays.
-     - ``make ptattest`` on the schematic and the extracted netlist (``doc/ptat_reference.rst``): rows supply and margin at ss_cold, ss_hot and ff_hot (current at 1.62 V within 0.9 % of that at 1.98 V, least margin 63.5 mV), rows ramp and startup for ramps of 1 µs and 100 µs at the five sign-off corners, and the planted fault ``startup_sense_off``, which must fail the ramps.
+     - ``make ptattest`` on the schematic and the extracted netlist (``doc/ptat_reference.rst``): rows supply and margin at ss_cold, ss_hot and ff_hot (current at 1.62 V within 0.97 % of that at 1.98 V, least margin 63.5 mV), rows ramp and startup for ramps of 1 µs and 100 µs at the five sign-off corners, and the planted fault ``startup_sense_off``, which must fail the ramps.
    * - DR-9
      - moderate
      - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
@@ -77,11 +77,11 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - R2-1
      - The loads are res_high_po and the PTAT resistor was to be res_xhigh_po. The kit gives the two their own sheet resistance, corner offsets (+45/-48 Ω of 325 Ω/sq against ±300 Ω of 2000 Ω/sq) and Monte Carlo draws, while every sign-off corner moves both the same way. With loads high and the PTAT resistor low at ss_hot the bias is 1.58× in place of 1.17×, and the conducting switch at the LO peak keeps -60.7 mV of V_DS - V_DS,sat (``make optest``, case ss_hot_split). With the PTAT resistor high and the loads low at ss_cold the gain falls by about 2.6 dB (hand estimate, not simulated).
      - I·R_L must rest on ratios of like resistors. The first fix made the PTAT resistor res_high_po. After R3-2 the core keeps res_xhigh_po and a voltage-to-current stage forces its PTAT voltage across a res_high_po resistor in strips of the loads' width.
-     - ``make optest``, cases ss_hot_split and ss_cold_split with the reference feeding the mirror (82.3 and 163.2 mV, both at the tail; the conducting switch keeps 167 mV at the LO peak where the scaled ideal current had left -24.7 mV), and ``make ptattest`` rows split (I·R_L of a load strip within 2.4 % of the unsplit corner).
+     - ``make optest`` and ``make toptest``, cases ss_hot_split and ss_cold_split with the reference feeding the mirror (on the first cut the conducting switch kept 167 mV at the LO peak where the scaled ideal current had left -24.7 mV; the sized top cell keeps 124.3 and 61.8 mV at its least device), and ``make ptattest`` rows split (I·R_L of a load strip within 2.4 % of the unsplit corner).
    * - R2-2
      - Fast and hot at 1.62 V with low resistors carries the highest bias (1.50× in the Budget table), while the sizer and the sign-off corners see ff_hot only at 1.98 V, and the crossing runs judge no row.
      - The sizer is to hold ff at 125 °C and 1.62 V with low resistors as a sixth corner, and conversion_gain, iip3 and noise_figure are to run there against the limits.
-     - Partly: ``make optest`` runs the core there (case ff_hot_1v62) and fails under 50 mV. The first cut keeps 64.7 mV at the tail. The sizer corner and the crossing rows are not built yet (rows ``unbuilt:step:sizer`` and ``unbuilt:study:crossings``).
+     - Partly: the sizer holds every limit at ff_hot_1v62 as its sixth corner (``doc/sizing.rst``), and ``make optest`` and ``make toptest`` run the sized core and top cell there and fail under 50 mV. The crossing rows of the benches are not built yet (row ``unbuilt:study:crossings``).
    * - R2-3
      - The noise figure row compares one 4 µs estimate (0.36 dB sigma) with 15 dB. A true 15.3 dB at ff_hot reads 15.0 dB or less about one time in five, and with a fixed seed such a pass repeats on every run.
      - The bench is to print ``nf_dsb_db`` as the estimate plus two standard deviations, and the raw estimate under another name, with a longer window where the margin is too small.
@@ -107,7 +107,7 @@ The reference and budget changes that followed the second review were read once 
    * - R3-1
      - ΔV_BE of the pnp_05v5 pair grows with current (63.0, 72.5 and 76.6 mV at 1, 10 and 15 µA at 27 °C), so a 10 µA core with a 7 kΩ resistor gave 0.68×, 1.14× and 1.59× at ss_cold, ss_hot and ff_hot in place of the Budget table's factors.
      - The core runs at about 3 µA, the tables hold V_BE(I) of both PNPs at every corner, and the sizer solves the loop from them.
-     - ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.02 mV. ``make ptattest`` rows current hold the reference's output at the five sign-off corners and ff_hot_1v62 within 3 % of the loop solved from those tables (``nenmix::reference::solve``, at most 0.87 % apart). The sizer's use of the solution comes with step 3 (row ``unbuilt:step:sizer``).
+     - ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.02 mV. ``make ptattest`` rows current hold the reference's output at the five sign-off corners and ff_hot_1v62 within 3 % of the loop solved from those tables (``nenmix::reference::solve``, at most 0.85 % apart on the sized reference). The sizer's use of the solution comes with step 3 (row ``unbuilt:step:sizer``).
    * - R3-2
      - The second review's fix had replaced the named res_xhigh_po of the PTAT resistor with res_high_po.
      - The core keeps res_xhigh_po (R1, and R2 for a PTAT voltage), and a voltage-to-current stage forces that voltage across R3 in res_high_po.
@@ -115,7 +115,7 @@ The reference and budget changes that followed the second review were read once 
    * - R3-3
      - The sizer held NF + 2σ ≤ 15 dB while the bench also reports the estimate plus 2σ, so a block on the sizer's bound fails about half the time.
      - The sizer holds predicted NF ≤ 15 dB - 4σ (about 13.5 dB).
-     - Not built yet (step 3, sizer). Row ``unbuilt:step:sizer``.
+     - ``make sizing`` holds the predicted NF plus four estimator sigmas (0.36 dB each) at or under 15 dB at every corner, and the prediction file shows the figure with and without the guard (``doc/sizing.rst``). The NF fault and the hot-corner runs come with steps 6 and 7.
    * - R3-4
      - Three sampled benches of 40 runs each made about 45 CPU minutes with 0.8 µs runs, and CI reached about 60 minutes on two cores.
      - The single-tone benches get a 100 ns short form, proved against the long form, and the budget was rebuilt at about 90 CPU minutes.

@@ -31,8 +31,8 @@ Values
      - res_high_po_2p85, L = 8.39 µm, two parallel strips a side
      - A strip reads 1098.9 Ω at tt, so a load is 549 Ω, inside the budget's 450 to 650 Ω. It reads 606 Ω at ss_cold, 657 Ω at ss_hot, 459 Ω at ff_cold and 497 Ω at ff_hot. Each strip covers 23.9 µm², so a load covers 47.8 µm², above the 16 µm² that the offset budget needs.
    * - bias
-     - 1.6 mA tail, mirror input of 6 fingers
-     - The tail current of the architecture's first cut. The mirror input gives a 6:160 ratio, 60 µA at tt, inside the 0.15 mA of bias branches.
+     - 1.6 mA tail, mirror input of 5 fingers
+     - The tail current of the architecture's first cut. The mirror input gives a 5:160 ratio, 50 µA at tt (R3 of 21 strips), inside the 0.15 mA of bias branches. The first cut had 6 fingers and 60 µA until the top cell's mirror cascode, which runs at the RF pair's density, asked for a whole count of 32 × 2 × ratio fingers.
    * - headroom targets
      - tail V_DS 0.30 V, quad source 0.55 V, LO 0.57 V differential, margin 50 mV
      - The replica bias of the top cell will hold the tail drain and the quad source at these values, and the operating-point test holds them with bench replicas. 0.57 V is the differential LO amplitude at the gates for 0 dBm from 50 Ω with 0.92 of the EMF arriving.
@@ -40,7 +40,7 @@ Values
 Operating point
 ---------------
 
-``make optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The tail current comes from ``ptat_reference`` (``doc/ptat_reference.rst``) into the mirror input, whose drain a bench servo holds at the tail V_DS target. The RF and LO common modes come from diode-connected replicas of one RF device and one quad device, fed by bench current sources that copy the reference's output at the branch ratios. I(VDD) holds the core, the reference and its output, but not the replicas.
+``make optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The figures below were taken on the first cut with the bench as it stood before the top cell was written: the tail current came from ``ptat_reference`` (``doc/ptat_reference.rst``, 6 mirror fingers and 18 R3 strips) into the mirror input, whose drain a bench servo held at the tail V_DS target, and the RF and LO common modes came from diode-connected replicas of one RF device and one quad device, fed by bench current sources that copied the reference's output at the branch ratios and stood on ideal sources at the tail V_DS and switch-source targets. I(VDD) holds the core, the reference and its output, but not the replicas. ``make optest`` now runs the sized design with the top cell's mirror cascode and replica strips (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ Operating point
      - 163.2
      - pass
 
-The figures are from ``make optest`` with the committed sizing. At ss_hot the conducting switch keeps 181 mV at the LO peak and the RF pair 122 mV at the crossing, so the tail binds at every corner. The last three cases come from the reviews of the plan (``doc/design_review.rst``). The split cases set the kit's sheet resistance of res_xhigh_po and res_high_po at opposite corners. At ss_hot_split the reference's current rises 2.4 % over ss_hot, and the loads rise with res_high_po, while the conducting switch keeps 167 mV at the LO peak. With the scaled ideal current that stood in before the reference was built, the same split left -24.7 mV at the LO peak.
+The figures are from ``make optest`` on the first cut with the earlier bench. At ss_hot the conducting switch keeps 181 mV at the LO peak and the RF pair 122 mV at the crossing, so the tail binds at every corner. The last three cases come from the reviews of the plan (``doc/design_review.rst``). The split cases set the kit's sheet resistance of res_xhigh_po and res_high_po at opposite corners. At ss_hot_split the reference's current rises 2.4 % over ss_hot, and the loads rise with res_high_po, while the conducting switch keeps 167 mV at the LO peak. With the scaled ideal current that stood in before the reference was built, the same split left -24.7 mV at the LO peak.
 
 Known weak points
 -----------------
@@ -137,4 +137,4 @@ The gain is not simulated yet. A hand estimate at ss_cold, (2/π)·g_m·R_L with
 
 Every device is written as one instance with ``m`` equal to its finger count. ngspice then draws one mismatch sample for all fingers of a device, with the spread of a single finger, so a mismatch run on the schematic overstates the mismatch. The extracted netlist has each finger as a device of its own.
 
-The bench replicas and the mirror servo are ideal. The top cell's replica bias will set the tail V_DS and the quad source with its own errors, which the operating-point test does not see.
+The bench copies of the reference current are ideal. ``make toptest`` runs the whole top cell, whose replicas set the tail V_DS and the quad source with their own errors.

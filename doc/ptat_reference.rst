@@ -44,7 +44,7 @@ Circuit
      - A one-stage amplifier whose output drives the source gates. Its inputs follow V_BE down to 0.62 V at 125 °C, so the pair is low-threshold (R3-5). Each half carries the current of one source finger and its load is a source finger, so the mirror node and the output sit at the same voltage and the systematic offset stays under 0.2 mV.
    * - PTAT voltage
      - R2 (r2_units of the same res_xhigh_po unit)
-     - V_PTAT = ΔV_BE·R2/R1, about 0.29 V at tt.
+     - V_PTAT = ΔV_BE·R2/R1, about 0.26 V at tt with the sized R2 of 8 units.
    * - voltage-to-current stage
      - xconverter_a/b (pfet_01v8 pair), xconverter_load_a/b, xconverter_bias, xoutput_sense, xoutput, R3
      - The pair forces V_PTAT across R3 through xoutput_sense, and xoutput carries ratio times that current to IREF.
@@ -92,12 +92,12 @@ Layout
 
 ``nenmix layout`` draws the cell with Magic's SKY130 device generators (``nenmix/reference_layout.tcl``) in two guard rings: the PMOS devices in one n-well ringed by an n-tap to VDD, and the resistors, the PNP pair and the NMOS devices inside a p-tap ring to VSS, which is the only net that taps the substrate. The two amplifier pairs are interdigitated (ABBA with a dummy at each end), R1's two units sit among R2's nine in one array of eleven strips, every resistor array has a dummy strip at each end tied to VSS, and the two PNPs stand side by side. The pnp_05v5 generator gives the kit's fixed device layout of each size, which Magic writes into the GDS as a subcell. The ports are labelled on metal3 at the cell edge, VSS at the bottom and VDD and IREF at the top.
 
-``signoff run`` checks the cell in DRC (KLayout and Magic, no violation), LVS with device sizes (58 devices and 3 ports match, PNPs included) and extraction (416.9 fF of wiring). The cell is 39.1 µm × 93.4 µm, 3650.4 µm² (LVS figure ``ptat_reference.area_um2``).
+``signoff run`` checks the cell in DRC (KLayout and Magic, no violation), LVS with device sizes (64 devices and 3 ports match, PNPs included) and extraction (441.6 fF of wiring). With the sized reference (R2 of 8 units, R3 of 25 strips) the cell covers 4155.5 µm² (LVS figure ``ptat_reference.area_um2``).
 
 Results
 -------
 
-From ``make ptattest`` on the committed sizing. The schematic and the extracted netlist give the same DC figures to the digits shown, because the extraction adds capacitance and no resistance. The extracted runs took 7.7 s wall and 55 s CPU for 25 runs on eight cores, the schematic runs 4.0 s and 28 s.
+From ``make ptattest`` on the sized design of ``make sizing`` (``doc/sizing.rst``: R1 of 2 units, R2 of 8, R3 of 25 strips of 7.52 µm, output ratio 4). The schematic and the extracted netlist give the same DC figures to the digits shown, because the extraction adds capacitance and no resistance. The extracted runs took 5.6 s wall and 41 s CPU for 25 runs on eight cores, the schematic runs 3.3 s and 23 s.
 
 .. list-table::
    :header-rows: 1
@@ -110,43 +110,43 @@ From ``make ptattest`` on the committed sizing. The schematic and the extracted 
      - I_DD, µA
      - own, µA
    * - tt
-     - 59.34
-     - 59.50
-     - -0.27 %
-     - 93.58
-     - 34.23
+     - 41.77
+     - 41.86
+     - -0.20 %
+     - 71.63
+     - 29.85
    * - ss_cold
-     - 41.12
-     - 41.48
-     - -0.87 %
-     - 64.22
-     - 23.11
+     - 28.92
+     - 29.17
+     - -0.85 %
+     - 48.99
+     - 20.06
    * - ss_hot
-     - 65.94
-     - 66.09
-     - -0.22 %
-     - 103.83
-     - 37.89
+     - 46.44
+     - 46.52
+     - -0.18 %
+     - 79.49
+     - 33.05
    * - ff_cold
-     - 55.27
-     - 55.39
-     - -0.22 %
-     - 87.91
-     - 32.64
+     - 38.89
+     - 38.94
+     - -0.12 %
+     - 67.45
+     - 28.55
    * - ff_hot
-     - 89.68
-     - 89.55
-     - +0.14 %
-     - 142.99
-     - 53.32
+     - 63.19
+     - 63.01
+     - +0.28 %
+     - 109.92
+     - 46.73
    * - ff_hot_1v62
-     - 89.10
-     - 89.55
-     - -0.50 %
-     - 140.93
-     - 51.83
+     - 62.73
+     - 63.01
+     - -0.45 %
+     - 108.03
+     - 45.29
 
-"Own" is the supply current less the output. The output spans 0.69× (ss_cold) to 1.51× (ff_hot) of tt, as the Budget table expects.
+"Own" is the supply current less the output. The output spans 0.69× (ss_cold) to 1.51× (ff_hot) of tt, as the Budget table expects. The first cut (R2 of 9 units, R3 of 18 strips) gave 59.34 µA at tt, within 0.27 % of its calculation, in an earlier run of the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -156,25 +156,25 @@ From ``make ptattest`` on the committed sizing. The schematic and the extracted 
      - schematic
      - extracted
    * - split, I·R_L against unsplit
-     - ss_hot_split +2.41 % (88.69 against 86.60 mV), ss_cold_split -0.06 %
+     - ss_hot_split +2.40 % (56.78 against 55.45 mV), ss_cold_split -0.05 %
      - the same
    * - supply, 1.62 V against 1.98 V
-     - ss_cold -0.86 %, ss_hot -0.61 %, ff_hot -0.64 %
+     - ss_cold -0.97 %, ss_hot -0.69 %, ff_hot -0.72 %
      - the same
    * - least margin at 1.62 V
-     - ss_cold converter_bias 125.4 mV, ss_hot tail 63.5 mV, ff_hot tail 88.4 mV
+     - ss_cold source_a 135.3 mV, ss_hot tail 63.5 mV, ff_hot tail 88.4 mV
      - the same
    * - ramp end against DC
      - under 0.001 % at every corner for both ramps, start-up current at most 0.006 % of the core's
-     - under 0.001 %, start-up current at most 0.001 %
+     - under 0.001 %, start-up current at most 0.002 %
    * - phase margin, core loop
      - 82.8° to 83.5°, crossing at 9.9 to 15.5 MHz
-     - 78.9° to 79.8°, crossing at 8.9 to 13.9 MHz
+     - 78.7° to 79.7°, crossing at 8.9 to 14.0 MHz
    * - phase margin, converter loop
-     - 67.3° to 69.1°, crossing at 10.7 to 15.9 MHz
-     - 63.4° to 65.7°, crossing at 9.7 to 14.3 MHz
+     - 64.1° to 66.5°, crossing at 11.4 to 17.2 MHz
+     - 58.6° to 61.8°, crossing at 10.3 to 15.3 MHz
    * - DC loop gain, core and converter
-     - 29.9 to 31.5 dB and 51.4 to 54.0 dB
+     - 29.9 to 31.5 dB and 50.9 to 54.3 dB
      - the same
 
 The split at ss_hot moves I·R_L by 2.4 %, because the low res_xhigh_po raises the core current and ΔV_BE grows with it. This is the rise that the sizer's solved loop carries.
@@ -185,7 +185,7 @@ Checks of the benches themselves
 ``tests/ptattest.test`` holds a case just inside and one just past each limit, the least margin picked in both orders, missing, failed and garbled runs, and these comparisons with a second reading:
 
 * The loop-gain run on two linear loops of known gain 1000/((1 + jf/1 kHz)(1 + jf/1 MHz)) finds the crossing within 0.02 % and the phase margin (51.9°) within 0.01 % of the hand calculation.
-* The output current against 4·V(vr)/R3 with R3 from the lone strip (-0.01 %), the core current against the drop across R1 over R1 (+0.04 %), the output device's V_DS against VDD less the IREF voltage (-0.06 %), the sweep at 1.62 V against the ``.op`` there (0.000 %), the start-up current through its sense source against the device's own current at its peak in the 1 µs ramp (-0.22 %), and the load strip against the model's formula (-0.10 %).
+* On the first cut: the output current against 4·V(vr)/R3 with R3 from the lone strip (-0.01 %), the core current against the drop across R1 over R1 (+0.04 %), the output device's V_DS against VDD less the IREF voltage (-0.05 %), the sweep at 1.62 V against the ``.op`` there (-0.04 %), the start-up current through its sense source against the device's own current at its peak in the 1 µs ramp (-0.22 %), and the load strip against the model's formula (-0.10 %).
 * ``nenmix::reference::solve`` against the cut PNP tables, where ΔV_BE of 65.7 mV and 22 kΩ give about 2.98 µA.
 
 The planted fault ``startup_sense_off`` ties the start-up sense gate to VDD. The ``.op`` still finds the operating point, but every ramp ends with the core off, and ``signoff run`` requires ``nenmix ptattest`` to fail on it.
@@ -197,6 +197,6 @@ The core loop has about 30 dB of gain, so the emitters meet within 0.2 mV only b
 
 The start-up pull-up draws 0.5 to 0.7 µA at all times. The lone-resistor readings of R1, R2 and R3 use the same models as the circuit, so the current comparison checks the loop solution and the mirrors, not the resistor models.
 
-The kit's resistor models can put ngspice's operating point on a false solution with the emitters apart (seen once on the extracted netlist at tt, and on an earlier schematic at ff, -40 °C, 1.98 V). The benches solve again with other settings when the emitters are more than 2 mV apart, and every figure of a run whose emitters stay apart is refused.
+The kit's resistor models can put ngspice's operating point on a false solution: with the emitters apart (seen once on the extracted netlist at tt, and on an earlier schematic at ff, -40 °C, 1.98 V), or with the PTAT node at 3.56 V (seen in a loop-gain run at ss_hot, where the loop then crossed unity at 66 Hz and read a phase margin of 107°). The benches solve again with other settings when the emitters are more than 2 mV apart or R3 more than 10 mV from the PTAT voltage, refuse every figure of a run that stays so, and refuse a loop that crosses unity under 1 kHz. The supply sweep finds its first point by source stepping alone, because gmin stepping overflowed at ff_hot.
 
 Magic's extraction here gives capacitance only, so the extracted figures hold no wiring resistance.

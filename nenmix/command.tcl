@@ -19,27 +19,16 @@ proc nenmix::command::done {arguments} {
     }
 }
 
-# the hand sizing stands where the sizer will write
-proc nenmix::command::sizing {args} {
-    set design [option args -design design/first_cut.sizing.tcl]
-    set output [option args -o build/mixer.sizing.tcl]
-    done $args
-    nenmix::sizing::read $design
-    file mkdir [file dirname $output]
-    file copy -force $design $output
-
-    # file copy keeps the source's time, which would leave make rebuilding the copy
-    file mtime $output [clock seconds]
-}
-
 proc nenmix::command::netlist {args} {
     set input [option args -sizing build/mixer.sizing.tcl]
     set output [option args -o build/netlist/mixer_core.spice]
     set reference [option args -reference build/netlist/ptat_reference.spice]
+    set top [option args -top build/netlist/mixer.spice]
     done $args
     set sizing [nenmix::sizing::read $input]
     nenmix::netlist::write $sizing $output $input
     nenmix::reference::write $sizing $reference $input
+    nenmix::top::write $sizing $top $input
 }
 
 proc nenmix::command::gmid {args} {
