@@ -114,4 +114,4 @@ These terms are not in the paper's equations and are kept as separate procedures
 Tests
 -----
 
-``tests/equations.test`` recomputes every procedure at one point by hand, with the numbers written out in the test, and checks that a zero, a negative, a non-numeric and a missing argument each fail with the argument's name in the error.
+``tests/equations.test`` compares every procedure at one point with a hand calculation whose numbers are written out in the test, and checks that a zero, a negative, a non-numeric and a missing argument each fail with the argument's name in the error.

@@ -2,15 +2,9 @@ namespace eval nenmix::sizer {
     variable boltzmann 1.380649e-23
     variable pi [expr {acos(-1)}]
 
-    # the five sign-off corners and the fast-hot crossing at the lowest supply with low resistors
-    variable corners {
-        tt          {process tt temp 27  vdd 1.80 passives nominal table tt_27}
-        ss_cold     {process ss temp -40 vdd 1.62 passives high    table ss_m40}
-        ss_hot      {process ss temp 125 vdd 1.62 passives high    table ss_125}
-        ff_cold     {process ff temp -40 vdd 1.98 passives low     table ff_m40}
-        ff_hot      {process ff temp 125 vdd 1.98 passives low     table ff_125}
-        ff_hot_1v62 {process ff temp 125 vdd 1.62 passives low     table ff_125}
-    }
+    # the corners of make ptattest, the five sign-off corners and the fast-hot crossing at the
+    # lowest supply with low resistors (ptattest.tcl is sourced first)
+    variable corners $nenmix::ptattest::corners
 
     # choices the search walks through
     variable choices {

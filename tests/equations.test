@@ -9,7 +9,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected) ? "near" : "$value against $expected"}
 }
 
-# each case recomputed by hand, 2/pi = 0.636620
+# each case against a hand calculation written out below, 2/pi = 0.636620
 
 test equations-gain-1 {conversion gain is (2/pi) gm3 (rds1 || RL)} -body {
     # rds1 || RL = 5000 * 500 / 5500 = 454.545 ohm; 0.636620 * 0.01 * 454.545 = 2.89373

@@ -257,7 +257,7 @@ test gmid-pnp-5 {a missing pnp table fails} -body {
     nenmix::gmid::delta_vbe ss_m40 3e-6
 } -returnCodes error -match glob -result {table */pnp_05v5_w0p68_ss_m40.tsv is missing}
 
-# derived noise figures, by hand from the row at vgs 0.8, vds 0.9, vsb 0.0
+# derived noise figures against a hand calculation from the row at vgs 0.8, vds 0.9, vsb 0.0
 test gmid-noise-1 {gamma is the 1 GHz density over 4kT gm} -body {
     use $cases
     set row [row 0.800 0.9 0.0]
