@@ -3,13 +3,24 @@ namespace eval nenmix::netlist {
     variable nfet sky130_fd_pr__nfet_01v8
 }
 
+# drain and source area and perimeter of one finger as Magic extracts the layout's two-finger
+# units: the drain column between the pair is split between its two fingers, and each end
+# column, at the source, is one finger's own
+proc nenmix::netlist::junctions {width length} {
+    set pitch [dict get [nenmix::layout::unit $width $length 2] pitch]
+    set inner [expr {$pitch - $length}]
+    set end [expr {($pitch - $length) / 2.0 + [nenmix::layout::rule contact_offset]}]
+    format "ad=%.6g pd=%.6g as=%.6g ps=%.6g" [expr {$width * $inner / 2.0}] [expr {$inner + $width}] \
+        [expr {$width * $end}] [expr {2.0 * ($end + $width)}]
+}
+
 proc nenmix::netlist::mos {name drain gate source sizing group} {
     variable nfet
     set width [dict get $sizing unit_width]
     set length [dict get $sizing $group length]
     set fingers [dict get $sizing $group fingers]
-    format "x%s %s %s %s VSS %s w=%s l=%s nf=1 m=%d" \
-        $name $drain $gate $source $nfet $width $length $fingers
+    format "x%s %s %s %s VSS %s w=%s l=%s nf=1 %s m=%d mult=%d" $name $drain $gate $source $nfet \
+        $width $length [junctions $width $length] $fingers $fingers
 }
 
 proc nenmix::netlist::core {sizing {source {}}} {

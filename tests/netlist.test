@@ -59,7 +59,16 @@ test netlist-follows-sizing {widths and counts come from the dict} -body {
     dict set sizing load strips 3
     set text [nenmix::netlist::core $sizing]
     list [lindex [regexp -line -inline {^xrf_n .*$} $text] 0] [regexp -all -line {^xload_[pn]\d } $text]
-} -result {{xrf_n switch_n RFN tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=7} 6}
+} -result {{xrf_n switch_n RFN tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2475 pd=1.83 as=0.465 ps=3.62 m=7 mult=7} 6}
+
+test netlist-junctions {each finger has the areas and perimeters that Magic extracts from its two-finger unit} -body {
+    list [nenmix::netlist::junctions 2.0 0.15] [nenmix::netlist::junctions 2.0 0.5]
+} -result {{ad=0.33 pd=2.33 as=0.62 ps=4.62} {ad=0.29 pd=2.29 as=0.58 ps=4.58}}
+
+test netlist-mult {mult, which scales the kit's mismatch, equals m on every transistor} -body {
+    set lines [regexp -all -inline -line {^x.*nfet.*$} [nenmix::netlist::core $good]]
+    llength [lsearch -all -inline -regexp $lines {m=(\d+) mult=\1$}]
+} -result 7
 
 test netlist-gilbert-wiring {each switching pair steers its rf current to both outputs} -body {
     set text [nenmix::netlist::core $good]

@@ -1,0 +1,245 @@
+package require tcltest
+::tcltest::configure {*}$argv
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require nenmix
+namespace import ::tcltest::test
+set start [pwd]
+cd $root
+
+set scratch [file join $root build tests join]
+file delete -force $scratch
+file mkdir $scratch
+set sizing [nenmix::sizing::read [file join $root build mixer.sizing.tcl]]
+set nfet sky130_fd_pr__nfet_01v8
+
+::tcltest::testConstraint simulator [expr {[info exists env(PDK_ROOT)] && [auto_execok ngspice] ne ""}]
+::tcltest::testConstraint extraction [expr {[auto_execok signoff] ne "" && [auto_execok ngspice] ne ""
+    && [file readable build/gds/mixer_core.gds] && [file readable build/netlist/mixer_core.spice]}]
+
+proc compare {name measured expected tolerance} {
+    set error [expr {abs($measured - $expected)}]
+    puts [format "compare %-28s %.8g against %.8g, %.3g (limit %.3g)" $name $measured $expected $error $tolerance]
+    expr {$error <= $tolerance}
+}
+
+# a small extracted netlist around the given device lines
+proc extracted {cards} {
+    ::join [list "* cell, extracted by Magic" ".subckt cell A B VSS" {*}$cards "Cw0 A VSS 1.5e-15" ".ends cell" ""] \n
+}
+
+proc joined {cards} {
+    lindex [nenmix::join::netlist [extracted $cards] cell] 0
+}
+
+proc devices {text} {
+    regexp -all -inline -line {^X.*$} $text
+}
+
+proc finger {name drain gate source {rest {ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l=0.15}}} {
+    return "$name $drain $gate $source VSS $::nfet $rest"
+}
+
+proc spread {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+# grouping
+test join-same-fingers {fingers with the same nets and size become one instance} -body {
+    devices [joined [list [finger X1 A G B] [finger X2 A G B] [finger X3 A G B]]]
+} -result [list "X1 A G B VSS $nfet ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l=0.15 m=3 mult=3"]
+
+test join-swapped {a finger with drain and source swapped joins, its areas going with their nets} -body {
+    devices [joined [list [finger X1 A G B] [finger X2 B G A {ad=0.62 pd=4.62 as=0.33 ps=2.33 w=2 l=0.15}] \
+        [finger X3 B G A {ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.15}]]]
+} -result [list "X1 A G B VSS $nfet ad=0.4133333333 pd=3.08 as=0.51 ps=3.843333333 w=2 l=0.15 m=3 mult=3"]
+
+test join-length {fingers of different length stay apart} -body {
+    llength [devices [joined [list [finger X1 A G B] [finger X2 A G B {w=2 l=0.5}]]]]
+} -result 2
+
+test join-length-written {a length written otherwise but equal joins} -body {
+    devices [joined [list [finger X1 A G B {w=2 l=0.5}] [finger X2 A G B {w=2.0 l=0.50}]]]
+} -result [list "X1 A G B VSS $nfet w=2 l=0.5 m=2 mult=2"]
+
+test join-width {fingers of different width stay apart} -body {
+    llength [devices [joined [list [finger X1 A G B {w=2 l=0.15}] [finger X2 A G B {w=1 l=0.15}]]]]
+} -result 2
+
+test join-terminals {fingers that differ in drain, gate, bulk or model stay apart} -body {
+    llength [devices [joined [list [finger X1 A G B] [finger X2 A G C] [finger X3 A H B] \
+        "X4 A G B A $nfet w=2 l=0.15" "X5 A G B VSS ${nfet}_lvt w=2 l=0.15"]]]
+} -result 5
+
+test join-dummies {dummies stay apart, as Magic wrote them} -body {
+    set cards [list [finger X1 VSS VSS VSS {ad=0.58 pd=4.58 as=171.68 ps=1.35568k w=2 l=0.15}] \
+        [finger X2 VSS VSS VSS {ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.15}]]
+    expr {[devices [joined $cards]] eq $cards}
+} -result 1
+
+test join-dummies-joined {dummies join on request, their areas summed with the scale factor read} -body {
+    set cards [list [finger X1 VSS VSS VSS {ad=0.58 pd=4.58 as=171.68 ps=1.35568k w=2 l=0.15}] \
+        [finger X2 VSS VSS VSS {ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.15}]]
+    devices [lindex [nenmix::join::netlist [extracted $cards] cell {} joined] 0]
+} -result [list "X1 VSS VSS VSS VSS $nfet ad=0.58 pd=4.58 as=85.84 ps=677.84 w=2 l=0.15 m=2 mult=2"]
+
+test join-resistors {resistor strips stay apart} -body {
+    set cards [list "X1 A B VSS sky130_fd_pr__res_high_po_2p85 l=7.52" "X2 A B VSS sky130_fd_pr__res_high_po_2p85 l=7.52"]
+    expr {[devices [joined $cards]] eq $cards}
+} -result 1
+
+test join-multiplied {a finger that already has m stays apart} -body {
+    llength [devices [joined [list [finger X1 A G B] [finger X2 A G B {w=2 l=0.15 m=2}]]]]
+} -result 2
+
+test join-capacitors {every capacitor line is kept} -body {
+    set text [joined [list [finger X1 A G B] [finger X2 A G B]]]
+    regexp -all -inline -line {^C.*$} $text
+} -result {{Cw0 A VSS 1.5e-15}}
+
+test join-continuation {a card continued on + lines is read whole} -body {
+    devices [joined [list "X1 A G B VSS $nfet w=2\n+ l=0.15" [finger X2 A G B {w=2 l=0.15}]]]
+} -result [list "X1 A G B VSS $nfet w=2 l=0.15 m=2 mult=2"]
+
+test join-number {scale factors} -body {
+    lmap text {1.04424k 1meg 2.5u 3e-3 0.58 7mil} {format %.6g [nenmix::join::number $text]}
+} -result {1044.24 1e+06 2.5e-06 0.003 0.58 0.0001778}
+
+# refusals
+test join-missing {a missing extracted netlist fails} -body {
+    nenmix::join::cell nothing [file join $scratch nothing.spice] [file join $scratch out.spice]
+} -returnCodes error -match glob -result {*nothing.spice is missing*}
+
+test join-garbled-nets {a transistor with three nets fails} -body {
+    joined [list "X1 A G $nfet w=2 l=0.15"]
+} -returnCodes error -match glob -result {transistor without four nets*}
+
+test join-garbled-number {an area that is no number fails} -body {
+    joined [list [finger X1 A G B {ad=0.3x5 w=2 l=0.15}]]
+} -returnCodes error -match glob -result {*not a number}
+
+test join-garbled-parameter {a broken parameter fails} -body {
+    joined [list [finger X1 A G B {ad==0.3 w=2 l=0.15}]]
+} -returnCodes error -match glob -result {*no parameter*}
+
+test join-garbled-subcircuit {a netlist without .ends fails} -body {
+    nenmix::join::netlist "* cell\n.subckt cell A B\n[finger X1 A G B]\n" cell
+} -returnCodes error -result {no subcircuit with .subckt and .ends}
+
+test join-wrong-cell {a netlist of another cell fails} -body {
+    nenmix::join::netlist [extracted [list [finger X1 A G B]]] mixer_core
+} -returnCodes error -result {the subcircuit is cell, not mixer_core}
+
+test join-garbled-file {a truncated file fails with its path} -body {
+    set path [file join $scratch garbled.spice]
+    nenmix::gmid::write $path "* mixer_core\n.subckt mixer_core VDD VSS\nX1 a b sky130_fd_pr__nfet_01v8 w=2\n"
+    nenmix::join::cell mixer_core $path [file join $scratch garbled_out.spice]
+} -returnCodes error -match glob -result {*garbled.spice: no subcircuit*}
+
+# the core's own extraction, taken fresh from the built layout
+set fingers [file join $scratch mixer_core.spice]
+set merged [file join $scratch joined mixer_core.spice]
+if {[::tcltest::testConstraint extraction]} {
+    exec signoff extract signoff/mixer.toml mixer_core --to $scratch
+    nenmix::join::cell mixer_core $fingers $merged
+}
+
+test join-core-counts {each schematic device is one instance with its fingers as m} -constraints extraction -body {
+    set counts {}
+    foreach line [devices [nenmix::spice::slurp $merged]] {
+        if {[regexp {^\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__nfet_01v8 .* m=(\d+) mult=(\d+)$} $line -> drain gate source m mult]} {
+            lappend counts [list $gate [lsort [list $drain $source]] $m $mult]
+        }
+    }
+    lsort $counts
+} -result [list {BIAS {VSS tail} 192 192} {LON {IFN switch_p} 48 48} {LON {IFP switch_n} 48 48} \
+    {LOP {IFN switch_n} 48 48} {LOP {IFP switch_p} 48 48} {RFN {switch_n tail} 96 96} {RFP {switch_p tail} 96 96}]
+
+test join-core-capacitors {the joined core keeps the capacitors and resistors line for line} -constraints extraction -body {
+    set before [nenmix::spice::slurp $fingers]
+    set after [nenmix::spice::slurp $merged]
+    set pattern {^(C|X\S+ \S+ \S+ \S+ sky130_fd_pr__res_).*$}
+    list [expr {[regexp -all -inline -line $pattern $before] eq [regexp -all -inline -line $pattern $after]}] \
+        [expr {[regexp -all -line {^C} $after] > 0}]
+} -result {1 1}
+
+test join-core-areas {the joined core keeps each net's drain and source area} -constraints extraction -body {
+    set totals {}
+    foreach path [list $fingers $merged] {
+        set areas {}
+        foreach line [devices [nenmix::spice::slurp $path]] {
+            if {![regexp {nfet_01v8 } $line]} {
+                continue
+            }
+            set device [nenmix::join::instance $line]
+            set parameters [dict get $device parameters]
+            set count [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+            lassign [dict get $device nets] drain - source
+            foreach net [list $drain $source] name {ad as} {
+                if {![dict exists $areas $net]} {
+                    dict set areas $net 0.0
+                }
+                dict set areas $net [expr {[dict get $areas $net] + $count * [nenmix::join::number [dict get $parameters $name]]}]
+            }
+        }
+        lappend totals [lmap net [lsort [dict keys $areas]] {format "%s %.4f" $net [dict get $areas $net]}]
+    }
+    expr {[lindex $totals 0] eq [lindex $totals 1]}
+} -result 1
+
+test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 0.01 dB of the per-finger netlist} -constraints extraction -body {
+    set work {}
+    foreach view {fingers joined} netlist [list $fingers $merged] {
+        set folder [file join $scratch static_$view]
+        nenmix::gmid::write [file join $folder static.sp] [nenmix::join::bench $sizing $netlist static]
+        lappend work $folder static.sp
+    }
+    set results [nenmix::spice::simulate_many $work 2]
+    set values [lmap {folder deck} $work {
+        set result [dict get $results $folder]
+        if {[dict exists $result error]} {
+            error [dict get $result error]
+        }
+        nenmix::spice::parse [dict get $result output]
+    }]
+    lassign $values apart together
+    set current [nenmix::spice::value $apart idd_ma]
+    list [compare idd_ma [nenmix::spice::value $together idd_ma] $current [expr {1e-3 * $current}]] \
+        [compare gain_db [nenmix::spice::value $together gain_db] [nenmix::spice::value $apart gain_db] 0.01]
+} -result {1 1}
+
+# mismatch: one rf device of 32 fingers, joined by the tool, against the 32 fingers apart
+test join-mismatch {the joined device keeps the drain current spread of its fingers within 15 % over 100 seeds} -constraints simulator -body {
+    set count 32
+    set cards {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend cards [finger X$index d_apart g VSS]
+    }
+    set together [lindex [devices [joined $cards]] 0]
+    set lines [list "* mismatch of one rf device, joined and apart"]
+    lappend lines {*}[nenmix::spice::models tt_mm nominal]
+    lappend lines "vgate g 0 dc 0.77" "vsource VSS 0 dc 0" "vapart d_apart 0 dc 0.2" "vtogether d_together 0 dc 0.2"
+    lappend lines [string map {d_apart d_together} [regsub {^X1 } $together {Xtogether }]] {*}$cards
+    lappend lines .control "let seed = 1" "while seed <= 100" "setseed \$&seed" mc_source op \
+        "let apart = -i(vapart)" "let together = -i(vtogether)" "print apart" "print together" \
+        "let seed = seed + 1" end .endc .end
+    set folder [file join $scratch mismatch]
+    nenmix::gmid::write [file join $folder mismatch.sp] "[::join $lines \n]\n"
+    set output [lindex [nenmix::spice::simulate $folder mismatch.sp] 0]
+    set apart [lmap {- value} [regexp -all -inline -line {^apart = (\S+)$} $output] {set value}]
+    set joined [lmap {- value} [regexp -all -inline -line {^together = (\S+)$} $output] {set value}]
+    if {[llength $apart] != 100 || [llength $joined] != 100} {
+        error "[llength $apart] and [llength $joined] samples, not 100"
+    }
+    set reference [spread $apart]
+    list [string match "* m=$count mult=$count" $together] \
+        [compare id_spread_ratio [expr {[spread $joined] / $reference}] 1.0 0.15]
+} -result {1 1}
+
+cd $start
+::tcltest::cleanupTests
