@@ -200,3 +200,5 @@ The start-up pull-up draws 0.5 to 0.7 µA at all times. The lone-resistor readin
 The kit's resistor models can put ngspice's operating point on a false solution: with the emitters apart (seen once on the extracted netlist at tt, and on an earlier schematic at ff, -40 °C, 1.98 V), or with the PTAT node at 3.56 V (seen in a loop-gain run at ss_hot, where the loop then crossed unity at 66 Hz and read a phase margin of 107°). The benches solve again with other settings when the emitters are more than 2 mV apart or R3 more than 10 mV from the PTAT voltage, refuse every figure of a run that stays so, and refuse a loop that crosses unity under 1 kHz. The supply sweep finds its first point by source stepping alone, because gmin stepping overflowed at ff_hot.
 
 Magic's extraction here gives capacitance only, so the extracted figures hold no wiring resistance.
+
+The schematic carries no drain and source junction areas. With the layout's areas written on every transistor, a trial run of the ss_cold supply sweep jumped at 1.68 V to a second state of about 196 µA at 1.98 V, while the extracted netlist, which has those areas, did not. The areas were left out of the schematic until that state is understood, and no case holds it yet.
