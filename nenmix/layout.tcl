@@ -125,6 +125,8 @@ proc nenmix::layout::strap {group net y x0 x1 {height {}}} {
 }
 
 proc nenmix::layout::pin {name layer x0 y0 x1 y1} {
+    variable pins
+    lappend pins [list $name $layer $x0 $y0 $x1 $y1]
     paint $layer $x0 $y0 $x1 $y1
     emit "label $name FreeSans 0.2um 0 0 0 c $layer"
     emit "port make"
@@ -626,6 +628,7 @@ proc nenmix::layout::core {sizing} {
     variable script {}
     variable tracks {}
     variable requests {}
+    variable pins {}
     nenmix::sizing::check $sizing
     set specs [specs $sizing]
     set gap [rule gap]
@@ -698,7 +701,7 @@ proc nenmix::layout::core {sizing} {
     }
     spines $right
 
-    dict create script $script width $right height $top
+    dict create script $script width $right height $top pins $pins
 }
 
 proc nenmix::layout::magic_script {sizing gds} {

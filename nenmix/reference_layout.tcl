@@ -451,8 +451,7 @@ proc nenmix::reference_layout::pack {intervals} {
 # one spine column for every net with two tracks or more and for every port,
 # the busiest net first, each near the middle of its terminals and clear of
 # their via1
-proc nenmix::reference_layout::spines {terminals keys x0 x1} {
-    variable ports
+proc nenmix::reference_layout::spines {terminals keys x0 x1 ports} {
     set columns {}
     for {set x [expr {$x0 + [rule spine_edge]}]} {$x <= $x1 - [rule spine_edge]} {set x [expr {$x + [rule spine_pitch]}]} {
         lappend columns [grid $x]
@@ -495,11 +494,16 @@ proc nenmix::reference_layout::spines {terminals keys x0 x1} {
 # the Magic script body for ptat_reference
 proc nenmix::reference_layout::core {sizing} {
     variable ports
+    nenmix::sizing::check $sizing
+    draw [plan $sizing] $ports
+}
+
+# the Magic script body for arrays of rows, ports on met3 at the edges
+proc nenmix::reference_layout::draw {arrays ports} {
     variable pnp_contacts
     variable pnp_bridge
-    nenmix::sizing::check $sizing
-    set arrays [plan $sizing]
-    set nenmix::layout::script {}
+    set ::nenmix::layout::script {}
+    set ::nenmix::layout::pins {}
     set margin [rule margin]
     set inner [expr {[rule tap] + [rule clearance]}]
 
@@ -561,7 +565,7 @@ proc nenmix::reference_layout::core {sizing} {
     }
 
     # a vertical met3 spine joins every track of a net, ports reach the edge
-    set spines [spines $terminals $keys $x0 $x1]
+    set spines [spines $terminals $keys $x0 $x1 $ports]
     dict for {net own} $keys {
         dict set keys $net [lsort -unique $own]
     }
@@ -749,7 +753,8 @@ proc nenmix::reference_layout::core {sizing} {
         }
     }
 
-    dict create script $nenmix::layout::script width $right height $top placed $placed
+    dict create script $nenmix::layout::script width $right height $top placed $placed \
+        spines $spines pins $::nenmix::layout::pins
 }
 
 proc nenmix::reference_layout::build {sizing gds} {

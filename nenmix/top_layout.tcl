@@ -1,0 +1,489 @@
+namespace eval nenmix::top_layout {
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
+    variable bias_ports {VDD VSS bias rf_gate_p rf_gate_n lo_gate_p lo_gate_n}
+
+    # target row length of the bias block
+    variable row_target 40.0
+
+    # sky130 geometry in um for the top cell's wiring and the capacitor generator's columns
+    variable rule {
+        line 0.4
+        line_pitch 1.0
+        shield_pitch 0.8
+        drop 0.34
+        block_gap 1.6
+        corridor 5.0
+        channel_gap 1.2
+        band_gap 2.0
+        column_gap 1.5
+        mim_plate 0.4
+        mim_rim 0.6
+        mim_spacing 1.2
+        mim_side 1.86
+        stitch 8.0
+        pad 0.5
+        plate_reach 3.0
+    }
+
+    # a capacitor column is checked against its footprint like every gencell
+    variable check {
+proc drawn {cell x y width height} {
+    select cell $cell
+    set box [lmap value [box values] {expr {$value / double($::perum)}}]
+    select clear
+    foreach a $box b [list $x $y [expr {$x + $width}] [expr {$y + $height}]] {
+        if {abs($a - $b) > 0.0025} {
+            error "$cell: the capacitor drew $box um, the layout expects $x $y [expr {$x + $width}] [expr {$y + $height}] um"
+        }
+    }
+}
+}
+}
+
+proc nenmix::top_layout::single {name model width length drain gate source} {
+    dict create kind mos name $name model $model width $width length $length \
+        fingers 1 columns [list $source $drain] gates [list $gate] dummy 0
+}
+
+# short gates are drawn a finger to a gencell, which keeps their contacts on top
+proc nenmix::top_layout::fingers {name model width length drain gate source count} {
+    if {$length >= [nenmix::reference_layout::rule split_length]} {
+        return [nenmix::reference_layout::bank $name $model $width $length $source \
+            [nenmix::reference_layout::units $drain $gate $count]]
+    }
+    set elements {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend elements [single ${name}_$index $model $width $length $drain $gate $source]
+    }
+    return $elements
+}
+
+# series strips in rows of about the target length
+proc nenmix::top_layout::strip_rows {prefix model width length strips} {
+    variable row_target
+    set pitch [expr {$width + [nenmix::reference_layout::rule strip_gap]}]
+    set per [expr {max(1, int($row_target / $pitch) - 2)}]
+    set rows [expr {int(ceil([llength $strips] / double($per)))}]
+    set per [expr {int(ceil([llength $strips] / double($rows)))}]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [nenmix::reference_layout::strip_row ${prefix}_row_[expr {$row + 1}] $model $width $length \
+            [lrange $strips [expr {$row * $per}] [expr {($row + 1) * $per - 1}]]]
+    }
+    return $result
+}
+
+# the bias devices of the top cell as arrays of rows, bottom up
+proc nenmix::top_layout::plan {sizing} {
+    variable nfet
+    variable pfet
+    set counts [nenmix::top::counts $sizing]
+    set top [dict get $sizing top]
+    set width [dict get $sizing unit_width]
+    set rf [dict get $sizing rf_pair length]
+    set quad [dict get $sizing quad length]
+    set tail [dict get $sizing tail length]
+    set replica [dict get $top replica_feed]
+    set load [dict get $sizing load]
+    set resistor [dict get $top bias_resistor]
+
+    # mirror input and copy share gate and source
+    set mirror [nenmix::reference_layout::interleave [list \
+        [nenmix::reference_layout::units mirror_drain bias [dict get $sizing bias mirror_fingers]] \
+        [nenmix::reference_layout::units feed_gate bias [dict get $top copy_fingers]]]]
+    set row [nenmix::reference_layout::guarded mirror $nfet $width $tail VSS $mirror VSS]
+    lappend row {*}[fingers mirror_cascode $nfet $width $rf bias rf_common mirror_drain [dict get $counts mirror_cascode]]
+    lappend row {*}[fingers rf_replica $nfet $width $rf rf_common rf_common rf_replica_source [dict get $counts rf_replica]]
+    lappend row {*}[fingers lo_replica $nfet $width $quad lo_common lo_common lo_replica_source [dict get $counts lo_replica]]
+    set substrate [list $row]
+
+    # gate bias resistors
+    set strips {}
+    foreach side {p n} {
+        foreach port {rf lo} {
+            lappend strips [nenmix::reference_layout::strip bias_${port}_$side [dict get $resistor model] \
+                [dict get $resistor width] [dict get $resistor length] ${port}_common ${port}_gate_$side]
+        }
+    }
+    set dummy [list [dict get $resistor model] [dict get $resistor width] [dict get $resistor length] VSS VSS 1]
+    lappend substrate [concat [list [nenmix::reference_layout::strip bias_dummy_left {*}$dummy]] $strips \
+        [list [nenmix::reference_layout::strip bias_dummy_right {*}$dummy]]]
+
+    # replica strips
+    foreach prefix {tail_strip switch_strip} first {rf_replica_source lo_replica_source} count {tail_strips switch_strips} {
+        lappend substrate {*}[strip_rows $prefix [dict get $load model] [dict get $load width] [dict get $load length] \
+            [nenmix::reference_layout::chain $prefix [dict get $top $count] $first VSS]]
+    }
+
+    # replica feeds in one well
+    set feeds [nenmix::reference_layout::interleave [list \
+        [nenmix::reference_layout::units feed_gate feed_gate [dict get $replica input]] \
+        [nenmix::reference_layout::units rf_common feed_gate [dict get $replica rf]] \
+        [nenmix::reference_layout::units lo_common feed_gate [dict get $replica lo]]]]
+    set feed_size [list [dict get $replica width] [dict get $replica length]]
+    set well [list [nenmix::reference_layout::guarded feed $pfet {*}$feed_size VDD $feeds VDD]]
+
+    list [dict create bulk VSS well 0 rows $substrate] [dict create bulk VDD well 1 rows $well]
+}
+
+proc nenmix::top_layout::bias_block {sizing} {
+    variable bias_ports
+    nenmix::reference_layout::draw [plan $sizing] $bias_ports
+}
+
+proc nenmix::top_layout::rule {name} {
+    variable rule
+    if {[dict exists $rule $name]} {
+        return [dict get $rule $name]
+    }
+    nenmix::layout::rule $name
+}
+
+proc nenmix::top_layout::paint {layer x0 y0 x1 y1} {
+    nenmix::layout::paint $layer $x0 $y0 $x1 $y1
+}
+
+# a square via with its landings on both metals
+proc nenmix::top_layout::cut {via x y} {
+    set lower [dict get {via1 m1 via2 m2 via3 m3} $via]
+    set upper [dict get {via1 m2 via2 m3 via3 m4} $via]
+    set half [expr {[rule pad] / 2.0}]
+    foreach layer [list $lower $upper] {
+        paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    nenmix::layout::via $via $x $y [dict get {via1 0.26 via2 0.3 via3 0.32} $via]
+}
+
+proc nenmix::top_layout::stack {x y from to} {
+    set vias {via1 via2 via3}
+    set first [lsearch {m1 m2 m3} $from]
+    set last [expr {[lsearch {m2 m3 m4} $to]}]
+    foreach via [lrange $vias $first $last] {
+        cut $via $x $y
+    }
+}
+
+proc nenmix::top_layout::hline {layer y x0 x1 {width {}}} {
+    if {$width eq {}} {
+        set width [rule line]
+    }
+    set half [expr {$width / 2.0}]
+    paint $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+proc nenmix::top_layout::vline {layer x y0 y1 {width {}}} {
+    if {$width eq {}} {
+        set width [rule line]
+    }
+    set half [expr {$width / 2.0}]
+    paint $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# an m4 drop from a point on met3 to a met3 line
+proc nenmix::top_layout::drop {x from to} {
+    cut via3 $x $from
+    cut via3 $x $to
+    vline m4 $x $from $to [rule drop]
+}
+
+proc nenmix::top_layout::label {net layer x0 y0 x1 y1} {
+    nenmix::layout::pin $net $layer $x0 $y0 $x1 $y1
+}
+
+# the footprint of a column of mim units; the generator anchors a column at its top unit
+proc nenmix::top_layout::mim_size {size} {
+    foreach key {width length} {
+        if {[dict get $size $key] > $nenmix::top::mim_side} {
+            error "top: a capacitor side of [dict get $size $key] um is more than the $nenmix::top::mim_side um of one cap_mim_m3_1"
+        }
+    }
+    set width [dict get $size width]
+    set length [dict get $size length]
+    set units [expr {[dict exists $size units] ? [dict get $size units] : 1}]
+    set unit [expr {$length + [rule mim_plate]}]
+    if {$units > 1} {
+        set height [expr {$units * $unit + ($units - 1) * [rule mim_spacing] + 2.0 * [rule mim_rim]}]
+        set anchor [expr {($units - 1) * ($unit + [rule mim_spacing]) + [rule mim_rim]}]
+    } else {
+        set height $unit
+        set anchor 0.0
+    }
+    dict create width [expr {$width + [rule mim_side]}] height $height anchor $anchor units $units \
+        rim [expr {$units > 1 ? [rule mim_rim] : 0.0}]
+}
+
+# the core's gate and lo pins carry top-level names inside the top cell, so
+# that no label of the core names a different net than the same label above
+proc nenmix::top_layout::renamed {script} {
+    lmap line $script {
+        string map {"label LOP " "label lo_gate_p " "label LON " "label lo_gate_n "
+            "label RFP " "label rf_gate_p " "label RFN " "label rf_gate_n "} $line
+    }
+}
+
+# the Magic script body for the top cell, after its three subcells
+proc nenmix::top_layout::core {sizing} {
+    variable mim
+    set top [dict get $sizing top]
+    set core [nenmix::layout::core $sizing]
+    set reference [nenmix::reference_layout::core $sizing]
+    set bias [bias_block $sizing]
+    set ::nenmix::layout::script {}
+    set ::nenmix::layout::pins {}
+    set pitch [rule line_pitch]
+
+    # the blocks, each at its own origin; the reference and the bias block
+    # start 0.8 um in, at the edge of their wells
+    set y0 [expr {4 * $pitch + [rule channel_gap] + 0.5}]
+    set core_x [rule corridor]
+    set reference_x [expr {$core_x + [dict get $core width] + [rule block_gap] - 0.8}]
+    set bias_x [expr {$reference_x + [dict get $reference width] + [rule block_gap] - 0.8}]
+    set blocks_right [expr {$bias_x + [dict get $bias width] - 0.8}]
+    set blocks_top [expr {$y0 + max([dict get $core height], [dict get $reference height], [dict get $bias height])}]
+    nenmix::layout::emit "# blocks"
+    foreach {cell x} [list mixer_core $core_x ptat_reference $reference_x mixer_bias $bias_x] {
+        nenmix::layout::emit "getcell $cell child 0 0 parent [nenmix::layout::um $x] [nenmix::layout::um $y0]"
+    }
+
+    # bottom channel, VSS next to the blocks
+    set bottom {}
+    foreach net {VSS bias rf_gate_p rf_gate_n} index {1 2 3 4} {
+        dict set bottom $net [expr {$y0 - [rule channel_gap] - ($index - 1) * $pitch - [rule line] / 2.0}]
+    }
+
+    # top channel, the lo gate lines between VSS lines
+    set upper {}
+    set index 0
+    foreach net {VDD IFP IFN VSS lo_gate_p VSS_2 lo_gate_n VSS_3} {
+        dict set upper $net [expr {$blocks_top + [rule channel_gap] + $index * $pitch}]
+        incr index
+    }
+    set channel_top [expr {[dict get $upper VSS_3] + [rule line] / 2.0}]
+
+    # lo strip and the band above it
+    set shield [rule shield_pitch]
+    set strip_low [expr {$channel_top + [rule channel_gap] + [rule line] / 2.0}]
+    set strip [dict create low $strip_low middle [expr {$strip_low + $shield}] high [expr {$strip_low + 2 * $shield}]]
+    set landing [expr {[dict get $strip high] + 2 * $shield}]
+    set band [expr {$landing + [rule band_gap]}]
+
+    # capacitor columns
+    set columns {}
+    set x 0.0
+    foreach {name size} [list coupling_lo_p lo_coupling coupling_lo_n lo_coupling filter_p if_filter \
+            filter_n if_filter coupling_rf_p rf_coupling coupling_rf_n rf_coupling] {
+        set shape [mim_size [dict get $top $size]]
+        dict set columns $name [dict merge $shape [dict create x $x size [dict get $top $size]]]
+        set x [expr {$x + [dict get $shape width] + [rule column_gap]}]
+    }
+    set right [expr {max($x - [rule column_gap], $blocks_right + 2.0)}]
+    set height 0.0
+    dict for {name column} $columns {
+        set height [expr {max($height, [dict get $column height])}]
+    }
+    set ceiling [expr {$band + $height}]
+
+    nenmix::layout::emit "# capacitors"
+    dict for {name column} $columns {
+        set size [dict get $column size]
+        set parameters [list w [dict get $size width] l [dict get $size length] ny [dict get $column units]]
+        set x [dict get $column x]
+        nenmix::layout::emit "box position [nenmix::layout::um $x] [nenmix::layout::um [expr {$band + [dict get $column anchor]}]]"
+        nenmix::layout::emit "magic::gencell sky130::$mim $name {*}\[dict merge \[sky130::${mim}_defaults\] [list $parameters]\]"
+        nenmix::layout::emit [format {drawn %s %s %s %s %s} $name [nenmix::layout::grid $x] [nenmix::layout::grid $band] \
+            [nenmix::layout::grid [dict get $column width]] [nenmix::layout::grid [dict get $column height]]]
+    }
+
+    # points of the blocks in the top cell
+    set at [dict create]
+    foreach {block pins x} [list core [dict get $core pins] $core_x \
+            reference [dict get $reference pins] $reference_x bias [dict get $bias pins] $bias_x] {
+        foreach pin $pins {
+            lassign $pin net layer left low right high
+            dict set at $block $net [list [expr {$x + ($left + $right) / 2.0}] [expr {$y0 + ($low + $high) / 2.0}]]
+        }
+    }
+    set inset [expr {[rule pad] / 2.0 + 0.05}]
+
+    # Magic's extraction leaves the generator's m4 rim apart from the top
+    # plate, so every plate connection reaches well over the capacitor
+    set plate [expr {$band + [rule plate_reach]}]
+
+    nenmix::layout::emit "# bottom channel"
+    set ends [dict create]
+    lassign [dict get $at core VSS] core_vss
+    stack $core_vss [expr {$y0 + 1.3}] m1 m3
+    vline m3 $core_vss [expr {$y0 + 1.3}] [dict get $bottom VSS]
+    dict lappend ends VSS $core_vss
+    foreach block {reference bias} {
+        lassign [dict get $at $block VSS] x y
+        vline m3 $x [expr {$y0 + $inset}] [dict get $bottom VSS]
+        dict lappend ends VSS $x
+    }
+    foreach {net line} {RFP rf_gate_p RFN rf_gate_n BIAS bias} {
+        lassign [dict get $at core $net] x y
+        drop $x [expr {$y0 + $inset}] [dict get $bottom $line]
+        dict lappend ends $line $x
+    }
+    lassign [dict get $at reference IREF] x y
+    drop $x [expr {$y + 0.3 - $inset}] [dict get $bottom bias]
+    dict lappend ends bias $x
+    foreach net {bias rf_gate_p rf_gate_n} {
+        lassign [dict get $at bias $net] x y
+        drop $x [expr {$y + 0.3 - $inset}] [dict get $bottom $net]
+        dict lappend ends $net $x
+    }
+
+    # rf coupling: top plates straight down the free side to the bottom channel
+    foreach name {coupling_rf_p coupling_rf_n} net {rf_gate_p rf_gate_n} {
+        set x [expr {[dict get $columns $name x] + 8.0}]
+        cut via3 $x [dict get $bottom $net]
+        vline m4 $x [dict get $bottom $net] $plate [rule drop]
+        dict lappend ends $net $x
+    }
+
+    nenmix::layout::emit "# top channel"
+    set core_top [expr {$y0 + [dict get $core height]}]
+    lassign [dict get $at core VDD] - y
+    set x [expr {$core_x + 3.0}]
+    cut via2 $x $y
+    vline m3 $x $y [dict get $upper VDD]
+    dict lappend ends VDD $x
+    foreach block {reference bias} {
+        lassign [dict get $at $block VDD] x y
+        vline m3 $x [expr {$y + 0.3 - $inset}] [dict get $upper VDD]
+        dict lappend ends VDD $x
+    }
+
+    # core frame to the three VSS lines
+    set y [expr {$core_top - 0.5}]
+    stack $core_vss $y m1 m4
+    vline m4 $core_vss $y [dict get $upper VSS_3] [rule drop]
+    foreach net {VSS VSS_2 VSS_3} {
+        cut via3 $core_vss [dict get $upper $net]
+        dict lappend ends $net $core_vss
+    }
+
+    # if lines from the core's straps down to the pins and up to the filters
+    foreach net {IFP IFN} offset {2.0 0.8} {
+        lassign [dict get $at core $net] - y
+        set x [expr {$core_x + [dict get $core width] - $offset}]
+        cut via2 $x $y
+        cut via3 $x $y
+        vline m4 $x [expr {[rule drop] / 2.0}] [dict get $upper $net] [rule drop]
+        cut via3 $x [dict get $upper $net]
+        label $net m4 [expr {$x - [rule drop] / 2.0}] 0.0 [expr {$x + [rule drop] / 2.0}] [rule pin]
+        dict lappend ends $net $x
+    }
+    foreach name {filter_p filter_n} net {IFP IFN} {
+        set column [dict get $columns $name]
+        set x [expr {[dict get $column x] + 8.0}]
+        cut via3 $x [dict get $upper $net]
+        vline m4 $x [dict get $upper $net] $plate [rule drop]
+        dict lappend ends $net $x
+        set x [expr {[dict get $column x] + 20.0}]
+        vline m3 $x [dict get $upper VSS_3] [expr {$band + [dict get $column rim] + 0.3}]
+        foreach line {VSS VSS_2 VSS_3} {
+            dict lappend ends $line $x
+        }
+    }
+
+    # lo gate bias from the bias block
+    foreach net {lo_gate_p lo_gate_n} {
+        lassign [dict get $at bias $net] x y
+        drop $x [expr {$y + 0.3 - $inset}] [dict get $upper $net]
+        dict lappend ends $net $x
+    }
+
+    nenmix::layout::emit "# lo lines"
+    lassign [lmap index {0 1 2 3 4} {expr {1.0 + $index * $shield}}] c0 c1 c2 c3 c4
+    lassign [dict get $at core LOP] - lop_y
+    lassign [dict get $at core LON] - lon_y
+    set lo_n_x [expr {[dict get $columns coupling_lo_n x] + 8.0}]
+    set far [expr {$lo_n_x + 1.2}]
+    vline m4 $c1 $landing $plate [rule drop]
+    cut via3 $c1 $landing
+    cut via2 $c1 $landing
+    vline m2 $c1 $landing $lop_y
+    hline m2 $lop_y $c1 [expr {$core_x + 0.3}]
+    vline m4 $lo_n_x [dict get $strip middle] $plate [rule drop]
+    cut via3 $lo_n_x [dict get $strip middle]
+    cut via2 $lo_n_x [dict get $strip middle]
+    hline m2 [dict get $strip middle] $c3 $lo_n_x
+    vline m2 $c3 [dict get $strip middle] $lon_y
+    hline m2 $lon_y $c3 [expr {$core_x + 0.3}]
+    foreach net {lo_gate_p lo_gate_n} x [list $c1 $c3] {
+        cut via2 $x [dict get $upper $net]
+        dict lappend ends $net $x
+    }
+
+    # shields on both sides and the plane below
+    set shields [list \
+        [list $c0 [expr {$lop_y - $shield}] [expr {$landing + $shield}]] \
+        [list $c2 [expr {$lon_y}] [expr {$landing + $shield}]] \
+        [list $c4 [expr {$lon_y + $shield}] [dict get $strip low]]]
+    foreach shield_line $shields {
+        lassign $shield_line x low high
+        vline m2 $x $low $high
+        for {set y [expr {$low + 0.5}]} {$y < $high} {set y [expr {$y + [rule stitch]}]} {
+            cut via1 $x $y
+        }
+    }
+    foreach key {high low} corner [list $c2 $c4] {
+        set y [dict get $strip $key]
+        hline m2 $y $corner $far
+        for {set x [expr {$corner + [rule stitch]}]} {$x < $far} {set x [expr {$x + [rule stitch]}]} {
+            cut via1 $x $y
+        }
+        cut via1 $far $y
+    }
+    paint m1 [expr {$c0 - 0.4}] [expr {$lop_y - $shield - 0.4}] [expr {$core_x + 1.45}] [expr {$landing + $shield + 0.4}]
+    paint m1 [expr {$c0 - 0.4}] [expr {[dict get $strip low] - 0.6}] [expr {$far + 0.4}] [expr {[dict get $strip high] + 0.6}]
+
+    nenmix::layout::emit "# channel lines"
+    dict for {net line_y} $bottom {
+        hline m3 $line_y [tcl::mathfunc::min {*}[dict get $ends $net]] [tcl::mathfunc::max {*}[dict get $ends $net]]
+    }
+    dict for {net line_y} $upper {
+        hline m3 $line_y [tcl::mathfunc::min {*}[dict get $ends $net]] [tcl::mathfunc::max {*}[dict get $ends $net]]
+    }
+
+    nenmix::layout::emit "# ports"
+    set x [expr {$core_x + 3.0}]
+    label VDD m3 [expr {$x - 0.2}] [expr {[dict get $upper VDD] - 0.2}] [expr {$x + 0.2}] [expr {[dict get $upper VDD] + 0.2}]
+    label VSS m3 [expr {$core_vss - 0.2}] [expr {[dict get $bottom VSS] - 0.2}] [expr {$core_vss + 0.2}] [expr {[dict get $bottom VSS] + 0.2}]
+    foreach name {coupling_lo_p coupling_lo_n coupling_rf_p coupling_rf_n} net {LOP LON RFP RFN} {
+        set column [dict get $columns $name]
+        set x [expr {[dict get $column x] + 1.0}]
+        set y [expr {$band + [dict get $column height] - [dict get $column rim] - 1.0}]
+        label $net m3 $x $y [expr {$x + 0.6}] [expr {$y + 0.6}]
+    }
+
+    dict create script $nenmix::layout::script width $right height $ceiling \
+        core $core reference $reference bias $bias columns $columns
+}
+
+# the whole Magic script: the three blocks as cells of their own, then the top cell
+proc nenmix::top_layout::magic_script {sizing gds} {
+    variable check
+    set drawn [core $sizing]
+    set body {}
+    foreach {cell part} {mixer_core core ptat_reference reference mixer_bias bias} {
+        lappend body "cellname create $cell" "load $cell" "box values 0 0 0 0"
+        set script [dict get $drawn $part script]
+        if {$cell eq "mixer_core"} {
+            set script [renamed $script]
+        }
+        lappend body {*}$script
+    }
+    lappend body "load mixer" "box values 0 0 0 0" {*}[split [string trim $check] \n] {*}[dict get $drawn script]
+    nenmix::layout::wrap mixer $body $gds
+}
+
+proc nenmix::top_layout::build {sizing gds} {
+    set gds [file normalize $gds]
+    nenmix::layout::run mixer [magic_script $sizing $gds] $gds
+}
