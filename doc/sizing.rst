@@ -282,3 +282,4 @@ Known weak points
 * The RF pair's V_DS falls under the tables' 0.2 V at ss_cold and ff_cold (0.16 to 0.2 V in the top cell), where its point is read at 0.2 V.
 * The coupling takes 60 fF of line and stray load at each gate, set so that the top cell's AC run meets 0.92 at ff (0.925); with 20 fF the sizer read 0.920 where the AC run gave 0.918.
 * The three-sigma supply figure rests on an assumed A_VT, not on the kit's mismatch models, until the mismatch rows run.
+* The sizer holds no area. The coupling rule asks for about 11.5 times the gate load at each gate, and the filter takes all the capacitance the bandwidth leaves, so the sized design's 18 MIM units take 13,682 µm². A trial top-cell layout of the sized design (``nenmix::top_layout``) covered 36,865 µm² against the specification's 20,000 µm².
