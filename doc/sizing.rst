@@ -232,7 +232,7 @@ Checks against second simulations
    * - RF coupling
      - 0.931
      - 0.933
-     - -0.25 %
+     - -0.20 %
      - 2 %
    * - LO coupling
      - 0.931
