@@ -77,7 +77,7 @@ test top-layout-ports {every port of the top cell is labelled there once} -body 
 } -result [list [lsort {VDD VSS RFP RFN LOP LON IFP IFN}] [lsort {VDD VSS RFP RFN LOP LON IFP IFN}]]
 
 test top-layout-renamed {the core's gate labels take the top cell's inner names} -body {
-    set script [nenmix::top_layout::magic_script $good /tmp/unused.gds]
+    set script [nenmix::top_layout::magic_script $good [file join [::tcltest::temporaryDirectory] unused.gds]]
     set core [string range $script [string first "load mixer_core" $script] [string first "load ptat_reference" $script]]
     list [regexp -all -line {^\s*label (LOP|LON|RFP|RFN) } $core] \
         [llength [regexp -all -inline -line {^\s*label (lo_gate_p|lo_gate_n|rf_gate_p|rf_gate_n) } $core]]
