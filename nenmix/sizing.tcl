@@ -93,50 +93,47 @@ proc nenmix::sizing::width {sizing group} {
     expr {[dict get $sizing unit_width] * [dict get $sizing $group fingers]}
 }
 
+# a nested group: each entry's keys present and numeric, but for names of kit devices, and
+# each count whole
+proc nenmix::sizing::group {sizing group entries counts source {names {model}}} {
+    set values [dict get $sizing $group]
+    if {[catch {dict size $values}]} {
+        error "$source: $group is not a dict"
+    }
+    dict for {entry keys} $entries {
+        foreach key $keys {
+            if {![dict exists $values $entry $key]} {
+                error "$source: $group $entry $key is missing"
+            }
+            if {$key ni $names} {
+                number $sizing [list $group $entry $key] $source
+            }
+        }
+    }
+    foreach path $counts {
+        if {![dict exists $values {*}$path]} {
+            error "$source: $group [join $path { }] is missing"
+        }
+        set count [dict get $values {*}$path]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$source: $group [join $path { }] must be a whole number of at least 1, not '$count'"
+        }
+    }
+}
+
 proc nenmix::sizing::reference {sizing source} {
     variable reference_devices
     variable reference_counts
-    set reference [dict get $sizing reference]
-    if {[catch {dict size $reference}]} {
-        error "$source: reference is not a dict"
-    }
-    dict for {entry keys} $reference_devices {
-        foreach key $keys {
-            if {![dict exists $reference $entry $key]} {
-                error "$source: reference $entry $key is missing"
-            }
-            if {$key ne "model"} {
-                number $sizing [list reference $entry $key] $source
-            }
-        }
-    }
-    foreach size {small large} {
-        if {![dict exists $reference pnp $size]} {
-            error "$source: reference pnp $size is missing"
-        }
-    }
     set counts $reference_counts
     foreach entry {source pair sink converter_pair output compensation} {
         lappend counts [list $entry fingers]
     }
     lappend counts {output ratio}
-    foreach path $counts {
-        if {![dict exists $reference {*}$path]} {
-            error "$source: reference [join $path { }] is missing"
-        }
-        set count [dict get $reference {*}$path]
-        if {![string is integer -strict $count] || $count < 1} {
-            error "$source: reference [join $path { }] must be a whole number of at least 1, not '$count'"
-        }
-    }
+    group $sizing reference [dict merge $reference_devices {pnp {small large}}] $counts $source {model small large}
 }
 
 # the top cell's entries; a capacitor may be split into equal units, one unless given
 proc nenmix::sizing::top {sizing source} {
-    set top [dict get $sizing top]
-    if {[catch {dict size $top}]} {
-        error "$source: top is not a dict"
-    }
     set entries {
         replica_feed {width length input rf lo}
         bias_resistor {model width length}
@@ -144,29 +141,11 @@ proc nenmix::sizing::top {sizing source} {
         lo_coupling {width length}
         if_filter {width length}
     }
-    dict for {entry keys} $entries {
-        foreach key $keys {
-            if {![dict exists $top $entry $key]} {
-                error "$source: top $entry $key is missing"
-            }
-            if {$key ne "model"} {
-                number $sizing [list top $entry $key] $source
-            }
-        }
-    }
     set counts {copy_fingers tail_strips switch_strips {replica_feed input} {replica_feed rf} {replica_feed lo}}
     foreach capacitor {rf_coupling lo_coupling if_filter} {
-        if {[dict exists $top $capacitor units]} {
+        if {[dict exists $sizing top $capacitor units]} {
             lappend counts [list $capacitor units]
         }
     }
-    foreach path $counts {
-        if {![dict exists $top {*}$path]} {
-            error "$source: top [join $path { }] is missing"
-        }
-        set count [dict get $top {*}$path]
-        if {![string is integer -strict $count] || $count < 1} {
-            error "$source: top [join $path { }] must be a whole number of at least 1, not '$count'"
-        }
-    }
+    group $sizing top $entries $counts $source
 }
