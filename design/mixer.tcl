@@ -17,3 +17,4 @@ quad_area_min 10
 quad_area_max 15
 tail_vds 0.26
 switch_source 0.49
+area_um2 19500

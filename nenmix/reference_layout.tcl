@@ -450,19 +450,41 @@ proc nenmix::reference_layout::pack {intervals} {
 
 # one spine column for every net with two tracks or more and for every port,
 # the busiest net first, each near the middle of its terminals and clear of
-# their via1
-proc nenmix::reference_layout::spines {terminals keys x0 x1 ports} {
+# their via1; with a side, the spines keep to the fewest columns at that edge
+# of the block, which leaves the rest of its met3 to the capacitors above
+proc nenmix::reference_layout::spines {terminals keys x0 x1 ports {side any}} {
     set columns {}
     for {set x [expr {$x0 + [rule spine_edge]}]} {$x <= $x1 - [rule spine_edge]} {set x [expr {$x + [rule spine_pitch]}]} {
         lappend columns [grid $x]
     }
+    if {$side eq "right"} {
+        set columns [lreverse $columns]
+    } elseif {$side ni {any left}} {
+        error "spine side must be any, left or right, not '$side'"
+    }
     set order [lmap net [dict keys $keys] {list [llength [lsort -unique [dict get $keys $net]]] $net}]
-    set spines {}
+    set nets {}
     foreach pair [lsort -index 0 -integer -decreasing [lsort -index 1 $order]] {
         lassign $pair tracks net
-        if {$tracks < 2 && $net ni $ports} {
-            continue
+        if {$tracks >= 2 || $net in $ports} {
+            lappend nets $net
         }
+    }
+    set count [expr {$side eq "any" ? [llength $columns] : [llength $nets]}]
+    while {$count <= [llength $columns]} {
+        set spines [place_spines $terminals $nets [lrange $columns 0 [expr {$count - 1}]]]
+        if {[dict size $spines] == [llength $nets]} {
+            return $spines
+        }
+        incr count
+    }
+    set missing [lindex [lmap net $nets {expr {[dict exists $spines $net] ? [continue] : $net}}] 0]
+    error "no free spine column for $missing"
+}
+
+proc nenmix::reference_layout::place_spines {terminals nets columns} {
+    set spines {}
+    foreach net $nets {
         set spots [lmap terminal $terminals {
             expr {[dict get $terminal net] eq $net ? [dict get $terminal x] : [continue]}
         }]
@@ -484,7 +506,7 @@ proc nenmix::reference_layout::spines {terminals keys x0 x1 ports} {
             }
         }
         if {$best eq {}} {
-            error "no free spine column for $net"
+            return $spines
         }
         dict set spines $net $best
     }
@@ -495,11 +517,12 @@ proc nenmix::reference_layout::spines {terminals keys x0 x1 ports} {
 proc nenmix::reference_layout::core {sizing} {
     variable ports
     nenmix::sizing::check $sizing
-    draw [plan $sizing] $ports
+    draw [plan $sizing] $ports left {VSS IREF}
 }
 
-# the Magic script body for arrays of rows, ports on met3 at the edges
-proc nenmix::reference_layout::draw {arrays ports} {
+# the Magic script body for arrays of rows, ports on met3 at the edges: the
+# low ones at the bottom, the others at the top
+proc nenmix::reference_layout::draw {arrays ports {spine_side any} {low_ports VSS}} {
     variable pnp_contacts
     variable pnp_bridge
     set ::nenmix::layout::script {}
@@ -565,7 +588,7 @@ proc nenmix::reference_layout::draw {arrays ports} {
     }
 
     # a vertical met3 spine joins every track of a net, ports reach the edge
-    set spines [spines $terminals $keys $x0 $x1 $ports]
+    set spines [spines $terminals $keys $x0 $x1 $ports $spine_side]
     dict for {net own} $keys {
         dict set keys $net [lsort -unique $own]
     }
@@ -721,8 +744,8 @@ proc nenmix::reference_layout::draw {arrays ports} {
     set named $ports
     dict for {key span} $extent {
         set y [dict get $track_y $key]
-        lassign $span left right
-        nenmix::layout::paint m2 $left [expr {$y - [rule track] / 2.0}] $right [expr {$y + [rule track] / 2.0}]
+        lassign $span start end
+        nenmix::layout::paint m2 $start [expr {$y - [rule track] / 2.0}] $end [expr {$y + [rule track] / 2.0}]
         set net [lindex $key end]
         if {$net ni $named} {
             nenmix::layout::emit "label $net FreeSans 0.2um 0 0 0 c m2"
@@ -737,7 +760,7 @@ proc nenmix::reference_layout::draw {arrays ports} {
         set landings [lsort -real [lmap key [dict get $keys $net] {dict get $track_y [list {*}$key $net]}]]
         set low [expr {[lindex $landings 0] - $end}]
         set high [expr {[lindex $landings end] + $end}]
-        if {$net eq "VSS"} {
+        if {$net in $low_ports} {
             set low 0.0
         } elseif {$net in $ports} {
             set high $top
@@ -746,15 +769,17 @@ proc nenmix::reference_layout::draw {arrays ports} {
         foreach y $landings {
             nenmix::layout::via via2 $x $y
         }
-        if {$net eq "VSS"} {
+        if {$net in $low_ports} {
             nenmix::layout::pin $net m3 [expr {$x - $half}] 0.0 [expr {$x + $half}] [rule pin]
         } elseif {$net in $ports} {
             nenmix::layout::pin $net m3 [expr {$x - $half}] [expr {$top - [rule pin]}] [expr {$x + $half}] $top
         }
     }
 
+    set xs [dict values $spines]
+    set lane [list [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}]]
     dict create script $nenmix::layout::script width $right height $top placed $placed \
-        spines $spines pins $::nenmix::layout::pins
+        spines $spines lane $lane pins $::nenmix::layout::pins
 }
 
 proc nenmix::reference_layout::build {sizing gds} {

@@ -763,6 +763,7 @@ proc nenmix::sizer::search_choices {design base data} {
     set best {}
     set nearest {}
     set failures {}
+    set passing {}
     foreach rf [dict get $choices rf_fingers] {
         foreach quad_length [dict get $choices quad_length] {
             foreach quad [dict get $choices quad_fingers] {
@@ -790,12 +791,26 @@ proc nenmix::sizer::search_choices {design base data} {
                         continue
                     }
                     set worst [tcl::mathfunc::max {*}[lmap prediction $predictions {dict get $prediction nf_guarded_db}]]
-                    if {$best eq "" || $worst < [lindex $best 0]} {
-                        set best [list $worst $sized $predictions]
-                    }
+                    lappend passing [list $worst $sized $predictions]
                 }
             }
         }
+    }
+
+    # the layout is drawn for the best first, until one fits the area
+    foreach candidate [lsort -real -index 0 $passing] {
+        lassign $candidate worst sized predictions
+        if {[catch {area $sized} drawn]} {
+            lappend failures $drawn
+            continue
+        }
+        set found [area_violations $drawn [dict get $design area_um2]]
+        if {[llength $found]} {
+            set nearest [closer $nearest $found $sized]
+            continue
+        }
+        set best $candidate
+        break
     }
     if {$best eq ""} {
         if {$nearest eq ""} {
@@ -807,13 +822,26 @@ proc nenmix::sizer::search_choices {design base data} {
     lrange $best 1 2
 }
 
+# the top cell's footprint in um2, from its layout generator
+proc nenmix::sizer::area {sizing} {
+    set drawn [nenmix::top_layout::core $sizing]
+    expr {[dict get $drawn width] * [dict get $drawn height]}
+}
+
+proc nenmix::sizer::area_violations {area bound} {
+    if {$area > $bound} {
+        return [list [list area_um2 layout $area $bound [expr {$area - $bound}]]]
+    }
+    return {}
+}
+
 # keeps the candidate whose summed shortfall, each in its figure's own unit, is least
 proc nenmix::sizer::closer {nearest found sizing} {
     set total 0.0
     set worst {}
     foreach violation $found {
         lassign $violation figure corner value bound shortfall
-        set scale [expr {[string match *coupling $figure] ? 0.01 : ([string match idd* $figure] ? 0.1 : ($figure eq "margin_mv" ? 10.0 : ($figure eq "bw_mhz" ? 5.0 : 1.0)))}]
+        set scale [expr {[string match *coupling $figure] ? 0.01 : ([string match idd* $figure] ? 0.1 : ($figure eq "margin_mv" ? 10.0 : ($figure eq "bw_mhz" ? 5.0 : ($figure eq "area_um2" ? 1000.0 : 1.0))))}]
         set total [expr {$total + $shortfall / $scale}]
         if {$worst eq "" || $shortfall / $scale > [lindex $worst 5]} {
             set worst [list $figure $corner $value $bound $shortfall [expr {$shortfall / $scale}]]
@@ -835,7 +863,7 @@ proc nenmix::sizer::design {path} {
         error "design file $path is not a Tcl dict"
     }
     foreach name {sizing rf_ghz lo_ghz if_mhz lo_dbm source_ohm if_load_pf tail_ma target_gain_db target_nf_db
-            iip3_dbm supply_ma bandwidth_mhz margin_mv coupling quad_area_min quad_area_max tail_vds switch_source} {
+            iip3_dbm supply_ma bandwidth_mhz margin_mv coupling quad_area_min quad_area_max tail_vds switch_source area_um2} {
         if {![dict exists $text $name]} {
             error "design file $path: $name is missing"
         }

@@ -26,6 +26,8 @@ namespace eval nenmix::top_layout {
         stitch 8.0
         pad 0.5
         plate_reach 3.0
+        riser 8.0
+        lane_keep 0.6
     }
 
     # a capacitor column is checked against its footprint like every gencell
@@ -131,7 +133,7 @@ proc nenmix::top_layout::plan {sizing} {
 
 proc nenmix::top_layout::bias_block {sizing} {
     variable bias_ports
-    nenmix::reference_layout::draw [plan $sizing] $bias_ports
+    nenmix::reference_layout::draw [plan $sizing] $bias_ports right {VSS bias rf_gate_p rf_gate_n}
 }
 
 proc nenmix::top_layout::rule {name} {
@@ -224,6 +226,57 @@ proc nenmix::top_layout::renamed {script} {
     }
 }
 
+# capacitor columns: an rf capacitor at the foot of a column reaches the gate
+# lines below, an lo capacitor or the filter at its head reaches the lines above
+proc nenmix::top_layout::arrangements {} {
+    set heads {coupling_lo_p coupling_lo_n filter}
+    set result {}
+    foreach p [concat {{}} $heads] {
+        foreach n [concat {{}} $heads] {
+            if {$p ne {} && $p eq $n} {
+                continue
+            }
+            set columns [list [list coupling_rf_p $p] [list coupling_rf_n $n]]
+            foreach head $heads {
+                if {$head ni [list $p $n]} {
+                    lappend columns [list {} $head]
+                }
+            }
+            lappend result $columns
+        }
+    }
+    return $result
+}
+
+# columns placed left to right in the free met3 between the blocks' spine
+# lanes, then past the last block
+proc nenmix::top_layout::pack {shapes columns spans region_low} {
+    set gap [rule column_gap]
+    lassign [lindex $spans 0] cursor
+    set span 0
+    set placed {}
+    set tallest 0.0
+    foreach column $columns {
+        lassign $column foot head
+        set width 0.0
+        set height [expr {-[rule column_gap]}]
+        foreach name [list $foot $head] {
+            if {$name ne {}} {
+                set width [expr {max($width, [dict get $shapes $name width])}]
+                set height [expr {$height + [rule column_gap] + [dict get $shapes $name height]}]
+            }
+        }
+        while {$cursor + $width > [lindex $spans $span 1]} {
+            incr span
+            set cursor [expr {max($cursor, [lindex $spans $span 0])}]
+        }
+        lappend placed [list $cursor $foot $head]
+        set tallest [expr {max($tallest, $height)}]
+        set cursor [expr {$cursor + $width + $gap}]
+    }
+    list $placed $tallest [expr {$cursor - $gap}]
+}
+
 # the Magic script body for the top cell, after its three subcells
 proc nenmix::top_layout::core {sizing} {
     variable mim
@@ -242,7 +295,43 @@ proc nenmix::top_layout::core {sizing} {
     set reference_x [expr {$core_x + [dict get $core width] + [rule block_gap] - 0.8}]
     set bias_x [expr {$reference_x + [dict get $reference width] + [rule block_gap] - 0.8}]
     set blocks_right [expr {$bias_x + [dict get $bias width] - 0.8}]
-    set blocks_top [expr {$y0 + max([dict get $core height], [dict get $reference height], [dict get $bias height])}]
+    set blocks_high [expr {max([dict get $core height], [dict get $reference height], [dict get $bias height])}]
+
+    # capacitors over the blocks' met3, clear of their spine lanes
+    set keep [rule lane_keep]
+    set spans [list \
+        [list [expr {$reference_x + [lindex [dict get $reference lane] 1] + $keep}] \
+            [expr {$bias_x + [lindex [dict get $bias lane] 0] - $keep}]] \
+        [list [expr {$bias_x + [lindex [dict get $bias lane] 1] + $keep}] Inf]]
+    set shapes {}
+    foreach {name size} {coupling_lo_p lo_coupling coupling_lo_n lo_coupling filter if_filter \
+            coupling_rf_p rf_coupling coupling_rf_n rf_coupling} {
+        dict set shapes $name [dict merge [mim_size [dict get $top $size]] [dict create size [dict get $top $size]]]
+    }
+    set best {}
+    foreach columns [arrangements] {
+        lassign [pack $shapes $columns $spans $y0] placed tallest reach
+        set high [expr {max($blocks_high, $tallest)}]
+        set wide [expr {max($blocks_right, $reach)}]
+        set cost [expr {$wide * ($high + 25.0)}]
+        if {$best eq {} || $cost < [lindex $best 0] - 1e-6} {
+            set best [list $cost $placed $high $wide]
+        }
+    }
+    lassign $best - placed high wide
+    set blocks_top [expr {$y0 + $high}]
+    set columns {}
+    foreach column $placed {
+        lassign $column x foot head
+        if {$foot ne {}} {
+            dict set columns $foot [dict merge [dict get $shapes $foot] [dict create x $x y $y0 end foot]]
+        }
+        if {$head ne {}} {
+            set shape [dict get $shapes $head]
+            dict set columns $head [dict merge $shape [dict create x $x y [expr {$blocks_top - [dict get $shape height]}] end head]]
+        }
+    }
+
     nenmix::layout::emit "# blocks"
     foreach {cell x} [list mixer_core $core_x ptat_reference $reference_x mixer_bias $bias_x] {
         nenmix::layout::emit "getcell $cell child 0 0 parent [nenmix::layout::um $x] [nenmix::layout::um $y0]"
@@ -263,37 +352,23 @@ proc nenmix::top_layout::core {sizing} {
     }
     set channel_top [expr {[dict get $upper VSS_3] + [rule line] / 2.0}]
 
-    # lo strip and the band above it
+    # lo strip above it, each lo line between VSS lines
     set shield [rule shield_pitch]
     set strip_low [expr {$channel_top + [rule channel_gap] + [rule line] / 2.0}]
-    set strip [dict create low $strip_low middle [expr {$strip_low + $shield}] high [expr {$strip_low + 2 * $shield}]]
-    set landing [expr {[dict get $strip high] + 2 * $shield}]
-    set band [expr {$landing + [rule band_gap]}]
-
-    # capacitor columns
-    set columns {}
-    set x 0.0
-    foreach {name size} [list coupling_lo_p lo_coupling coupling_lo_n lo_coupling filter_p if_filter \
-            filter_n if_filter coupling_rf_p rf_coupling coupling_rf_n rf_coupling] {
-        set shape [mim_size [dict get $top $size]]
-        dict set columns $name [dict merge $shape [dict create x $x size [dict get $top $size]]]
-        set x [expr {$x + [dict get $shape width] + [rule column_gap]}]
+    set strip {}
+    foreach key {low middle high upper roof} index {0 1 2 3 4} {
+        dict set strip $key [expr {$strip_low + $index * $shield}]
     }
-    set right [expr {max($x - [rule column_gap], $blocks_right + 2.0)}]
-    set height 0.0
-    dict for {name column} $columns {
-        set height [expr {max($height, [dict get $column height])}]
-    }
-    set ceiling [expr {$band + $height}]
 
     nenmix::layout::emit "# capacitors"
     dict for {name column} $columns {
         set size [dict get $column size]
         set parameters [list w [dict get $size width] l [dict get $size length] ny [dict get $column units]]
         set x [dict get $column x]
-        nenmix::layout::emit "box position [nenmix::layout::um $x] [nenmix::layout::um [expr {$band + [dict get $column anchor]}]]"
+        set y [dict get $column y]
+        nenmix::layout::emit "box position [nenmix::layout::um $x] [nenmix::layout::um [expr {$y + [dict get $column anchor]}]]"
         nenmix::layout::emit "magic::gencell sky130::$mim $name {*}\[dict merge \[sky130::${mim}_defaults\] [list $parameters]\]"
-        nenmix::layout::emit [format {drawn %s %s %s %s %s} $name [nenmix::layout::grid $x] [nenmix::layout::grid $band] \
+        nenmix::layout::emit [format {drawn %s %s %s %s %s} $name [nenmix::layout::grid $x] [nenmix::layout::grid $y] \
             [nenmix::layout::grid [dict get $column width]] [nenmix::layout::grid [dict get $column height]]]
     }
 
@@ -310,7 +385,16 @@ proc nenmix::top_layout::core {sizing} {
 
     # Magic's extraction leaves the generator's m4 rim apart from the top
     # plate, so every plate connection reaches well over the capacitor
-    set plate [expr {$band + [rule plate_reach]}]
+    set reach [rule plate_reach]
+    set riser [rule riser]
+    dict for {name column} $columns {
+        set x [expr {[dict get $column x] + $riser}]
+        if {[dict get $column end] eq "foot"} {
+            dict set columns $name plate [list $x [expr {[dict get $column y] + $reach}]]
+        } else {
+            dict set columns $name plate [list $x [expr {[dict get $column y] + [dict get $column height] - $reach}]]
+        }
+    }
 
     nenmix::layout::emit "# bottom channel"
     set ends [dict create]
@@ -323,25 +407,18 @@ proc nenmix::top_layout::core {sizing} {
         vline m3 $x [expr {$y0 + $inset}] [dict get $bottom VSS]
         dict lappend ends VSS $x
     }
-    foreach {net line} {RFP rf_gate_p RFN rf_gate_n BIAS bias} {
-        lassign [dict get $at core $net] x y
+    foreach {block net line} {core RFP rf_gate_p core RFN rf_gate_n core BIAS bias reference IREF bias
+            bias bias bias bias rf_gate_p rf_gate_p bias rf_gate_n rf_gate_n} {
+        lassign [dict get $at $block $net] x y
         drop $x [expr {$y0 + $inset}] [dict get $bottom $line]
         dict lappend ends $line $x
     }
-    lassign [dict get $at reference IREF] x y
-    drop $x [expr {$y + 0.3 - $inset}] [dict get $bottom bias]
-    dict lappend ends bias $x
-    foreach net {bias rf_gate_p rf_gate_n} {
-        lassign [dict get $at bias $net] x y
-        drop $x [expr {$y + 0.3 - $inset}] [dict get $bottom $net]
-        dict lappend ends $net $x
-    }
 
-    # rf coupling: top plates straight down the free side to the bottom channel
+    # rf coupling: top plates down to the gate lines
     foreach name {coupling_rf_p coupling_rf_n} net {rf_gate_p rf_gate_n} {
-        set x [expr {[dict get $columns $name x] + 8.0}]
+        lassign [dict get $columns $name plate] x y
         cut via3 $x [dict get $bottom $net]
-        vline m4 $x [dict get $bottom $net] $plate [rule drop]
+        vline m4 $x [dict get $bottom $net] $y [rule drop]
         dict lappend ends $net $x
     }
 
@@ -367,7 +444,7 @@ proc nenmix::top_layout::core {sizing} {
         dict lappend ends $net $core_vss
     }
 
-    # if lines from the core's straps down to the pins and up to the filters
+    # if lines from the core's straps down to the pins and up to the filter
     foreach net {IFP IFN} offset {2.0 0.8} {
         lassign [dict get $at core $net] - y
         set x [expr {$core_x + [dict get $core width] - $offset}]
@@ -378,18 +455,20 @@ proc nenmix::top_layout::core {sizing} {
         label $net m4 [expr {$x - [rule drop] / 2.0}] 0.0 [expr {$x + [rule drop] / 2.0}] [rule pin]
         dict lappend ends $net $x
     }
-    foreach name {filter_p filter_n} net {IFP IFN} {
-        set column [dict get $columns $name]
-        set x [expr {[dict get $column x] + 8.0}]
-        cut via3 $x [dict get $upper $net]
-        vline m4 $x [dict get $upper $net] $plate [rule drop]
-        dict lappend ends $net $x
-        set x [expr {[dict get $column x] + 20.0}]
-        vline m3 $x [dict get $upper VSS_3] [expr {$band + [dict get $column rim] + 0.3}]
-        foreach line {VSS VSS_2 VSS_3} {
-            dict lappend ends $line $x
-        }
-    }
+
+    # the filter's top plate on IFP, its bottom plate on IFN from the met3 at its right side
+    set filter [dict get $columns filter]
+    lassign [dict get $filter plate] x y
+    cut via3 $x [dict get $upper IFP]
+    vline m4 $x $y [dict get $upper IFP] [rule drop]
+    dict lappend ends IFP $x
+    set x [expr {[dict get $filter x] + [dict get $filter width] + [rule column_gap] / 2.0}]
+    set y [expr {[dict get $filter y] + [dict get $filter height] - [dict get $filter rim] - 1.0}]
+    hline m3 $y [expr {$x - 1.0}] $x
+    cut via3 $x $y
+    vline m4 $x $y [dict get $upper IFN] [rule drop]
+    cut via3 $x [dict get $upper IFN]
+    dict lappend ends IFN $x
 
     # lo gate bias from the bias block
     foreach net {lo_gate_p lo_gate_n} {
@@ -402,17 +481,20 @@ proc nenmix::top_layout::core {sizing} {
     lassign [lmap index {0 1 2 3 4} {expr {1.0 + $index * $shield}}] c0 c1 c2 c3 c4
     lassign [dict get $at core LOP] - lop_y
     lassign [dict get $at core LON] - lon_y
-    set lo_n_x [expr {[dict get $columns coupling_lo_n x] + 8.0}]
-    set far [expr {$lo_n_x + 1.2}]
-    vline m4 $c1 $landing $plate [rule drop]
-    cut via3 $c1 $landing
-    cut via2 $c1 $landing
-    vline m2 $c1 $landing $lop_y
+    set far 0.0
+    foreach name {coupling_lo_p coupling_lo_n} line {upper middle} {
+        lassign [dict get $columns $name plate] x y
+        set line_y [dict get $strip $line]
+        vline m4 $x $y $line_y [rule drop]
+        cut via3 $x $line_y
+        cut via2 $x $line_y
+        set far [expr {max($far, $x + 1.2)}]
+        dict set risers $name $x
+    }
+    hline m2 [dict get $strip upper] $c1 [dict get $risers coupling_lo_p]
+    vline m2 $c1 [dict get $strip upper] $lop_y
     hline m2 $lop_y $c1 [expr {$core_x + 0.3}]
-    vline m4 $lo_n_x [dict get $strip middle] $plate [rule drop]
-    cut via3 $lo_n_x [dict get $strip middle]
-    cut via2 $lo_n_x [dict get $strip middle]
-    hline m2 [dict get $strip middle] $c3 $lo_n_x
+    hline m2 [dict get $strip middle] $c3 [dict get $risers coupling_lo_n]
     vline m2 $c3 [dict get $strip middle] $lon_y
     hline m2 $lon_y $c3 [expr {$core_x + 0.3}]
     foreach net {lo_gate_p lo_gate_n} x [list $c1 $c3] {
@@ -422,8 +504,8 @@ proc nenmix::top_layout::core {sizing} {
 
     # shields on both sides and the plane below
     set shields [list \
-        [list $c0 [expr {$lop_y - $shield}] [expr {$landing + $shield}]] \
-        [list $c2 [expr {$lon_y}] [expr {$landing + $shield}]] \
+        [list $c0 [expr {$lop_y - $shield}] [dict get $strip roof]] \
+        [list $c2 $lon_y [dict get $strip high]] \
         [list $c4 [expr {$lon_y + $shield}] [dict get $strip low]]]
     foreach shield_line $shields {
         lassign $shield_line x low high
@@ -432,7 +514,7 @@ proc nenmix::top_layout::core {sizing} {
             cut via1 $x $y
         }
     }
-    foreach key {high low} corner [list $c2 $c4] {
+    foreach key {roof high low} corner [list $c0 $c2 $c4] {
         set y [dict get $strip $key]
         hline m2 $y $corner $far
         for {set x [expr {$corner + [rule stitch]}]} {$x < $far} {set x [expr {$x + [rule stitch]}]} {
@@ -440,8 +522,9 @@ proc nenmix::top_layout::core {sizing} {
         }
         cut via1 $far $y
     }
-    paint m1 [expr {$c0 - 0.4}] [expr {$lop_y - $shield - 0.4}] [expr {$core_x + 1.45}] [expr {$landing + $shield + 0.4}]
-    paint m1 [expr {$c0 - 0.4}] [expr {[dict get $strip low] - 0.6}] [expr {$far + 0.4}] [expr {[dict get $strip high] + 0.6}]
+    paint m1 [expr {$c0 - 0.4}] [expr {$lop_y - $shield - 0.4}] [expr {$core_x + 1.45}] [dict get $strip low]
+    paint m1 [expr {$c0 - 0.4}] [expr {[dict get $strip low] - 0.6}] [expr {$far + 0.4}] [expr {[dict get $strip roof] + 0.6}]
+    set ceiling [expr {[dict get $strip roof] + 0.6}]
 
     nenmix::layout::emit "# channel lines"
     dict for {net line_y} $bottom {
@@ -458,10 +541,11 @@ proc nenmix::top_layout::core {sizing} {
     foreach name {coupling_lo_p coupling_lo_n coupling_rf_p coupling_rf_n} net {LOP LON RFP RFN} {
         set column [dict get $columns $name]
         set x [expr {[dict get $column x] + 1.0}]
-        set y [expr {$band + [dict get $column height] - [dict get $column rim] - 1.0}]
+        set y [expr {[dict get $column y] + [dict get $column height] - [dict get $column rim] - 1.0}]
         label $net m3 $x $y [expr {$x + 0.6}] [expr {$y + 0.6}]
     }
 
+    set right [expr {max($wide, $far + 0.4)}]
     dict create script $nenmix::layout::script width $right height $ceiling \
         core $core reference $reference bias $bias columns $columns
 }
