@@ -91,6 +91,8 @@ The search walks the RF pair's finger count, the quad's length and finger count 
 * the replica feeds nearest 25 µA (RF) and 20 µA (LO) with whole replica counts, and the strips under them for a tail V_DS of 0.26 V and a switch source of 0.49 V at tt; the switch strips are then moved by up to four to balance the RF pair's margin against the quad's over the corners;
 * the smallest cap_mim_m3_1 (squares up to 30 µm a side, then parallel units) that couples 0.92 of the EMF to the RF and LO gates at every corner, and the largest IF filter that keeps 55 MHz at every corner.
 
+The IF filter is one cap_mim_m3_1 (``xfilter``) across the outputs, with its top plate on IFP and its bottom plate on IFN. For the differential IF signal a capacitor C across the outputs acts as 2C from each output to ground, so the same pole takes a quarter of the MIM area of two capacitors to VSS. Area is the reason for this choice, because the top cell is over its 20000 µm² limit, mostly in MIMs. The sizer counts the filter twice at each output, beside the 0.5 pF load and the switch drains. The filter does nothing for the common mode, which is left to the junction and wiring capacitance at the outputs.
+
 Among the candidates that hold every limit, the one with the lowest guarded noise figure at its worst corner is kept. When none does, the sizer stops with the limit and corner that the nearest candidate misses. Without the RF pair sizes over 64 fingers the 10 dB target stopped with ``no sizing holds every limit: the nearest misses gain_db at ff_cold (9.912 against 10)``, so the search reaches 96 fingers.
 
 Each figure at each corner is computed as follows.
@@ -112,14 +114,14 @@ Each figure at each corner is computed as follows.
    * - supply current
      - The tail, the reference's own draw (6.5 times the core current, the resistor branch, the output and 0.7 µA of start-up pull-up) and the replica feeds. The three-sigma figure adds three times the reference's relative sigma from both amplifiers' offsets (A_VT of 5 mV·µm assumed for both device types) and 1 % per mirror copy.
    * - IF bandwidth
-     - 1/(2π·R_out·C) with R_out as in the gain, and C the filter, the 0.5 pF load and 1 fF/µm of switch drain.
+     - 1/(2π·R_out·C) with R_out as in the gain, and C twice the filter across the outputs, the 0.5 pF load and 1 fF/µm of switch drain.
    * - margins
      - V_DS,sat is 1.2/(gm/I_D) for the RF pair and the quad (fitted to BSIM4's vdsat at the first-cut points) and the passives run's value for the tail. The LO's peak moves the switch source to where one switch carries the whole pair current.
 
 Prediction
 ----------
 
-From ``make sizing`` on the committed targets and first cut (11.9 s wall on one core, the tables excluded, in the run of ``make test`` that made the figures below):
+From ``make sizing`` (``nenmix size``) on the committed targets and first cut (11.7 s wall on one core, the tables excluded):
 
 .. list-table::
    :header-rows: 1
@@ -144,18 +146,18 @@ From ``make sizing`` on the committed targets and first cut (11.9 s wall on one 
      - -6.6
      - 1.728
      - 2.022
-     - 73.2
+     - 73.9
      - 0.931 / 0.931
      - 87.0 tail
    * - ss_cold
-     - 10.88
+     - 10.89
      - 10.47
      - 11.91
      - 3.1 %
      - -8.3
      - 1.204
      - 1.467
-     - 59.5
+     - 60.1
      - 0.937 / 0.938
      - 66.3 tail
    * - ss_hot
@@ -166,7 +168,7 @@ From ``make sizing`` on the committed targets and first cut (11.9 s wall on one 
      - -5.0
      - 1.922
      - 2.174
-     - 56.6
+     - 57.1
      - 0.939 / 0.938
      - 95.7 quad peak
    * - ff_cold
@@ -177,9 +179,9 @@ From ``make sizing`` on the committed targets and first cut (11.9 s wall on one 
      - -7.8
      - 1.608
      - 1.955
-     - 97.1
+     - 98.2
      - 0.922 / 0.922
-     - 59.7 tail
+     - 59.6 tail
    * - ff_hot
      - 12.05
      - 9.88
@@ -188,7 +190,7 @@ From ``make sizing`` on the committed targets and first cut (11.9 s wall on one 
      - -4.5
      - 2.604
      - 2.937
-     - 91.3
+     - 92.3
      - 0.923 / 0.923
      - 112.8 tail
    * - ff_hot_1v62
@@ -199,7 +201,7 @@ From ``make sizing`` on the committed targets and first cut (11.9 s wall on one 
      - -4.5
      - 2.604
      - 2.937
-     - 93.7
+     - 94.7
      - 0.923 / 0.921
      - 78.0 quad peak
 
@@ -211,14 +213,14 @@ The choices, in a sentence each:
 * Tail, 192 fingers of L 0.5 µm: the fewest that keep twice the margin limit (100 mV) over the tail finger's V_DS,sat at the first cut's 0.3 V at every corner.
 * Mirror ratio 5:192 and reference R2 = 8, R3 = 25 strips: 41.9 µA at tt gives 1.607 mA of tail.
 * Replica feeds 24 and 16 of 8, on 10 and 25 strips: the strips alone put the tail at 0.251 V and the switch source at 0.418 V at tt, and both follow I·R_L over the corners.
-* Coupling 3 × 26.5 µm (RF) and 3 × 26 µm (LO) squares, IF filter 3 × 25 µm squares: the smallest that couple 0.92 at ff, where the MIM is low, and the largest filter that keeps 55 MHz at ss_hot.
+* Coupling 3 × 26.5 µm (RF) and 3 × 26 µm (LO) squares on each side, IF filter 2 × 21.5 µm squares across the outputs: the smallest that couple 0.92 at ff, where the MIM is low, and the largest filter that keeps 55 MHz at ss_hot.
 
-The supply current with the reference's three-sigma error binds at ff_hot (2.937 mA against 3 mA), the IF bandwidth at ss_hot (56.6 MHz against 55), and the headroom at ff_cold (59.7 mV at the tail).
+The supply current with the reference's three-sigma error binds at ff_hot (2.937 mA against 3 mA), the IF bandwidth at ss_hot (57.1 MHz against 55), and the headroom at ff_cold (59.6 mV at the tail).
 
 Checks against second simulations
 ---------------------------------
 
-``tests/sizer.test`` compares the prediction at tt with an AC run and an operating point of the sized top cell (``nenmix::top``), which read no table:
+``tests/sizer.test`` compares the prediction at tt with AC runs and an operating point of the sized top cell (``nenmix::top``), which read no table. The figures below are from ``tclsh tests/sizer.test -match 'sizer-second-*'`` on the sizing above.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +251,16 @@ Checks against second simulations
      - 1.700 mA
      - +1.70 %
      - 5 %
+   * - IF output resistance, one side
+     - 484.8 Ω
+     - 487.9 Ω
+     - -0.65 %
+     - 5 %
+   * - IF pole
+     - 73.9 MHz
+     - 74.6 MHz
+     - -0.88 %
+     - 10 %
    * - tail margin
      - 86 mV
      - 110 mV
@@ -272,6 +284,41 @@ Checks against second simulations
 
 The tail's margin is the least accurate. The sizer lowers the tail and the switch source by the V_GS that each diode-connected replica saves against the device it stands for, read from the tables between their two V_DS points, and over-corrects the tail by about 24 mV. The top cell puts the tail 16 mV under its strips' voltage and the switch source 25 mV over.
 
+The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on each output and the LO held high, so that one switch of each pair carries its side's current as the sizer's R_out assumes. The pole is where the differential impedance has fallen 3 dB from its value at 1 MHz. With the filter counted once, the sizer would have put the pole at 127.9 MHz (+71.5 % against the top cell), and the test requires that figure to miss by more than 10 %. ``make toptest`` runs the same AC run at every case (``bw_mhz`` of ``build/toptest/report.txt``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - sizer, MHz
+     - top cell, MHz
+     - error
+   * - tt
+     - 73.9
+     - 74.6
+     - -0.9 %
+   * - ss_cold
+     - 60.1
+     - 60.6
+     - -0.9 %
+   * - ss_hot
+     - 57.1
+     - 56.4
+     - +1.2 %
+   * - ff_cold
+     - 98.2
+     - 99.1
+     - -1.0 %
+   * - ff_hot
+     - 92.3
+     - 92.8
+     - -0.5 %
+   * - ff_hot_1v62
+     - 94.7
+     - 93.3
+     - +1.5 %
+
 The conversion gain, noise figure and IIP3 are held against the benches on the extracted netlist once those exist (steps 5 to 7 and the prediction study).
 
 Known weak points
@@ -282,4 +329,6 @@ Known weak points
 * The RF pair's V_DS falls under the tables' 0.2 V at ss_cold and ff_cold (0.16 to 0.2 V in the top cell), where its point is read at 0.2 V.
 * The coupling takes 60 fF of line and stray load at each gate, set so that the top cell's AC run meets 0.92 at ff (0.925); with 20 fF the sizer read 0.920 where the AC run gave 0.918.
 * The three-sigma supply figure rests on an assumed A_VT, not on the kit's mismatch models, until the mismatch rows run.
-* The sizer holds no area. The coupling rule asks for about 11.5 times the gate load at each gate, and the filter takes all the capacitance the bandwidth leaves, so the sized design's 18 MIM units take 13,682 µm². A trial top-cell layout of the sized design (``nenmix::top_layout``) covered 36,865 µm² against the specification's 20,000 µm².
+* The sizer holds no area. The coupling rule asks for about 11.5 times the gate load at each gate, and the filter takes all the capacitance the bandwidth leaves. The sized design's 13 MIM units take 10,474 µm² in the top-cell generator's capacitor columns (``nenmix::top_layout::mim_size`` summed over the capacitors of ``build/mixer.sizing.tcl``), where the design with two filters to VSS took 13,682 µm² in 18 units. A trial top-cell layout with the two filters to VSS (``nenmix::top_layout``) covered 36,865 µm² against the specification's 20,000 µm².
+* The kit's cap_mim_m3_1 model holds no bottom-plate capacitance. In the layout the bottom plate's capacitance to the substrate sits on IFN alone, which unbalances the two outputs by an amount that only the extracted netlist will show.
+* The IF pole is checked by an AC run with the LO held high, not yet by the specification's multi-tone bandwidth run with the LO switching.

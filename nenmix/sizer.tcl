@@ -382,12 +382,13 @@ proc nenmix::sizer::predict {sizing design name corner passive curve} {
     set lo_amplitude [expr {$lo_emf * $lo_ratio}]
 
     # IF node: the load against the conducting switch, which the rf pair's drain resistance
-    # cascodes (equation 6's r_ds1 seen at the output), the switches' drains and the filter
+    # cascodes (equation 6's r_ds1 seen at the output), the switches' drains and the filter, which
+    # sits across the outputs and so counts twice for the differential signal
     set conducting [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
         [expr {$tail / 2.0}] $quad_vds $switch_source]
     set rds [expr {(1.0 + [dict get $conducting gm] / [dict get $rf gds]) / [dict get $conducting gds]}]
     set rout [nenmix::equations::parallel $load $rds]
-    set c_if [expr {[mim $passive [dict get $top if_filter]] + 1e-12 * [dict get $design if_load_pf] \
+    set c_if [expr {2.0 * [mim $passive [dict get $top if_filter]] + 1e-12 * [dict get $design if_load_pf] \
         + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
     set pole [nenmix::equations::if_pole -resistance $rout -capacitance $c_if]
     set if_loss [nenmix::equations::pole_loss -frequency [expr {1e6 * [dict get $design if_mhz]}] -pole $pole]
@@ -697,12 +698,12 @@ proc nenmix::sizer::candidate {sizing design data} {
             set name [dict get $prediction corner]
             set passive [dict get $passives $name]
 
-            # the MIM takes what the bandwidth leaves of the node's capacitance
+            # twice the MIM takes what the bandwidth leaves of the node's capacitance
             set fixed [expr {1e-12 * [dict get $design if_load_pf] + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
             set wanted [expr {(1.0 / (2.0 * acos(-1) * 1e6 * [dict get $design bandwidth_mhz] * [dict get $prediction rout])) - $fixed}]
             set fits [lindex [mim_sizes] 0]
             foreach size [mim_sizes] {
-                if {[mim $passive $size] > $wanted} {
+                if {2.0 * [mim $passive $size] > $wanted} {
                     break
                 }
                 set fits $size

@@ -128,10 +128,8 @@ proc nenmix::top::netlist {sizing {source {}}} {
         lappend lines [mim coupling_lo_$side lo_gate_$side LO$pin [dict get $top lo_coupling]]
     }
 
-    # if filter
-    foreach side {p n} pin {P N} {
-        lappend lines [mim filter_$side IF$pin VSS [dict get $top if_filter]]
-    }
+    # if filter across the outputs, where the differential signal sees twice its capacitance
+    lappend lines [mim filter IFP IFN [dict get $top if_filter]]
     lappend lines ".ends mixer"
     return "[join $lines \n]\n"
 }
@@ -192,6 +190,27 @@ proc nenmix::top::coupling_deck {sizing name netlists {rf_hz 2.4e9} {lo_hz 2.39e
     return "[join $lines \n]\n"
 }
 
+# ac run of the if outputs with the lo held high, so that one switch of each pair carries its
+# side's current: a differential current into IFP and IFN, and the frequency where the
+# differential impedance has fallen 3 dB from its value at 1 MHz
+proc nenmix::top::bandwidth_deck {sizing name netlists} {
+    set lines [header bandwidth $name $sizing $netlists]
+    lappend lines "vvdd VDD 0 dc {vdd}" "xdut VDD 0 RFP RFN LOP LON IFP IFN mixer"
+    foreach pin {RFP RFN LOP LON} {
+        lappend lines "r[string tolower $pin] $pin 0 25"
+    }
+    lappend lines "cifp IFP 0 0.5p" "cifn IFN 0 0.5p"
+    lappend lines "vlop xdut.lo_gate_p xdut.lo_common dc {lo_amplitude/2}" \
+        "vlon xdut.lo_gate_n xdut.lo_common dc {-lo_amplitude/2}"
+    lappend lines "iif IFN IFP dc 0 ac 1"
+    lappend lines .control "set num_threads=1" op "ac dec 100 1meg 1g"
+    lappend lines "let if_impedance = mag(v(IFP) - v(IFN))" "let if_ohm = if_impedance\[0\]" \
+        "let if_ratio = if_impedance / if_ohm" "meas ac if_bandwidth when if_ratio = 0.70710678 fall = 1" \
+        "print if_ohm"
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
 # the worst core margin over every state, the worst of the bias devices, the tail against the
 # reference through the mirror ratio, and the stack at the crossing
 proc nenmix::top::judge {text limit tolerance} {
@@ -237,8 +256,15 @@ proc nenmix::top::coupling {text} {
     return $result
 }
 
-# both decks at each named case, every run on one thread and as many at once as jobs; a dict
-# by case of the op and coupling results, or of the error
+# the if pole in MHz and the differential resistance of the outputs at 1 MHz
+proc nenmix::top::bandwidth {text} {
+    set values [nenmix::spice::parse $text]
+    dict create bw_mhz [expr {1e-6 * [nenmix::spice::value $values if_bandwidth]}] \
+        if_ohm [nenmix::spice::value $values if_ohm]
+}
+
+# the three decks at each named case, every run on one thread and as many at once as jobs; a dict
+# by case of the op, coupling and bandwidth results, or of the error
 proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance 0.03}} {
     set work {}
     foreach name $names {
@@ -246,8 +272,12 @@ proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance
             error "no case $name; the cases are [join [dict keys $nenmix::optest::cases] {, }]"
         }
         set place [file join $folder $name]
-        foreach kind {op coupling} {
-            set deck [expr {$kind eq "op" ? [op_deck $name $sizing $netlists] : [coupling_deck $sizing $name $netlists]}]
+        foreach kind {op coupling bandwidth} {
+            switch $kind {
+                op {set deck [op_deck $name $sizing $netlists]}
+                coupling {set deck [coupling_deck $sizing $name $netlists]}
+                bandwidth {set deck [bandwidth_deck $sizing $name $netlists]}
+            }
             file mkdir [file join $place $kind]
             nenmix::gmid::write [file join $place $kind $kind.sp] $deck
             lappend work [file join $place $kind] $kind.sp
@@ -259,15 +289,16 @@ proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance
         if {[catch {
             set op [dict get $outputs [file join $folder $name op]]
             set ac [dict get $outputs [file join $folder $name coupling]]
-            foreach output [list $op $ac] {
+            set response [dict get $outputs [file join $folder $name bandwidth]]
+            foreach output [list $op $ac $response] {
                 if {[dict exists $output error]} {
                     error [dict get $output error]
                 }
             }
             set result [judge [dict get $op output] $limit $tolerance]
-            set result [dict merge $result [coupling [dict get $ac output]]]
+            set result [dict merge $result [coupling [dict get $ac output]] [bandwidth [dict get $response output]]]
             dict set result pass [expr {[dict get $result pass] && [couples $result]}]
-            dict set result cpu [expr {[dict get $op cpu] + [dict get $ac cpu]}]
+            dict set result cpu [expr {[dict get $op cpu] + [dict get $ac cpu] + [dict get $response cpu]}]
         } message]} {
             set result [dict create error $message]
         }
@@ -277,9 +308,9 @@ proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance
 }
 
 proc nenmix::top::table {results} {
-    set format "%-13s %7s %7s %7s %6s %6s %6s %6s %6s %-20s %-23s %6s %6s %s"
+    set format "%-13s %7s %7s %7s %6s %6s %6s %6s %6s %-20s %-23s %6s %6s %6s %s"
     set lines [list [format $format case iref_ua tail_ma error_% idd_ma rf_cm lo_cm switch tail "worst core, mV" \
-        "worst bias, mV" rf_c lo_c verdict]]
+        "worst bias, mV" rf_c lo_c bw_mhz verdict]]
     dict for {name result} $results {
         if {[dict exists $result error]} {
             lappend lines [format "%-13s ERROR %s" $name [dict get $result error]]
@@ -295,7 +326,7 @@ proc nenmix::top::table {results} {
             [format "%s %s %.1f" [dict get $worst device] [dict get $worst state] [expr {1000 * [dict get $worst margin]}]] \
             [format "%s %s %.1f" [dict get $bias device] [dict get $bias state] [expr {1000 * [dict get $bias margin]}]] \
             [format %.3f [dict get $result rf_coupling]] [format %.3f [dict get $result lo_coupling]] \
-            [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
+            [format %.1f [dict get $result bw_mhz]] [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
     }
     join $lines \n
 }

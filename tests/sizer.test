@@ -176,4 +176,21 @@ test sizer-second-1 {coupling, margins, tail and supply at tt against an ac and 
         [compare margin_quad_peak [dict get $margins quad_peak] [nenmix::spice::value $output margin_sw_1_lop_high] 0.3]
 } -result {within within within within within within within within}
 
+test sizer-second-2 {the IF pole at tt against an ac run of the top cell from IFP and IFN, which would show the filter counted once} -body {
+    nenmix::sizer::forget
+    set tt [dict get $nenmix::sizer::corners tt]
+    set data [nenmix::sizer::data $sized [file join $scratch pole] [nenmix::spice::cores]]
+    set passive [dict get $data passives tt]
+    set prediction [nenmix::sizer::predict $sized $design tt $tt $passive [dict get $data curves tt]]
+    set top [dict get [nenmix::top::run $sized $netlists [file join $scratch pole_top] tt [nenmix::spice::cores]] tt]
+
+    # the node's capacitance from the predicted pole, and the pole with the filter taken once
+    set filter [nenmix::sizer::mim $passive [dict get $sized top if_filter]]
+    set node [expr {1.0 / (2.0 * acos(-1) * 1e6 * [dict get $prediction bw_mhz] * [dict get $prediction rout])}]
+    set once [expr {[dict get $prediction bw_mhz] * $node / ($node - $filter)}]
+    list [compare if_output_ohm [dict get $prediction rout] [expr {[dict get $top if_ohm] / 2.0}] 0.05] \
+        [compare bw_mhz [dict get $prediction bw_mhz] [dict get $top bw_mhz] 0.10] \
+        [expr {[compare bw_mhz_filter_once $once [dict get $top bw_mhz] 0.10] ne "within"}]
+} -result {within within 1}
+
 ::tcltest::cleanupTests

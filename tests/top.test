@@ -76,12 +76,12 @@ test top-follows-sizing {sizes and counts come from the dict} -body {
     set text [nenmix::top::netlist [altered {top rf_coupling} {width 20.0 length 25.0} {top if_filter units} 3 \
         {top bias_resistor length} 11.0 {top tail_strips} 4 {top switch_strips} 7 {top replica_feed lo} 8 \
         {bias mirror_fingers} 10 {tail length} 0.6]]
-    list [line $text coupling_rf_n] [line $text filter_p] [line $text bias_lo_n] \
+    list [line $text coupling_rf_n] [line $text filter] [line $text bias_lo_n] \
         [regexp -all -line {^xtail_strip_\d+ } $text] [regexp -all -line {^xswitch_strip_\d+ } $text] \
         [line $text feed_lo] [line $text mirror] [line $text mirror_cascode] [line $text lo_replica]
 } -result [list \
     {xcoupling_rf_n rf_gate_n RFN sky130_fd_pr__cap_mim_m3_1 w=20.0 l=25.0} \
-    {xfilter_p IFP VSS sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=3} \
+    {xfilter IFP IFN sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=3} \
     {xbias_lo_n lo_common lo_gate_n VSS sky130_fd_pr__res_xhigh_po_1p41 l=11.0} 4 7 \
     {xfeed_lo lo_common feed_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 nf=1 m=8} \
     {xmirror mirror_drain bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 nf=1 m=10} \
@@ -90,7 +90,13 @@ test top-follows-sizing {sizes and counts come from the dict} -body {
 
 test top-mim-side {a capacitor wider than one MIM must be split into units} -body {
     nenmix::top::netlist [altered {top if_filter} {width 37.3 length 37.3}]
-} -returnCodes error -result {top: filter_p has a side of 37.3 um, more than the 30.0 um of one cap_mim_m3_1; split it into units}
+} -returnCodes error -result {top: filter has a side of 37.3 um, more than the 30.0 um of one cap_mim_m3_1; split it into units}
+
+test top-filter-across {the IF filter is one MIM across the outputs, its top plate on IFP, and no MIM goes from an output to VSS} -body {
+    set text [nenmix::top::netlist $good]
+    list [regexp -all -line {^xfilter\S* } $text] [lrange [split [line $text filter]] 1 3] \
+        [regexp -all -line {^x\S+ IF[PN] VSS sky130_fd_pr__cap_mim_m3_1 } $text]
+} -result {1 {IFP IFN sky130_fd_pr__cap_mim_m3_1} 0}
 
 # the dict's top group
 test top-sizing-missing {a missing top entry is named} -body {
