@@ -19,8 +19,8 @@ netlist: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build
 build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/layout.tcl nenmix/reference.tcl nenmix/top.tcl
 	$(NENMIX) netlist
 
-layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds
-build/gds/mixer_core.gds build/gds/ptat_reference.gds &: build/mixer.sizing.tcl nenmix/layout.tcl nenmix/reference_layout.tcl
+layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds build/gds/mixer.gds
+build/gds/mixer_core.gds build/gds/ptat_reference.gds build/gds/mixer.gds &: build/mixer.sizing.tcl nenmix/layout.tcl nenmix/reference_layout.tcl nenmix/top_layout.tcl
 	$(NENMIX) layout
 
 layoutcheck: build/gds/mixer_core.gds

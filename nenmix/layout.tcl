@@ -769,8 +769,10 @@ proc nenmix::command::layout {args} {
     set input [option args -sizing build/mixer.sizing.tcl]
     set output [option args -o build/gds/mixer_core.gds]
     set reference [option args -reference build/gds/ptat_reference.gds]
+    set top [option args -top build/gds/mixer.gds]
     done $args
     set sizing [nenmix::sizing::read $input]
     nenmix::layout::build $sizing $output
     nenmix::reference_layout::build $sizing $reference
+    nenmix::top_layout::build $sizing $top
 }

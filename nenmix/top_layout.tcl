@@ -18,7 +18,10 @@ namespace eval nenmix::top_layout {
         corridor 5.0
         channel_gap 1.2
         band_gap 2.0
-        column_gap 1.5
+        column_gap 1.3
+        cap_clear 1.4
+        filter_side 2.6
+        lo_raise 1.6
         mim_plate 0.4
         mim_rim 0.6
         mim_spacing 1.2
@@ -27,7 +30,11 @@ namespace eval nenmix::top_layout {
         pad 0.5
         plate_reach 3.0
         riser 8.0
-        lane_keep 0.6
+        lane_keep 1.3
+        overhead 13.0
+        core_left 4.5
+        core_right 2.6
+        core_clear 1.4
     }
 
     # a capacitor column is checked against its footprint like every gencell
@@ -248,33 +255,62 @@ proc nenmix::top_layout::arrangements {} {
     return $result
 }
 
-# columns placed left to right in the free met3 between the blocks' spine
-# lanes, then past the last block
-proc nenmix::top_layout::pack {shapes columns spans region_low} {
+# columns placed first fit in the free met3: between the blocks' spine lanes,
+# past the last block, and above the core where the core is lower than the
+# rest; a span is {left right floor}, and a column with an rf capacitor at its
+# foot needs a span that reaches down to the blocks
+proc nenmix::top_layout::pack {shapes columns spans bottom high} {
     set gap [rule column_gap]
-    lassign [lindex $spans 0] cursor
-    set span 0
+    set cursors [lmap span $spans {lindex $span 0}]
     set placed {}
-    set tallest 0.0
+    set reach 0.0
     foreach column $columns {
         lassign $column foot head
         set width 0.0
-        set height [expr {-[rule column_gap]}]
+        set height [expr {$head eq "coupling_lo_p" ? [rule lo_raise] - $gap : -$gap}]
         foreach name [list $foot $head] {
             if {$name ne {}} {
                 set width [expr {max($width, [dict get $shapes $name width])}]
-                set height [expr {$height + [rule column_gap] + [dict get $shapes $name height]}]
+                set height [expr {$height + $gap + [dict get $shapes $name height]}]
             }
         }
-        while {$cursor + $width > [lindex $spans $span 1]} {
-            incr span
-            set cursor [expr {max($cursor, [lindex $spans $span 0])}]
+        if {$head eq "filter"} {
+            set width [expr {$width + [rule filter_side]}]
         }
-        lappend placed [list $cursor $foot $head]
-        set tallest [expr {max($tallest, $height)}]
-        set cursor [expr {$cursor + $width + $gap}]
+        set low [expr {$foot ne {} ? $bottom : $bottom + $high - $height}]
+        set index 0
+        foreach span $spans cursor $cursors {
+            lassign $span left right floor
+            if {$cursor + $width <= $right && $floor <= $low + 1e-9} {
+                break
+            }
+            incr index
+        }
+        if {$index == [llength $spans]} {
+            return {}
+        }
+        set x [lindex $cursors $index]
+        lappend placed [list $x $foot $head]
+        lset cursors $index [expr {$x + $width + $gap}]
+        set reach [expr {max($reach, $x + $width)}]
     }
-    list $placed $tallest [expr {$cursor - $gap}]
+    list $placed $reach
+}
+
+# the tallest column of an arrangement
+proc nenmix::top_layout::tallest {shapes columns} {
+    set gap [rule column_gap]
+    set tallest 0.0
+    foreach column $columns {
+        set height [expr {"coupling_lo_p" in $column ? [rule lo_raise] - $gap : -$gap}]
+        foreach name $column {
+            if {$name ne {}} {
+                set height [expr {$height + $gap + [dict get $shapes $name height]}]
+            }
+        }
+        set tallest [expr {max($tallest, $height)}]
+    }
+    return $tallest
 }
 
 # the Magic script body for the top cell, after its three subcells
@@ -290,7 +326,7 @@ proc nenmix::top_layout::core {sizing} {
 
     # the blocks, each at its own origin; the reference and the bias block
     # start 0.8 um in, at the edge of their wells
-    set y0 [expr {4 * $pitch + [rule channel_gap] + 0.5}]
+    set y0 [expr {4 * $pitch + [rule cap_clear] + 0.5}]
     set core_x [rule corridor]
     set reference_x [expr {$core_x + [dict get $core width] + [rule block_gap] - 0.8}]
     set bias_x [expr {$reference_x + [dict get $reference width] + [rule block_gap] - 0.8}]
@@ -299,10 +335,12 @@ proc nenmix::top_layout::core {sizing} {
 
     # capacitors over the blocks' met3, clear of their spine lanes
     set keep [rule lane_keep]
-    set spans [list \
+    set core_span [list [expr {$core_x + [rule core_left]}] [expr {$core_x + [dict get $core width] - [rule core_right]}] \
+        [expr {$y0 + [dict get $core height] + [rule core_clear]}]]
+    set spans [list $core_span \
         [list [expr {$reference_x + [lindex [dict get $reference lane] 1] + $keep}] \
-            [expr {$bias_x + [lindex [dict get $bias lane] 0] - $keep}]] \
-        [list [expr {$bias_x + [lindex [dict get $bias lane] 1] + $keep}] Inf]]
+            [expr {$bias_x + [lindex [dict get $bias lane] 0] - $keep}] $y0] \
+        [list [expr {$bias_x + [lindex [dict get $bias lane] 1] + $keep}] Inf $y0]]
     set shapes {}
     foreach {name size} {coupling_lo_p lo_coupling coupling_lo_n lo_coupling filter if_filter \
             coupling_rf_p rf_coupling coupling_rf_n rf_coupling} {
@@ -310,10 +348,14 @@ proc nenmix::top_layout::core {sizing} {
     }
     set best {}
     foreach columns [arrangements] {
-        lassign [pack $shapes $columns $spans $y0] placed tallest reach
-        set high [expr {max($blocks_high, $tallest)}]
+        set high [expr {max($blocks_high + 1.0, [tallest $shapes $columns])}]
+        set packed [pack $shapes $columns $spans $y0 $high]
+        if {$packed eq {}} {
+            continue
+        }
+        lassign $packed placed reach
         set wide [expr {max($blocks_right, $reach)}]
-        set cost [expr {$wide * ($high + 25.0)}]
+        set cost [expr {$wide * ($high + [rule overhead])}]
         if {$best eq {} || $cost < [lindex $best 0] - 1e-6} {
             set best [list $cost $placed $high $wide]
         }
@@ -328,7 +370,9 @@ proc nenmix::top_layout::core {sizing} {
         }
         if {$head ne {}} {
             set shape [dict get $shapes $head]
-            dict set columns $head [dict merge $shape [dict create x $x y [expr {$blocks_top - [dict get $shape height]}] end head]]
+            set raise [expr {$head eq "coupling_lo_p" ? [rule lo_raise] : 0.0}]
+            dict set columns $head [dict merge $shape \
+                [dict create x $x y [expr {$blocks_top + $raise - [dict get $shape height]}] end head]]
         }
     }
 
@@ -340,25 +384,31 @@ proc nenmix::top_layout::core {sizing} {
     # bottom channel, VSS next to the blocks
     set bottom {}
     foreach net {VSS bias rf_gate_p rf_gate_n} index {1 2 3 4} {
-        dict set bottom $net [expr {$y0 - [rule channel_gap] - ($index - 1) * $pitch - [rule line] / 2.0}]
+        dict set bottom $net [expr {$y0 - [rule cap_clear] - ($index - 1) * $pitch - [rule line] / 2.0}]
     }
 
-    # top channel, the lo gate lines between VSS lines
+    # lo strip on met2 and met1 just over the lo capacitors, each lo line
+    # between VSS lines; the lo_p capacitor sits one line pitch higher, so
+    # that each top plate reaches its line with a via stack that clears the
+    # bottom plate by the capm spacing
+    set shield [rule shield_pitch]
+    set units [dict get $shapes coupling_lo_n units]
+    set over [expr {($units > 1 ? [rule mim_rim] : 0.0) - [rule cap_clear] - [rule pad] / 2.0 - 0.05}]
+    set strip {}
+    foreach key {low middle high upper roof} index {-1 0 1 2 3} {
+        dict set strip $key [expr {$blocks_top - $over + $index * $shield}]
+    }
+
+    # top channel over the strip, clear of the raised capacitor
+    set first [expr {max($blocks_top + [rule lo_raise] + [rule cap_clear] + [rule line] / 2.0,
+        [dict get $strip upper] + [rule pad] / 2.0 + 0.35 + [rule line] / 2.0)}]
     set upper {}
     set index 0
-    foreach net {VDD IFP IFN VSS lo_gate_p VSS_2 lo_gate_n VSS_3} {
-        dict set upper $net [expr {$blocks_top + [rule channel_gap] + $index * $pitch}]
+    foreach net {VDD IFP IFN VSS} {
+        dict set upper $net [expr {$first + $index * $pitch}]
         incr index
     }
-    set channel_top [expr {[dict get $upper VSS_3] + [rule line] / 2.0}]
-
-    # lo strip above it, each lo line between VSS lines
-    set shield [rule shield_pitch]
-    set strip_low [expr {$channel_top + [rule channel_gap] + [rule line] / 2.0}]
-    set strip {}
-    foreach key {low middle high upper roof} index {0 1 2 3 4} {
-        dict set strip $key [expr {$strip_low + $index * $shield}]
-    }
+    set channel_top [expr {[dict get $upper VSS] + [rule line] / 2.0}]
 
     nenmix::layout::emit "# capacitors"
     dict for {name column} $columns {
@@ -435,14 +485,12 @@ proc nenmix::top_layout::core {sizing} {
         dict lappend ends VDD $x
     }
 
-    # core frame to the three VSS lines
+    # core frame to the VSS line
     set y [expr {$core_top - 0.5}]
     stack $core_vss $y m1 m4
-    vline m4 $core_vss $y [dict get $upper VSS_3] [rule drop]
-    foreach net {VSS VSS_2 VSS_3} {
-        cut via3 $core_vss [dict get $upper $net]
-        dict lappend ends $net $core_vss
-    }
+    vline m4 $core_vss $y [dict get $upper VSS] [rule drop]
+    cut via3 $core_vss [dict get $upper VSS]
+    dict lappend ends VSS $core_vss
 
     # if lines from the core's straps down to the pins and up to the filter
     foreach net {IFP IFN} offset {2.0 0.8} {
@@ -462,45 +510,42 @@ proc nenmix::top_layout::core {sizing} {
     cut via3 $x [dict get $upper IFP]
     vline m4 $x $y [dict get $upper IFP] [rule drop]
     dict lappend ends IFP $x
-    set x [expr {[dict get $filter x] + [dict get $filter width] + [rule column_gap] / 2.0}]
+    set x [expr {[dict get $filter x] + [dict get $filter width] + 0.9}]
     set y [expr {[dict get $filter y] + [dict get $filter height] - [dict get $filter rim] - 1.0}]
-    hline m3 $y [expr {$x - 1.0}] $x
+    hline m3 $y [expr {$x - 1.2}] $x [rule pad]
     cut via3 $x $y
     vline m4 $x $y [dict get $upper IFN] [rule drop]
     cut via3 $x [dict get $upper IFN]
     dict lappend ends IFN $x
 
-    # lo gate bias from the bias block
-    foreach net {lo_gate_p lo_gate_n} {
-        lassign [dict get $at bias $net] x y
-        drop $x [expr {$y + 0.3 - $inset}] [dict get $upper $net]
-        dict lappend ends $net $x
-    }
-
     nenmix::layout::emit "# lo lines"
     lassign [lmap index {0 1 2 3 4} {expr {1.0 + $index * $shield}}] c0 c1 c2 c3 c4
     lassign [dict get $at core LOP] - lop_y
     lassign [dict get $at core LON] - lon_y
+
+    # the capacitors' top plates and the gate bias from the bias block rise
+    # to their lines in the strip
     set far 0.0
-    foreach name {coupling_lo_p coupling_lo_n} line {upper middle} {
-        lassign [dict get $columns $name plate] x y
+    foreach name {coupling_lo_p coupling_lo_n} net {lo_gate_p lo_gate_n} line {upper middle} {
         set line_y [dict get $strip $line]
+        lassign [dict get $columns $name plate] x y
         vline m4 $x $y $line_y [rule drop]
         cut via3 $x $line_y
         cut via2 $x $line_y
-        set far [expr {max($far, $x + 1.2)}]
-        dict set risers $name $x
+        set end $x
+        lassign [dict get $at bias $net] x y
+        drop $x [expr {$y + 0.3 - $inset}] $line_y
+        cut via2 $x $line_y
+        set end [expr {max($end, $x)}]
+        set far [expr {max($far, $end + 1.2)}]
+        dict set strip_end $line $end
     }
-    hline m2 [dict get $strip upper] $c1 [dict get $risers coupling_lo_p]
+    hline m2 [dict get $strip upper] $c1 [dict get $strip_end upper]
     vline m2 $c1 [dict get $strip upper] $lop_y
     hline m2 $lop_y $c1 [expr {$core_x + 0.3}]
-    hline m2 [dict get $strip middle] $c3 [dict get $risers coupling_lo_n]
+    hline m2 [dict get $strip middle] $c3 [dict get $strip_end middle]
     vline m2 $c3 [dict get $strip middle] $lon_y
     hline m2 $lon_y $c3 [expr {$core_x + 0.3}]
-    foreach net {lo_gate_p lo_gate_n} x [list $c1 $c3] {
-        cut via2 $x [dict get $upper $net]
-        dict lappend ends $net $x
-    }
 
     # shields on both sides and the plane below
     set shields [list \
@@ -524,7 +569,7 @@ proc nenmix::top_layout::core {sizing} {
     }
     paint m1 [expr {$c0 - 0.4}] [expr {$lop_y - $shield - 0.4}] [expr {$core_x + 1.45}] [dict get $strip low]
     paint m1 [expr {$c0 - 0.4}] [expr {[dict get $strip low] - 0.6}] [expr {$far + 0.4}] [expr {[dict get $strip roof] + 0.6}]
-    set ceiling [expr {[dict get $strip roof] + 0.6}]
+    set ceiling [expr {max([dict get $strip roof] + 0.6, $channel_top)}]
 
     nenmix::layout::emit "# channel lines"
     dict for {net line_y} $bottom {
