@@ -23,8 +23,12 @@ layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds
 build/gds/mixer_core.gds build/gds/ptat_reference.gds &: build/mixer.sizing.tcl nenmix/layout.tcl nenmix/reference_layout.tcl
 	$(NENMIX) layout
 
-layoutcheck: build/gds/mixer_core.gds
-	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer_core.gds
+# both cells are checked even when the first fails
+layoutcheck: build/gds/mixer_core.gds build/gds/mixer.gds
+	status=0; \
+	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer_core.gds --rules ring || status=1; \
+	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer.gds --rules ring,shield || status=1; \
+	exit $$status
 
 optest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice
 	$(NENMIX) optest

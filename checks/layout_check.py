@@ -11,6 +11,7 @@ DRAWING = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_resistor": (66, 13),
     "licon": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -21,6 +22,7 @@ DRAWING = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
     "psdm": (94, 20),
 }
 
@@ -49,6 +51,14 @@ SHIELD_SPACING = 1.0
 END_LENGTH = 1.0
 QUAD_MARGIN = 2.0
 VIA_MARGIN = 0.5
+LANDING_MARGIN = 0.2
+
+# the kit generator's bottom plate strap on met4 lies 1.7 um out from capm
+MIM_MARGIN = 2.0
+
+# an LO net on these metals is off the shielded met2 path, except at the landings of these vias
+OFF_LAYERS = ("met1", "met3", "met4")
+LANDING_VIAS = {"met1": ("via",), "met3": ("via2", "via3"), "met4": ("via3", "via3_capm")}
 
 # stands for the net of a non-Manhattan met2 shape, which never shields
 SKEWED = "skewed"
@@ -105,6 +115,9 @@ class Extraction:
 
     def derive(self):
         regions = self.regions
+
+        # a poly resistor body keeps its two heads apart
+        regions["poly"] = regions["poly"] - regions["poly_resistor"]
         poly = regions["poly"]
         diff = regions["diff"]
         licon = regions["licon"]
@@ -120,10 +133,15 @@ class Extraction:
         ptap = (regions["tap"] & regions["psdm"]) - regions["nwell"]
         regions["ptap"] = ptap.merged(True, 0)
 
+        # a via3 cut over capm lands on the mim top plate, not on the met3 bottom plate below it
+        via3 = regions["via3"]
+        regions["via3"] = via3 - regions["capm"]
+        regions["via3_capm"] = via3 & regions["capm"]
+
     def connect(self):
         regions = self.regions
         self.l2n = db.LayoutToNetlist(self.top.name, self.dbu)
-        conductors = ("poly", "sd", "tap", "licon_poly", "licon_sd", "licon_tap") + METAL_STACK
+        conductors = ("poly", "sd", "tap", "licon_poly", "licon_sd", "licon_tap") + METAL_STACK + ("capm", "via3_capm")
         for name in conductors:
             self.l2n.register(regions[name], name)
             self.l2n.connect(regions[name])
@@ -137,6 +155,7 @@ class Extraction:
             ("licon_tap", "li1"),
         ]
         pairs += list(zip(METAL_STACK, METAL_STACK[1:]))
+        pairs += [("capm", "via3_capm"), ("via3_capm", "met4")]
         for lower, upper in pairs:
             self.l2n.connect(regions[lower], regions[upper])
         self.l2n.extract_netlist()
@@ -159,6 +178,17 @@ class Extraction:
         for name, nets in self.label_nets.items():
             for net in nets:
                 self.net_labels.setdefault(net, []).append(name)
+
+    def capacitors(self):
+        # each capm shape with the nets of its top plate and of the met3 below it
+        if not hasattr(self, "plates"):
+            self.plates = []
+            met3 = self.regions["met3"]
+            for plate in self.regions["capm"].merged().each():
+                top = self.net_at("capm", inner_point(plate))
+                for bottom in (met3 & db.Region(plate)).each():
+                    self.plates.append((plate, top, self.net_at("met3", inner_point(bottom))))
+        return self.plates
 
     def net_at(self, layer, point):
         net = self.l2n.probe_net(self.regions[layer], point)
@@ -199,15 +229,50 @@ def single_net(extraction, label, outcome):
     return next(iter(nets))
 
 
+def coupled(extraction, pin, stops):
+    # the far plate of every mim capacitor with a plate on the pin net; a capacitor
+    # to ground or to another port is no coupling capacitor
+    nets = []
+    for _, top, bottom in extraction.capacitors():
+        if pin in (top, bottom):
+            far = bottom if pin == top else top
+            if far not in stops and far is not None and far not in nets:
+                nets.append(far)
+    return nets
+
+
+def port_nets(extraction, labels, ground, outcome):
+    # each port's own net and the nets it reaches through its coupling capacitors
+    pins = {label: single_net(extraction, label, outcome) for label in labels}
+    stops = {ground, *pins.values()}
+    ports = {}
+    for label, net in pins.items():
+        if net is None:
+            continue
+        ports[label] = [net]
+        for far in coupled(extraction, net, stops):
+            outcome.lines.append(f"{label} couples through a mim capacitor to {extraction.net_name(far)}")
+            names = extraction.net_labels.get(far, [])
+            if any(single_net(extraction, name, outcome) is None for name in names):
+                return None
+            ports[label].append(far)
+
+    first, second = labels
+    if first in ports and second in ports and set(ports[first]) & set(ports[second]):
+        joined = "are one net" if ports[first][0] == ports[second][0] else "reach one net through their capacitors"
+        outcome.lines.append(f"{first} and {second} {joined}")
+        outcome.failures.append(f"{first} shorted to {second}")
+        return None
+    return ports
+
+
 def guard_ring_rule(extraction):
     outcome = Outcome()
     ground = single_net(extraction, GROUND, outcome)
-    rf = {label: single_net(extraction, label, outcome) for label in RF_NETS}
-    if rf["RFP"] is not None and rf["RFP"] == rf["RFN"]:
-        outcome.lines.append("RFP and RFN are one net")
-        outcome.failures.append("RFP shorted to RFN")
+    rf = port_nets(extraction, RF_NETS, ground, outcome)
+    if rf is None:
         return outcome
-    by_net = {net: label for label, net in rf.items() if net is not None}
+    by_net = {net: label for label, nets in rf.items() for net in nets}
 
     # closed rings and the holes they enclose
     holes = []
@@ -244,7 +309,7 @@ def guard_ring_rule(extraction):
         outcome.lines.append(f"{label} gate {extraction.um(gate.bbox())} um: {verdict}")
 
     for label in RF_NETS:
-        if rf[label] is None:
+        if label not in rf:
             continue
         outcome.lines.append(f"{label}: {counts[label]} devices")
         if counts[label] == 0:
@@ -261,6 +326,7 @@ class Side:
         self.length = 0
         self.bare = 0
         self.neighbours = {}
+        self.stretches = []
 
 
 def side_of(polygon, edge):
@@ -319,7 +385,10 @@ class Shielding:
         self.end_length = self.dbu(END_LENGTH)
         self.quad_margin = self.dbu(QUAD_MARGIN)
         self.via_margin = self.dbu(VIA_MARGIN)
+        self.landing = self.dbu(LANDING_MARGIN)
         self.vias = {}
+        self.routing = {}
+        self.capacitors = db.Region()
 
         self.metal = []
         for polygon in regions["met2"].merged().each():
@@ -333,6 +402,14 @@ class Shielding:
 
     def dbu(self, um):
         return int(round(um / self.extraction.dbu))
+
+    def coupling(self, lo_nets):
+        # the capacitors with a plate on an LO net
+        plates = db.Region()
+        for plate, top, bottom in self.extraction.capacitors():
+            if top in lo_nets or bottom in lo_nets:
+                plates.insert(plate)
+        self.capacitors = plates.sized(self.dbu(MIM_MARGIN)).merged()
 
     def quad_zones(self, lo_nets):
         gates = db.Region()
@@ -384,8 +461,9 @@ class Shielding:
             owner = min(near, key=lambda item: item[0])[1] if near else None
             if runs and runs[-1][1] == owner:
                 runs[-1][0] += high - low
+                runs[-1][3] = high
             else:
-                runs.append([high - low, owner])
+                runs.append([high - low, owner, low, high])
 
         # a shield that turns an inner corner with the line sits diagonal to the corner,
         # so a bare stretch of up to the spacing from that corner is accepted
@@ -394,11 +472,19 @@ class Shielding:
                 if corner and runs[index][1] is None and runs[index][0] <= self.spacing:
                     runs[index][0] = 0
 
-        for length, owner in runs:
+        for length, owner, low, high in runs:
             if owner is None:
                 side.bare += length
             elif owner != self.ground:
                 side.neighbours[owner] = side.neighbours.get(owner, 0) + length
+            else:
+                continue
+            if length:
+                if edge.dy() == 0:
+                    box = db.Box(low, edge.p1.y, high, edge.p1.y)
+                else:
+                    box = db.Box(edge.p1.x, low, edge.p1.x, high)
+                side.stretches.append((box, owner))
 
     def uncovered(self, segment, net):
         if net not in self.vias:
@@ -408,44 +494,68 @@ class Shielding:
                     vias.insert(via)
             self.vias[net] = vias.sized(self.via_margin)
         needed = db.Region(segment) - self.vias[net]
-        return needed.area(), (needed - self.plane).area()
+        return needed.area(), (needed - self.plane).merged()
+
+    def landings(self, layer, shapes, net):
+        # the cuts of the net that land on these shapes, grown by the landing margin
+        cuts = db.Region()
+        for via in LANDING_VIAS[layer]:
+            for cut in self.extraction.regions[via].interacting(shapes).each():
+                if self.extraction.net_at(via, inner_point(cut)) == net:
+                    cuts.insert(cut)
+        return cuts.sized(self.landing)
+
+    def off_met2(self, net, zones):
+        # routing of the net on the other metals, less the quad, its via landings and the capacitors
+        pieces = []
+        for layer in OFF_LAYERS:
+            if layer not in self.routing:
+                self.routing[layer] = [
+                    (polygon, self.extraction.net_at(layer, inner_point(polygon)))
+                    for polygon in self.extraction.regions[layer].merged().each()
+                ]
+            shapes = db.Region([polygon for polygon, owner in self.routing[layer] if owner == net])
+            exempt = zones + self.landings(layer, shapes, net) + self.capacitors
+            for piece in (shapes - exempt).merged().each():
+                pieces.append((layer, piece))
+        return sorted(pieces, key=lambda item: (item[1].bbox().bottom, item[1].bbox().left, item[0]))
 
 
 def shielding_rule(extraction):
     outcome = Outcome()
     ground = single_net(extraction, GROUND, outcome)
-    lo = {label: single_net(extraction, label, outcome) for label in LO_NETS}
-    if None in lo.values() or ground is None:
+    lo = port_nets(extraction, LO_NETS, ground, outcome)
+    if lo is None or len(lo) < len(LO_NETS) or ground is None:
         return outcome
-    if lo["LOP"] == lo["LON"]:
-        outcome.lines.append("LOP and LON are one net")
-        outcome.failures.append("LOP shorted to LON")
-        return outcome
-    for label, net in lo.items():
-        if net == ground:
+    for label, nets in lo.items():
+        if nets[0] == ground:
             outcome.lines.append(f"{label} and {GROUND} are one net")
             outcome.failures.append(f"{label} shorted to {GROUND}")
             return outcome
 
     shielding = Shielding(extraction, ground)
-    zones = shielding.quad_zones(set(lo.values()))
+    lo_nets = {net for nets in lo.values() for net in nets}
+    zones = shielding.quad_zones(lo_nets)
+    shielding.coupling(lo_nets)
     um = extraction.dbu
     checked = 0
     failed = []
-    for label, net in lo.items():
-        segments = shielding.segments(net, zones)
+    for label, nets in lo.items():
+        segments = [(segment, net) for net in nets for segment in shielding.segments(net, zones)]
         if not segments:
             outcome.lines.append(f"{label} has no met2 outside the quad")
             outcome.failures.append(f"no {label} met2 line")
-        for segment in segments:
+        for segment, net in segments:
             checked += 1
-            where = f"{label} met2 {extraction.um(segment.bbox())} um"
+            name = label if net == nets[0] else extraction.net_name(net)
+            where = f"{name} met2 {extraction.um(segment.bbox())} um"
             if not segment.is_rectilinear():
                 outcome.lines.append(f"{where}: unshielded, not Manhattan")
                 failed.append((0.0, where))
                 continue
 
             reasons = []
+            details = []
             sides = shielding.sides(segment)
             for side in sides:
                 if side.bare:
@@ -457,19 +567,33 @@ def shielding_rule(extraction):
                     who = "a non-Manhattan shape" if owner == SKEWED else extraction.net_name(owner)
                     stretch = f"{side.name} side {length * um:.3f} of {side.length * um:.3f} um"
                     reasons.append(f"{stretch} is next to {who}")
-            needed, bare = shielding.uncovered(segment, net)
+                for box, owner in side.stretches:
+                    who = "no neighbour" if owner is None else "a non-Manhattan shape" if owner == SKEWED else extraction.net_name(owner)
+                    details.append(f"  {side.name} side {extraction.um(box)} um: {who}")
+            needed, bare_plane = shielding.uncovered(segment, net)
+            bare = bare_plane.area()
             if bare:
                 area = f"{bare * um * um:.3f} of {needed * um * um:.3f} um2"
                 reasons.append(f"{area} is not over the {GROUND} plane on met1")
+                details += [f"  {extraction.um(piece.bbox())} um: no plane" for piece in bare_plane.each()]
 
             total = sum(side.length for side in sides)
             lost = sum(side.bare + sum(side.neighbours.values()) for side in sides)
             fractions = [1.0 - lost / total if total else 1.0, 1.0 - bare / needed if needed else 1.0]
             if reasons:
                 outcome.lines.append(f"{where}: unshielded, {'; '.join(reasons)}")
+                outcome.lines += details
                 failed.append((min(fractions), where))
             else:
                 outcome.lines.append(f"{where}: shielded")
+
+        for net in nets:
+            name = label if net == nets[0] else extraction.net_name(net)
+            for layer, piece in shielding.off_met2(net, zones):
+                checked += 1
+                where = f"{name} {layer} {extraction.um(piece.bbox())} um"
+                outcome.lines.append(f"{where}: unshielded, off the met2 path")
+                failed.append((0.0, where))
 
     # the first of equal shortfalls is named
     if failed:
@@ -482,9 +606,38 @@ def shielding_rule(extraction):
 
 RULES = {"ring": guard_ring_rule, "shield": shielding_rule}
 
+RULE_HELP = f"""\
+rules:
+  ring    Every gate on RFP or RFN lies inside a closed p+ tap ring on {GROUND}. A port
+          on the bottom or top plate of a mim capacitor (capm) also owns the net on the
+          capacitor's other plate, so in the top cell the gates on rf_gate_p and
+          rf_gate_n are counted. A capacitor to {GROUND} or to the other port is not
+          followed.
+  shield  The LO nets are LOP and LON and the nets they reach through mim capacitors
+          in the same way (lo_gate_p and lo_gate_n in the top cell). Outside the quad,
+          which is the box {QUAD_MARGIN} um round the gates on an LO net, every met2
+          segment of an LO net has {GROUND} met2 within {SHIELD_SPACING} um on both sides
+          and the {GROUND} met1 plane below it, and no LO net runs on met1, met3 or met4.
+          Exempt, and nothing else:
+            the capacitor plates: met1, met3 or met4 of an LO net within {MIM_MARGIN} um
+              of a capm shape with a plate on an LO net;
+            via landings: met1, met3 or met4 of an LO net within {LANDING_MARGIN} um of
+              a via, via2 or via3 cut of that net;
+            the plane below met2 within {VIA_MARGIN} um of a via1 cut of that net;
+            met2 edges of up to {END_LENGTH} um (line ends and pads), and a bare
+              stretch of up to {SHIELD_SPACING} um where a shield turns a corner with
+              the line.
+          li1 and poly of LO nets are not checked.
+
+connectivity: via3 over capm joins capm (the top plate) to met4 and not to met3; a
+poly resistor body (66/13) keeps its two heads apart.
+"""
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="layout_check.py")
+    parser = argparse.ArgumentParser(
+        prog="layout_check.py", epilog=RULE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter
+    )
     parser.add_argument("gds")
     parser.add_argument("--top")
     parser.add_argument("--rules", default="ring", help="ring, shield or both joined by a comma (default ring)")

@@ -148,3 +148,42 @@ def test_named_top_cell(cases):
     code, lines = run(cases["closed"], "--top", "ring_case")
     assert code == 0
     assert lines[-1] == "layout check: pass"
+
+
+# a capacitor across the pair's gates and a resistor between them join nothing; a via3 off the
+# capm and an unmarked poly strip do
+@pytest.mark.parametrize(
+    "name, verdict, couplings",
+    [
+        ("mim_across", "layout check: pass", []),
+        ("mim_across_via3", "layout check: FAIL (RFP shorted to RFN)", []),
+        ("resistor", "layout check: pass", []),
+        ("resistor_unmarked", "layout check: FAIL (RFP shorted to RFN)", []),
+        (
+            "mim_coupled",
+            "layout check: pass",
+            [
+                "RFP couples through a mim capacitor to rf_gate_p",
+                "RFN couples through a mim capacitor to rf_gate_n",
+            ],
+        ),
+        (
+            "mim_coupled_joined",
+            "layout check: FAIL (RFP shorted to RFN)",
+            [
+                "RFP couples through a mim capacitor to rf_gate_n,rf_gate_p",
+                "RFN couples through a mim capacitor to rf_gate_n,rf_gate_p",
+            ],
+        ),
+    ],
+)
+def test_plates_and_resistors(cases, name, verdict, couplings):
+    code, lines = run(cases[name])
+    assert [line for line in lines if " couples " in line] == couplings
+    assert lines[-1] == verdict
+    assert code == (0 if verdict.endswith("pass") else 1)
+    if code == 0:
+        assert "RFP: 2 devices" in lines and "RFN: 2 devices" in lines
+    else:
+        shorted = "RFP and RFN reach one net through their capacitors" if couplings else "RFP and RFN are one net"
+        assert shorted in lines

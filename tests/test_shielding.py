@@ -166,3 +166,65 @@ def test_unknown_rule(cases, rules):
     code, lines = run(cases["shielded"], "--rules", rules)
     assert code == 2
     assert lines[-1].startswith("layout check: FAIL (unknown rule")
+
+
+# the gate side reached through the coupling capacitors, its met2 with a landing pad at x 19.95 um
+GATE_P = "lo_gate_p met2 (19.950, 10.550)-(42.425, 11.050) um"
+GATE_N = "lo_gate_n met2 (19.950, 12.150)-(40.000, 12.650) um"
+COUPLINGS = [
+    "LOP couples through a mim capacitor to lo_gate_p",
+    "LON couples through a mim capacitor to lo_gate_n",
+]
+
+
+@pytest.mark.parametrize(
+    "name, off, summary",
+    [
+        ("coupled", [], "pass"),
+        (
+            "coupled_drop_past",
+            ["lo_gate_p met4 (19.890, 10.630)-(19.900, 10.970) um: unshielded, off the met2 path"],
+            "FAIL (1 of 3 LO segments unshielded, worst lo_gate_p met4 (19.890, 10.630)-(19.900, 10.970) um at 0 % shielded)",
+        ),
+        (
+            "coupled_landing_past",
+            ["lo_gate_p met3 (20.500, 10.700)-(20.510, 10.900) um: unshielded, off the met2 path"],
+            "FAIL (1 of 3 LO segments unshielded, worst lo_gate_p met3 (20.500, 10.700)-(20.510, 10.900) um at 0 % shielded)",
+        ),
+    ],
+)
+def test_coupled(cases, name, off, summary):
+    code, lines = run(cases[name], "--rules", "shield")
+    assert [line for line in lines if " couples " in line] == COUPLINGS
+    assert f"{GATE_P}: shielded" in lines
+    assert f"{GATE_N}: shielded" in lines
+    assert [line for line in lines if "off the met2 path" in line] == off
+    assert lines[-1] == f"layout check: {summary}"
+    assert code == (0 if summary == "pass" else 1)
+
+
+def test_coupled_joined(cases):
+    code, lines = run(cases["coupled_joined"], "--rules", "shield")
+    assert "LOP and LON reach one net through their capacitors" in lines
+    assert lines[-1] == "layout check: FAIL (LOP shorted to LON)"
+    assert code == 1
+
+
+def test_coupled_pin_missing(cases):
+    code, lines = run(cases["coupled_no_pin"], "--rules", "shield")
+    assert "label LON missing" in lines
+    assert lines[-1] == "layout check: FAIL (no LON label)"
+    assert code == 1
+
+
+def test_stretch_positions(cases):
+    code, lines = run(cases["worst_lop"], "--rules", "shield")
+    assert "  south side (36.425, 10.600)-(42.425, 10.600) um: no neighbour" in lines
+    assert "  north side (38.000, 12.600)-(40.000, 12.600) um: no neighbour" in lines
+
+
+def test_coupled_label_split(cases):
+    code, lines = run(cases["coupled_split_label"], "--rules", "shield")
+    assert "label lo_gate_p sits on 2 separate nets" in lines
+    assert lines[-1] == "layout check: FAIL (lo_gate_p split)"
+    assert code == 1

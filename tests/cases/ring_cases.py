@@ -8,6 +8,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_resistor": (66, 13),
     "licon": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -17,6 +18,12 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -100,6 +107,26 @@ class Builder:
         self.box(cell, "met2", x - 0.15, 0.3, x + 0.15, 0.7)
         return x
 
+    def stack(self, cell, x, y, lowest="met1", highest="met4"):
+        # square cuts with 0.5 um landings from one metal up to another
+        metals = ("met1", "met2", "met3", "met4")
+        cuts = {"met1": ("via", 0.075), "met2": ("via2", 0.1), "met3": ("via3", 0.1)}
+        chosen = metals[metals.index(lowest) : metals.index(highest) + 1]
+        for lower in chosen[:-1]:
+            via, half = cuts[lower]
+            self.box(cell, via, x - half, y - half, x + half, y + half)
+        for metal in chosen:
+            self.box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def mim(self, cell, left, bottom, right, top):
+        # met3 bottom plate, capm 0.2 um inside it, and the top plate through one via3 on met4
+        self.box(cell, "met3", left, bottom, right, top)
+        self.box(cell, "capm", left + 0.2, bottom + 0.2, right - 0.2, top - 0.2)
+        x, y = (left + right) / 2, (bottom + top) / 2
+        self.box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(cell, "met4", left + 0.4, bottom + 0.4, right - 0.4, top - 0.4)
+        return x, y
+
 
 def build(
     path,
@@ -111,6 +138,8 @@ def build(
     ground="VSS",
     labels=("RFP", "RFN"),
     dbu=0.001,
+    capacitors=None,
+    resistor=None,
 ):
     builder = Builder(dbu)
     layout = builder.layout
@@ -129,7 +158,8 @@ def build(
         box(core, "met1", places[0] + 0.35, 2.5, places[-1] + 0.65, 2.8)
         if label in labels:
             layer = "met1_pin" if label == "RFN" else "met1_label"
-            builder.text(core, layer, label, places[0] + 0.5, 2.65)
+            name = {"RFP": "rf_gate_p", "RFN": "rf_gate_n"}[label] if capacitors in COUPLED else label
+            builder.text(core, layer, name, places[0] + 0.5, 2.65)
     box(core, "met1", min(everywhere) + 0.07, -1.5, max(everywhere) + 0.36, -1.2)
     builder.text(core, "met1_label", "TAIL", min(everywhere) + 0.2, -1.35)
 
@@ -142,9 +172,61 @@ def build(
         box(core, "met1", -3.0, 4.0, -2.5, 4.5)
         builder.text(core, "met1_label", "VSS", -2.75, 4.25)
 
+    if resistor:
+        poly_resistor(builder, core, resistor)
+    if capacitors:
+        mims(builder, top, devices, capacitors)
+
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(*OFFSET)))
     layout.write(str(path))
     return path
+
+
+# capacitor columns above the core, one per gate strap, in top cell um
+COUPLED = ("coupled", "coupled_joined")
+MIM_BOTTOM = 20.0
+MIM_TOP = 25.0
+
+
+def mims(builder, top, devices, mode):
+    box = builder.box
+    centres = {label: OFFSET[0] + places[0] + 1.5 for label, places in devices.items()}
+    strap = OFFSET[1] + 2.65
+    if mode in COUPLED:
+        # pins on the bottom plates, top plates down to the gate straps
+        for label, x in centres.items():
+            builder.mim(top, x - 2.5, MIM_BOTTOM, x + 2.5, MIM_TOP)
+            builder.text(top, "met3_label", label, x - 2.3, MIM_BOTTOM + 0.1)
+            box(top, "met4", x - 0.17, strap - 0.25, x + 0.17, MIM_BOTTOM + 1.0)
+            builder.stack(top, x, strap)
+        if mode == "coupled_joined":
+            box(top, "met4", centres["RFP"], MIM_TOP - 1.0, centres["RFN"], MIM_TOP - 0.6)
+        return
+
+    # one capacitor across the pair: bottom plate on RFP, top plate on RFN
+    left, right = centres["RFP"], centres["RFN"]
+    x, y = builder.mim(top, left - 1.0, MIM_BOTTOM, right + 1.0, MIM_TOP)
+    builder.stack(top, left, strap, "met1", "met3")
+    box(top, "met3", left - 0.25, strap, left + 0.25, MIM_BOTTOM + 0.5)
+    builder.stack(top, right, strap)
+    box(top, "met4", right - 0.17, strap, right + 0.17, y)
+    if mode == "across_via3":
+        # a via3 off the capm where the top plate's met4 crosses the bottom plate
+        box(top, "via3", right - 0.1, MIM_BOTTOM + 0.05, right + 0.1, MIM_BOTTOM + 0.15)
+
+
+def poly_resistor(builder, core, mode):
+    # a poly strip from the RFP strap to the RFN strap, a resistor only where marked
+    box = builder.box
+    box(core, "poly", 1.0, 3.4, 8.0, 3.8)
+    for x, strap in ((1.2, 2.0), (7.8, 8.0)):
+        box(core, "licon", x - 0.085, 3.515, x + 0.085, 3.685)
+        box(core, "li1", x - 0.15, 3.45, x + 0.15, 3.75)
+        box(core, "mcon", x - 0.085, 3.515, x + 0.085, 3.685)
+        box(core, "met1", x - 0.15, 3.43, x + 0.15, 3.77)
+        box(core, "met1", min(x, strap) - 0.15, 2.5, max(x, strap) + 0.15, 3.77)
+    if mode == "marked":
+        box(core, "poly_resistor", 1.6, 3.4, 7.4, 3.8)
 
 
 CASES = {
@@ -159,6 +241,12 @@ CASES = {
     "two_rings": {"devices": SINGLE, "rings": ((-1.0, 2.0), (5.0, 8.0))},
     "no_rfn_label": {"labels": ("RFP",)},
     "nwell_ring": {"nwell": True},
+    "mim_across": {"capacitors": "across"},
+    "mim_across_via3": {"capacitors": "across_via3"},
+    "mim_coupled": {"capacitors": "coupled"},
+    "mim_coupled_joined": {"capacitors": "coupled_joined"},
+    "resistor": {"resistor": "marked"},
+    "resistor_unmarked": {"resistor": "bare"},
 }
 
 

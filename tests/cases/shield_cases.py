@@ -22,7 +22,27 @@ DEVICE = (24.0, -1.0)
 TAP = 10.0
 
 
-def build(path, ends=None, removed=(), nets=None, plane=True, labels=("LOP", "LON"), between=False, bend=None):
+# coupling capacitors, LOP's west of the comb and LON's north of its shields; each drop
+# is exempt for 0.2 um round its via at x 0.2 um and for 2 um round its capm, and LOP's
+# two exemptions just meet
+LANDING = 0.2
+CAPACITOR_REACH = 2.0
+CAPM_RIGHT = 0.2 - 0.1 - LANDING - CAPACITOR_REACH
+LON_CAPM_BOTTOM = 2.5 + LANDING + CAPACITOR_REACH
+GATE_NETS = {"LOP": "lo_gate_p", "LON": "lo_gate_n"}
+
+
+def build(
+    path,
+    ends=None,
+    removed=(),
+    nets=None,
+    plane=True,
+    labels=("LOP", "LON"),
+    between=False,
+    bend=None,
+    coupled=None,
+):
     ends = ends or {}
     nets = nets or {}
     builder = Builder(0.001)
@@ -54,7 +74,7 @@ def build(path, ends=None, removed=(), nets=None, plane=True, labels=("LOP", "LO
         y = TRACKS[label]
         box(core, "met2", 0.0, y - half, end, y + half)
         if label in labels:
-            builder.text(core, "met2_label", label, 0.2, y)
+            builder.text(core, "met2_label", label if coupled is None else GATE_NETS[label], 0.2, y)
 
     # LON turns north at its end, inside its shields
     if bend:
@@ -87,9 +107,37 @@ def build(path, ends=None, removed=(), nets=None, plane=True, labels=("LOP", "LO
         sheet -= db.Region(db.DBox(TAP - 0.4, y - 0.4, TAP + 0.4, y + 0.4).to_itype(layout.dbu))
         core.shapes(builder.index["met1"]).insert(sheet)
 
+    if coupled is not None:
+        capacitors(builder, core, labels, **coupled)
+
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(*OFFSET)))
     layout.write(str(path))
     return path
+
+
+def capacitors(builder, cell, labels, gap=0.0, landing=False, joined=False, split=False):
+    # pins on the bottom plates, top plates dropped on met4 to the west ends of the lo lines
+    box = builder.box
+    right = CAPM_RIGHT - gap + 0.2
+    bottom = LON_CAPM_BOTTOM - 0.2
+    plates = {"LOP": (right - 6.0, -5.0, right, 1.4), "LON": (-2.0, bottom, 4.0, bottom + 6.0)}
+    for label, plate in plates.items():
+        builder.mim(cell, *plate)
+        if label in labels:
+            builder.text(cell, "met3_label", label, plate[0] + 0.1, plate[1] + 0.1)
+        builder.stack(cell, 0.2, TRACKS[label], "met2", "met4")
+
+    y = TRACKS["LOP"]
+    box(cell, "met4", right - 1.0, y - 0.17, 0.45, y + 0.17)
+    box(cell, "met4", 0.03, TRACKS["LON"], 0.37, bottom + 1.0)
+    if landing:
+        box(cell, "met3", 0.45, y - 0.1, 0.3 + LANDING + 0.01, y + 0.1)
+    if split:
+        box(cell, "met2", 30.0, 5.0, 31.0, 5.4)
+        builder.text(cell, "met2_label", GATE_NETS["LOP"], 30.5, 5.2)
+    if joined:
+        box(cell, "met4", right - 1.4, 0.0, right - 1.0, bottom + 1.0)
+        box(cell, "met4", right - 1.4, bottom + 0.6, 0.0, bottom + 1.0)
 
 
 CASES = {
@@ -104,6 +152,12 @@ CASES = {
     "worst_lop": {"ends": {"south": 16.425, "north": 18.0}},
     "worst_lon": {"ends": {"south": 20.425, "north": 14.0}},
     "no_lo_labels": {"labels": ()},
+    "coupled": {"coupled": {}},
+    "coupled_drop_past": {"coupled": {"gap": 0.01}},
+    "coupled_landing_past": {"coupled": {"landing": True}},
+    "coupled_joined": {"coupled": {"joined": True}},
+    "coupled_split_label": {"coupled": {"split": True}},
+    "coupled_no_pin": {"coupled": {}, "labels": ("LOP",)},
 }
 
 

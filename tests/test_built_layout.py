@@ -1,0 +1,193 @@
+import importlib.util
+import pathlib
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHECK = ROOT / "checks" / "layout_check.py"
+MIXER = ROOT / "build" / "gds" / "mixer.gds"
+CORE = ROOT / "build" / "gds" / "mixer_core.gds"
+
+spec = importlib.util.spec_from_file_location("layout_check", CHECK)
+check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check)
+
+
+def run(*arguments):
+    result = subprocess.run(
+        [sys.executable, str(CHECK), *map(str, arguments)],
+        capture_output=True,
+        text=True,
+        timeout=300,
+    )
+    return result.returncode, result.stdout.splitlines()
+
+
+def built(path):
+    # a layout that was not built fails here, it is never skipped
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, build the layout first")
+    return path
+
+
+def boxes(lines, kind):
+    # the stretches of the detail lines of one kind, in um
+    found = []
+    pattern = re.compile(r"\(([-\d.]+), ([-\d.]+)\)-\(([-\d.]+), ([-\d.]+)\) um: " + kind + "$")
+    for line in lines:
+        match = pattern.search(line)
+        if match and line.startswith("  "):
+            found.append(db.DBox(*map(float, match.groups())))
+    return found
+
+
+def bare_plane(lines):
+    areas = re.findall(r"([\d.]+) of [\d.]+ um2 is not over the VSS plane", "\n".join(lines))
+    return sum(map(float, areas))
+
+
+def lo_and_ground(layout, top):
+    extraction = check.Extraction(layout, top)
+    outcome = check.Outcome()
+    ground = check.single_net(extraction, check.GROUND, outcome)
+    lo = check.port_nets(extraction, check.LO_NETS, ground, outcome)
+    assert lo is not None and ground is not None, outcome.lines
+    return extraction, {net for nets in lo.values() for net in nets}, ground
+
+
+def own_shapes(layout, top, layer, extraction, net):
+    # the top cell's own merged shapes of a net on one layer, with the tiles they hold
+    index = layout.find_layer(*check.DRAWING[layer])
+    tiles = db.Region(top.shapes(index))
+    groups = []
+    for polygon in tiles.merged().each():
+        if extraction.net_at(layer, check.inner_point(polygon)) == net:
+            groups.append(polygon)
+    return index, groups
+
+
+def strip(layout, top, index, polygon, path):
+    # removes every tile of the top cell inside the polygon and writes the copy
+    region = db.Region(polygon)
+    doomed = [shape for shape in top.shapes(index).each() if db.Region(shape.polygon).inside(region).count()]
+    assert doomed
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    layout.write(str(path))
+    return path
+
+
+def lo_met2(extraction, lo):
+    lines = db.Region()
+    for polygon in extraction.regions["met2"].merged().each():
+        if extraction.net_at("met2", check.inner_point(polygon)) in lo:
+            lines.insert(polygon)
+    return lines
+
+
+@pytest.fixture(scope="module")
+def mixer_report():
+    return run(built(MIXER), "--rules", "ring,shield")
+
+
+def test_core_ring():
+    code, lines = run(built(CORE))
+    assert lines[-1] == "layout check: pass"
+    assert code == 0
+
+
+def test_mixer_ring():
+    code, lines = run(built(MIXER), "--rules", "ring")
+    assert "RFP couples through a mim capacitor to rf_gate_p" in lines
+    assert "RFN couples through a mim capacitor to rf_gate_n" in lines
+    assert lines[-1] == "layout check: pass"
+    assert code == 0
+
+
+def test_mixer_plates_apart(mixer_report):
+    code, lines = mixer_report
+    assert "LOP couples through a mim capacitor to lo_gate_p" in lines
+    assert "LON couples through a mim capacitor to lo_gate_n" in lines
+    assert not [line for line in lines if "shorted" in line or "one net" in line]
+
+
+@pytest.mark.xfail(
+    raises=AssertionError,
+    strict=True,
+    reason="the trial layout reads unshielded at its mim drops on met4, on the run of lo_gate_p and lo_gate_n "
+    "into mixer_core (no south shield on lo_gate_p, no north shield on lo_gate_n, the two lines side by side "
+    "through the core's buses, no plane below in the core), at the core's met3 risers to the quad, and along "
+    "the lo gate bias feed from mixer_bias on met1 to met4",
+)
+def test_mixer_both_rules(mixer_report):
+    code, lines = mixer_report
+    if code not in (0, 1):
+        pytest.fail(f"the check did not run: {lines[-1]}")
+    assert lines[-1] == "layout check: pass"
+    assert code == 0
+
+
+def test_side_shield_removed(mixer_report, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built(MIXER)))
+    top = layout.top_cell()
+    extraction, lo, ground = lo_and_ground(layout, top)
+    lines = lo_met2(extraction, lo)
+
+    # the vss met2 of the top cell that runs beside an lo line over the greatest length
+    index, shields = own_shapes(layout, top, "met2", extraction, ground)
+    band = lines.sized(int(round(check.SHIELD_SPACING / layout.dbu))) - lines
+    shield = max(shields, key=lambda polygon: (db.Region(polygon) & band).area())
+    assert (db.Region(shield) & band).area() > 0
+    copy = strip(layout, top, index, shield, tmp_path / "side_removed.gds")
+
+    code, after = run(copy, "--rules", "shield")
+    _, before = mixer_report
+    near = shield.bbox().to_dtype(layout.dbu).enlarged(check.SHIELD_SPACING, check.SHIELD_SPACING)
+    new = [box for box in boxes(after, "no neighbour") if box not in boxes(before, "no neighbour")]
+    assert [box for box in new if box.overlaps(near) or box.inside(near)]
+    assert after[-1].startswith("layout check: FAIL (")
+    assert code == 1
+
+
+def test_plane_removed(mixer_report, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built(MIXER)))
+    top = layout.top_cell()
+    extraction, lo, ground = lo_and_ground(layout, top)
+    lines = lo_met2(extraction, lo)
+
+    # the vss met1 of the top cell under the most lo met2
+    index, planes = own_shapes(layout, top, "met1", extraction, ground)
+    plane = max(planes, key=lambda polygon: (db.Region(polygon) & lines).area())
+    assert (db.Region(plane) & lines).area() > 0
+    copy = strip(layout, top, index, plane, tmp_path / "plane_removed.gds")
+
+    code, after = run(copy, "--rules", "shield")
+    _, before = mixer_report
+    assert bare_plane(after) > bare_plane(before)
+    where = plane.bbox().to_dtype(layout.dbu)
+    new = [box for box in boxes(after, "no plane") if box not in boxes(before, "no plane")]
+    assert [box for box in new if box.overlaps(where)]
+    assert after[-1].startswith("layout check: FAIL (")
+    assert code == 1
+
+
+def test_missing_mixer(tmp_path):
+    code, lines = run(tmp_path / "mixer.gds", "--rules", "ring,shield")
+    assert code == 2
+    assert lines[-1].startswith("layout check: FAIL (no such file")
+
+
+@pytest.mark.parametrize("cut", ["half", "header"])
+def test_garbled_mixer(tmp_path, cut):
+    data = built(MIXER).read_bytes()
+    path = tmp_path / "mixer.gds"
+    path.write_bytes(data[: len(data) // 2] if cut == "half" else data[:6] + bytes(reversed(data[6:4096])))
+    code, lines = run(path, "--rules", "ring,shield")
+    assert code == 2
+    assert lines[-1].startswith("layout check: FAIL (cannot read")

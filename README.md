@@ -13,7 +13,7 @@ On a fresh clone, two commands do all the work.
 | `make` | the main job: the gm/ID tables, the sizer, the schematics, the layouts, then `signoff run signoff/mixer.toml` |
 | `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test, the PTAT reference benches and the whole sign-off run; the last line is `N passed, N failed` |
 
-`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make sizing` (`nenmix size`, which writes `build/mixer.sizing.tcl` and the prediction `build/mixer.prediction.tsv`, `doc/sizing.rst`), `make netlist`, `make layout`, `make layoutcheck`, `make optest`, `make toptest` (the top cell's operating point and coupling at every corner), `make ptattest` (the PTAT reference on its schematic and its extracted netlist, `doc/ptat_reference.rst`), and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix tablefigures` prints the RF pair finger and the PNP pair from those tables, and `nenmix cut` cuts a small table for the tests.
+`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make sizing` (`nenmix size`, which writes `build/mixer.sizing.tcl` and the prediction `build/mixer.prediction.tsv`, `doc/sizing.rst`), `make netlist`, `make layout`, `make layoutcheck` (the guard ring rule on `mixer_core` and both rules on `mixer`, `doc/layout_check.rst`), `make optest`, `make toptest` (the top cell's operating point and coupling at every corner), `make ptattest` (the PTAT reference on its schematic and its extracted netlist, `doc/ptat_reference.rst`), and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix tablefigures` prints the RF pair finger and the PNP pair from those tables, and `nenmix cut` cuts a small table for the tests.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
