@@ -798,7 +798,9 @@ proc nenmix::sizer::search_choices {design base data} {
         }
     }
 
-    # the layout is drawn for the best first, until one fits the area
+    # the layout is drawn for the best first, until one fits the area; when
+    # none does, the area is what binds
+    set crowded {}
     foreach candidate [lsort -real -index 0 $passing] {
         lassign $candidate worst sized predictions
         if {[catch {area $sized} drawn]} {
@@ -807,11 +809,14 @@ proc nenmix::sizer::search_choices {design base data} {
         }
         set found [area_violations $drawn [dict get $design area_um2]]
         if {[llength $found]} {
-            set nearest [closer $nearest $found $sized]
+            set crowded [closer $crowded $found $sized]
             continue
         }
         set best $candidate
         break
+    }
+    if {$best eq "" && $crowded ne ""} {
+        set nearest $crowded
     }
     if {$best eq ""} {
         if {$nearest eq ""} {

@@ -132,10 +132,29 @@ test sizer-search-2 {a gain just inside the edge is met and one just past it is 
         }
     }
     set edge [tcl::mathfunc::max {*}$edge]
-    set inside [catch {nenmix::sizer::search [designed target_gain_db [expr {$edge - 0.05}]] $base $data $narrow}]
-    set past [catch {nenmix::sizer::search [designed target_gain_db [expr {$edge + 0.05}]] $base $data $narrow} message]
+    set inside [catch {nenmix::sizer::search [designed target_gain_db [expr {$edge - 0.05}] area_um2 1e9] $base $data $narrow}]
+    set past [catch {nenmix::sizer::search [designed target_gain_db [expr {$edge + 0.05}] area_um2 1e9] $base $data $narrow} message]
     list $inside $past [string match "*misses gain_db*" $message]
 } -result {0 1 1}
+
+# area
+test sizer-area-1 {an area just past the bound is a violation and one just inside is not} -body {
+    list [nenmix::sizer::area_violations 20000.5 20000] [nenmix::sizer::area_violations 19999.5 20000]
+} -result {{{area_um2 layout 20000.5 20000 0.5}} {}}
+
+test sizer-area-2 {the search keeps the best candidate that fits and names the area when none does} -body {
+    set loose [nenmix::sizer::search [designed target_gain_db 0 area_um2 1e9] $base $data $narrow]
+    set loose_area [nenmix::sizer::area [lindex $loose 0]]
+    set tight [nenmix::sizer::search [designed target_gain_db 0 area_um2 [expr {$loose_area - 1.0}]] $base $data $narrow]
+    set tight_area [nenmix::sizer::area [lindex $tight 0]]
+    set none [catch {nenmix::sizer::search [designed target_gain_db 0 area_um2 1000] $base $data $narrow} message]
+    list [expr {$tight_area < $loose_area}] $none [string match "*misses area_um2 at layout*" $message]
+} -result {1 1 1}
+
+test sizer-area-3 {the area is the top cell's footprint from its layout generator} -body {
+    set drawn [nenmix::top_layout::core $base]
+    expr {[nenmix::sizer::area $base] == [dict get $drawn width] * [dict get $drawn height]}
+} -result 1
 
 test sizer-tables-1 {a missing corner's table stops the sizer, naming the file} -setup {
     set partial [file join $scratch partial]

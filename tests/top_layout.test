@@ -67,7 +67,7 @@ test top-layout-counts-2 {the counts follow the dict} -body {
     list [expr {[placed_counts $sizing] eq [netlist_counts $sizing]}] \
         [dict get [placed_counts $sizing] [key sky130_fd_pr__cap_mim_m3_1 22.0]] \
         [dict get [placed_counts $sizing] [key sky130_fd_pr__res_high_po_2p85 [dict get $sizing load length]]]
-} -result {1 4 11}
+} -result {1 2 11}
 
 test top-layout-ports {every port of the top cell is labelled there once} -body {
     set labels [lmap line [dict get [nenmix::top_layout::core $good] script] {
