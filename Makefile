@@ -1,8 +1,9 @@
 TCLSH ?= tclsh
 NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/mixer.toml | tr -d '",')
 
-.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest signoff python test clean
+.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest joined transienttimes signoff python test clean
 
 all: signoff
 
@@ -35,10 +36,19 @@ toptest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build
 # the reference on its schematic and on Magic's extraction through signoff
 ptattest: build/netlist/ptat_reference.spice build/gds/ptat_reference.gds build/tables/tables.txt
 	$(NENMIX) ptattest -view schematic
-	signoff extract signoff/mixer.toml ptat_reference
+	signoff extract signoff/mixer.toml -D extracted= ptat_reference
 	$(NENMIX) ptattest -view extracted
 
-signoff: netlist layout
+# sign-off simulates build/joined; -D extracted= empties that setting, so that signoff
+# extract writes Magic's netlist and not the joined one it would hand to sign-off
+joined: netlist layout
+	signoff extract signoff/mixer.toml -D extracted= $(CELLS)
+	$(NENMIX) joinfingers -cell "$(CELLS)"
+
+transienttimes: joined
+	$(NENMIX) transienttimes
+
+signoff: joined
 	signoff run signoff/mixer.toml
 
 python:

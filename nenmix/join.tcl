@@ -143,6 +143,13 @@ proc nenmix::join::netlist {text cell {source {}} {dummies apart}} {
         error "dummies are apart or joined, not $dummies"
     }
     set cards [cards $text]
+
+    # the project's own netlist that signoff extract writes while the extracted setting names
+    # build/joined would join nothing and pass for an extraction
+    set title [lindex $cards 0]
+    if {![regexp {^\* \S+, extracted by Magic$} $title]} {
+        error "the title line is '$title', not Magic's; signoff extract signoff/mixer.toml -D extracted= writes Magic's"
+    }
     set start [lsearch -regexp $cards {^\.(subckt|SUBCKT)\s}]
     set end [lsearch -regexp $cards {^\.(ends|ENDS)\M}]
     if {$start < 0 || $end < $start} {
@@ -337,18 +344,32 @@ proc nenmix::join::times {sizing views folder jobs} {
 proc nenmix::command::transienttimes {args} {
     set source [option args -sizing build/mixer.sizing.tcl]
     set output [option args -o build/joined/times]
+    set chosen [option args -views {schematic joined fingers}]
     set jobs [option args -jobs 3]
     done $args
-    set sizing [nenmix::sizing::read $source]
-    nenmix::join::cell mixer_core
-    set views [dict create schematic build/netlist/mixer_core.spice joined build/joined/mixer_core.spice \
+    set netlists [dict create schematic build/netlist/mixer_core.spice joined build/joined/mixer_core.spice \
         fingers build/extracted/mixer_core.spice]
+    set views {}
+    foreach view $chosen {
+        if {![dict exists $netlists $view]} {
+            error "the views are schematic, joined and fingers, not $view"
+        }
+        set netlist [dict get $netlists $view]
+        if {![file readable $netlist]} {
+            error "$netlist is missing; make joined writes the extracted and the joined netlists"
+        }
+        dict set views $view $netlist
+    }
+    if {![dict size $views]} {
+        error "-views names no view"
+    }
+    set sizing [nenmix::sizing::read $source]
     set rows [nenmix::join::times $sizing $views $output $jobs]
+
+    # benchmark lines, not gated on time
     puts "mixer_core at tt, 0.8 us transient at 10 ps, rf 2.400 GHz and lo 2.390 GHz"
-    puts [format "%-10s %8s %7s %8s %8s  %s" view cpu_s ratio points gain_db netlist]
-    set base [dict get $rows schematic cpu]
+    puts [format "%-10s %8s %8s %8s  %s" view cpu_s points gain_db netlist]
     dict for {view row} $rows {
-        puts [format "%-10s %8.1f %7.2f %8d %8.3f  %s" $view [dict get $row cpu] \
-            [expr {$base > 0 ? [dict get $row cpu] / $base : 0}] [dict get $row points] [dict get $row gain] [dict get $row netlist]]
+        puts [format "%-10s %8.1f %8d %8.3f  %s" $view [dict get $row cpu] [dict get $row points] [dict get $row gain] [dict get $row netlist]]
     }
 }

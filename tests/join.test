@@ -13,10 +13,6 @@ file mkdir $scratch
 set sizing [nenmix::sizing::read [file join $root build mixer.sizing.tcl]]
 set nfet sky130_fd_pr__nfet_01v8
 
-::tcltest::testConstraint simulator [expr {[info exists env(PDK_ROOT)] && [auto_execok ngspice] ne ""}]
-::tcltest::testConstraint extraction [expr {[auto_execok signoff] ne "" && [auto_execok ngspice] ne ""
-    && [file readable build/gds/mixer_core.gds] && [file readable build/netlist/mixer_core.spice]}]
-
 proc compare {name measured expected tolerance} {
     set error [expr {abs($measured - $expected)}]
     puts [format "compare %-28s %.8g against %.8g, %.3g (limit %.3g)" $name $measured $expected $error $tolerance]
@@ -66,6 +62,10 @@ test join-length {fingers of different length stay apart} -body {
 test join-length-written {a length written otherwise but equal joins} -body {
     devices [joined [list [finger X1 A G B {w=2 l=0.5}] [finger X2 A G B {w=2.0 l=0.50}]]]
 } -result [list "X1 A G B VSS $nfet w=2 l=0.5 m=2 mult=2"]
+
+test join-length-past {a length one part in 1e7 longer stays apart} -body {
+    llength [devices [joined [list [finger X1 A G B {w=2 l=0.15}] [finger X2 A G B {w=2 l=0.150000015}]]]]
+} -result 2
 
 test join-width {fingers of different width stay apart} -body {
     llength [devices [joined [list [finger X1 A G B {w=2 l=0.15}] [finger X2 A G B {w=1 l=0.15}]]]]
@@ -127,8 +127,19 @@ test join-garbled-parameter {a broken parameter fails} -body {
     joined [list [finger X1 A G B {ad==0.3 w=2 l=0.15}]]
 } -returnCodes error -match glob -result {*no parameter*}
 
+test join-empty {an empty extracted netlist fails} -body {
+    set path [file join $scratch empty.spice]
+    nenmix::gmid::write $path ""
+    nenmix::join::cell mixer_core $path [file join $scratch empty_out.spice]
+} -returnCodes error -match glob -result {*empty.spice: the title line is '', not Magic's*}
+
+test join-not-magic {a netlist that is not Magic's extraction, such as a joined one, fails} -body {
+    set text [joined [list [finger X1 A G B] [finger X2 A G B]]]
+    nenmix::join::netlist $text cell
+} -returnCodes error -match glob -result {the title line is '* cell, fingers joined by nenmix', not Magic's*}
+
 test join-garbled-subcircuit {a netlist without .ends fails} -body {
-    nenmix::join::netlist "* cell\n.subckt cell A B\n[finger X1 A G B]\n" cell
+    nenmix::join::netlist "* cell, extracted by Magic\n.subckt cell A B\n[finger X1 A G B]\n" cell
 } -returnCodes error -result {no subcircuit with .subckt and .ends}
 
 test join-wrong-cell {a netlist of another cell fails} -body {
@@ -137,19 +148,28 @@ test join-wrong-cell {a netlist of another cell fails} -body {
 
 test join-garbled-file {a truncated file fails with its path} -body {
     set path [file join $scratch garbled.spice]
-    nenmix::gmid::write $path "* mixer_core\n.subckt mixer_core VDD VSS\nX1 a b sky130_fd_pr__nfet_01v8 w=2\n"
+    nenmix::gmid::write $path "* mixer_core, extracted by Magic\n.subckt mixer_core VDD VSS\nX1 a b sky130_fd_pr__nfet_01v8 w=2\n"
     nenmix::join::cell mixer_core $path [file join $scratch garbled_out.spice]
 } -returnCodes error -match glob -result {*garbled.spice: no subcircuit*}
 
-# the core's own extraction, taken fresh from the built layout
+# the transient timing
+test join-times-view {an unknown view fails} -body {
+    nenmix::command::transienttimes -views {schematic layout}
+} -returnCodes error -result {the views are schematic, joined and fingers, not layout}
+
+test join-times-garbled {a netlist that ngspice cannot run fails with its view} -body {
+    set path [file join $scratch times_garbled.spice]
+    nenmix::gmid::write $path "* mixer_core\n.subckt mixer_core VDD VSS RFP RFN LOP LON IFP IFN BIAS\nX1 IFP LOP tail VSS no_such_model w=2 l=0.15\n.ends mixer_core\n"
+    nenmix::join::times $sizing [dict create garbled $path] [file join $scratch times] 1
+} -returnCodes error -match glob -result {garbled: ngspice failed*}
+
+# the core's own extraction, taken fresh from the built layout; -D extracted= gives Magic's
 set fingers [file join $scratch mixer_core.spice]
 set merged [file join $scratch joined mixer_core.spice]
-if {[::tcltest::testConstraint extraction]} {
-    exec signoff extract signoff/mixer.toml mixer_core --to $scratch
-    nenmix::join::cell mixer_core $fingers $merged
-}
+exec signoff extract signoff/mixer.toml -D extracted= mixer_core --to $scratch
+nenmix::join::cell mixer_core $fingers $merged
 
-test join-core-counts {each schematic device is one instance with its fingers as m} -constraints extraction -body {
+test join-core-counts {each schematic device is one instance with its fingers as m} -body {
     set counts {}
     foreach line [devices [nenmix::spice::slurp $merged]] {
         if {[regexp {^\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__nfet_01v8 .* m=(\d+) mult=(\d+)$} $line -> drain gate source m mult]} {
@@ -160,7 +180,7 @@ test join-core-counts {each schematic device is one instance with its fingers as
 } -result [list {BIAS {VSS tail} 192 192} {LON {IFN switch_p} 48 48} {LON {IFP switch_n} 48 48} \
     {LOP {IFN switch_n} 48 48} {LOP {IFP switch_p} 48 48} {RFN {switch_n tail} 96 96} {RFP {switch_p tail} 96 96}]
 
-test join-core-capacitors {the joined core keeps the capacitors and resistors line for line} -constraints extraction -body {
+test join-core-capacitors {the joined core keeps the capacitors and resistors line for line} -body {
     set before [nenmix::spice::slurp $fingers]
     set after [nenmix::spice::slurp $merged]
     set pattern {^(C|X\S+ \S+ \S+ \S+ sky130_fd_pr__res_).*$}
@@ -168,7 +188,7 @@ test join-core-capacitors {the joined core keeps the capacitors and resistors li
         [expr {[regexp -all -line {^C} $after] > 0}]
 } -result {1 1}
 
-test join-core-areas {the joined core keeps each net's drain and source area} -constraints extraction -body {
+test join-core-areas {the joined core keeps each net's drain and source area} -body {
     set totals {}
     foreach path [list $fingers $merged] {
         set areas {}
@@ -192,7 +212,7 @@ test join-core-areas {the joined core keeps each net's drain and source area} -c
     expr {[lindex $totals 0] eq [lindex $totals 1]}
 } -result 1
 
-test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 0.01 dB of the per-finger netlist} -constraints extraction -body {
+test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 0.01 dB of the per-finger netlist} -body {
     set work {}
     foreach view {fingers joined} netlist [list $fingers $merged] {
         set folder [file join $scratch static_$view]
@@ -213,8 +233,9 @@ test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 
         [compare gain_db [nenmix::spice::value $together gain_db] [nenmix::spice::value $apart gain_db] 0.01]
 } -result {1 1}
 
-# mismatch: one rf device of 32 fingers, joined by the tool, against the 32 fingers apart
-test join-mismatch {the joined device keeps the drain current spread of its fingers within 15 % over 100 seeds} -constraints simulator -body {
+# mismatch: one rf device of 32 fingers, joined by the tool, against the 32 fingers apart; the
+# fingers' threshold is their mean, since their currents add
+test join-mismatch {the joined device keeps the threshold and drain current spread of its fingers within 15 % over 100 seeds} -body {
     set count 32
     set cards {}
     for {set index 1} {$index <= $count} {incr index} {
@@ -225,21 +246,28 @@ test join-mismatch {the joined device keeps the drain current spread of its fing
     lappend lines {*}[nenmix::spice::models tt_mm nominal]
     lappend lines "vgate g 0 dc 0.77" "vsource VSS 0 dc 0" "vapart d_apart 0 dc 0.2" "vtogether d_together 0 dc 0.2"
     lappend lines [string map {d_apart d_together} [regsub {^X1 } $together {Xtogether }]] {*}$cards
-    lappend lines .control "let seed = 1" "while seed <= 100" "setseed \$&seed" mc_source op \
-        "let apart = -i(vapart)" "let together = -i(vtogether)" "print apart" "print together" \
+    lappend lines .control "let seed = 1" "while seed <= 100" "setseed \$&seed" mc_source op "let sum = 0"
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "let sum = sum + @m.x$index.m$nfet\[vth\]"
+    }
+    lappend lines "let threshold_apart = sum/$count" "let threshold_together = @m.xtogether.m$nfet\[vth\]" \
+        "let apart = -i(vapart)" "let together = -i(vtogether)" \
+        "print threshold_apart" "print threshold_together" "print apart" "print together" \
         "let seed = seed + 1" end .endc .end
     set folder [file join $scratch mismatch]
     nenmix::gmid::write [file join $folder mismatch.sp] "[::join $lines \n]\n"
     set output [lindex [nenmix::spice::simulate $folder mismatch.sp] 0]
-    set apart [lmap {- value} [regexp -all -inline -line {^apart = (\S+)$} $output] {set value}]
-    set joined [lmap {- value} [regexp -all -inline -line {^together = (\S+)$} $output] {set value}]
-    if {[llength $apart] != 100 || [llength $joined] != 100} {
-        error "[llength $apart] and [llength $joined] samples, not 100"
+    set ratios {}
+    foreach quantity {vth id} prefix {threshold_ {}} {
+        set apart [lmap {- value} [regexp -all -inline -line "^${prefix}apart = (\\S+)\$" $output] {set value}]
+        set joined [lmap {- value} [regexp -all -inline -line "^${prefix}together = (\\S+)\$" $output] {set value}]
+        if {[llength $apart] != 100 || [llength $joined] != 100} {
+            error "$quantity: [llength $apart] and [llength $joined] samples, not 100"
+        }
+        lappend ratios [compare ${quantity}_spread_ratio [expr {[spread $joined] / [spread $apart]}] 1.0 0.15]
     }
-    set reference [spread $apart]
-    list [string match "* m=$count mult=$count" $together] \
-        [compare id_spread_ratio [expr {[spread $joined] / $reference}] 1.0 0.15]
-} -result {1 1}
+    list [string match "* m=$count mult=$count" $together] {*}$ratios
+} -result {1 1 1}
 
 cd $start
 ::tcltest::cleanupTests
