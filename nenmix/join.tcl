@@ -287,10 +287,10 @@ namespace eval nenmix::join {
             vlop LOP lo_cm dc 0 sin(0 {lo_amplitude/2} 2.39g)
             vlon LON lo_cm dc 0 sin(0 {-lo_amplitude/2} 2.39g)
             .control
-            tran 10p 800n 0 10p
+            tran 10p %stop% 0 10p
             linearize v(IFP) v(IFN)
             let intermediate = v(IFP)-v(IFN)
-            let window = time ge 400n
+            let window = time ge %settle%
             let real = mean(intermediate*cos(2*pi*10e6*time)*window)/mean(window)
             let imaginary = mean(intermediate*sin(2*pi*10e6*time)*window)/mean(window)
             let gain_db = db(2*sqrt(real^2+imaginary^2)/rf_amplitude)
@@ -301,14 +301,27 @@ namespace eval nenmix::join {
     }
 }
 
-proc nenmix::join::bench {sizing netlist analysis {corner tt}} {
+# the tones' gain is read over the second half of the run, a whole number of 10 MHz periods
+proc nenmix::join::stop {text} {
+    if {[catch {number $text} seconds]} {
+        error "the stop time '$text' is not a number"
+    }
+    set periods [expr {$seconds / 200e-9}]
+    if {$seconds < 200e-9 || $seconds > 10e-6 || abs($periods - round($periods)) > 1e-6} {
+        error "the stop time is a whole multiple of 200 ns from 200 ns to 10 us, not $text"
+    }
+    set nanoseconds [expr {round($seconds * 1e9)}]
+    list %stop% ${nanoseconds}n %settle% [expr {$nanoseconds / 2}]n
+}
+
+proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n}} {
     variable common
     variable analyses
     set lines [list "* mixer_core $analysis bench on [file tail $netlist]"]
     lappend lines {*}[nenmix::spice::models $corner nominal]
     lappend lines .temp\ 27 {*}[nenmix::spice::parameters $sizing]
     lappend lines ".include \"[file normalize $netlist]\""
-    foreach text [list $common [dict get $analyses $analysis]] {
+    foreach text [list $common [string map [stop $stop] [dict get $analyses $analysis]]] {
         lappend lines {*}[lmap line [split [string trim $text] \n] {string trim $line}]
     }
     lappend lines .end
@@ -316,12 +329,12 @@ proc nenmix::join::bench {sizing netlist analysis {corner tt}} {
 }
 
 # cpu seconds and gain of the two-tone transient on each view, run side by side
-proc nenmix::join::times {sizing views folder jobs} {
+proc nenmix::join::times {sizing views folder jobs {stop 800n}} {
     set work {}
     dict for {view netlist} $views {
         set run [file join $folder $view]
         file mkdir $run
-        nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones]
+        nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones tt $stop]
         lappend work $run tones.sp
     }
     set results [nenmix::spice::simulate_many $work $jobs]
@@ -345,8 +358,10 @@ proc nenmix::command::transienttimes {args} {
     set source [option args -sizing build/mixer.sizing.tcl]
     set output [option args -o build/joined/times]
     set chosen [option args -views {schematic joined fingers}]
+    set stop [option args -stop 800n]
     set jobs [option args -jobs 3]
     done $args
+    nenmix::join::stop $stop
     set netlists [dict create schematic build/netlist/mixer_core.spice joined build/joined/mixer_core.spice \
         fingers build/extracted/mixer_core.spice]
     set views {}
@@ -364,10 +379,10 @@ proc nenmix::command::transienttimes {args} {
         error "-views names no view"
     }
     set sizing [nenmix::sizing::read $source]
-    set rows [nenmix::join::times $sizing $views $output $jobs]
+    set rows [nenmix::join::times $sizing $views $output $jobs $stop]
 
     # benchmark lines, not gated on time
-    puts "mixer_core at tt, 0.8 us transient at 10 ps, rf 2.400 GHz and lo 2.390 GHz"
+    puts "mixer_core at tt, $stop transient at 10 ps, rf 2.400 GHz and lo 2.390 GHz"
     puts [format "%-10s %8s %8s %8s  %s" view cpu_s points gain_db netlist]
     dict for {view row} $rows {
         puts [format "%-10s %8.1f %8d %8.3f  %s" $view [dict get $row cpu] [dict get $row points] [dict get $row gain] [dict get $row netlist]]

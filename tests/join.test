@@ -157,6 +157,18 @@ test join-times-view {an unknown view fails} -body {
     nenmix::command::transienttimes -views {schematic layout}
 } -returnCodes error -result {the views are schematic, joined and fingers, not layout}
 
+test join-times-stop {a stop time of whole 200 ns steps is written with its settling half} -body {
+    nenmix::join::stop 0.4u
+} -result {%stop% 400n %settle% 200n}
+
+test join-times-stop-past {a stop time just off the 200 ns grid or past 10 us fails} -body {
+    lmap text {300n 199n 10.2u} {catch {nenmix::join::stop $text}}
+} -result {1 1 1}
+
+test join-times-stop-garbled {a stop time that is no number fails} -body {
+    nenmix::command::transienttimes -stop 8OOn
+} -returnCodes error -result {the stop time '8OOn' is not a number}
+
 test join-times-garbled {a netlist that ngspice cannot run fails with its view} -body {
     set path [file join $scratch times_garbled.spice]
     nenmix::gmid::write $path "* mixer_core\n.subckt mixer_core VDD VSS RFP RFN LOP LON IFP IFN BIAS\nX1 IFP LOP tail VSS no_such_model w=2 l=0.15\n.ends mixer_core\n"
