@@ -189,8 +189,15 @@ test join-core-counts {each schematic device is one instance with its fingers as
         }
     }
     lsort $counts
-} -result [list {BIAS {VSS tail} 192 192} {LON {IFN switch_p} 48 48} {LON {IFP switch_n} 48 48} \
-    {LOP {IFN switch_n} 48 48} {LOP {IFP switch_p} 48 48} {RFN {switch_n tail} 96 96} {RFP {switch_p tail} 96 96}]
+} -result [apply {{sizing} {
+    # the counts come from the sizing that the layout was drawn from
+    set rf [dict get $sizing rf_pair fingers]
+    set lo [dict get $sizing quad fingers]
+    set tail [dict get $sizing tail fingers]
+    list [list BIAS {VSS tail} $tail $tail] [list LON {IFN switch_p} $lo $lo] [list LON {IFP switch_n} $lo $lo] \
+        [list LOP {IFN switch_n} $lo $lo] [list LOP {IFP switch_p} $lo $lo] [list RFN {switch_n tail} $rf $rf] \
+        [list RFP {switch_p tail} $rf $rf]
+}} $sizing]
 
 test join-core-capacitors {the joined core keeps the capacitors and resistors line for line} -body {
     set before [nenmix::spice::slurp $fingers]
