@@ -623,6 +623,53 @@ proc nenmix::layout::specs {sizing} {
     dict create rf $rf quad_p $quad_p quad_n $quad_n tail $tail
 }
 
+# LOP leaves the quad on the bottom channel's LOP strap and LON on the top
+# channel's LON strap, each carried west to the cell edge and across the gap
+# between the two halves. The nearest strap of the other net is replaced by a
+# VSS line wherever the bus leaves a half, the VSS line on the far side runs
+# over the ring, and a met1 plane lies under the bus outside the halves.
+proc nenmix::layout::lo_buses {box_p box_n span_p span_n} {
+    lassign $box_p x0 y0 - y1
+    lassign $span_p left_p right_p
+    lassign $span_n left_n right_n
+    set pitch [rule track_pitch]
+    set width [rule track]
+    set inner [expr {[rule tap] + [rule clearance]}]
+    set bottom_bus [expr {$y0 + $inner + $pitch / 2.0}]
+    set top_bus [expr {$y1 - $inner - $pitch / 2.0}]
+    set keep 0.45
+
+    foreach {net bus side} [list LOP $bottom_bus 1 LON $top_bus -1] {
+        set near [expr {$bus + $side * $pitch}]
+        set far [expr {$bus - $side * 0.7}]
+        paint m2 0 [expr {$bus - $width / 2.0}] $left_p [expr {$bus + $width / 2.0}]
+        paint m2 $right_p [expr {$bus - $width / 2.0}] $left_n [expr {$bus + $width / 2.0}]
+        pin $net m2 0 [expr {$bus - $width / 2.0}] [rule pin] [expr {$bus + $width / 2.0}]
+
+        # the far line over the ring, the near line only where the bus is outside a half
+        paint m2 0 [expr {$far - $width / 2.0}] $right_n [expr {$far + $width / 2.0}]
+        set near_pieces [list [list 0 [expr {$left_p - $keep}]] \
+            [list [expr {$right_p + $keep}] [expr {$left_n - $keep}]]]
+        foreach piece $near_pieces {
+            lassign $piece a b
+            paint m2 $a [expr {$near - $width / 2.0}] $b [expr {$near + $width / 2.0}]
+        }
+
+        # plane from the ring to past the near line, west of the halves and between them
+        set low [expr {min($far, $near) - 0.2}]
+        set high [expr {max($far, $near) + 0.15}]
+        foreach piece [list [list 0 [expr {$left_p - 0.5}]] [list [expr {$right_p + 0.5}] [expr {$left_n - 0.5}]]] {
+            lassign $piece a b
+            paint m1 $a $low $b $high
+            foreach line [list $far $near] {
+                for {set x [expr {$a + 0.4}]} {$x < $b - 0.3} {set x [expr {$x + 2.0}]} {
+                    via1 $x $line
+                }
+            }
+        }
+    }
+}
+
 # the Magic script body for mixer_core
 proc nenmix::layout::core {sizing} {
     variable script {}
@@ -651,8 +698,6 @@ proc nenmix::layout::core {sizing} {
     set y [expr {$y + $tail_height + $gap}]
     set rf_box [list $x0 $y $x1 [expr {$y + $rf_height}]]
     set y [expr {$y + $rf_height + $gap}]
-    set lo_y $y
-    set y [expr {$y + 2 * [rule bus_pitch] + $gap}]
     set quad_p_box [list $x0 $y [expr {$x0 + $half}] [expr {$y + $quad_height}]]
     set quad_n_box [list [expr {$x1 - $half}] $y $x1 [expr {$y + $quad_height}]]
     set y [expr {$y + $quad_height + $gap}]
@@ -670,12 +715,7 @@ proc nenmix::layout::core {sizing} {
     load_array $sizing $load_box $right
 
     emit "# lo buses"
-    set lo_end [lindex $quad_n_span 1]
-    foreach net {LOP LON} index {0 1} {
-        set bus_y [expr {$lo_y + ($index + 0.5) * [rule bus_pitch]}]
-        strap lo $net $bus_y 0 $lo_end [rule bus]
-        pin $net m2 0 [expr {$bus_y - [rule bus] / 2.0}] [rule pin] [expr {$bus_y + [rule bus] / 2.0}]
-    }
+    lo_buses $quad_p_box $quad_n_box $quad_p_span $quad_n_span
 
     emit "# vss frame"
     set frame_bottom [lindex $tail_box 1]
@@ -694,8 +734,8 @@ proc nenmix::layout::core {sizing} {
     request switch_p 2 {rf quad_p}
     request switch_n 2 {rf quad_n}
     foreach group {quad_p quad_n} {
-        request LOP 1 [list $group lo]
-        request LON 1 [list $group lo]
+        request LOP 1 [list $group]
+        request LON 1 [list $group]
         request IFP 2 [list $group load]
         request IFN 2 [list $group load]
     }

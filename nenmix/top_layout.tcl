@@ -3,7 +3,7 @@ namespace eval nenmix::top_layout {
     variable pfet sky130_fd_pr__pfet_01v8
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
-    variable bias_ports {VDD VSS bias rf_gate_p rf_gate_n lo_gate_p lo_gate_n}
+    variable bias_ports {VDD VSS bias rf_gate_p rf_gate_n lo_common}
 
     # target row length of the bias block
     variable row_target 40.0
@@ -109,13 +109,11 @@ proc nenmix::top_layout::plan {sizing} {
     lappend row {*}[fingers lo_replica $nfet $width $quad lo_common lo_common lo_replica_source [dict get $counts lo_replica]]
     set substrate [list $row]
 
-    # gate bias resistors
+    # rf gate bias resistors; the lo ones sit at the lo lines in the top cell
     set strips {}
     foreach side {p n} {
-        foreach port {rf lo} {
-            lappend strips [nenmix::reference_layout::strip bias_${port}_$side [dict get $resistor model] \
-                [dict get $resistor width] [dict get $resistor length] ${port}_common ${port}_gate_$side]
-        }
+        lappend strips [nenmix::reference_layout::strip bias_rf_$side [dict get $resistor model] \
+            [dict get $resistor width] [dict get $resistor length] rf_common rf_gate_$side]
     }
     set dummy [list [dict get $resistor model] [dict get $resistor width] [dict get $resistor length] VSS VSS 1]
     lappend substrate [concat [list [nenmix::reference_layout::strip bias_dummy_left {*}$dummy]] $strips \
@@ -140,7 +138,7 @@ proc nenmix::top_layout::plan {sizing} {
 
 proc nenmix::top_layout::bias_block {sizing} {
     variable bias_ports
-    nenmix::reference_layout::draw [plan $sizing] $bias_ports right {VSS bias rf_gate_p rf_gate_n}
+    nenmix::reference_layout::draw [plan $sizing] $bias_ports right {VSS bias rf_gate_p rf_gate_n lo_common}
 }
 
 proc nenmix::top_layout::rule {name} {
@@ -522,42 +520,43 @@ proc nenmix::top_layout::core {sizing} {
     lassign [lmap index {0 1 2 3 4} {expr {1.0 + $index * $shield}}] c0 c1 c2 c3 c4
     lassign [dict get $at core LOP] - lop_y
     lassign [dict get $at core LON] - lon_y
+    set edge [expr {$core_x + 0.3}]
 
-    # the capacitors' top plates and the gate bias from the bias block rise
-    # to their lines in the strip
+    # the capacitors' top plates rise to their lines in the strip
     set far 0.0
-    foreach name {coupling_lo_p coupling_lo_n} net {lo_gate_p lo_gate_n} line {upper middle} {
+    foreach name {coupling_lo_p coupling_lo_n} line {upper middle} {
         set line_y [dict get $strip $line]
         lassign [dict get $columns $name plate] x y
         vline m4 $x $y $line_y [rule drop]
         cut via3 $x $line_y
         cut via2 $x $line_y
-        set end $x
-        lassign [dict get $at bias $net] x y
-        drop $x [expr {$y + 0.3 - $inset}] $line_y
-        cut via2 $x $line_y
-        set end [expr {max($end, $x)}]
-        set far [expr {max($far, $end + 1.2)}]
-        dict set strip_end $line $end
+        set far [expr {max($far, $x + 1.2)}]
+        dict set strip_end $line $x
     }
     hline m2 [dict get $strip upper] $c1 [dict get $strip_end upper]
     vline m2 $c1 [dict get $strip upper] $lop_y
-    hline m2 $lop_y $c1 [expr {$core_x + 0.3}]
+    hline m2 $lop_y $c1 $edge
     hline m2 [dict get $strip middle] $c3 [dict get $strip_end middle]
     vline m2 $c3 [dict get $strip middle] $lon_y
-    hline m2 $lon_y $c3 [expr {$core_x + 0.3}]
+    hline m2 $lon_y $c3 $edge
 
-    # shields on both sides and the plane below
+    # shields on both sides, turning into the core with each line, and the plane below;
+    # the core's buses have VSS lines 0.7 um outside and 0.6 um inside
+    set below [expr {$lop_y - 0.7}]
+    set above [expr {$lon_y + 0.7}]
     set shields [list \
-        [list $c0 [expr {$lop_y - $shield}] [dict get $strip roof]] \
-        [list $c2 $lon_y [dict get $strip high]] \
-        [list $c4 [expr {$lon_y + $shield}] [dict get $strip low]]]
+        [list $c0 $below [dict get $strip roof]] \
+        [list $c2 [expr {$lop_y + 0.6}] [dict get $strip high]] \
+        [list $c4 $above [dict get $strip low]]]
     foreach shield_line $shields {
         lassign $shield_line x low high
         vline m2 $x $low $high
-        for {set y [expr {$low + 0.5}]} {$y < $high} {set y [expr {$y + [rule stitch]}]} {
+        for {set y [expr {$low + 1.0}]} {$y < $high} {set y [expr {$y + [rule stitch]}]} {
             cut via1 $x $y
         }
+    }
+    foreach {corner y} [list $c0 $below $c2 [expr {$lop_y + 0.6}] $c2 [expr {$lon_y - 0.6}] $c4 $above] {
+        hline m2 $y $corner $edge
     }
     foreach key {roof high low} corner [list $c0 $c2 $c4] {
         set y [dict get $strip $key]
@@ -567,9 +566,48 @@ proc nenmix::top_layout::core {sizing} {
         }
         cut via1 $far $y
     }
-    paint m1 [expr {$c0 - 0.4}] [expr {$lop_y - $shield - 0.4}] [expr {$core_x + 1.45}] [dict get $strip low]
+    paint m1 [expr {$c0 - 0.4}] [expr {$below - 0.4}] [expr {$core_x + 1.45}] [dict get $strip low]
     paint m1 [expr {$c0 - 0.4}] [expr {[dict get $strip low] - 0.6}] [expr {$far + 0.4}] [expr {[dict get $strip roof] + 0.6}]
     set ceiling [expr {max([dict get $strip roof] + 0.6, $channel_top)}]
+
+    # lo gate bias resistors hang from the corners where the lines turn into
+    # the core; each lo head is a contact under its line, the other heads on
+    # lo_common meet below and run to the bias block under the bottom channel
+    set resistor [dict get $top bias_resistor]
+    set span [expr {[dict get $resistor length] - [nenmix::reference_layout::rule strip_delta] +
+        2.0 * [nenmix::reference_layout::rule strip_contact]}]
+    set head [expr {[nenmix::reference_layout::rule strip_contact] / 2.0}]
+    set half [expr {[dict get $resistor width] / 2.0}]
+    set commons {}
+    foreach name {bias_lo_p bias_lo_n} x [list $c1 [expr {$edge - 1.1}]] y [list $lop_y $lon_y] {
+        set foot [expr {$y + $head - $span}]
+        nenmix::layout::emit [format {place %s sky130::%s {w %s l %s guard 0 vias 0} %s %s %s %s} $name \
+            [dict get $resistor model] [dict get $resistor width] [dict get $resistor length] \
+            [nenmix::layout::grid [expr {$x - $half}]] [nenmix::layout::grid $foot] \
+            [nenmix::layout::grid [dict get $resistor width]] [nenmix::layout::grid $span]]
+        # the plane keeps the wide-metal spacing from the contact
+        nenmix::layout::emit "box values [nenmix::layout::um [expr {$x - 0.47}]] [nenmix::layout::um [expr {$y - 0.47}]] [nenmix::layout::um [expr {$x + 0.47}]] [nenmix::layout::um [expr {$y + 0.47}]]"
+        nenmix::layout::emit "erase m1"
+        nenmix::layout::via mcon $x $y 0.17 0.17
+        nenmix::layout::via via1 $x $y 0.26 0.26
+        paint m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+        set common [expr {$foot + $head}]
+        nenmix::layout::via mcon $x $common 0.17 0.17
+        paint m1 [expr {$x - 0.17}] [expr {$common - 0.17}] [expr {$x + 0.17}] [expr {$common + 0.17}]
+        lappend commons [list $x $common]
+    }
+    lassign $commons low_head high_head
+    set join_y [lindex $low_head 1]
+    vline m1 [lindex $high_head 0] [lindex $high_head 1] $join_y 0.34
+    hline m1 $join_y [lindex $low_head 0] [lindex $high_head 0] 0.34
+    set run_x [expr {([lindex $low_head 0] + [lindex $high_head 0]) / 2.0}]
+    cut via1 $run_x $join_y
+    set run_y [expr {$y0 - 0.7}]
+    vline m2 $run_x $join_y $run_y
+    lassign [dict get $at bias lo_common] bias_x
+    hline m2 $run_y $run_x $bias_x
+    cut via2 $bias_x $run_y
+    vline m3 $bias_x $run_y [expr {$y0 + $inset}]
 
     nenmix::layout::emit "# channel lines"
     dict for {net line_y} $bottom {

@@ -115,14 +115,6 @@ def test_mixer_plates_apart(mixer_report):
     assert not [line for line in lines if "shorted" in line or "one net" in line]
 
 
-@pytest.mark.xfail(
-    raises=AssertionError,
-    strict=True,
-    reason="the trial layout reads unshielded at its mim drops on met4, on the run of lo_gate_p and lo_gate_n "
-    "into mixer_core (no south shield on lo_gate_p, no north shield on lo_gate_n, the two lines side by side "
-    "through the core's buses, no plane below in the core), at the core's met3 risers to the quad, and along "
-    "the lo gate bias feed from mixer_bias on met1 to met4",
-)
 def test_mixer_both_rules(mixer_report):
     code, lines = mixer_report
     if code not in (0, 1):

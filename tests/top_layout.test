@@ -37,11 +37,13 @@ proc netlist_counts {sizing} {
     lsort -stride 2 $counts
 }
 
-# the same from the bias block's placements that are no dummies and from the capacitor columns
+# the same from the placements of the bias block and the top cell that are no dummies, and from the capacitor columns
 proc placed_counts {sizing} {
     set drawn [nenmix::top_layout::core $sizing]
     set counts {}
-    foreach line [lsearch -all -inline -glob [dict get $drawn bias script] "place *"] {
+    set places [concat [lsearch -all -inline -glob [dict get $drawn bias script] "place *"] \
+        [lsearch -all -inline -glob [dict get $drawn script] "place *"]]
+    foreach line $places {
         lassign $line - name device parameters
         if {[string match *dummy* $name]} {
             continue
