@@ -61,9 +61,4 @@ Tests
 
 ``tests/test_layout_check.py`` and ``tests/test_shielding.py`` run the check on synthetic cases that ``tests/cases/ring_cases.py`` and ``tests/cases/shield_cases.py`` write into pytest's temporary folder. They hold each limit just met and just passed, unequal shortfalls in both orders, missing labels and garbled files. ``tests/test_built_layout.py`` runs on the built ``build/gds/mixer_core.gds`` and ``build/gds/mixer.gds`` and fails when either is missing. It removes, in copies made with klayout, the top cell's VSS met2 that runs beside the LO met2 over the greatest length and the top cell's VSS met1 under the most LO met2, and requires the new bare stretches to be reported there.
 
-The trial top cell does not yet pass the shield rule, and its test is an expected failure. On the layout built from this branch the rule reports 18 of 18 LO pieces unshielded:
-
-* the MIM drops on met4 below the capacitors (0.5 µm of ``lo_gate_p``, 2.9 µm of ``lo_gate_n``);
-* the horizontal run into ``mixer_core``, where ``lo_gate_p`` has no south shield from x = 1.6 µm and ``lo_gate_n`` no north shield from x = 4.45 µm, the two lines run 0.4 µm apart with nothing between them from x = 3.2 µm to the end of the core's buses at 37.08 µm, and no plane lies below them past x = 6.45 µm;
-* the core's met3 risers from those buses to the quad (2.5 µm and 1.7 µm, twice for each line);
-* the LO gate bias feed from ``mixer_bias``: the met3 channel lines, the met4 drops, a 91 µm met3 riser, met1 and met2 in the bias block, where the ``lo_gate_p`` met2 runs beside ``rf_gate_n`` and ``rf_common``.
+On the layout built at commit 8653bec (``make layoutcheck``), ``mixer_core`` passes the ring rule and ``mixer`` passes both. Outside the quad the LO nets keep four met2 pieces, each reported as shielded: the strip, corridor and bus of ``lo_gate_p`` and of ``lo_gate_n``, and for each net the bridge between the two halves of the quad. The layout that carries them is described in ``doc/top_cell.rst``.

@@ -58,7 +58,7 @@ proc currents {name circuit source levels} {
 }
 
 test tables-all-1 {every transistor and pnp table of the fifteen corners is there} -body {
-    set missing {}
+    set names {}
     foreach process $nenmix::gmid::processes {
         foreach temperature $nenmix::gmid::temperatures {
             set corner [nenmix::gmid::corner $process $temperature]
