@@ -91,9 +91,9 @@ The search walks the RF pair's finger count, the quad's length and finger count 
 * the replica feeds nearest 25 µA (RF) and 20 µA (LO) with whole replica counts, and the strips under them for a tail V_DS of 0.26 V and a switch source of 0.49 V at tt; the switch strips are then moved by up to four to balance the RF pair's margin against the quad's over the corners;
 * the smallest cap_mim_m3_1 (squares up to 30 µm a side, then parallel units) that couples 0.92 of the EMF to the RF and LO gates at every corner, and the largest IF filter that keeps 55 MHz at every corner.
 
-The IF filter is one cap_mim_m3_1 (``xfilter``) across the outputs, with its top plate on IFP and its bottom plate on IFN. For the differential IF signal a capacitor C across the outputs acts as 2C from each output to ground, so the same pole takes a quarter of the MIM area of two capacitors to VSS. Area is the reason for this choice, because the top cell is over its 20000 µm² limit, mostly in MIMs. The sizer counts the filter twice at each output, beside the 0.5 pF load and the switch drains. The filter does nothing for the common mode, which is left to the junction and wiring capacitance at the outputs.
+The IF filter is one cap_mim_m3_1 (``xfilter``) across the outputs, with its top plate on IFP and its bottom plate on IFN. For the differential IF signal a capacitor C across the outputs acts as 2C from each output to ground, so the same pole takes a quarter of the MIM area of two capacitors to VSS. Area is the reason for this choice, because the MIMs take much of the top cell's footprint. The sizer counts the filter twice at each output, beside the 0.5 pF load and the switch drains. The filter does nothing for the common mode, which is left to the junction and wiring capacitance at the outputs.
 
-Among the candidates that hold every limit, the one with the lowest guarded noise figure at its worst corner is kept. When none does, the sizer stops with the limit and corner that the nearest candidate misses. Without the RF pair sizes over 64 fingers the 10 dB target stopped with ``no sizing holds every limit: the nearest misses gain_db at ff_cold (9.912 against 10)``, so the search reaches 96 fingers.
+Among the candidates that hold every limit, the one with the lowest guarded noise figure at its worst corner whose top cell fits the area is kept (see Area below). When none holds every limit, the sizer stops with the limit and corner that the nearest candidate misses. Without the RF pair sizes over 64 fingers the 10 dB target stopped with ``no sizing holds every limit: the nearest misses gain_db at ff_cold (9.912 against 10)``, so the search reaches 96 fingers.
 
 Each figure at each corner is computed as follows.
 
@@ -118,10 +118,19 @@ Each figure at each corner is computed as follows.
    * - margins
      - V_DS,sat is 1.2/(gm/I_D) for the RF pair and the quad (fitted to BSIM4's vdsat at the first-cut points) and the passives run's value for the tail. The LO's peak moves the switch source to where one switch carries the whole pair current.
 
+Area
+~~~~
+
+The sizer holds the top cell's footprint under ``area_um2`` of ``design/mixer.tcl`` (19500 µm²). ``nenmix::sizer::area`` takes it from the layout generator, as the width times the height of ``nenmix::top_layout::core`` for the candidate's sizing, so the footprint held is the floorplan that ``make layout`` draws. The bound is 2.5 % under the specification's 20000 µm² because the generator's arithmetic and the GDS that Magic writes differ slightly. For the current sizing the generator computes 19,193 µm² and the bounding box of ``build/gds/mixer.gds`` is 19,123 µm² (+0.37 %, limit 1 %), from ``make layout`` and ``tclsh tests/floorplan.test -match floorplan-area-gds`` at commit 8653bec.
+
+The candidates that hold every other limit are sorted by their guarded noise figure at the worst corner, and the top cell is drawn for each in turn, best first, until one fits. When none fits, the search stops with ``area_um2 at layout`` as the limit that the nearest candidate misses. On the committed targets the area binds. The first 13 candidates (RF pair of 64 to 96 fingers) draw 20,781 to 25,177 µm², and the 14th is kept (the footprints logged by a wrapper around ``nenmix::sizer::area`` during the search of ``make sizing``, commit 8653bec). Without the bound (``nenmix size -design`` on a copy of ``design/mixer.tcl`` with ``area_um2 1e9``, commit 8653bec) the search keeps the earlier 96-finger sizing, which draws 23,300 µm² and has a guarded noise figure of 12.23 dB at ss_hot against 13.48 dB for the kept sizing.
+
+The floorplan took three attempts. With the MIMs in a band of their own over the blocks and the LO strip, the top cell covered 36,865 µm² (the generator of commit 79bd1a8 on the sizing of that time, with two filters to VSS). With capacitor columns over the met3 of the reference and the bias block (``nenmix::top_layout::core`` of commit eb2fc49, one arrangement at a time), the 96-finger sizing covers 27,179 to 33,713 µm² depending on the arrangement. The current floorplan packs the columns over the blocks clear of their spine lanes, above the core and past the bias block. It draws the 96-finger sizing in 23,300 µm², and with the sizer's area bound the sized top cell covers 19,123 µm².
+
 Prediction
 ----------
 
-From ``make sizing`` (``nenmix size``) on the committed targets and first cut (11.7 s wall on one core, the tables excluded):
+From ``make sizing`` (``nenmix size``) on the committed targets and first cut at commit 8653bec (11.4 s wall on one core, the tables excluded):
 
 .. list-table::
    :header-rows: 1
@@ -139,88 +148,88 @@ From ``make sizing`` (``nenmix size``) on the committed targets and first cut (1
      - coupling RF / LO
      - least margin, mV
    * - tt
-     - 11.64
-     - 10.13
-     - 11.57
-     - 4.6 %
-     - -6.6
-     - 1.728
-     - 2.022
-     - 73.9
-     - 0.931 / 0.931
-     - 87.0 tail
+     - 10.98
+     - 11.30
+     - 12.74
+     - 6.8 %
+     - -4.6
+     - 1.741
+     - 2.038
+     - 71.77
+     - 0.932 / 0.932
+     - 88.9 tail
    * - ss_cold
-     - 10.89
-     - 10.47
-     - 11.91
-     - 3.1 %
-     - -8.3
-     - 1.204
-     - 1.467
-     - 60.1
-     - 0.937 / 0.938
-     - 66.3 tail
+     - 10.54
+     - 11.53
+     - 12.97
+     - 4.4 %
+     - -6.8
+     - 1.214
+     - 1.479
+     - 58.40
+     - 0.938 / 0.938
+     - 68.2 tail
    * - ss_hot
-     - 12.27
-     - 10.79
-     - 12.23
-     - 5.3 %
-     - -5.0
-     - 1.922
-     - 2.174
-     - 57.1
-     - 0.939 / 0.938
-     - 95.7 quad peak
-   * - ff_cold
-     - 10.68
-     - 9.63
-     - 11.07
-     - 4.0 %
-     - -7.8
-     - 1.608
-     - 1.955
-     - 98.2
-     - 0.922 / 0.922
-     - 59.6 tail
-   * - ff_hot
-     - 12.05
-     - 9.88
-     - 11.32
-     - 8.7 %
-     - -4.5
-     - 2.604
-     - 2.937
-     - 92.3
-     - 0.923 / 0.923
-     - 112.8 tail
-   * - ff_hot_1v62
-     - 11.83
-     - 9.92
-     - 11.35
+     - 11.29
+     - 12.04
+     - 13.48
      - 7.6 %
-     - -4.5
-     - 2.604
-     - 2.937
-     - 94.7
-     - 0.923 / 0.921
-     - 78.0 quad peak
+     - -2.7
+     - 1.935
+     - 2.189
+     - 56.25
+     - 0.939 / 0.938
+     - 74.7 quad peak
+   * - ff_cold
+     - 10.18
+     - 10.77
+     - 12.21
+     - 5.8 %
+     - -6.1
+     - 1.621
+     - 1.971
+     - 95.12
+     - 0.922 / 0.923
+     - 59.4 tail
+   * - ff_hot
+     - 11.24
+     - 11.15
+     - 12.59
+     - 12.3 %
+     - -2.3
+     - 2.622
+     - 2.958
+     - 90.02
+     - 0.923 / 0.923
+     - 113.0 tail
+   * - ff_hot_1v62
+     - 10.94
+     - 11.15
+     - 12.59
+     - 10.5 %
+     - -2.3
+     - 2.622
+     - 2.958
+     - 93.04
+     - 0.923 / 0.922
+     - 54.9 quad peak
 
 The choices, in a sentence each:
 
-* RF pair, 96 fingers (192 µm, gm/I_D 13.1 to 19.6 /V): the noise figure falls with g_m3, no candidate of at most 64 fingers reached 10 dB at ff_cold (9.91 dB at best), and IIP3 stays above -8.3 dBm.
-* Quad, L 0.15 µm and 48 fingers (14.4 µm² a device): the largest area in the Budget's range keeps the switch flicker term under 9 % of the noise at every corner.
-* Load, 500 Ω at tt (strips of 7.52 µm).
+* RF pair, 48 fingers (96 µm, gm/I_D 11.0 to 17.2 /V): the candidate with the lowest guarded noise figure whose top cell fits the area.
+* Quad, L 0.15 µm and 36 fingers (10.8 µm² a device): the switch flicker term is 4.4 to 12.3 % of the noise over the corners.
+* Load, 550 Ω at tt (strips of 8.40 µm).
 * Tail, 192 fingers of L 0.5 µm: the fewest that keep twice the margin limit (100 mV) over the tail finger's V_DS,sat at the first cut's 0.3 V at every corner.
-* Mirror ratio 5:192 and reference R2 = 8, R3 = 25 strips: 41.9 µA at tt gives 1.607 mA of tail.
-* Replica feeds 24 and 16 of 8, on 10 and 25 strips: the strips alone put the tail at 0.251 V and the switch source at 0.418 V at tt, and both follow I·R_L over the corners.
-* Coupling 3 × 26.5 µm (RF) and 3 × 26 µm (LO) squares on each side, IF filter 2 × 21.5 µm squares across the outputs: the smallest that couple 0.92 at ff, where the MIM is low, and the largest filter that keeps 55 MHz at ss_hot.
+* Mirror ratio 6:192 and reference R2 = 8, R3 = 19 strips: 50.05 µA at tt gives 1.602 mA of tail.
+* Replica feeds 16 and 32 of 8, on 14 and 11 strips: the strips alone put the tail at 0.257 V and the switch source at 0.404 V at tt.
+* Coupling 2 × 25 µm (RF) and 2 × 28.5 µm (LO) squares on each side, IF filter one 29.5 µm square across the outputs: the smallest that couple 0.92 at ff, where the MIM is low, and the largest filter that keeps 55 MHz at ss_hot.
 
-The supply current with the reference's three-sigma error binds at ff_hot (2.937 mA against 3 mA), the IF bandwidth at ss_hot (57.1 MHz against 55), and the headroom at ff_cold (59.6 mV at the tail).
+The area binds the search (19,193 µm² against 19,500). Of the other limits, the supply current with the reference's three-sigma error comes closest at ff_hot and ff_hot_1v62 (2.958 mA against 3 mA), then the headroom at ff_hot_1v62 (54.9 mV at the quad's peak against 50), the IF bandwidth at ss_hot (56.25 MHz against 55) and the gain at ff_cold (10.18 dB against 10).
 
 Checks against second simulations
 ---------------------------------
 
-``tests/sizer.test`` compares the prediction at tt with AC runs and an operating point of the sized top cell (``nenmix::top``), which read no table. The figures below are from ``tclsh tests/sizer.test -match 'sizer-second-*'`` on the sizing above.
+``tests/sizer.test`` compares the prediction at tt with AC runs and an operating point of the sized top cell (``nenmix::top``), which read no table. The figures below are from ``make netlist`` and ``tclsh tests/sizer.test -match 'sizer-second-*'`` on the sizing above (commit 8653bec), and both tests pass.
 
 .. list-table::
    :header-rows: 1
@@ -232,59 +241,59 @@ Checks against second simulations
      - error
      - limit
    * - RF coupling
-     - 0.931
-     - 0.933
-     - -0.20 %
+     - 0.932
+     - 0.946
+     - -1.49 %
      - 2 %
    * - LO coupling
-     - 0.931
-     - 0.946
-     - -1.54 %
+     - 0.932
+     - 0.949
+     - -1.83 %
      - 2 %
    * - tail current
-     - 1.607 mA
-     - 1.576 mA
-     - +2.01 %
+     - 1.602 mA
+     - 1.569 mA
+     - +2.10 %
      - 5 %
    * - supply current (no LO, no RF)
-     - 1.728 mA
-     - 1.700 mA
-     - +1.70 %
+     - 1.741 mA
+     - 1.711 mA
+     - +1.77 %
      - 5 %
    * - IF output resistance, one side
-     - 484.8 Ω
-     - 487.9 Ω
-     - -0.65 %
+     - 533.0 Ω
+     - 537.2 Ω
+     - -0.78 %
      - 5 %
    * - IF pole
-     - 73.9 MHz
-     - 74.6 MHz
-     - -0.88 %
+     - 71.77 MHz
+     - 72.05 MHz
+     - -0.39 %
      - 10 %
    * - tail margin
-     - 86 mV
-     - 110 mV
-     - -22 %
+     - 88 mV
+     - 111 mV
+     - -20.2 %
      - 30 %
    * - RF pair margin
-     - 143 mV
-     - 135 mV
-     - +6.4 %
+     - 113 mV
+     - 98 mV
+     - +14.8 %
      - 30 %
    * - quad margin at the crossing
-     - 901 mV
-     - 904 mV
-     - -0.4 %
+     - 873 mV
+     - 878 mV
+     - -0.58 %
      - 30 %
    * - conducting switch at the LO peak
-     - 672 mV
-     - 678 mV
-     - -0.8 %
+     - 646 mV
+     - 652 mV
+     - -0.81 %
      - 30 %
 
-The tail's margin is the least accurate. The sizer lowers the tail and the switch source by the V_GS that each diode-connected replica saves against the device it stands for, read from the tables between their two V_DS points, and over-corrects the tail by about 24 mV. The top cell puts the tail 16 mV under its strips' voltage and the switch source 25 mV over.
+The tail's margin is the least accurate. The sizer lowers the tail and the switch source by the V_GS that each diode-connected replica saves against the device it stands for, read from the tables between their two V_DS points, and puts the tail's margin 22 mV under the top cell's. At tt the top cell puts the tail 21 mV under its strips' voltage (0.236 V against 0.257 V) and the switch source 22 mV over (0.426 V against 0.404 V). The LO coupling is the closest to its limit, and the sizer's figure is the lower one.
 
-The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on each output and the LO held high, so that one switch of each pair carries its side's current as the sizer's R_out assumes. The pole is where the differential impedance has fallen 3 dB from its value at 1 MHz. With the filter counted once, the sizer would have put the pole at 127.9 MHz (+71.5 % against the top cell), and the test requires that figure to miss by more than 10 %. ``make toptest`` runs the same AC run at every case (``bw_mhz`` of ``build/toptest/report.txt``):
+The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on each output and the LO held high, so that one switch of each pair carries its side's current as the sizer's R_out assumes. The pole is where the differential impedance has fallen 3 dB from its value at 1 MHz. With the filter counted once, the sizer would have put the pole at 124.3 MHz (+72.5 % against the top cell), and the test requires that figure to miss by more than 10 %. ``make toptest`` runs the same AC run at every case (``bw_mhz`` of ``build/toptest/report.txt``, commit 8653bec, every case passes):
 
 .. list-table::
    :header-rows: 1
@@ -295,40 +304,40 @@ The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on eac
      - top cell, MHz
      - error
    * - tt
-     - 73.9
-     - 74.6
-     - -0.9 %
+     - 71.77
+     - 72.0
+     - -0.3 %
    * - ss_cold
-     - 60.1
-     - 60.6
-     - -0.9 %
-   * - ss_hot
-     - 57.1
-     - 56.4
-     - +1.2 %
-   * - ff_cold
-     - 98.2
-     - 99.1
-     - -1.0 %
-   * - ff_hot
-     - 92.3
-     - 92.8
+     - 58.40
+     - 58.7
      - -0.5 %
+   * - ss_hot
+     - 56.25
+     - 54.7
+     - +2.8 %
+   * - ff_cold
+     - 95.12
+     - 95.6
+     - -0.5 %
+   * - ff_hot
+     - 90.02
+     - 89.4
+     - +0.7 %
    * - ff_hot_1v62
-     - 94.7
-     - 93.3
-     - +1.5 %
+     - 93.04
+     - 90.0
+     - +3.4 %
 
-The conversion gain, noise figure and IIP3 are held against the benches on the extracted netlist once those exist (steps 5 to 7 and the prediction study).
+At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and over the specification's 50 MHz. The conversion gain, noise figure and IIP3 are held against the benches on the extracted netlist once those exist (steps 5 to 7 and the prediction study).
 
 Known weak points
 -----------------
 
 * The noise figure rests on equation 5 as printed and on the added flicker term, neither yet compared with a simulation.
 * IIP3 comes from the RF pair alone.
-* The RF pair's V_DS falls under the tables' 0.2 V at ss_cold and ff_cold (0.16 to 0.2 V in the top cell), where its point is read at 0.2 V.
-* The coupling takes 60 fF of line and stray load at each gate, set so that the top cell's AC run meets 0.92 at ff (0.925); with 20 fF the sizer read 0.920 where the AC run gave 0.918.
+* The RF pair's V_DS falls under the tables' 0.2 V at tt, ss_cold and ff_cold (0.15 to 0.19 V in the top cell, from ``make toptest``), where its point is read at 0.2 V.
+* The coupling takes 60 fF of line and stray load at each gate, set on an earlier sizing so that the top cell's AC run met 0.92 at ff. For the current sizing the top cell couples 0.938 to 0.943 at ff where the sizer reads 0.922 to 0.923 (``make toptest``), so the coupling MIMs are larger than the rule asks for.
 * The three-sigma supply figure rests on an assumed A_VT, not on the kit's mismatch models, until the mismatch rows run.
-* The sizer holds no area. The coupling rule asks for about 11.5 times the gate load at each gate, and the filter takes all the capacitance the bandwidth leaves. The sized design's 13 MIM units take 10,474 µm² in the top-cell generator's capacitor columns (``nenmix::top_layout::mim_size`` summed over the capacitors of ``build/mixer.sizing.tcl``), where the design with two filters to VSS took 13,682 µm² in 18 units. A trial top-cell layout with the two filters to VSS (``nenmix::top_layout``) covered 36,865 µm² against the specification's 20,000 µm².
+* The area is held through the generator's own arithmetic, not the drawn GDS, which it overstates by 0.37 % for the current sizing (see Area). The nine MIM units of the current sizing take 7,451 µm² of capacitor columns, the sum of width times height of ``nenmix::top_layout::mim_size`` over the five capacitors of ``build/mixer.sizing.tcl`` in tclsh (two RF and two LO coupling capacitors and the filter), where the 96-finger sizing took 10,474 µm² in 13 units.
 * The kit's cap_mim_m3_1 model holds no bottom-plate capacitance. In the layout the bottom plate's capacitance to the substrate sits on IFN alone, which unbalances the two outputs by an amount that only the extracted netlist will show.
 * The IF pole is checked by an AC run with the LO held high, not yet by the specification's multi-tone bandwidth run with the LO switching.
