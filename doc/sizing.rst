@@ -123,7 +123,7 @@ Area
 
 The sizer holds the top cell's footprint under ``area_um2`` of ``design/mixer.tcl`` (19500 µm²). ``nenmix::sizer::area`` takes it from the layout generator, as the width times the height of ``nenmix::top_layout::core`` for the candidate's sizing, so the footprint held is the floorplan that ``make layout`` draws. The bound is 2.5 % under the specification's 20000 µm² because the generator's arithmetic and the GDS that Magic writes differ slightly. For the current sizing the generator computes 19,193 µm² and the bounding box of ``build/gds/mixer.gds`` is 19,123 µm² (+0.37 %, limit 1 %), from ``make layout`` and ``tclsh tests/floorplan.test -match floorplan-area-gds`` at commit 8653bec.
 
-The candidates that hold every other limit are sorted by their guarded noise figure at the worst corner, and the top cell is drawn for each in turn, best first, until one fits. When none fits, the search stops with ``area_um2 at layout`` as the limit that the nearest candidate misses. On the committed targets the area binds. The first 13 candidates (RF pair of 64 to 96 fingers) draw 20,781 to 25,177 µm², and the 14th is kept (the footprints logged by a wrapper around ``nenmix::sizer::area`` during the search of ``make sizing``, commit 8653bec). Without the bound (``nenmix size -design`` on a copy of ``design/mixer.tcl`` with ``area_um2 1e9``, commit 8653bec) the search keeps the earlier 96-finger sizing, which draws 23,300 µm² and has a guarded noise figure of 12.23 dB at ss_hot against 13.48 dB for the kept sizing.
+The candidates that hold every other limit are sorted by their guarded noise figure at the worst corner, and the top cell is drawn for each in turn, best first, until one fits. When none fits, the search stops with ``area_um2 at layout`` as the limit that the nearest candidate misses. On the committed targets the area binds. The first 13 candidates (RF pair of 64 to 96 fingers) draw 20,781 to 25,177 µm², and the 14th is kept (the footprints logged by a wrapper around ``nenmix::sizer::area`` in a tclsh run of the same search as ``make sizing``, commit 8653bec). Without the bound (``nenmix size -design`` on a copy of ``design/mixer.tcl`` with ``area_um2 1e9``, commit 8653bec) the search keeps the earlier 96-finger sizing, which draws 23,300 µm² and has a guarded noise figure of 12.23 dB at ss_hot against 13.48 dB for the kept sizing.
 
 The floorplan took three attempts. With the MIMs in a band of their own over the blocks and the LO strip, the top cell covered 36,865 µm² (the generator of commit 79bd1a8 on the sizing of that time, with two filters to VSS). With capacitor columns over the met3 of the reference and the bias block (``nenmix::top_layout::core`` of commit eb2fc49, one arrangement at a time), the 96-finger sizing covers 27,179 to 33,713 µm² depending on the arrangement. The current floorplan packs the columns over the blocks clear of their spine lanes, above the core and past the bias block. It draws the 96-finger sizing in 23,300 µm², and with the sizer's area bound the sized top cell covers 19,123 µm².
 
