@@ -79,7 +79,7 @@ Proof
      - DC sweep of VDD from 1.4 to 1.98 V at ss_cold, ss_hot and ff_hot, and V_DS - V_DS,sat of every transistor but the start-up branch and the gate capacitors at 1.62 V.
      - current at 1.62 V within 2 % of that at 1.98 V; margin at least 50 mV (DR-8, R3-5)
    * - ramp
-     - VDD from 0 V in 1 µs and in 100 µs at each sign-off corner, read 20 µs after the ramp ends.
+     - VDD from 0 V in 1 µs and in 100 µs at each sign-off corner, read 20 µs after the ramp ends, with the time step held to 1/200 of the rise. A run that ends with pg, ea, eb, at, nb, ptat, vr or po more than 0.1 V outside the rails fails as reaching no circuit state. At the default step the 1 µs ramp of the extracted reference at ss_hot ended with ptat near -1e5 V at commit 1eacbab.
      - within 1 % of the DC value; start-up switch current under 1 % of the core current
    * - loop
      - Both loops opened at their amplifier outputs, with voltage and current injection at the same break (Tian's method), from an AC run at the DC point.

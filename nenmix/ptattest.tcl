@@ -18,6 +18,11 @@ namespace eval nenmix::ptattest {
     variable sweeps {ss_cold ss_hot ff_hot}
     variable ramps {tt ss_cold ss_hot ff_cold ff_hot}
     variable ramp_times {1us 1e-6 100us 1e-4}
+
+    # nodes that a ramp must leave between the rails; a run that ends outside them
+    # did not settle to a circuit state
+    variable rail_nodes {pg ea eb at nb ptat vr po}
+    variable rail_slack 0.1
     variable loops {tt ss_cold ss_hot ff_hot}
 
     # the margin at 1.62 V is read from the operating point there
@@ -230,17 +235,36 @@ proc nenmix::ptattest::sweep_deck {name corner sizing netlist} {
     return "[join $lines \n]\n"
 }
 
+# The step is held to a two-hundredth of the rise. At the default step, a
+# tenth of the stop time over a hundred, the 1 us ramp of the extracted
+# reference at ss_hot ended with nodes tens of volts outside the rails.
 proc nenmix::ptattest::ramp_deck {name corner sizing netlist rise} {
+    variable rail_nodes
     set vdd [dict get $corner vdd]
     set stop [expr {$rise + 20e-6}]
     set lines [header "ptattest supply ramp of $rise s at $name" $corner $sizing $netlist]
     lset lines [lsearch $lines "vvdd *"] "vvdd VDD 0 pwl(0 0 $rise $vdd)"
-    lappend lines .control "set num_threads=1" "tran [expr {$stop / 2000.0}] $stop uic"
+    lappend lines .control "set num_threads=1" "tran [expr {$stop / 2000.0}] $stop 0 [expr {$rise / 200.0}] uic"
     lappend lines "let current = i(vload)" "let core = i(v.xref.vsense_core)" "let start = i(v.xref.vsense_start)"
     lappend lines "let last = length(current) - 1" "let iout = current\[last\]" "let icore = core\[last\]" "let istart = start\[last\]"
     lappend lines "let t_end = time\[last\]" "print iout icore istart t_end"
+    foreach node $rail_nodes {
+        lappend lines "let rail_$node = v(xref.$node)\[last\]" "print rail_$node"
+    }
     lappend lines .endc .end
     return "[join $lines \n]\n"
+}
+
+# every watched node of a ramp between the rails, with the slack
+proc nenmix::ptattest::rails {run values vdd} {
+    variable rail_nodes
+    variable rail_slack
+    foreach node $rail_nodes {
+        set value [nenmix::spice::value $values rail_$node]
+        if {$value < -$rail_slack || $value > $vdd + $rail_slack} {
+            error "$run ends with $node at $value V, outside 0 to $vdd V by more than $rail_slack V, so the run reached no circuit state"
+        }
+    }
 }
 
 # loop gain by voltage and current injection at the same break (Tian's method)
@@ -388,6 +412,7 @@ proc nenmix::ptattest::figures {sizing outputs} {
             if {$core <= 0} {
                 error "ramp_${name}_$label ends with no core current"
             }
+            rails ramp_${name}_$label $values [dict get $corners $name vdd]
             lappend row $label [expr {$end / $dc - 1}] [expr {abs($start) / $core}]
         }
         dict set figures ramp $name $row

@@ -155,6 +155,42 @@ test ptattest-items-1 {every check has a pending item of both views} -body {
     list [expr {[llength $items] % 2}] [lsearch -all -not -inline -exact [lmap key $keys {expr {"schematic_$key" in $items}}] 1]
 } -result {0 {}}
 
+# the end of a ramp between the rails, 0.1 V of slack
+proc rail_values {node value} {
+    set values {}
+    foreach name $nenmix::ptattest::rail_nodes {
+        dict set values rail_$name 0.5
+    }
+    dict set values rail_$node $value
+}
+
+test ptattest-ramp-step {a ramp's step is held to a two-hundredth of its rise} -body {
+    set decks [nenmix::ptattest::decks $sizing $schematic]
+    lmap name {ramp_tt_1us ramp_ss_hot_100us} {
+        regexp -line {^tran \S+ \S+ 0 (\S+) uic$} [dict get $decks $name] -> step
+        set step
+    }
+} -result {5e-9 5e-7}
+
+test ptattest-rails-1 {nodes just inside the slack above and below the rails pass} -body {
+    nenmix::ptattest::rails ramp [rail_values ptat 1.719] 1.62
+    nenmix::ptattest::rails ramp [rail_values at -0.099] 1.62
+} -result {}
+
+test ptattest-rails-2 {a node just over the supply by more than the slack fails} -body {
+    nenmix::ptattest::rails ramp_ss_hot_1us [rail_values eb 1.721] 1.62
+} -returnCodes error -match glob -result {ramp_ss_hot_1us ends with eb at 1.721 V, outside 0 to 1.62 V*}
+
+test ptattest-rails-3 {a node just under ground by more than the slack fails} -body {
+    nenmix::ptattest::rails ramp [rail_values ptat -0.101] 1.62
+} -returnCodes error -match glob -result {ramp ends with ptat at -0.101 V*}
+
+test ptattest-rails-4 {a missing or garbled node value fails} -body {
+    set values [rail_values pg 0.5]
+    list [catch {nenmix::ptattest::rails ramp [dict remove $values rail_vr] 1.62} one] $one \
+        [catch {nenmix::ptattest::rails ramp [dict replace $values rail_po 0.3x] 1.62} two] $two
+} -result {1 {no line rail_vr in the output} 1 {rail_po is not a number: '0.3x'}}
+
 # outputs that are missing or garbled
 test ptattest-output-1 {a run with no output fails} -body {
     nenmix::ptattest::figures $sizing {}
