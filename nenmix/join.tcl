@@ -314,14 +314,51 @@ proc nenmix::join::stop {text} {
     list %stop% ${nanoseconds}n %settle% [expr {$nanoseconds / 2}]n
 }
 
-proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n}} {
+# the top cell with its own bias, driven through 25 ohm from each pin and
+# loaded with 0.5 pF at each output, for the cost of the benches that will run it
+namespace eval nenmix::join {
+    variable top_common {
+        .param rf_amplitude=0.01
+        .csparam rf_amplitude={rf_amplitude}
+        vvdd VDD 0 dc 1.8
+        xdut VDD 0 RFP RFN LOP LON IFP IFN mixer
+        rrfp RFP rf_p 25
+        rrfn RFN rf_n 25
+        rlop LOP lo_p 25
+        rlon LON lo_n 25
+        cifp IFP 0 0.5p
+        cifn IFN 0 0.5p
+    }
+    variable top_analyses {
+        tones {
+            vrfp rf_p 0 dc 0 sin(0 {rf_amplitude/2} 2.4g)
+            vrfn rf_n 0 dc 0 sin(0 {-rf_amplitude/2} 2.4g)
+            vlop lo_p 0 dc 0 sin(0 {lo_amplitude/2} 2.39g)
+            vlon lo_n 0 dc 0 sin(0 {-lo_amplitude/2} 2.39g)
+        }
+    }
+}
+
+proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n} {cell mixer_core}} {
     variable common
     variable analyses
-    set lines [list "* mixer_core $analysis bench on [file tail $netlist]"]
+    variable top_common
+    variable top_analyses
+    set lines [list "* $cell $analysis bench on [file tail $netlist]"]
     lappend lines {*}[nenmix::spice::models $corner nominal]
     lappend lines .temp\ 27 {*}[nenmix::spice::parameters $sizing]
     lappend lines ".include \"[file normalize $netlist]\""
-    foreach text [list $common [string map [stop $stop] [dict get $analyses $analysis]]] {
+    set analysis_text [dict get $analyses $analysis]
+    set common_text $common
+    if {$cell eq "mixer"} {
+        # the same control section, after the top cell's own sources
+        set control [string range $analysis_text [string first .control $analysis_text] end]
+        set analysis_text "[string trim [dict get $top_analyses $analysis]]\n$control"
+        set common_text $top_common
+    } elseif {$cell ne "mixer_core"} {
+        error "the benches run mixer_core or mixer, not $cell"
+    }
+    foreach text [list $common_text [string map [stop $stop] $analysis_text]] {
         lappend lines {*}[lmap line [split [string trim $text] \n] {string trim $line}]
     }
     lappend lines .end
@@ -334,7 +371,8 @@ proc nenmix::join::times {sizing views folder jobs {stop 800n}} {
     dict for {view netlist} $views {
         set run [file join $folder $view]
         file mkdir $run
-        nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones tt $stop]
+        set cell [expr {$view eq "top" ? "mixer" : "mixer_core"}]
+        nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones tt $stop $cell]
         lappend work $run tones.sp
     }
     set results [nenmix::spice::simulate_many $work $jobs]
@@ -363,11 +401,11 @@ proc nenmix::command::transienttimes {args} {
     done $args
     nenmix::join::stop $stop
     set netlists [dict create schematic build/netlist/mixer_core.spice joined build/joined/mixer_core.spice \
-        fingers build/extracted/mixer_core.spice]
+        fingers build/extracted/mixer_core.spice top build/joined/mixer.spice]
     set views {}
     foreach view $chosen {
         if {![dict exists $netlists $view]} {
-            error "the views are schematic, joined and fingers, not $view"
+            error "the views are schematic, joined, fingers and top, not $view"
         }
         set netlist [dict get $netlists $view]
         if {![file readable $netlist]} {
@@ -382,7 +420,7 @@ proc nenmix::command::transienttimes {args} {
     set rows [nenmix::join::times $sizing $views $output $jobs $stop]
 
     # benchmark lines, not gated on time
-    puts "mixer_core at tt, $stop transient at 10 ps, rf 2.400 GHz and lo 2.390 GHz"
+    puts "mixer_core (top: the joined mixer) at tt, $stop transient at 10 ps, rf 2.400 GHz and lo 2.390 GHz"
     puts [format "%-10s %8s %8s %8s  %s" view cpu_s points gain_db netlist]
     dict for {view row} $rows {
         puts [format "%-10s %8.1f %8d %8.3f  %s" $view [dict get $row cpu] [dict get $row points] [dict get $row gain] [dict get $row netlist]]

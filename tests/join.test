@@ -155,7 +155,18 @@ test join-garbled-file {a truncated file fails with its path} -body {
 # the transient timing
 test join-times-view {an unknown view fails} -body {
     nenmix::command::transienttimes -views {schematic layout}
-} -returnCodes error -result {the views are schematic, joined and fingers, not layout}
+} -returnCodes error -result {the views are schematic, joined, fingers and top, not layout}
+
+test join-times-top {the top cell's bench drives the pins through 25 ohm and keeps the control section} -body {
+    set text [nenmix::join::bench $sizing build/joined/mixer.spice tones tt 800n mixer]
+    list [regexp -line {^xdut VDD 0 RFP RFN LOP LON IFP IFN mixer$} $text] [regexp -line {^rlop LOP lo_p 25$} $text] \
+        [regexp -line {^vlop lo_p 0 dc 0 sin\(0 \{lo_amplitude/2\} 2.39g\)$} $text] [regexp -line {^tran 10p 800n 0 10p$} $text] \
+        [regexp -line {BIAS} $text]
+} -result {1 1 1 1 0}
+
+test join-times-cell {a bench of another cell fails} -body {
+    nenmix::join::bench $sizing build/joined/mixer.spice tones tt 800n ptat_reference
+} -returnCodes error -result {the benches run mixer_core or mixer, not ptat_reference}
 
 test join-times-stop {a stop time of whole 200 ns steps is written with its settling half} -body {
     nenmix::join::stop 0.4u

@@ -11,9 +11,9 @@ On a fresh clone, two commands do all the work.
 | command | what it does |
 |---|---|
 | `make` | the main job: the gm/ID tables, the sizer, the schematics, the layouts, the joined extraction, then `signoff run signoff/mixer.toml` |
-| `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test, the PTAT reference benches, the whole sign-off run and the CPU times of one transient on each view of `mixer_core`; the last line is `N passed, N failed` |
+| `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test, the PTAT reference benches, the whole sign-off run and the CPU times of one transient on each view of `mixer_core` and on the joined `mixer`; the last line is `N passed, N failed` |
 
-`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make sizing` (`nenmix size`, which writes `build/mixer.sizing.tcl` and the prediction `build/mixer.prediction.tsv`, `doc/sizing.rst`), `make netlist`, `make layout`, `make layoutcheck` (the guard ring rule on `mixer_core` and both rules on `mixer`, `doc/layout_check.rst`), `make optest`, `make toptest` (the top cell's operating point, coupling and IF pole at every corner), `make ptattest` (the PTAT reference on its schematic and its extracted netlist, `doc/ptat_reference.rst`), `make joined` (Magic's extraction of every cell into `build/extracted/` and `nenmix joinfingers` into `build/joined/`, the netlists that sign-off simulates), `make transienttimes` (`nenmix transienttimes`, the CPU time of a 0.8 µs transient of `mixer_core` at tt on the schematic, the joined and the per-finger netlist, `doc/ci_budget.rst`), and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix tablefigures` prints the RF pair finger and the PNP pair from those tables, and `nenmix cut` cuts a small table for the tests.
+`bash .ci/run` installs the Debian packages that the tests use and then runs `make test`. Smaller targets: `make sizing` (`nenmix size`, which writes `build/mixer.sizing.tcl` and the prediction `build/mixer.prediction.tsv`, `doc/sizing.rst`), `make netlist`, `make layout` (the three cells, the top cell in `doc/top_cell.rst`), `make layoutcheck` (the guard ring rule on `mixer_core` and both rules on `mixer`, `doc/layout_check.rst`), `make optest`, `make toptest` (the top cell's operating point, coupling and IF pole at every corner), `make ptattest` (the PTAT reference on its schematic and its extracted netlist, `doc/ptat_reference.rst`), `make joined` (Magic's extraction of every cell into `build/extracted/` and `nenmix joinfingers` into `build/joined/`, the netlists that sign-off simulates), `make transienttimes` (`nenmix transienttimes`, the CPU time of a 0.8 µs transient of `mixer_core` at tt on the schematic, the joined and the per-finger netlist, and with `-views top` of the joined top cell, `doc/ci_budget.rst`), and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix tablefigures` prints the RF pair finger and the PNP pair from those tables, and `nenmix cut` cuts a small table for the tests.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
@@ -41,6 +41,6 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 | `checks/` | the layout check |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | tcltest and pytest files, `cases/` (test inputs the project writes, with the cut tables in `cases/gmid/`), `fixtures/`, `faults/` |
-| `doc/` | CI budget (`ci_budget.rst`), design review, first-cut sizing notes, the sizing and its prediction (`sizing.rst`), the PTAT reference (`ptat_reference.rst`), the gm/ID tables (`tables.rst`) and the equations (`equations.rst`) |
+| `doc/` | CI budget (`ci_budget.rst`), the top cell and its picture (`top_cell.rst`, `mixer.png`), design review, first-cut sizing notes, the sizing and its prediction (`sizing.rst`), the PTAT reference (`ptat_reference.rst`), the gm/ID tables (`tables.rst`) and the equations (`equations.rst`) |
 
 The specification is locked. `signoff/mixer.limits.toml` is an exact copy of the locked file, `signoff/pending` may only narrow the locked pending list, and `signoff run` compares both with the lock.
