@@ -17,7 +17,8 @@ build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl design/fir
 	$(NENMIX) size
 
 netlist: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice
-build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/layout.tcl nenmix/reference.tcl nenmix/top.tcl
+build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/layout.tcl nenmix/reference.tcl nenmix/top.tcl \
+		nenmix/reference_layout.tcl nenmix/top_layout.tcl
 	$(NENMIX) netlist
 
 layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds build/gds/mixer.gds

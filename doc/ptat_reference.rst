@@ -190,6 +190,13 @@ Checks of the benches themselves
 
 The planted fault ``startup_sense_off`` ties the start-up sense gate to VDD. The ``.op`` still finds the operating point, but every ramp ends with the core off, and ``signoff run`` requires ``nenmix ptattest`` to fail on it.
 
+Schematic junctions
+-------------------
+
+Every transistor of the schematic carries the drain and source area and perimeter of one drawn finger (``ad``, ``pd``, ``as``, ``ps``) and ``mult`` equal to ``m``, so that ngspice sees the junction capacitance and the kit scales the mismatch as for the drawn fingers. ``nenmix::reference_layout::junctions`` takes them from the element plan that the layout is drawn from, before any layout exists. A diffusion column between two fingers is split equally between them and an end column belongs to its one finger. Along the row an inner column is the gate pitch less the gate length, and an end column is half of that plus the 0.145 µm column offset. The column's full perimeter is counted, as Magic reports it. The same holds for the transistors of the top cell's bias block.
+
+``tests/junctions.test`` compares m times each of the four values with the sum over the device's fingers in Magic's extraction (``build/extracted``), the fingers found by model, gate, drain and source nets, width and length, and requires them within 1 % and the finger count equal to m. The two compensation capacitors are left out, because their drain and source are both VDD and Magic puts the whole diffusion of such a net on one finger.
+
 Known weak points
 -----------------
 
@@ -201,4 +208,4 @@ The kit's resistor models can put ngspice's operating point on a false solution:
 
 Magic's extraction here gives capacitance only, so the extracted figures hold no wiring resistance.
 
-The schematic carries no drain and source junction areas. With the layout's areas written on every transistor, a trial run of the ss_cold supply sweep jumped at 1.68 V to a second state of about 196 µA at 1.98 V, while the extracted netlist, which has those areas, did not. The areas were left out of the schematic until that state is understood, and no case holds it yet.
+An earlier trial with layout areas on every transistor of the schematic jumped in the ss_cold supply sweep at 1.68 V to a second state of about 196 µA at 1.98 V, while the extracted netlist did not. With the areas that the schematic carries now (see Schematic junctions), the ss_cold sweep of ``make ptattest`` on the schematic gave 34.58 µA at 1.62 V and 34.90 µA at 1.98 V, and a rerun of its deck that printed every point rose steadily from 31.0 µA at 1.40 V. The cause of the trial's second state was not found, so the sweep remains the check for it.

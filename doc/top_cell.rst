@@ -1,7 +1,7 @@
 Top cell
 ========
 
-``mixer`` is drawn by ``nenmix::top_layout`` from the sized dict ``build/mixer.sizing.tcl``. ``make layout`` (``nenmix layout``) writes it to ``build/gds/mixer.gds`` beside ``mixer_core`` and ``ptat_reference``, which it places as subcells together with ``mixer_bias``, a layout-only cell that holds the tail mirror input, the replica bias branches and the RF gate bias resistors. The schematic is ``build/netlist/mixer.spice`` from ``nenmix::top``.
+``mixer`` is drawn by ``nenmix::top_layout`` from the sized dict ``build/mixer.sizing.tcl``. ``make layout`` (``nenmix layout``) writes it to ``build/gds/mixer.gds`` beside ``mixer_core`` and ``ptat_reference``, which it places as subcells together with ``mixer_bias``, a layout-only cell that holds the tail mirror input, the replica bias branches and the RF gate bias resistors. The schematic is ``build/netlist/mixer.spice`` from ``nenmix::top``. Its transistors, those of ``mixer_bias``, carry the junctions of their drawn fingers and ``mult``, taken from the plan of ``mixer_bias`` as described under Schematic junctions in ``doc/ptat_reference.rst``.
 
 .. figure:: mixer.png
    :width: 100 %

@@ -237,6 +237,117 @@ proc nenmix::join::cell {cell {input {}} {output {}} {dummies apart}} {
     return $counts
 }
 
+# every schematic transistor against its fingers in Magic's extraction, found by model, gate, the
+# pair of drain and source nets, w and l: a dict by device of its m, the extracted finger count and
+# the worst relative error of m times ad, as, pd and ps against the extracted sums, each side taken
+# from whichever side of a finger faces that net. A device with drain and source on one net is left
+# out, because Magic puts the whole diffusion of such a net on one of its fingers.
+proc nenmix::join::junctions {schematic extracted} {
+    variable geometry
+    set cards [cards $extracted]
+    if {![regexp {^\* \S+, extracted by Magic$} [lindex $cards 0]]} {
+        error "the title line is '[lindex $cards 0]', not Magic's"
+    }
+
+    # extracted sums by net
+    set drawn {}
+    foreach card $cards {
+        if {![string match -nocase x* $card]} {
+            continue
+        }
+        set device [instance $card]
+        if {![transistor [dict get $device model]]} {
+            continue
+        }
+        lassign [dict get $device nets] drain gate source
+        set parameters [dict get $device parameters]
+        foreach name [list w l {*}$geometry] {
+            if {![dict exists $parameters $name]} {
+                error "no $name in: $card"
+            }
+            set $name [number [dict get $parameters $name]]
+        }
+        set key [nenmix::reference_layout::junction_key [dict get $device model] $w $l $gate $drain $source]
+        dict update drawn $key entry {
+            dict incr entry fingers
+            foreach net [list $drain $source] area [list $ad $as] perimeter [list $pd $ps] {
+                if {![dict exists $entry $net]} {
+                    dict set entry $net {area 0.0 perimeter 0.0}
+                }
+                dict set entry $net area [expr {[dict get $entry $net area] + $area}]
+                dict set entry $net perimeter [expr {[dict get $entry $net perimeter] + $perimeter}]
+            }
+        }
+    }
+
+    set results {}
+    foreach card [cards $schematic] {
+        if {![string match -nocase x* $card]} {
+            continue
+        }
+        set device [instance $card]
+        set parameters [dict get $device parameters]
+        if {![transistor [dict get $device model]] || ![dict exists $parameters ad]} {
+            continue
+        }
+        lassign [dict get $device nets] drain gate source
+        if {$drain eq $source} {
+            continue
+        }
+        set m [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+        set key [nenmix::reference_layout::junction_key [dict get $device model] [number [dict get $parameters w]] \
+            [number [dict get $parameters l]] $gate $drain $source]
+        if {![dict exists $drawn $key]} {
+            dict set results [dict get $device name] [dict create m $m fingers 0 error Inf]
+            continue
+        }
+        set entry [dict get $drawn $key]
+        set worst 0.0
+        foreach name $geometry net [list $drain $source $drain $source] kind {area area perimeter perimeter} {
+            set written [expr {$m * [number [dict get $parameters $name]]}]
+            set sum [dict get $entry $net $kind]
+            set error [expr {$sum == 0 ? ($written == 0 ? 0.0 : Inf) : abs($written - $sum) / $sum}]
+            set worst [expr {max($worst, $error)}]
+        }
+        dict set results [dict get $device name] [dict create m $m fingers [dict get $entry fingers] error $worst]
+    }
+    return $results
+}
+
+# the reference's or the top cell's schematic against Magic's extraction of the built cell
+proc nenmix::join::junctions_of {sizing cell {input {}}} {
+    variable input_folder
+    if {$input eq ""} {
+        set input [file join $input_folder $cell.spice]
+    }
+    switch -- $cell {
+        ptat_reference {set schematic [nenmix::reference::netlist $sizing]}
+        mixer {set schematic [nenmix::top::netlist $sizing]}
+        default {error "junctions are compared for ptat_reference and mixer, not $cell"}
+    }
+    if {![file readable $input]} {
+        error "$input is missing; signoff extract signoff/mixer.toml -D extracted= $cell writes it"
+    }
+    if {[catch {junctions $schematic [nenmix::spice::slurp $input]} result]} {
+        error "$input: $result"
+    }
+    return $result
+}
+
+# devices whose finger count differs from m or whose worst error is over the tolerance
+proc nenmix::join::junction_problems {results tolerance} {
+    set problems {}
+    dict for {name result} $results {
+        if {[dict get $result fingers] != [dict get $result m]} {
+            lappend problems "$name: m=[dict get $result m] but [dict get $result fingers] fingers are extracted"
+        } elseif {!([dict get $result error] <= $tolerance)} {
+            lappend problems [format "%s: %.2f %% off the extracted junctions" $name \
+                [expr {100 * [dict get $result error]}]]
+        }
+    }
+    return $problems
+}
+
 proc nenmix::command::joinfingers {args} {
     set cells [option args -cell mixer_core]
     set input [option args -i {}]

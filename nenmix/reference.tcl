@@ -5,9 +5,14 @@ namespace eval nenmix::reference {
     variable pfet sky130_fd_pr__pfet_01v8
 }
 
-proc nenmix::reference::mos {name model drain gate source bulk size {fingers 1}} {
-    format "x%s %s %s %s %s %s w=%s l=%s nf=1 m=%d" $name $drain $gate $source $bulk $model \
-        [dict get $size width] [dict get $size length] $fingers
+# one transistor with the junctions of its drawn fingers, from nenmix::reference_layout::junctions
+proc nenmix::reference::mos {junctions name model drain gate source bulk size {fingers 1}} {
+    set width [dict get $size width]
+    set length [dict get $size length]
+    set geometry [nenmix::reference_layout::junction $junctions $name $model $width $length $drain $gate $source \
+        $fingers]
+    format "x%s %s %s %s %s %s w=%s l=%s nf=1 %s m=%d mult=%d" $name $drain $gate $source $bulk $model \
+        $width $length [join [lmap {key value} $geometry {string cat $key = $value}]] $fingers $fingers
 }
 
 # resistors in series from first to last, one instance a unit
@@ -34,17 +39,19 @@ proc nenmix::reference::netlist {sizing {source {}}} {
     set output [dict get $r output]
     set compensation [dict get $r compensation]
     set resistor [dict get $r unit_resistor]
+    set junctions [nenmix::reference_layout::junctions [nenmix::reference_layout::plan $sizing]]
 
     set lines [list "* ptat_reference, written by nenmix netlist[expr {$source eq {} ? {} : " from $source"}]"]
     lappend lines ".subckt ptat_reference [join $ports { }]"
 
     # core: three cascoded copies, the pnp pair and r1
     foreach branch {a b c} top {ea eb ptat} {
-        lappend lines [mos source_$branch $pfet c$branch pg VDD VDD $unit $fingers]
-        lappend lines [mos cascode_$branch $pfet $top vc c$branch VDD $unit $fingers]
+        lappend lines [mos $junctions source_$branch $pfet c$branch pg VDD VDD $unit $fingers]
+        lappend lines [mos $junctions cascode_$branch $pfet $top vc c$branch VDD $unit $fingers]
     }
-    lappend lines [mos cascode_bias $pfet vc vc VDD VDD [dict get $r cascode_bias]]
-    lappend lines [mos cascode_sink $nfet vc nb VSS VSS $sink [expr {max(1, [dict get $sink fingers] / 2)}]]
+    lappend lines [mos $junctions cascode_bias $pfet vc vc VDD VDD [dict get $r cascode_bias]]
+    lappend lines [mos $junctions cascode_sink $nfet vc nb VSS VSS $sink \
+        [expr {max(1, [dict get $sink fingers] / 2)}]]
     lappend lines "xq_small VSS VSS ea [dict get $r pnp small]"
     lappend lines "xq_large VSS VSS er [dict get $r pnp large]"
     set model [dict get $resistor model]
@@ -54,33 +61,35 @@ proc nenmix::reference::netlist {sizing {source {}}} {
 
     # core amplifier, its output on the source gates
     set pair [dict get $r pair]
-    lappend lines [mos pair_a $lvt am eb at VSS $pair [dict get $pair fingers]]
-    lappend lines [mos pair_b $lvt pg ea at VSS $pair [dict get $pair fingers]]
-    lappend lines [mos pair_load_a $pfet am am VDD VDD [dict get $r pair_load]]
-    lappend lines [mos pair_load_b $pfet pg am VDD VDD [dict get $r pair_load]]
-    lappend lines [mos tail $nfet at nb VSS VSS $sink [dict get $sink fingers]]
-    lappend lines [mos sink_bias $nfet nb nb VSS VSS $sink [dict get $sink fingers]]
-    lappend lines [mos amplifier_bias $pfet nb pg VDD VDD $unit $fingers]
-    lappend lines [mos compensation_core $pfet VDD pg VDD VDD $compensation [dict get $compensation fingers]]
+    lappend lines [mos $junctions pair_a $lvt am eb at VSS $pair [dict get $pair fingers]]
+    lappend lines [mos $junctions pair_b $lvt pg ea at VSS $pair [dict get $pair fingers]]
+    lappend lines [mos $junctions pair_load_a $pfet am am VDD VDD [dict get $r pair_load]]
+    lappend lines [mos $junctions pair_load_b $pfet pg am VDD VDD [dict get $r pair_load]]
+    lappend lines [mos $junctions tail $nfet at nb VSS VSS $sink [dict get $sink fingers]]
+    lappend lines [mos $junctions sink_bias $nfet nb nb VSS VSS $sink [dict get $sink fingers]]
+    lappend lines [mos $junctions amplifier_bias $pfet nb pg VDD VDD $unit $fingers]
+    lappend lines [mos $junctions compensation_core $pfet VDD pg VDD VDD $compensation \
+        [dict get $compensation fingers]]
 
     # voltage-to-current stage: ptat across r3, copied to the output
     set converter [dict get $r converter_pair]
-    lappend lines [mos converter_bias $pfet bt pg VDD VDD $unit $fingers]
-    lappend lines [mos converter_a $pfet bm vr bt VDD $converter [dict get $converter fingers]]
-    lappend lines [mos converter_b $pfet po ptat bt VDD $converter [dict get $converter fingers]]
-    lappend lines [mos converter_load_a $nfet bm bm VSS VSS [dict get $r converter_load]]
-    lappend lines [mos converter_load_b $nfet po bm VSS VSS [dict get $r converter_load]]
+    lappend lines [mos $junctions converter_bias $pfet bt pg VDD VDD $unit $fingers]
+    lappend lines [mos $junctions converter_a $pfet bm vr bt VDD $converter [dict get $converter fingers]]
+    lappend lines [mos $junctions converter_b $pfet po ptat bt VDD $converter [dict get $converter fingers]]
+    lappend lines [mos $junctions converter_load_a $nfet bm bm VSS VSS [dict get $r converter_load]]
+    lappend lines [mos $junctions converter_load_b $nfet po bm VSS VSS [dict get $r converter_load]]
     set sense [dict get $output fingers]
-    lappend lines [mos output_sense $pfet vr po VDD VDD $output $sense]
-    lappend lines [mos output $pfet IREF po VDD VDD $output [expr {$sense * [dict get $output ratio]}]]
-    lappend lines [mos compensation_converter $pfet VDD po VDD VDD $compensation [dict get $compensation fingers]]
+    lappend lines [mos $junctions output_sense $pfet vr po VDD VDD $output $sense]
+    lappend lines [mos $junctions output $pfet IREF po VDD VDD $output [expr {$sense * [dict get $output ratio]}]]
+    lappend lines [mos $junctions compensation_converter $pfet VDD po VDD VDD $compensation \
+        [dict get $compensation fingers]]
     set load [dict get $sizing load]
     lappend lines {*}[chain r3 [dict get $load model] [dict get $load length] [dict get $r r3_strips] vr VSS]
 
     # start-up, off once the small emitter has risen
-    lappend lines [mos startup_pull $pfet st VSS VDD VDD [dict get $r startup_pull]]
-    lappend lines [mos startup_sense $nfet st ea VSS VSS [dict get $r startup_sense]]
-    lappend lines [mos startup $nfet pg st VSS VSS [dict get $r startup_switch]]
+    lappend lines [mos $junctions startup_pull $pfet st VSS VDD VDD [dict get $r startup_pull]]
+    lappend lines [mos $junctions startup_sense $nfet st ea VSS VSS [dict get $r startup_sense]]
+    lappend lines [mos $junctions startup $nfet pg st VSS VSS [dict get $r startup_switch]]
     lappend lines ".ends ptat_reference"
     return "[join $lines \n]\n"
 }

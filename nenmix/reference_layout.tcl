@@ -316,6 +316,89 @@ proc nenmix::reference_layout::plan {sizing} {
     list [dict create bulk VSS well 0 rows $substrate] [dict create bulk VDD well 1 rows $well]
 }
 
+# Magic rounds the half gate up to its 5 nm grid
+proc nenmix::reference_layout::pitch {length} {
+    set half [expr {ceil($length / 2.0 / 0.005 - 1e-6) * 0.005}]
+    expr {2.0 * ($half + [rule column_offset])}
+}
+
+# drain and source area and perimeter of the drawn transistors, as Magic extracts them: a
+# diffusion column between two fingers is split between them, an end column is its finger's own.
+# A dict by model, width, length, gate and the sorted pair of column nets, each entry the finger
+# count and, by net, the area and perimeter summed over the fingers.
+proc nenmix::reference_layout::junctions {arrays} {
+    set result {}
+    foreach array $arrays {
+        foreach row [dict get $array rows] {
+            foreach element $row {
+                if {[dict get $element kind] ne "mos" || [dict get $element dummy]} {
+                    continue
+                }
+                set width [dict get $element width]
+                set length [dict get $element length]
+                set columns [dict get $element columns]
+                set last [expr {[llength $columns] - 1}]
+                set inner [expr {[pitch $length] - $length}]
+                set end [expr {$inner / 2.0 + [rule column_offset]}]
+                set index 0
+                foreach gate [dict get $element gates] {
+                    set sides [lrange $columns $index [expr {$index + 1}]]
+                    set key [junction_key [dict get $element model] $width $length $gate {*}$sides]
+                    if {![dict exists $result $key]} {
+                        dict set result $key [dict create fingers 0 nets {}]
+                    }
+                    set entry [dict get $result $key]
+                    dict incr entry fingers
+                    foreach column [list $index [expr {$index + 1}]] net $sides {
+                        set shared [expr {$column > 0 && $column < $last}]
+                        set span [expr {$shared ? $inner : $end}]
+                        set share [expr {$shared ? 2.0 : 1.0}]
+                        set area [expr {$width * $span / $share}]
+                        set perimeter [expr {2.0 * ($width + $span) / $share}]
+                        if {[dict exists $entry nets $net]} {
+                            lassign [dict get $entry nets $net] before around
+                            set area [expr {$area + $before}]
+                            set perimeter [expr {$perimeter + $around}]
+                        }
+                        dict set entry nets $net [list $area $perimeter]
+                    }
+                    dict set result $key $entry
+                    incr index
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc nenmix::reference_layout::junction_key {model width length gate drain source} {
+    list $model [format %.6g $width] [format %.6g $length] $gate [lsort [list $drain $source]]
+}
+
+# the ad, pd, as and ps of one finger of a schematic device, the means over its drawn fingers;
+# drain and source on one net share its total equally
+proc nenmix::reference_layout::junction {junctions name model width length drain gate source fingers} {
+    set key [junction_key $model $width $length $gate $drain $source]
+    if {![dict exists $junctions $key]} {
+        error "$name: the layout draws no $model of $width by $length um with gate $gate between $drain and $source"
+    }
+    set entry [dict get $junctions $key]
+    if {[dict get $entry fingers] != $fingers} {
+        error "$name: the schematic has $fingers fingers and the layout draws [dict get $entry fingers]"
+    }
+    set values {}
+    foreach side {d s} net [list $drain $source] {
+        lassign [dict get $entry nets $net] area perimeter
+        if {$drain eq $source} {
+            set area [expr {$area / 2.0}]
+            set perimeter [expr {$perimeter / 2.0}]
+        }
+        lappend values a$side [format %.6g [expr {$area / $fingers}]] \
+            p$side [format %.6g [expr {$perimeter / $fingers}]]
+    }
+    return $values
+}
+
 # size and terminals of an element relative to its lower left corner;
 # a terminal is {x y side net}, side up or down, y where its stub starts
 proc nenmix::reference_layout::footprint {element} {
@@ -330,9 +413,7 @@ proc nenmix::reference_layout::footprint {element} {
             set length [dict get $element length]
             set fingers [dict get $element fingers]
 
-            # Magic rounds the half gate up to its 5 nm grid
-            set half [expr {ceil($length / 2.0 / 0.005 - 1e-6) * 0.005}]
-            set pitch [expr {2.0 * ($half + [rule column_offset])}]
+            set pitch [pitch $length]
             set terminals {}
             set index 0
             foreach net [dict get $element columns] {

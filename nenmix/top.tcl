@@ -80,6 +80,7 @@ proc nenmix::top::netlist {sizing {source {}}} {
     set strip [dict get $sizing load model]
     set strip_length [dict get $sizing load length]
     set resistor [dict get $top bias_resistor]
+    set junctions [nenmix::reference_layout::junctions [nenmix::top_layout::plan $sizing]]
 
     set lines [list "* mixer, written by nenmix netlist[expr {$source eq {} ? {} : " from $source"}]"]
     lappend lines ".subckt mixer [join $ports { }]"
@@ -88,29 +89,32 @@ proc nenmix::top::netlist {sizing {source {}}} {
 
     # tail mirror input; the cascode's gate on the rf common mode puts the mirror's drain where the
     # rf pair puts the tail's
-    lappend lines [nenmix::reference::mos mirror_cascode $nfet bias rf_common mirror_drain VSS $rf \
+    lappend lines [nenmix::reference::mos $junctions mirror_cascode $nfet bias rf_common mirror_drain VSS $rf \
         [dict get $counts mirror_cascode]]
-    lappend lines [nenmix::reference::mos mirror $nfet mirror_drain bias VSS VSS $tail \
+    lappend lines [nenmix::reference::mos $junctions mirror $nfet mirror_drain bias VSS VSS $tail \
         [dict get $sizing bias mirror_fingers]]
 
     # copy of the reference current for the replicas. The copy has no cascode, because one on the rf
     # common mode would let the replicas rest with no current.
-    lappend lines [nenmix::reference::mos copy $nfet feed_gate bias VSS VSS $tail [dict get $top copy_fingers]]
-    lappend lines [nenmix::reference::mos feed_input $pfet feed_gate feed_gate VDD VDD $replica \
+    lappend lines [nenmix::reference::mos $junctions copy $nfet feed_gate bias VSS VSS $tail \
+        [dict get $top copy_fingers]]
+    lappend lines [nenmix::reference::mos $junctions feed_input $pfet feed_gate feed_gate VDD VDD $replica \
         [dict get $replica input]]
-    lappend lines [nenmix::reference::mos feed_rf $pfet rf_common feed_gate VDD VDD $replica [dict get $replica rf]]
-    lappend lines [nenmix::reference::mos feed_lo $pfet lo_common feed_gate VDD VDD $replica [dict get $replica lo]]
+    lappend lines [nenmix::reference::mos $junctions feed_rf $pfet rf_common feed_gate VDD VDD $replica \
+        [dict get $replica rf]]
+    lappend lines [nenmix::reference::mos $junctions feed_lo $pfet lo_common feed_gate VDD VDD $replica \
+        [dict get $replica lo]]
 
     # rf common mode: the rf pair's V_GS over the tail's V_DS. The strips are the load's, so the tail's
     # V_DS and the switch source follow the reference like I R_L.
-    lappend lines [nenmix::reference::mos rf_replica $nfet rf_common rf_common rf_replica_source VSS $rf \
-        [dict get $counts rf_replica]]
+    lappend lines [nenmix::reference::mos $junctions rf_replica $nfet rf_common rf_common rf_replica_source VSS \
+        $rf [dict get $counts rf_replica]]
     lappend lines {*}[nenmix::reference::chain tail_strip $strip $strip_length [dict get $top tail_strips] \
         rf_replica_source VSS]
 
     # lo common mode: one quad device's V_GS over the switch source
-    lappend lines [nenmix::reference::mos lo_replica $nfet lo_common lo_common lo_replica_source VSS $quad \
-        [dict get $counts lo_replica]]
+    lappend lines [nenmix::reference::mos $junctions lo_replica $nfet lo_common lo_common lo_replica_source VSS \
+        $quad [dict get $counts lo_replica]]
     lappend lines {*}[nenmix::reference::chain switch_strip $strip $strip_length [dict get $top switch_strips] \
         lo_replica_source VSS]
 

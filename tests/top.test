@@ -83,10 +83,12 @@ test top-follows-sizing {sizes and counts come from the dict} -body {
     {xcoupling_rf_n rf_gate_n RFN sky130_fd_pr__cap_mim_m3_1 w=20.0 l=25.0} \
     {xfilter IFP IFN sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=3} \
     {xbias_lo_n lo_common lo_gate_n VSS sky130_fd_pr__res_xhigh_po_1p41 l=11.0} 4 7 \
-    {xfeed_lo lo_common feed_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 nf=1 m=8} \
-    {xmirror mirror_drain bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 nf=1 m=10} \
-    {xmirror_cascode bias rf_common mirror_drain VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 m=4} \
-    {xlo_replica lo_common lo_common lo_replica_source VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 m=1}]
+    {xfeed_lo lo_common feed_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 nf=1 ad=0.29 pd=2.29 as=0.29 ps=2.29 m=8 mult=8} \
+    {xmirror mirror_drain bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 nf=1 ad=0.29 pd=2.29 as=0.319 ps=2.519 m=10 mult=10} \
+    {xmirror_cascode bias rf_common mirror_drain VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 pd=4.58\
+        as=0.58 ps=4.58 m=4 mult=4} \
+    {xlo_replica lo_common lo_common lo_replica_source VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 pd=4.58\
+        as=0.58 ps=4.58 m=1 mult=1}]
 
 test top-mim-side {a capacitor wider than one MIM must be split into units} -body {
     nenmix::top::netlist [altered {top if_filter} {width 37.3 length 37.3}]
