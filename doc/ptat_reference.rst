@@ -208,4 +208,4 @@ The kit's resistor models can put ngspice's operating point on a false solution:
 
 Magic's extraction here gives capacitance only, so the extracted figures hold no wiring resistance.
 
-An earlier trial with layout areas on every transistor of the schematic jumped in the ss_cold supply sweep at 1.68 V to a second state of about 196 µA at 1.98 V, while the extracted netlist did not. With the areas that the schematic carries now (see Schematic junctions), the ss_cold sweep of ``make ptattest`` on the schematic gave 34.58 µA at 1.62 V and 34.90 µA at 1.98 V, and a rerun of its deck that printed every point rose steadily from 31.0 µA at 1.40 V. The cause of the trial's second state was not found, so the sweep remains the check for it.
+An earlier trial with layout areas on every transistor of the schematic jumped in the ss_cold supply sweep at 1.68 V to a second state of about 196 µA at 1.98 V, while the extracted netlist did not. With the areas that the schematic carries now (see Schematic junctions), the ss_cold sweep of ``make ptattest`` on the schematic at commit a495ed7 gave 34.58 µA at 1.62 V and 34.90 µA at 1.98 V, and a rerun of its deck that printed every point rose steadily from 31.0 µA at 1.40 V. The cause of the trial's second state was not found, so the sweep remains the check for it.
