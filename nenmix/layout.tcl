@@ -23,10 +23,8 @@ namespace eval nenmix::layout {
         strip_end 2.08
         track 0.3
         track_pitch 0.6
-        bus 0.4
         if_bus 0.6
         vdd_bus 1.6
-        bus_pitch 0.8
         spine 0.4
         spine_pitch 0.8
         via1 0.26
@@ -628,7 +626,7 @@ proc nenmix::layout::specs {sizing} {
 # between the two halves. The nearest strap of the other net is replaced by a
 # VSS line wherever the bus leaves a half, the VSS line on the far side runs
 # over the ring, and a met1 plane lies under the bus outside the halves.
-proc nenmix::layout::lo_buses {box_p box_n span_p span_n} {
+proc nenmix::layout::lo_buses {box_p span_p span_n} {
     lassign $box_p x0 y0 - y1
     lassign $span_p left_p right_p
     lassign $span_n left_n right_n
@@ -715,7 +713,7 @@ proc nenmix::layout::core {sizing} {
     load_array $sizing $load_box $right
 
     emit "# lo buses"
-    lo_buses $quad_p_box $quad_n_box $quad_p_span $quad_n_span
+    lo_buses $quad_p_box $quad_p_span $quad_n_span
 
     emit "# vss frame"
     set frame_bottom [lindex $tail_box 1]

@@ -1,11 +1,10 @@
 import importlib.util
 import pathlib
 import re
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
+from checkrun import run_check
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "layout_check.py"
@@ -18,13 +17,7 @@ spec.loader.exec_module(check)
 
 
 def run(*arguments):
-    result = subprocess.run(
-        [sys.executable, str(CHECK), *map(str, arguments)],
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
-    return result.returncode, result.stdout.splitlines()
+    return run_check(*arguments, timeout=300)
 
 
 def built(path):
@@ -123,23 +116,35 @@ def test_mixer_both_rules(mixer_report):
     assert code == 0
 
 
-def test_side_shield_removed(mixer_report, tmp_path):
+def removed(layer, weight, path):
+    # the built top cell less the top cell's own VSS shape on the layer that weighs most against
+    # the lo met2, checked for shielding; the shape, the database unit and the outcome
     layout = db.Layout()
     layout.read(str(built(MIXER)))
     top = layout.top_cell()
     extraction, lo, ground = lo_and_ground(layout, top)
     lines = lo_met2(extraction, lo)
+    index, shapes = own_shapes(layout, top, layer, extraction, ground)
+    shape = max(shapes, key=lambda polygon: weight(polygon, lines, layout.dbu))
+    assert weight(shape, lines, layout.dbu) > 0
+    code, after = run(strip(layout, top, index, shape, path), "--rules", "shield")
+    return shape, layout.dbu, code, after
 
-    # the vss met2 of the top cell that runs beside an lo line over the greatest length
-    index, shields = own_shapes(layout, top, "met2", extraction, ground)
-    band = lines.sized(int(round(check.SHIELD_SPACING / layout.dbu))) - lines
-    shield = max(shields, key=lambda polygon: (db.Region(polygon) & band).area())
-    assert (db.Region(shield) & band).area() > 0
-    copy = strip(layout, top, index, shield, tmp_path / "side_removed.gds")
 
-    code, after = run(copy, "--rules", "shield")
+def beside(polygon, lines, dbu):
+    # length of a shape within the shield spacing of the lo lines, as area
+    band = lines.sized(int(round(check.SHIELD_SPACING / dbu))) - lines
+    return (db.Region(polygon) & band).area()
+
+
+def under(polygon, lines, dbu):
+    return (db.Region(polygon) & lines).area()
+
+
+def test_side_shield_removed(mixer_report, tmp_path):
+    shield, dbu, code, after = removed("met2", beside, tmp_path / "side_removed.gds")
     _, before = mixer_report
-    near = shield.bbox().to_dtype(layout.dbu).enlarged(check.SHIELD_SPACING, check.SHIELD_SPACING)
+    near = shield.bbox().to_dtype(dbu).enlarged(check.SHIELD_SPACING, check.SHIELD_SPACING)
     new = [box for box in boxes(after, "no neighbour") if box not in boxes(before, "no neighbour")]
     assert [box for box in new if box.overlaps(near) or box.inside(near)]
     assert after[-1].startswith("layout check: FAIL (")
@@ -147,22 +152,10 @@ def test_side_shield_removed(mixer_report, tmp_path):
 
 
 def test_plane_removed(mixer_report, tmp_path):
-    layout = db.Layout()
-    layout.read(str(built(MIXER)))
-    top = layout.top_cell()
-    extraction, lo, ground = lo_and_ground(layout, top)
-    lines = lo_met2(extraction, lo)
-
-    # the vss met1 of the top cell under the most lo met2
-    index, planes = own_shapes(layout, top, "met1", extraction, ground)
-    plane = max(planes, key=lambda polygon: (db.Region(polygon) & lines).area())
-    assert (db.Region(plane) & lines).area() > 0
-    copy = strip(layout, top, index, plane, tmp_path / "plane_removed.gds")
-
-    code, after = run(copy, "--rules", "shield")
+    plane, dbu, code, after = removed("met1", under, tmp_path / "plane_removed.gds")
     _, before = mixer_report
     assert bare_plane(after) > bare_plane(before)
-    where = plane.bbox().to_dtype(layout.dbu)
+    where = plane.bbox().to_dtype(dbu)
     new = [box for box in boxes(after, "no plane") if box not in boxes(before, "no plane")]
     assert [box for box in new if box.overlaps(where)]
     assert after[-1].startswith("layout check: FAIL (")

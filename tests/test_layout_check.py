@@ -1,13 +1,11 @@
 import importlib.util
 import pathlib
 import random
-import subprocess
-import sys
 
 import pytest
+from checkrun import run_check
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CHECK = ROOT / "checks" / "layout_check.py"
 
 
 def load_generator():
@@ -23,14 +21,7 @@ def cases(tmp_path_factory):
 
 
 def run(*arguments):
-    result = subprocess.run(
-        [sys.executable, str(CHECK), *map(str, arguments)],
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    lines = result.stdout.splitlines()
-    return result.returncode, lines
+    return run_check(*arguments, timeout=120)
 
 
 NOT_CLOSED = "not guarded, no closed p+ tap ring around the gate"

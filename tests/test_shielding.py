@@ -1,13 +1,11 @@
 import importlib.util
 import pathlib
 import random
-import subprocess
-import sys
 
 import pytest
+from checkrun import run_check
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CHECK = ROOT / "checks" / "layout_check.py"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -24,13 +22,7 @@ def cases(tmp_path_factory):
 
 
 def run(*arguments):
-    result = subprocess.run(
-        [sys.executable, str(CHECK), *map(str, arguments)],
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    return result.returncode, result.stdout.splitlines()
+    return run_check(*arguments, timeout=120)
 
 
 # LOP stops being checked 2 um short of the quad gate at x 44.425 um
