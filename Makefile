@@ -1,60 +1,86 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+.DELETE_ON_ERROR:
+
 TCLSH ?= tclsh
 NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/mixer.toml | tr -d '",')
+FIRST_CUT := $(shell sed -n 's/^sizing  *//p' design/mixer.tcl)
+
+# every step but the tables loads the whole package, so it is redone when any part changes
+SOURCES := bin/nenmix $(wildcard nenmix/*.tcl)
+TABLE_SOURCES := bin/nenmix nenmix/command.tcl nenmix/gmid.tcl nenmix/spice.tcl nenmix/sizing.tcl nenmix/progress.tcl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+JOINED := $(CELLS:%=build/joined/%.spice)
+SIGNOFF_INPUTS := signoff/mixer.toml signoff/mixer.limits.toml signoff/pending $(wildcard tests/faults/*.patch) \
+	checks/layout_check.py Makefile
+
+# bash's time prints one line a step with its wall time
+timed = TIMEFORMAT='make: $(1) took %1R s of wall time'; time
 
 .PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest joined transienttimes signoff python test clean
 
 all: signoff
 
-# the tables take the unit finger of the first cut, from which the sizer starts
+# the tables take the unit finger of the first cut that design/mixer.tcl names
 tables: build/tables/tables.txt
-build/tables/tables.txt: design/first_cut.sizing.tcl nenmix/gmid.tcl nenmix/spice.tcl
-	$(NENMIX) gmid -sizing design/first_cut.sizing.tcl
+build/tables/tables.txt: design/mixer.tcl $(FIRST_CUT) $(TABLE_SOURCES)
+	@$(call timed,tables) $(NENMIX) gmid -sizing $(FIRST_CUT)
 
 sizing: build/mixer.sizing.tcl
-build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl design/first_cut.sizing.tcl build/tables/tables.txt nenmix/sizer.tcl nenmix/sizing.tcl nenmix/reference.tcl
-	$(NENMIX) size
+build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl $(FIRST_CUT) build/tables/tables.txt $(SOURCES)
+	@$(call timed,sizing) $(NENMIX) size
 
-netlist: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice
-build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice &: build/mixer.sizing.tcl nenmix/netlist.tcl nenmix/layout.tcl nenmix/reference.tcl nenmix/top.tcl \
-		nenmix/reference_layout.tcl nenmix/top_layout.tcl
-	$(NENMIX) netlist
+netlist: $(NETLISTS)
+$(NETLISTS) &: build/mixer.sizing.tcl $(SOURCES)
+	@$(call timed,netlist) $(NENMIX) netlist
 
-layout: build/gds/mixer_core.gds build/gds/ptat_reference.gds build/gds/mixer.gds
-build/gds/mixer_core.gds build/gds/ptat_reference.gds build/gds/mixer.gds &: build/mixer.sizing.tcl nenmix/layout.tcl nenmix/reference_layout.tcl nenmix/top_layout.tcl
-	$(NENMIX) layout
+layout: $(GDS)
+$(GDS) &: build/mixer.sizing.tcl $(SOURCES)
+	@$(call timed,layout) $(NENMIX) layout
 
 # both cells are checked even when the first fails
-layoutcheck: build/gds/mixer_core.gds build/gds/mixer.gds
-	status=0; \
+layoutcheck: build/layoutcheck.txt
+build/layoutcheck.txt: build/gds/mixer_core.gds build/gds/mixer.gds checks/layout_check.py
+	@$(call timed,layoutcheck) { status=0; \
 	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer_core.gds --rules ring || status=1; \
 	$(PYTHON_EXE) checks/layout_check.py build/gds/mixer.gds --rules ring,shield || status=1; \
-	exit $$status
+	exit $$status; } | tee $@
 
-optest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice
-	$(NENMIX) optest
+optest: build/optest/report.txt
+build/optest/report.txt: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice signoff/pending $(SOURCES)
+	@$(call timed,optest) $(NENMIX) optest
 
-toptest: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice build/netlist/mixer.spice
-	$(NENMIX) toptest
+toptest: build/toptest/report.txt
+build/toptest/report.txt: $(NETLISTS) $(SOURCES)
+	@$(call timed,toptest) $(NENMIX) toptest
 
 # the reference on its schematic and on Magic's extraction through signoff
-ptattest: build/netlist/ptat_reference.spice build/gds/ptat_reference.gds build/tables/tables.txt
-	$(NENMIX) ptattest -view schematic
-	signoff extract signoff/mixer.toml -D extracted= ptat_reference
-	$(NENMIX) ptattest -view extracted
+ptattest: build/ptattest/schematic/report.txt build/ptattest/extracted/report.txt
+build/ptattest/schematic/report.txt: build/netlist/ptat_reference.spice build/tables/tables.txt signoff/pending $(SOURCES)
+	@$(call timed,ptattest schematic) $(NENMIX) ptattest -view schematic
+build/ptattest/extracted/report.txt: build/gds/ptat_reference.gds build/netlist/ptat_reference.spice build/tables/tables.txt \
+		signoff/pending signoff/mixer.toml $(SOURCES)
+	@$(call timed,ptattest extracted) { signoff extract signoff/mixer.toml -D extracted= ptat_reference && \
+	$(NENMIX) ptattest -view extracted; }
 
 # sign-off simulates build/joined; -D extracted= empties that setting, so that signoff
 # extract writes Magic's netlist and not the joined one it would hand to sign-off
-joined: netlist layout
-	signoff extract signoff/mixer.toml -D extracted= $(CELLS)
-	$(NENMIX) joinfingers -cell "$(CELLS)"
+joined: $(JOINED)
+$(JOINED) &: $(GDS) $(NETLISTS) signoff/mixer.toml $(SOURCES)
+	@$(call timed,joined) { signoff extract signoff/mixer.toml -D extracted= $(CELLS) && \
+	$(NENMIX) joinfingers -cell "$(CELLS)"; }
 
-transienttimes: joined
-	$(NENMIX) transienttimes
+transienttimes: build/joined/times/report.txt
+build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
+	@$(call timed,transienttimes) $(NENMIX) transienttimes | tee $@
 
-signoff: joined
-	signoff run signoff/mixer.toml
+# the output is kept only when sign-off ends PASS or OPEN with exit status 0
+signoff: build/signoff.out
+build/signoff.out: $(JOINED) $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(SOURCES)
+	@$(call timed,signoff) signoff run signoff/mixer.toml $(SIGNOFF_FLAGS) | tee $@
 
 python:
 	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check --no-cache-dir pytest==9.2.0 numpy==2.4.6 klayout==0.30.12

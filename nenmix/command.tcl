@@ -1,6 +1,107 @@
+namespace eval nenmix::command {
+    # what each command does and what each of its options sets
+    variable about {
+        gmid {
+            summary "gm/ID tables of every transistor and V_BE tables of the PNPs at the fifteen process and temperature corners"
+            -sizing "sizing dict whose unit_width sets the finger that is swept"
+            -o "folder of the tables"
+            -runs "folder of the ngspice runs"
+            -jobs "ngspice runs at once"
+            -process "processes to run, all when empty"
+            -temp "temperatures to run, all when empty"
+        }
+        cut {
+            summary "a small cut of one table, for the tests"
+            -table "table to cut"
+            -o "cut table, with the same file name"
+            -vsb "V_SB values kept, comma separated"
+            -vgs "V_GS range kept, first,last"
+            -ie "emitter current range kept for a PNP table, first,last"
+        }
+        tablefigures {
+            summary "the tables' figures of one RF pair finger and of the PNP pair at three corners"
+            -sizing "sizing dict that sets the finger's bias"
+            -tables "folder of the tables"
+        }
+        size {
+            summary "the sizer: the sized dict and its prediction at every corner"
+            -design "targets and choices of the design"
+            -o "sized dict"
+            -prediction "prediction table"
+            -tables "folder of the tables"
+            -runs "folder of the passive-corner runs"
+        }
+        netlist {
+            summary "the schematics of mixer_core, ptat_reference and mixer"
+            -sizing "sized dict"
+            -o "schematic of mixer_core"
+            -reference "schematic of ptat_reference"
+            -top "schematic of mixer"
+        }
+        layout {
+            summary "the layouts of mixer_core, ptat_reference and mixer, drawn by Magic"
+            -sizing "sized dict"
+            -o "GDS of mixer_core"
+            -reference "GDS of ptat_reference"
+            -top "GDS of mixer"
+        }
+        joinfingers {
+            summary "joins the fingers of Magic's extraction into one instance a device, the netlists that sign-off simulates"
+            -cell "cells to join"
+            -i "extracted netlist of the one cell named, in place of build/extracted"
+            -o "joined netlist of the one cell named, in place of build/joined"
+            -dummies "apart leaves out every transistor whose terminals are one net, joined keeps them"
+        }
+        points {
+            summary "one unit finger of the RF pair, quad and tail at the bias of an operating-point case"
+            -sizing "sized dict"
+            -o "folder of the run"
+            -case "operating-point case whose corner is taken"
+        }
+        optest {
+            summary "operating point of mixer_core with the reference at every case"
+            -sizing "sized dict"
+            -netlist "schematic of mixer_core"
+            -reference "schematic of ptat_reference"
+            -o "folder of the runs and the report"
+            -pending "pending list whose miss rows are read"
+            -only "one case alone"
+        }
+        toptest {
+            summary "operating point, coupling and IF pole of mixer at every corner"
+            -sizing "sized dict"
+            -netlists "folder of the three schematics"
+            -o "folder of the runs and the report"
+            -only "one corner alone"
+            -jobs "ngspice runs at once"
+        }
+        ptattest {
+            summary "the PTAT reference's corners, split, supply sweep, ramps and loop margins"
+            -sizing "sized dict"
+            -view "schematic or extracted"
+            -netlist "netlist of ptat_reference, by default that of the view"
+            -o "folder of the runs and the reports"
+            -pending "pending list whose miss rows are read"
+            -jobs "ngspice runs at once"
+            -schematic "schematic whose device names label the extracted report"
+        }
+        transienttimes {
+            summary "CPU time of one two-tone transient on each view, a benchmark figure"
+            -sizing "sized dict"
+            -o "folder of the runs"
+            -views "views to run: schematic, joined, fingers, top"
+            -stop "simulated time, a multiple of 200 ns"
+            -jobs "ngspice runs at once"
+        }
+    }
+    variable parsed {}
+}
+
 # pull "-name value" out of an argument list
 proc nenmix::command::option {argumentsName name default} {
+    variable parsed
     upvar 1 $argumentsName arguments
+    dict set parsed [namespace tail [lindex [info level -1] 0]] $name $default
     set index [lsearch -exact $arguments $name]
     if {$index < 0} {
         return $default
@@ -13,10 +114,50 @@ proc nenmix::command::option {argumentsName name default} {
     return $value
 }
 
+# after the options: -h prints them and ends the command, anything left is refused
 proc nenmix::command::done {arguments} {
-    if {[llength $arguments]} {
-        error "unknown arguments: $arguments"
+    variable parsed
+    set command [namespace tail [lindex [info level -1] 0]]
+    set options [expr {[dict exists $parsed $command] ? [dict get $parsed $command] : {}}]
+    set parsed [dict remove $parsed $command]
+    if {$arguments in {-h -help --help}} {
+        puts [usage $command $options]
+        return -code return
     }
+    if {[llength $arguments]} {
+        error "unknown arguments: $arguments (nenmix $command -h lists the options)"
+    }
+}
+
+proc nenmix::command::usage {command options} {
+    variable about
+    set lines [list "usage: nenmix $command ?option value ...?" "" [dict get $about $command summary] ""]
+    set width [tcl::mathfunc::max 0 {*}[lmap name [dict keys $options] {string length $name}]]
+    dict for {name default} $options {
+        set text [expr {[dict exists $about $command $name] ? [dict get $about $command $name] : ""}]
+        set shown [expr {$default eq "" ? "" : " (default: $default)"}]
+        lappend lines [format "  %-*s  %s%s" $width $name $text $shown]
+    }
+    return [join $lines \n]
+}
+
+# the commands with what each does
+proc nenmix::command::help {args} {
+    variable about
+    if {[llength $args] == 1 && [dict exists $about [lindex $args 0]]} {
+        return [[lindex $args 0] -h]
+    }
+    if {[llength $args]} {
+        error "help takes one command of [join [dict keys $about] {, }], not $args"
+    }
+    set width [tcl::mathfunc::max {*}[lmap name [dict keys $about] {string length $name}]]
+    puts "usage: nenmix command ?option value ...?"
+    puts ""
+    dict for {name text} $about {
+        puts [format "  %-*s  %s" $width $name [dict get $text summary]]
+    }
+    puts ""
+    puts "nenmix command -h lists the command's options."
 }
 
 proc nenmix::command::netlist {args} {

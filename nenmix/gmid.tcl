@@ -345,7 +345,7 @@ proc nenmix::gmid::build {output runs width jobs {processes {}} {temperatures {}
             lappend work $folder gmid.sp
         }
     }
-    set results [nenmix::spice::simulate_many $work $jobs]
+    set results [nenmix::spice::simulate_many $work $jobs gmid]
 
     set written {}
     set problems {}

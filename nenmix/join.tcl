@@ -486,7 +486,7 @@ proc nenmix::join::times {sizing views folder jobs {stop 800n}} {
         nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones tt $stop $cell]
         lappend work $run tones.sp
     }
-    set results [nenmix::spice::simulate_many $work $jobs]
+    set results [nenmix::spice::simulate_many $work $jobs transienttimes]
     set rows {}
     dict for {view netlist} $views {
         set result [dict get $results [file join $folder $view]]

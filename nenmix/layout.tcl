@@ -787,11 +787,14 @@ proc nenmix::layout::run {cell text gds} {
     set log [file join $folder $cell.log]
     set errors [file join $folder $cell.err]
     set here [pwd]
+    set start [clock milliseconds]
+    nenmix::progress::say "layout: drawing $cell"
     cd $folder
     set status [catch {
-        exec magic -dnull -noconsole -rcfile $rc $path < /dev/null > $log 2> $errors
+        nenmix::progress::run "layout: $cell" [list magic -dnull -noconsole -rcfile $rc $path < /dev/null 2> $errors]
     } message]
     cd $here
+    nenmix::gmid::write $log $message
     set channel [open $errors]
     set complaint [string trim [read $channel]]
     close $channel
@@ -801,6 +804,7 @@ proc nenmix::layout::run {cell text gds} {
     if {![file exists $gds]} {
         error "magic wrote no $gds, see $log"
     }
+    nenmix::progress::say "layout: $cell drawn in [nenmix::progress::seconds $start] s"
 }
 
 proc nenmix::command::layout {args} {

@@ -156,14 +156,16 @@ proc nenmix::command::optest {args} {
 
     set results {}
     set times {}
+    set count 0
     foreach name $names {
+        nenmix::progress::say "optest: case $name ([incr count] of [llength $names])"
         set folder [file join $output $name]
         file mkdir $folder
         set channel [open [file join $folder core_op.sp] w]
         puts -nonewline $channel [nenmix::optest::header $name $sizing $netlist $reference]
         close $channel
         if {[catch {
-            lassign [nenmix::spice::simulate $folder core_op.sp] text seconds
+            lassign [nenmix::spice::simulate $folder core_op.sp "optest $name"] text seconds
             dict set times $name $seconds
             nenmix::optest::judge $text $limit
         } result]} {

@@ -22,7 +22,7 @@ proc nenmix::points::measure {sizing name folder} {
     set channel [open [file join $folder unit_points.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    lassign [nenmix::spice::simulate $folder unit_points.sp] text
+    lassign [nenmix::spice::simulate $folder unit_points.sp points] text
     set found [nenmix::spice::parse $text]
     set values {}
     foreach group $groups {

@@ -635,7 +635,7 @@ proc nenmix::command::ptattest {args} {
         lappend work $run $name.sp
     }
     set start [clock milliseconds]
-    set results [nenmix::spice::simulate_many $work $jobs]
+    set results [nenmix::spice::simulate_many $work $jobs "ptattest $view"]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     set outputs {}
     set cpu 0.0

@@ -758,13 +758,42 @@ proc nenmix::sizer::search {design base data {narrower {}}} {
 }
 
 proc nenmix::sizer::search_choices {design base data} {
-    variable choices
     set limits [limits $design]
     dict set base tail fingers [tail_choice $design $base $data]
-    set best {}
     set nearest {}
     set failures {}
     set passing {}
+    set candidates [candidates $design $base]
+    set start [clock milliseconds]
+    set count 0
+    foreach sizing $candidates {
+        nenmix::progress::tick [format "size: candidate %d of %d after %s s, %d holding every limit so far" \
+            [incr count] [llength $candidates] [nenmix::progress::seconds $start] [llength $passing]]
+        if {[catch {candidate $sizing $design $data} result]} {
+            lappend failures $result
+            continue
+        }
+        lassign $result sized predictions
+        set found {}
+        foreach prediction $predictions {
+            lappend found {*}[violations $prediction $limits]
+        }
+        if {[llength $found]} {
+            set nearest [closer $nearest $found $sized]
+            continue
+        }
+        set worst [tcl::mathfunc::max {*}[lmap prediction $predictions {dict get $prediction nf_guarded_db}]]
+        lappend passing [list $worst $sized $predictions]
+    }
+    nenmix::progress::say [format "size: %d candidates in %s s, %d holding every limit" \
+        [llength $candidates] [nenmix::progress::seconds $start] [llength $passing]]
+    fitting $design $passing $nearest $failures
+}
+
+# every choice of rf pair, quad and load whose quad area is inside the design's range
+proc nenmix::sizer::candidates {design base} {
+    variable choices
+    set candidates {}
     foreach rf [dict get $choices rf_fingers] {
         foreach quad_length [dict get $choices quad_length] {
             foreach quad [dict get $choices quad_fingers] {
@@ -778,28 +807,18 @@ proc nenmix::sizer::search_choices {design base data} {
                     dict set sizing quad length $quad_length
                     dict set sizing quad fingers $quad
                     dict set sizing load ohm $load
-                    if {[catch {candidate $sizing $design $data} result]} {
-                        lappend failures $result
-                        continue
-                    }
-                    lassign $result sized predictions
-                    set found {}
-                    foreach prediction $predictions {
-                        lappend found {*}[violations $prediction $limits]
-                    }
-                    if {[llength $found]} {
-                        set nearest [closer $nearest $found $sized]
-                        continue
-                    }
-                    set worst [tcl::mathfunc::max {*}[lmap prediction $predictions {dict get $prediction nf_guarded_db}]]
-                    lappend passing [list $worst $sized $predictions]
+                    lappend candidates $sizing
                 }
             }
         }
     }
+    return $candidates
+}
 
-    # the layout is drawn for the best first, until one fits the area; when
-    # none does, the area is what binds
+# the layout is drawn for the best first, until one fits the area; when
+# none does, the area is what binds
+proc nenmix::sizer::fitting {design passing nearest failures} {
+    set best {}
     set crowded {}
     foreach candidate [lsort -real -index 0 $passing] {
         lassign $candidate worst sized predictions
@@ -890,7 +909,7 @@ proc nenmix::sizer::data {base folder jobs} {
         nenmix::gmid::write [file join $run passives.sp] [passive_deck $corner $base]
         lappend work $run passives.sp
     }
-    set results [nenmix::spice::simulate_many $work $jobs]
+    set results [nenmix::spice::simulate_many $work $jobs "size, passive corners"]
     set data {}
     set vds [expr {max(0.2, [dict get $base headroom switch_source] - [dict get $base headroom tail_vds])}]
     dict for {name corner} $corners {
@@ -904,19 +923,47 @@ proc nenmix::sizer::data {base folder jobs} {
     return $data
 }
 
-proc nenmix::sizer::prediction_table {predictions command} {
-    set columns {corner gain_db nf_dsb_db nf_guarded_db nf_no_flicker_db flicker_share iip3_dbm idd_ma idd_3sigma_ma
-        bw_mhz rf_coupling lo_coupling margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
-    set lines [list "# prediction of every figure at every corner, written by $command" \
-        "# nf_guarded_db is nf_dsb_db plus four estimator sigmas; idd_3sigma_ma adds the reference's three-sigma error" \
-        [join $columns \t]]
+namespace eval nenmix::sizer {
+    variable prediction_columns {corner gain_db nf_dsb_db nf_guarded_db nf_no_flicker_db flicker_share iip3_dbm idd_ma
+        idd_3sigma_ma bw_mhz rf_coupling lo_coupling margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
+}
+
+# the predictions as rows of text, a header first
+proc nenmix::sizer::prediction_rows {predictions} {
+    variable prediction_columns
+    set rows [list $prediction_columns]
     foreach prediction $predictions {
-        lappend lines [join [lmap column $columns {
+        lappend rows [lmap column $prediction_columns {
             set value [dict get $prediction $column]
             expr {[string is double -strict $value] ? [format %.4g $value] : $value}
-        }] \t]
+        }]
+    }
+    return $rows
+}
+
+proc nenmix::sizer::prediction_table {predictions command} {
+    set lines [list "# prediction of every figure at every corner, written by $command" \
+        "# nf_guarded_db is nf_dsb_db plus four estimator sigmas; idd_3sigma_ma adds the reference's three-sigma error"]
+    foreach row [prediction_rows $predictions] {
+        lappend lines [join $row \t]
     }
     return "[join $lines \n]\n"
+}
+
+# the same rows in columns padded to their widest entry, numbers to the right
+proc nenmix::sizer::aligned {predictions} {
+    set rows [prediction_rows $predictions]
+    set widths [lmap column [lindex $rows 0] {string length $column}]
+    foreach row $rows {
+        set widths [lmap width $widths value $row {expr {max($width, [string length $value])}}]
+    }
+    set lines {}
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap width $widths value $row {
+            format [expr {[string is double -strict $value] ? "%*s" : "%-*s"}] $width $value
+        }] "  "]]
+    }
+    return [join $lines \n]
 }
 
 proc nenmix::command::size {args} {
@@ -939,6 +986,7 @@ proc nenmix::command::size {args} {
     file mkdir [file dirname $output]
     nenmix::gmid::write $output "[join [lmap {key value} $sizing {list $key $value}] \n]\n"
     nenmix::gmid::write $prediction [nenmix::sizer::prediction_table $predictions $command]
-    puts [nenmix::spice::slurp $prediction]
+    puts "prediction of every figure at every corner, also in $prediction"
+    puts [nenmix::sizer::aligned $predictions]
     puts [format "sized in %.1f s wall on one core" [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

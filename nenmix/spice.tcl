@@ -146,41 +146,58 @@ proc nenmix::spice::collect {folder failed message} {
 }
 
 # run one deck in its own folder; returns the output and the cpu seconds
-proc nenmix::spice::simulate {folder deck} {
-    variable runner
-    prepare $folder
-    set failed [catch {exec sh -c $runner sh [file normalize $folder] $deck} message]
-    collect $folder $failed $message
+proc nenmix::spice::simulate {folder deck {label ngspice}} {
+    set result [dict get [simulate_many [list $folder $deck] 1 $label] $folder]
+    if {[dict exists $result error]} {
+        error [dict get $result error]
+    }
+    list [dict get $result output] [dict get $result cpu]
 }
 
 # decks given as folder and deck pairs, at most jobs at once; a dict by folder of
 # {output ... cpu ...} or {error ...}
-proc nenmix::spice::simulate_many {work jobs} {
-    variable runner
+proc nenmix::spice::simulate_many {work jobs {label ngspice}} {
     variable pool
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs must be a whole number of at least 1, not '$jobs'"
     }
-    set pool [dict create waiting $work running 0 results {}]
-    while {[llength [dict get $pool waiting]] || [dict get $pool running]} {
-        while {[dict get $pool running] < $jobs && [llength [dict get $pool waiting]]} {
-            set waiting [dict get $pool waiting]
-            set waiting [lassign $waiting folder deck]
-            dict set pool waiting $waiting
-            if {[catch {
-                prepare $folder
-                set channel [open |[list sh -c $runner sh [file normalize $folder] $deck 2>@1] r]
-            } message]} {
-                dict set pool results $folder [dict create error $message]
-                continue
+    set pool [dict create waiting $work running {} results {} label $label total [expr {[llength $work] / 2}] \
+        start [clock milliseconds] names [short_names [dict keys $work]]]
+    nenmix::progress::start nenmix::spice::progress
+    try {
+        while {[llength [dict get $pool waiting]] || [dict size [dict get $pool running]]} {
+            while {[dict size [dict get $pool running]] < $jobs && [llength [dict get $pool waiting]]} {
+                launch
             }
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list nenmix::spice::finished $channel $folder]
-            dict incr pool running
+            if {[dict size [dict get $pool running]]} {
+                vwait nenmix::spice::pool
+            }
         }
-        vwait nenmix::spice::pool
+    } finally {
+        nenmix::progress::stop
+    }
+    if {[dict get $pool total] > 1} {
+        nenmix::progress::say [format "%s: %d runs in %s s" $label [dict get $pool total] \
+            [nenmix::progress::seconds [dict get $pool start]]]
     }
     return [dict get $pool results]
+}
+
+proc nenmix::spice::launch {} {
+    variable runner
+    variable pool
+    set waiting [lassign [dict get $pool waiting] folder deck]
+    dict set pool waiting $waiting
+    if {[catch {
+        prepare $folder
+        set channel [open |[list sh -c $runner sh [file normalize $folder] $deck 2>@1] r]
+    } message]} {
+        dict set pool results $folder [dict create error $message]
+        return
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list nenmix::spice::finished $channel $folder]
+    dict set pool running $folder [clock milliseconds]
 }
 
 proc nenmix::spice::finished {channel folder} {
@@ -191,13 +208,50 @@ proc nenmix::spice::finished {channel folder} {
     }
     fconfigure $channel -blocking 1
     set failed [catch {close $channel} message]
-    if {[catch {collect $folder $failed $message} result]} {
-        set result [dict create error $result]
+    if {[catch {collect $folder $failed $message} collected]} {
+        set result [dict create error $collected]
+        set outcome failed
     } else {
-        set result [dict create output [lindex $result 0] cpu [lindex $result 1]]
+        lassign $collected output cpu
+        set result [dict create output $output cpu $cpu]
+        set outcome [format "done, %.1f s cpu" $cpu]
     }
+    set begun [dict get $pool running $folder]
+    dict unset pool running $folder
     dict set pool results $folder $result
-    dict incr pool running -1
+    if {[dict get $pool total] > 1} {
+        nenmix::progress::tick [format "%s: %s %s after %s s (%d of %d)" [dict get $pool label] [dict get $pool names $folder] \
+            $outcome [nenmix::progress::seconds $begun] [dict size [dict get $pool results]] [dict get $pool total]]
+    }
+}
+
+# each folder without the leading part that all share
+proc nenmix::spice::short_names {folders} {
+    set parts [lmap folder $folders {file split $folder}]
+    set shared 0
+    while {[llength $folders] > 1} {
+        set heads [lsort -unique [lmap part $parts {lindex $part $shared}]]
+        if {[llength $heads] != 1 || [lsearch -exact [lmap part $parts {expr {[llength $part] > $shared + 1}}] 0] >= 0} {
+            break
+        }
+        incr shared
+    }
+    if {[llength $folders] == 1} {
+        set shared [expr {max(0, [llength [lindex $parts 0]] - 1)}]
+    }
+    set names {}
+    foreach folder $folders part $parts {
+        dict set names $folder [join [lrange $part $shared end] /]
+    }
+    return $names
+}
+
+# the line printed once a period while runs go on
+proc nenmix::spice::progress {} {
+    variable pool
+    set running [lmap folder [dict keys [dict get $pool running]] {dict get $pool names $folder}]
+    format "%s: %d of %d runs done after %s s, running %s" [dict get $pool label] [dict size [dict get $pool results]] \
+        [dict get $pool total] [nenmix::progress::seconds [dict get $pool start]] [nenmix::progress::names $running]
 }
 
 proc nenmix::spice::cores {} {

@@ -287,7 +287,7 @@ proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance
             lappend work [file join $place $kind] $kind.sp
         }
     }
-    set outputs [nenmix::spice::simulate_many $work $jobs]
+    set outputs [nenmix::spice::simulate_many $work $jobs toptest]
     set results {}
     foreach name $names {
         if {[catch {
