@@ -77,10 +77,11 @@ transienttimes: build/joined/times/report.txt
 build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
 	@$(call timed,transienttimes) $(NENMIX) transienttimes | tee $@
 
-# the output is kept only when sign-off ends PASS or OPEN with exit status 0
+# the output is kept only when sign-off ends PASS or OPEN with exit status 0; MAKEFLAGS is
+# emptied so that a fault's make in sign-off's copy takes none of this make's options (-B would remake the tables)
 signoff: build/signoff.out
 build/signoff.out: $(JOINED) $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(SOURCES)
-	@$(call timed,signoff) signoff run signoff/mixer.toml $(SIGNOFF_FLAGS) | tee $@
+	@$(call timed,signoff) env MAKEFLAGS= MAKELEVEL= signoff run signoff/mixer.toml $(SIGNOFF_FLAGS) | tee $@
 
 python:
 	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check --no-cache-dir pytest==9.2.0 numpy==2.4.6 klayout==0.30.12

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. Where that test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
+The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. Where that test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
 
 First review
 ------------
@@ -54,12 +54,12 @@ First review
      - serious
      - In the ΔV_BE loop both branches stand as tall as the small PNP's V_BE (0.90 V at -40 °C), and a self-biased NMOS loop needs about 1.71 V at ss_cold, more than 1.62 V.
      - An NMOS-input amplifier holds the emitters equal and drives the PMOS sources, so a branch needs about 1.05 V. A start-up branch stays.
-     - ``make ptattest`` on the schematic and the extracted netlist (``doc/ptat_reference.rst``): rows supply and margin at ss_cold, ss_hot and ff_hot (current at 1.62 V within 0.97 % of that at 1.98 V, least margin 63.5 mV), rows ramp and startup for ramps of 1 µs and 100 µs at the five sign-off corners, and the planted fault ``startup_sense_off``, which must fail the ramps.
+     - ``make ptattest`` on the schematic and the extracted netlist (``doc/ptat_reference.rst``): rows supply and margin at ss_cold, ss_hot and ff_hot (current at 1.62 V at most 0.93 % under that at 1.98 V on the schematic and 0.97 % on the extracted netlist, least margin 63.5 mV, the core amplifier's tail at ss_hot), rows ramp and startup for ramps of 1 µs and 100 µs at the five sign-off corners, and the planted fault ``startup_sense_off``, which must fail the ramps.
    * - DR-9
      - moderate
      - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
      - nfet_01v8 swept at V_SB from 0 to 1.0 V in 0.2 V steps and at V_DS of 0.2 and 0.9 V, every device looked up at its own bias.
-     - ``tests/tables.test``, cases tables-vsb-0.6 and tables-vsb-0.9 (gm/I_D within 2 % of a one-device ``.op``, at -1.88 % both) and tables-vsb-1.1 (the lookup fails naming V_SB). I_D/W between the two V_DS points misses its 3 % and stands as ``miss:tables:id_w_between_vds`` (``doc/tables.rst``).
+     - ``tests/tables.test``, cases tables-vsb-0.6 and tables-vsb-0.9 (gm/I_D within 2 % of a one-device ``.op``, -1.88 % at both) and tables-vsb-1.1 (the lookup fails naming V_SB). I_D/W between the two V_DS points misses its 3 % and stands as ``miss:tables:id_w_between_vds`` (``doc/tables.rst``). The fix is only partly in place. The sizer still clamps V_DS to 0.2 to 0.9 V before a lookup, so the RF pair, which sits at 0.15 V at ss_cold in ``make optest`` of the CI run of commit 84db48f, is read at 0.2 V without an error (R5-3). The PTAT amplifier's pair is nfet_01v8_lvt, which has no table, so the V_SB range does not reach it.
 
 Second review
 -------------
@@ -75,13 +75,13 @@ A second reading of the plan and the specification gave four more cases. Each on
      - fix
      - covered by
    * - R2-1
-     - The loads are res_high_po and the PTAT resistor was to be res_xhigh_po. The kit gives the two their own sheet resistance, corner offsets (+45/-48 Ω of 325 Ω/sq against ±300 Ω of 2000 Ω/sq) and Monte Carlo draws, while every sign-off corner moves both the same way. With loads high and the PTAT resistor low at ss_hot the bias is 1.58× in place of 1.17×, and the conducting switch at the LO peak keeps -60.7 mV of V_DS - V_DS,sat (``make optest``, case ss_hot_split). With the PTAT resistor high and the loads low at ss_cold the gain falls by about 2.6 dB (hand estimate, not simulated).
+     - The loads are res_high_po and the PTAT resistor was to be res_xhigh_po. The kit gives the two their own sheet resistance, corner offsets in its resistor parameters (+45/-48 Ω of 325 Ω/sq against ±300 Ω of 2000 Ω/sq) and Monte Carlo draws, while every sign-off corner moves both the same way. With loads high and the PTAT resistor low at ss_hot the bias is 1.58× in place of 1.17×, and the conducting switch at the LO peak keeps -60.7 mV of V_DS - V_DS,sat (the review's ``make optest`` run, case ss_hot_split, on the core before the reference was built). With the PTAT resistor high and the loads low at ss_cold the gain falls by about 2.6 dB (an estimate, not simulated).
      - I·R_L must rest on ratios of like resistors. The first fix made the PTAT resistor res_high_po. After R3-2 the core keeps res_xhigh_po and a voltage-to-current stage forces its PTAT voltage across a res_high_po resistor in strips of the loads' width.
-     - ``make optest`` and ``make toptest``, cases ss_hot_split and ss_cold_split with the reference feeding the mirror (on the first cut the conducting switch kept 167 mV at the LO peak where the scaled ideal current had left -24.7 mV; the sized top cell keeps 124.3 and 61.8 mV at its least device), and ``make ptattest`` rows split (I·R_L of a load strip within 2.4 % of the unsplit corner).
+     - ``make optest`` and ``make toptest``, cases ss_hot_split and ss_cold_split with the reference feeding the mirror (the sized core keeps 86.3 and 56.9 mV at its least device in ``make optest``, and the sized top cell 75.2 and 62.0 mV in ``make toptest``), and ``make ptattest`` rows split (I·R_L of a load strip 2.40 % over the unsplit corner at ss_hot and 0.06 % under it at ss_cold, limit 3 %).
    * - R2-2
      - Fast and hot at 1.62 V with low resistors carries the highest bias (1.50× in the Budget table), while the sizer and the sign-off corners see ff_hot only at 1.98 V, and the crossing runs judge no row.
      - The sizer is to hold ff at 125 °C and 1.62 V with low resistors as a sixth corner, and conversion_gain, iip3 and noise_figure are to run there against the limits.
-     - Partly: the sizer holds every limit at ff_hot_1v62 as its sixth corner (``doc/sizing.rst``), and ``make optest`` and ``make toptest`` run the sized core and top cell there and fail under 50 mV. The crossing rows of the benches are not built yet (row ``unbuilt:study:crossings``).
+     - Partly: the sizer holds every limit at ff_hot_1v62 as its sixth corner (``doc/sizing.rst``), and ``make optest`` and ``make toptest`` run the sized core and top cell there and fail under 50 mV (92.6 and 81.3 mV at the least device). The crossing rows of the benches are not built yet (row ``unbuilt:study:crossings``).
    * - R2-3
      - The noise figure row compares one 4 µs estimate (0.36 dB sigma) with 15 dB. A true 15.3 dB at ff_hot reads 15.0 dB or less about one time in five, and with a fixed seed such a pass repeats on every run.
      - The bench is to print ``nf_dsb_db`` as the estimate plus two standard deviations, and the raw estimate under another name, with a longer window where the margin is too small.
@@ -105,9 +105,9 @@ The reference and budget changes that followed the second review were read once 
      - fix
      - covered by
    * - R3-1
-     - ΔV_BE of the pnp_05v5 pair grows with current (63.0, 72.5 and 76.6 mV at 1, 10 and 15 µA at 27 °C), so a 10 µA core with a 7 kΩ resistor gave 0.68×, 1.14× and 1.59× at ss_cold, ss_hot and ff_hot in place of the Budget table's factors.
+     - ΔV_BE of the pnp_05v5 pair grows with current (63.0, 72.5 and 76.6 mV at 1, 10 and 15 µA at 27 °C, which the tt PNP tables of the CI run reproduce), so a 10 µA core with a 7 kΩ resistor gave 0.68×, 1.14× and 1.59× at ss_cold, ss_hot and ff_hot in place of the Budget table's factors.
      - The core runs at about 3 µA, the tables hold V_BE(I) of both PNPs at every corner, and the sizer solves the loop from them.
-     - ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.02 mV. ``make ptattest`` rows current hold the reference's output at the five sign-off corners and ff_hot_1v62 within 3 % of the loop solved from those tables (``nenmix::reference::solve``, at most 0.85 % apart on the sized reference). The sizer's use of the solution comes with step 3 (row ``unbuilt:step:sizer``).
+     - ``make tables`` writes the 30 PNP tables, and ``tests/tables.test`` (tables-pnp) checks V_BE at 3 µA against a one-device ``.op`` within 0.5 mV (0.013 mV at most). ``make ptattest`` rows current hold the reference's output at the five sign-off corners and ff_hot_1v62 within 3 % of the loop solved from those tables (``nenmix::reference::solve``), at most 0.90 % apart on the sized reference (ss_cold). ``make sizing`` sets the mirror ratio, R2 and R3 from the same solution (``doc/sizing.rst``).
    * - R3-2
      - The second review's fix had replaced the named res_xhigh_po of the PTAT resistor with res_high_po.
      - The core keeps res_xhigh_po (R1, and R2 for a PTAT voltage), and a voltage-to-current stage forces that voltage across R3 in res_high_po.

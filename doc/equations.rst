@@ -37,7 +37,7 @@ The paper takes the equation from a source that is not among the project's refer
    * - α
      - ``-alpha``
      - Noise-folding factor of the switching quad: the share of the RF pair's noise that the commutation folds into the IF from the harmonics of the LO. It is 1 for abrupt switching. It is the mixer's α, not the LNA's g_m/g_d0.
-     - 1 for the first cut; the sizer may raise it for a slow LO.
+     - 1, which the sizer uses at every corner.
    * - c
      - ``-c``
      - Conversion coefficient of the commutation, the IF current per unit of RF current. It is 2/π for abrupt switching. It is not the LNA's gate-noise correlation coefficient c = -j0.55.
@@ -53,7 +53,7 @@ The paper takes the equation from a source that is not among the project's refer
    * - r_g3
      - ``-rg3``
      - Gate resistance of one RF device, in Ω.
-     - The layout's poly gate resistance, or a small value until the layout sets it.
+     - The sizer's estimate from the poly sheet resistance and the device's fingers (``doc/sizing.rst``).
    * - γ1
      - ``-gamma1``
      - Channel thermal noise coefficient of the switches (M1, M2, M4, M5).
@@ -73,11 +73,11 @@ The paper takes the equation from a source that is not among the project's refer
    * - R_S
      - ``-rs``
      - Source resistance of the RF input, in Ω.
-     - The specification's 50 Ω differential source.
+     - The specification's 50 Ω differential source (``source_ohm`` of ``design/mixer.tcl``).
 
 Every term inside the bracket of the numerator has the unit of a conductance (S), and R_S·g_m3² has the same unit, so the fraction is dimensionless. The factor 4 on r_g1·G² is taken as printed. No term of the equation was changed, because the cited source could not be read here.
 
-``dsb_from_ssb`` gives the DSB noise figure from the SSB one. With equal conversion gain in both sidebands the DSB signal is twice as large against the same output noise, so NF_DSB = NF_SSB - 3.01 dB. It fails for an SSB figure under 3.01 dB, which would give a noise factor under 1.
+``dsb_from_ssb`` gives the DSB noise figure from the SSB one. With equal conversion gain in both sidebands the DSB signal is twice as large against the same output noise, so NF_DSB = NF_SSB - 10·log10 2 = NF_SSB - 3.01 dB. It fails for an SSB figure under 3.01 dB, which would give a noise factor under 1.
 
 LNA noise factor
 ----------------
@@ -114,4 +114,4 @@ These terms are not in the paper's equations and are kept as separate procedures
 Tests
 -----
 
-``tests/equations.test`` compares every procedure at one point with a hand calculation whose numbers are written out in the test, and checks that a zero, a negative, a non-numeric and a missing argument each fail with the argument's name in the error.
+``tests/equations.test`` compares every procedure at one point with a hand calculation whose inputs and intermediate numbers are written out in the test, and checks that a zero, a negative, a non-numeric and a missing argument each fail with the argument's name in the error. Every case passed in the CI run of commit 84db48f.

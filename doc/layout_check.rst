@@ -54,11 +54,11 @@ The LO nets are LOP, LON and the nets they reach through their capacitors. The q
    * - capacitor plates: met1, met3 or met4 of the net round a capm shape with a plate on an LO net
      - 2.0 µm
 
-The capacitor margin covers the kit generator's bottom-plate strap on met4, which lies 1.7 µm out from capm. li1 and poly of the LO nets are not checked. Each unshielded segment is printed with its totals, and below it, indented, each bare or wrongly neighboured stretch and each piece without plane, in µm of the top cell.
+The capacitor margin covers the kit generator's bottom-plate strap on met4, whose outer edge lies up to 1.66 µm out from capm in the capacitors of the CI run of commit 84db48f. li1 and poly of the LO nets are not checked. Each unshielded segment is printed with its totals, and below it, indented, each bare or wrongly neighboured stretch and each piece without plane, in µm of the top cell.
 
 Tests
 -----
 
 ``tests/test_layout_check.py`` and ``tests/test_shielding.py`` run the check on synthetic cases that ``tests/cases/ring_cases.py`` and ``tests/cases/shield_cases.py`` write into pytest's temporary folder. They hold each limit just met and just passed, unequal shortfalls in both orders, missing labels and garbled files. ``tests/test_built_layout.py`` runs on the built ``build/gds/mixer_core.gds`` and ``build/gds/mixer.gds`` and fails when either is missing. It removes, in copies made with klayout, the top cell's VSS met2 that runs beside the LO met2 over the greatest length and the top cell's VSS met1 under the most LO met2, and requires the new bare stretches to be reported there.
 
-On the layout built at commit 8653bec (``make layoutcheck``), ``mixer_core`` passes the ring rule and ``mixer`` passes both. Outside the quad the LO nets keep four met2 pieces, each reported as shielded: the strip, corridor and bus of ``lo_gate_p`` and of ``lo_gate_n``, and for each net the bridge between the two halves of the quad. The layout that carries them is described in ``doc/top_cell.rst``.
+In the CI run of commit 84db48f, pytest passed all 60 cases of these three files, and ``make layoutcheck`` (``build/layoutcheck.txt``) passed on the built layout. ``mixer_core`` passes the ring rule, with 48 devices on each of RFP and RFN and every gate guarded. ``mixer`` passes both rules. There RFP and RFN reach ``rf_gate_p`` and ``rf_gate_n`` through their capacitors, with the same 48 devices each, and LOP and LON reach ``lo_gate_p`` and ``lo_gate_n``. Outside the quad the LO nets keep four met2 pieces, each reported as shielded: for each net one piece that holds its strip, corridor and bus, and one bridge between the two halves of the quad. The layout that carries them is described in ``doc/top_cell.rst``.

@@ -62,28 +62,28 @@ One file is written per device, length and corner, 45 in all, for example ``nfet
      - A²/(Hz·m)
      - drain noise current density over W at 1 GHz
 
-The model's own cgg leaves out the overlap capacitances, so they are added. Without them f_T of the RF pair finger read 33 GHz at tt. With them it reads 19.8 GHz, and the gate admittance of an AC run agrees with the table's C_gg within 0.6 %.
+The model's own cgg leaves out the overlap capacitances, so they are added. With them f_T of the RF pair finger reads 19.8 GHz at tt (Figures, below), and the gate admittance of an AC run agrees with the table's C_gg within 0.6 % (the cgg_w check below).
 
-The noise columns come from a ``.noise`` run at every V_GS step. Each finger's drain current is copied by a current-controlled source into a shared noiseless node, and the per-device output noise of each finger is read at 10 MHz and 1 GHz. At 1 GHz the flicker part is negligible, so ``nenmix::gmid::gamma`` gives γ = S_id(1 GHz) / (4kT·g_m), and ``nenmix::gmid::flicker`` gives the flicker density at 10 MHz as the difference of the two columns. The noise runs cost little (the fifteen runs take about 24 s of CPU time in all), so they use the full 10 mV step.
+The noise columns come from a ``.noise`` run at every V_GS step. Each finger's drain current is copied by a current-controlled source into a shared noiseless node, and the per-device output noise of each finger is read at 10 MHz and 1 GHz. At 1 GHz the flicker part is negligible, so ``nenmix::gmid::gamma`` gives γ = S_id(1 GHz) / (4kT·g_m), and ``nenmix::gmid::flicker`` gives the flicker density at 10 MHz as the difference of the two columns. The noise runs cost little, so they use the full 10 mV step. In the CI run of commit 84db48f (a clean clone, two cores) the fifteen runs, noise included, took 27.1 s of CPU time and 16.9 s of wall time, two at once.
 
 PNP tables
 ----------
 
-The same runs write a V_BE table for both pnp_05v5 sizes (W0p68L0p68 and W3p40L3p40) at every corner, 30 files, for example ``pnp_05v5_w3p40_tt_27.tsv``. The emitter is fed from 0.1 to 100 µA at ten points a decade, with the collector and base at ground. The columns are ``ie`` in A and ``vbe`` in V. The PNP moves little with the process corner (at 25 µA and 27 °C the small device's V_BE spans 846.1 to 850.4 mV over the five corners), so temperature sets most of its spread. The PTAT loop is solved from these tables, because ΔV_BE of the pair grows with current (``doc/design_review.rst``, R3-1).
+The same runs write a V_BE table for both pnp_05v5 sizes (W0p68L0p68 and W3p40L3p40) at every corner, 30 files, for example ``pnp_05v5_w3p40_tt_27.tsv``. The emitter is fed from 0.1 to 100 µA at ten points a decade, with the collector and base at ground. The columns are ``ie`` in A and ``vbe`` in V. The PNP moves little with the process corner (in the tables of the CI run of commit 84db48f, the small device's V_BE at 27 °C in the 25.1 µA row spans 846.1 to 850.4 mV over the five corners), so temperature sets most of its spread. The PTAT loop is solved from these tables, because ΔV_BE of the pair grows with current (``doc/design_review.rst``, R3-1).
 
 Lookups
 -------
 
 ``nenmix::gmid::point DEVICE LENGTH CORNER -vds V -vsb V`` with exactly one of ``-vgs``, ``-gm_id`` or ``-id_w`` returns every column at that point, and ``nenmix::gmid::lookup`` returns one column. The point is found on each of the (up to four) neighbouring V_DS and V_SB curves and then blended across V_SB and V_DS. Along V_GS and across the curves id_w, ft and both noise columns are interpolated in their logarithm and the other columns linearly. A gm/I_D is looked up on the strong-inversion side of its peak, where it falls with V_GS. A value outside the grid, a V_DS or V_SB outside the sweep, or a gm/I_D above the curve's peak stops the lookup with an error that names the quantity, its value and the table's range. ``nenmix::gmid::vbe SIZE CORNER CURRENT`` and ``delta_vbe`` interpolate V_BE in the logarithm of the current.
 
-Every device is looked up at its own V_DS and V_SB. The quad's source sits at 0.4 to 0.62 V and the PTAT amplifier's inputs near 0.9 V, which the V_SB range covers (``doc/design_review.rst``, DR-9).
+The sizer looks up every nfet_01v8 device of the core at its own V_SB, and at its own V_DS held within the grid's 0.2 to 0.9 V. In the operating points of ``make optest`` in the CI run of commit 84db48f the quad's source lies between 0.31 V (ss_cold_split, LO at its crossing) and 0.75 V (ff_hot, LO at its peak), which the V_SB range covers (``doc/design_review.rst``, DR-9). The PTAT amplifier's input pair is nfet_01v8_lvt, which has no table, so the reference reads only the PNP tables.
 
 A loaded table is checked before use: its columns and grid must match the sweep, every value must be a number, and id_w, ft and the noise columns must be positive. A truncated or garbled file, or a missing corner, stops the lookup with the file's name.
 
 Checks against second simulations
 ---------------------------------
 
-``tests/tables.test`` compares one point of each kind of column with a simulation that does not read the tables. The figures below are from ``make tables`` followed by ``tclsh tests/all.tcl -file tables.test`` on the committed sizing. Each test prints its figure as a ``compare`` line, and ``make test`` prints them all.
+``tests/tables.test`` compares one point of each kind of column with a simulation that does not read the tables. Each test prints its figure as a ``compare`` line, and ``make test`` prints them all. The figures below are the ``compare`` lines of the CI run of commit 84db48f, and each table figure agrees with that run's ``.tsv`` files.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ Checks against second simulations
      - 0.00 %, +0.09 %
      - 3 %
    * - gm_id (DR-9)
-     - central difference at V_SB 0.6 and 0.9 V, V_DS 0.45 V, 5 µA/µm
+     - g_m / I_D of a one-device ``.op`` at V_SB 0.6 and 0.9 V, V_DS 0.45 V, 5 µA/µm
      - 16.27, 16.34 /V
      - -1.88 %, -1.88 %
      - 2 %
@@ -140,19 +140,21 @@ Checks against second simulations
      - -0.013, -0.001 mV
      - 0.5 mV
 
-The f_T check sits on the grid at V_DS 0.9 V and V_GS 0.8 V, so its table figure differs from the RF pair's 19.8 GHz. The table's f_T is g_m/(2π·C_gg) from the operating point, while the AC run finds where the current gain falls to one, and the 7 % between them was not traced further. The noise second simulation uses the same noise model as the table runs, so its 0.00 % shows that the tables are read and scaled correctly, not that the model is right.
+The gds_id, cgg_w, f_T, noise and pfet checks sit on the grid at V_DS 0.9 V, V_SB 0 and V_GS 0.8 V, so the f_T figure differs from the RF pair's 19.8 GHz. The table's f_T is g_m/(2π·C_gg) from the operating point, while the AC run finds where the current gain falls to one, and the 7 % between them was not traced further. The noise second simulation uses the same noise model as the table runs, so its 0.00 % shows that the tables are read and scaled correctly, not that the model is right.
 
 A lookup at V_SB = 1.1 V fails and names V_SB (``tests/tables.test``, case tables-vsb-1.1).
 
 Known weak points
 -----------------
 
-V_DS is swept at two points only, so a lookup between 0.2 and 0.9 V is a straight line through two points of a curved characteristic. At V_DS = 0.45 V and a looked-up 5 µA/µm, a one-device ``.op`` at the looked-up V_GS carries 6.5 % and 6.2 % more current at V_SB 0.6 and 0.9 V, against a 3 % limit. It stands in ``signoff/pending`` as ``miss:tables:id_w_between_vds``. gm/I_D at the same points is within 2 %, at 1.88 %, with little margin.
+V_DS is swept at two points only, so a lookup between 0.2 and 0.9 V is a straight line through two points of a curved characteristic. In the CI run of commit 84db48f, at V_DS = 0.45 V and a looked-up 5 µA/µm, a one-device ``.op`` at the looked-up V_GS carried 6.5 % and 6.2 % more current at V_SB 0.6 and 0.9 V, against a 3 % limit. It stands in ``signoff/pending`` as ``miss:tables:id_w_between_vds``. gm/I_D at the same points is within 2 %, at 1.88 %, with little margin.
+
+The sizer holds V_DS within the grid before the lookup, so a device under 0.2 V is read at 0.2 V without an error. In the operating points of ``make optest`` in the CI run of commit 84db48f the RF pair's V_DS at the LO crossing (switch source less tail node) is 0.15 V at ss_cold and 0.18 V at ff_cold.
 
 Figures
 -------
 
-``nenmix tablefigures`` prints the RF pair finger at its first-cut density at three corners. The run behind the table below was ``make tables`` on the committed sizing.
+``nenmix tablefigures`` prints the RF pair finger at its first-cut bias (12.5 µA/µm, V_DS 0.25 V, V_SB 0.30 V) at three corners. The table below is its output in the CI run of commit 84db48f (``nenmix tablefigures -sizing design/first_cut.sizing.tcl`` after ``make tables``), and each figure agrees with that run's ``.tsv`` files.
 
 .. list-table::
    :header-rows: 1
@@ -183,4 +185,4 @@ Figures
      - 1.74
      - 82.3, 86.5, 97.4
 
-The fifteen runs take about 6 to 15 s of wall time and 24 to 60 s of CPU time on eight cores, depending on the machine's load. ``make test`` prints the figure of its own run.
+Run times vary with the machine and its load. ``make tables`` prints the wall and CPU time of its own run as its last line, which ``make test`` keeps in ``build/test/tables.out``.

@@ -170,6 +170,9 @@ proc nenmix::command::netlist {args} {
     nenmix::netlist::write $sizing $output $input
     nenmix::reference::write $sizing $reference $input
     nenmix::top::write $sizing $top $input
+    foreach path [list $output $reference $top] {
+        puts "wrote $path"
+    }
 }
 
 proc nenmix::command::gmid {args} {

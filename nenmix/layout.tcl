@@ -817,4 +817,7 @@ proc nenmix::command::layout {args} {
     nenmix::layout::build $sizing $output
     nenmix::reference_layout::build $sizing $reference
     nenmix::top_layout::build $sizing $top
+    foreach path [list $output $reference $top] {
+        puts "wrote $path"
+    }
 }

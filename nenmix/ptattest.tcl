@@ -235,9 +235,9 @@ proc nenmix::ptattest::sweep_deck {name corner sizing netlist} {
     return "[join $lines \n]\n"
 }
 
-# The step is held to a two-hundredth of the rise. At the default step, a
-# tenth of the stop time over a hundred, the 1 us ramp of the extracted
-# reference at ss_hot ended with nodes tens of volts outside the rails.
+# The step is held to a two-hundredth of the rise. At ngspice's default
+# maximum step, the stop time over 2000, the 1 us ramp of the extracted
+# reference at ss_hot ended with nodes about 1e5 V outside the rails.
 proc nenmix::ptattest::ramp_deck {name corner sizing netlist rise} {
     variable rail_nodes
     set vdd [dict get $corner vdd]

@@ -333,24 +333,53 @@ proc nenmix::sizer::dbm {volts source} {
 # every figure of one sizing at one corner
 proc nenmix::sizer::predict {sizing design name corner passive curve} {
     variable pi
-    variable boltzmann
-    variable estimates
-    set width [dict get $sizing unit_width]
-    set vdd [dict get $corner vdd]
-    set source [dict get $design source_ohm]
-    set top [dict get $sizing top]
+    set op [operating_point $sizing $corner $passive]
+    dict with op {}
+    lassign [couplings $sizing $design $passive $rf $quad] rf_ratio rf_pin lo_ratio lo_amplitude
 
-    # bias, and the tail's V_DS and the switch source from the replicas
+    # IF node: the load against the conducting switch, which the rf pair's drain resistance
+    # cascodes (equation 6's r_ds1 seen at the output), the switches' drains and the filter, which
+    # sits across the outputs and so counts twice for the differential signal
+    lassign [if_node $sizing $design $corner $passive $op] rout pole if_loss
+
+    # gain from the pins and from the source EMF
+    set core_gain [expr {2.0 / $pi * [dict get $rf gm] * $rout * $if_loss}]
+    set gain [expr {$core_gain * $rf_pin}]
+    set emf_gain [expr {$core_gain * $rf_ratio}]
+    set noise [noise $sizing $design $corner $op $rf_ratio $lo_amplitude $rout $emf_gain]
+
+    # third-order intercept of the rf pair, referred to the available power of the source
+    set gate_intercept [intercept_kept $name $curve [expr {[dict get $sizing rf_pair fingers] * $width * 1e-6}] $tail \
+        [expr {1.0 / [dict get $rf gm_id]}]]
+    set iip3 [dbm [expr {$gate_intercept / $rf_ratio}] [dict get $design source_ohm]]
+    set headroom [headroom $sizing $design $corner $op $emf_gain $lo_amplitude]
+
+    # supply, with the reference's three-sigma error on everything it biases
+    set supply [expr {$tail + [reference_supply $solved] + [replica_supply $sizing $iref]}]
+    set sigma [reference_sigma $sizing $solved]
+
+    dict merge $noise $headroom [dict create corner $name gain_db [nenmix::equations::decibels $gain] \
+        emf_gain_db [nenmix::equations::decibels $emf_gain] \
+        iip3_dbm $iip3 idd_ma [expr {1e3 * $supply}] idd_3sigma_ma [expr {1e3 * $supply * (1.0 + 3.0 * $sigma)}] \
+        bw_mhz [expr {$pole / 1e6}] rf_coupling $rf_ratio lo_coupling $lo_ratio lo_amplitude $lo_amplitude \
+        iref_ua [expr {1e6 * $iref}] tail_ma [expr {1e3 * $tail}] load_ohm $load rout $rout gm_id_rf [dict get $rf gm_id] \
+        if_node $if_node tail_vds $tail_vds switch_source $switch_source sigma $sigma]
+}
+
+# bias from the reference, and the devices at the LO crossing with the tail's V_DS and the
+# switch source from the replicas
+proc nenmix::sizer::operating_point {sizing corner passive} {
+    set width [dict get $sizing unit_width]
     set solved [reference $sizing $corner $passive]
     set iref [dict get $solved output]
     lassign [replica_nodes $sizing $passive $iref] tail_vds switch_source
     set tail [expr {$iref * [dict get $sizing tail fingers] / [dict get $sizing bias mirror_fingers]}]
     set load [expr {[strip_ohm $passive [dict get $sizing load length]] / [dict get $sizing load strips]}]
-    set if_node [expr {$vdd - $tail / 2.0 * $load}]
+    set if_node [expr {[dict get $corner vdd] - $tail / 2.0 * $load}]
 
-    # Devices at the LO crossing. Each replica is diode-connected, so it needs less V_GS than the
-    # device it stands for at the same current; the tail and the switch source sit lower by
-    # the difference, which is read from the tables with one pass of correction.
+    # Each replica is diode-connected, so its V_GS at the same current differs from that of the
+    # device it stands for, whose V_DS is another; the tail and the switch source move by the
+    # difference, which is read from the tables with one pass of correction.
     set quad_vds [expr {max(0.2, min(0.9, $if_node - $switch_source))}]
     set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
         [expr {$tail / 4.0}] $quad_vds $switch_source]
@@ -368,8 +397,15 @@ proc nenmix::sizer::predict {sizing design name corner passive curve} {
     set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
         [expr {$tail / 2.0}] [expr {max(0.2, $switch_source - $tail_vds)}] $tail_vds]
     set tail_vdsat [tail_vdsat $passive [expr {1e6 * $tail / ([dict get $sizing tail fingers] * $width)}]]
+    dict create width $width solved $solved iref $iref tail $tail load $load if_node $if_node quad_vds $quad_vds \
+        quad $quad rf $rf tail_vds $tail_vds switch_source $switch_source tail_vdsat $tail_vdsat
+}
 
-    # coupling of the rf and lo pins, each side from half the differential source
+# coupling of the rf and lo pins, each side from half the differential source
+proc nenmix::sizer::couplings {sizing design passive rf quad} {
+    variable estimates
+    set source [dict get $design source_ohm]
+    set top [dict get $sizing top]
     set frequency [expr {1e9 * [dict get $design rf_ghz]}]
     set bias_r [expr {[dict get $passive unit] * [dict get $top bias_resistor length] / [dict get $sizing reference unit_resistor length]}]
     set rf_c [mim $passive [dict get $top rf_coupling]]
@@ -379,26 +415,30 @@ proc nenmix::sizer::predict {sizing design name corner passive curve} {
     lassign [coupling $frequency $rf_c $rf_load $bias_r [expr {$source / 2.0}]] rf_ratio rf_pin
     lassign [coupling [expr {1e9 * [dict get $design lo_ghz]}] $lo_c $lo_load $bias_r [expr {$source / 2.0}]] lo_ratio -
     set lo_emf [expr {sqrt(8.0 * $source * 1e-3 * pow(10.0, [dict get $design lo_dbm] / 10.0))}]
-    set lo_amplitude [expr {$lo_emf * $lo_ratio}]
+    list $rf_ratio $rf_pin $lo_ratio [expr {$lo_emf * $lo_ratio}]
+}
 
-    # IF node: the load against the conducting switch, which the rf pair's drain resistance
-    # cascodes (equation 6's r_ds1 seen at the output), the switches' drains and the filter, which
-    # sits across the outputs and so counts twice for the differential signal
+# output resistance, IF pole and the pole's loss at the IF
+proc nenmix::sizer::if_node {sizing design corner passive op} {
+    variable estimates
+    dict with op {}
     set conducting [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
         [expr {$tail / 2.0}] $quad_vds $switch_source]
     set rds [expr {(1.0 + [dict get $conducting gm] / [dict get $rf gds]) / [dict get $conducting gds]}]
     set rout [nenmix::equations::parallel $load $rds]
-    set c_if [expr {2.0 * [mim $passive [dict get $top if_filter]] + 1e-12 * [dict get $design if_load_pf] \
+    set c_if [expr {2.0 * [mim $passive [dict get $sizing top if_filter]] + 1e-12 * [dict get $design if_load_pf] \
         + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
     set pole [nenmix::equations::if_pole -resistance $rout -capacitance $c_if]
-    set if_loss [nenmix::equations::pole_loss -frequency [expr {1e6 * [dict get $design if_mhz]}] -pole $pole]
+    list $rout $pole [nenmix::equations::pole_loss -frequency [expr {1e6 * [dict get $design if_mhz]}] -pole $pole]
+}
 
-    # gain from the pins and from the source EMF
-    set core_gain [expr {2.0 / $pi * [dict get $rf gm] * $rout * $if_loss}]
-    set gain [expr {$core_gain * $rf_pin}]
-    set emf_gain [expr {$core_gain * $rf_ratio}]
-
-    # noise: equation 5 at the gates, its internal terms raised by the coupling loss, and the switch flicker
+# equation 5 at the gates, its internal terms raised by the coupling loss, and the switch flicker
+proc nenmix::sizer::noise {sizing design corner op rf_ratio lo_amplitude rout emf_gain} {
+    variable pi
+    variable boltzmann
+    variable estimates
+    dict with op {}
+    set source [dict get $design source_ohm]
     set gate_resistance [expr {[dict get $estimates poly_sheet] * $width / (3.0 * [dict get $sizing rf_pair length] * [dict get $sizing rf_pair fingers])}]
     set quad_resistance [expr {[dict get $estimates poly_sheet] * $width / (3.0 * [dict get $sizing quad length] * [dict get $sizing quad fingers])}]
     set kelvin [expr {[dict get $corner temp] + 273.15}]
@@ -415,15 +455,15 @@ proc nenmix::sizer::predict {sizing design name corner passive curve} {
     set flicker_out [expr {2.0 * $flicker_current * $rout * $rout}]
     set flicker_factor [expr {$flicker_out / (2.0 * $emf_gain * $emf_gain * 4.0 * $boltzmann * 290.0 * $source)}]
     set nf_plain [expr {10.0 * log10($ssb / 2.0 + $flicker_factor)}]
-    set nf_without_flicker [expr {10.0 * log10($ssb / 2.0)}]
-    set nf_guarded [expr {$nf_plain + 4.0 * [dict get $estimates estimator_sigma_db]}]
+    dict create nf_dsb_db $nf_plain nf_guarded_db [expr {$nf_plain + 4.0 * [dict get $estimates estimator_sigma_db]}] \
+        nf_no_flicker_db [expr {10.0 * log10($ssb / 2.0)}] flicker_share [expr {$flicker_factor / ($ssb / 2.0 + $flicker_factor)}]
+}
 
-    # third-order intercept of the rf pair, referred to the available power of the source
-    set gate_intercept [intercept_kept $name $curve [expr {[dict get $sizing rf_pair fingers] * $width * 1e-6}] $tail \
-        [expr {1.0 / [dict get $rf gm_id]}]]
-    set iip3 [dbm [expr {$gate_intercept / $rf_ratio}] $source]
-
-    # headroom with the LO at its crossing and at its peak, less the IF swing of the IIP3 test
+# headroom with the LO at its crossing and at its peak, less the IF swing of the IIP3 test
+proc nenmix::sizer::headroom {sizing design corner op emf_gain lo_amplitude} {
+    variable estimates
+    dict with op {}
+    set source [dict get $design source_ohm]
     set test_emf [expr {sqrt(8.0 * $source * 1e-3 * pow(10.0, [dict get $estimates iip3_test_dbm] / 10.0))}]
     set swing [expr {$emf_gain * $test_emf}]
     set lo_gate [expr {$switch_source + [dict get $quad vgs] + $lo_amplitude / 2.0}]
@@ -438,19 +478,8 @@ proc nenmix::sizer::predict {sizing design name corner passive curve} {
         quad_crossing [expr {[dict get $margins quad_crossing] + $swing}] \
         quad_peak [expr {[dict get $margins quad_peak] + $swing}]]
     lassign [lsort -real -stride 2 -index 1 $margins] device least
-
-    # supply, with the reference's three-sigma error on everything it biases
-    set supply [expr {$tail + [reference_supply $solved] + [replica_supply $sizing $iref]}]
-    set sigma [reference_sigma $sizing $solved]
-
-    dict create corner $name gain_db [nenmix::equations::decibels $gain] emf_gain_db [nenmix::equations::decibels $emf_gain] \
-        nf_dsb_db $nf_plain nf_guarded_db $nf_guarded nf_no_flicker_db $nf_without_flicker \
-        flicker_share [expr {$flicker_factor / ($ssb / 2.0 + $flicker_factor)}] \
-        iip3_dbm $iip3 idd_ma [expr {1e3 * $supply}] idd_3sigma_ma [expr {1e3 * $supply * (1.0 + 3.0 * $sigma)}] \
-        bw_mhz [expr {$pole / 1e6}] rf_coupling $rf_ratio lo_coupling $lo_ratio lo_amplitude $lo_amplitude \
-        margin_mv [expr {1e3 * $least}] margin_device $device margins $margins static_margins $static swing $swing iref_ua [expr {1e6 * $iref}] \
-        tail_ma [expr {1e3 * $tail}] load_ohm $load rout $rout gm_id_rf [dict get $rf gm_id] if_node $if_node lift [expr {$node - $switch_source}] tail_vds $tail_vds switch_source $switch_source \
-        sigma $sigma
+    dict create margin_mv [expr {1e3 * $least}] margin_device $device margins $margins static_margins $static \
+        swing $swing lift [expr {$node - $switch_source}]
 }
 
 # the copy of the reference current and the replica feeds of the top cell
