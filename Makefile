@@ -20,7 +20,7 @@ SIGNOFF_INPUTS := signoff/mixer.toml signoff/mixer.limits.toml signoff/pending $
 # bash's time prints one line a step with its wall time
 timed = TIMEFORMAT='make: $(1) took %1R s of wall time'; time
 
-.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest joined transienttimes signoff python test clean
+.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest joined transienttimes sim compare signoff python test clean
 
 all: signoff
 
@@ -76,6 +76,16 @@ $(JOINED) &: $(GDS) $(NETLISTS) signoff/mixer.toml $(SOURCES)
 transienttimes: build/joined/times/report.txt
 build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
 	@$(call timed,transienttimes) $(NENMIX) transienttimes | tee $@
+
+# the checker against the gain bench at every run of the last sign-off, and the prediction beside sign-off
+compare: build/signoff.out
+	@$(call timed,compare) $(NENMIX) compare
+
+# one deck alone on the schematic: make sim BENCH=conversion_gain CORNER=ss_cold
+BENCH ?= conversion_gain
+CORNER ?= tt
+sim: $(NETLISTS)
+	@$(call timed,sim $(BENCH) $(CORNER)) $(NENMIX) sim -bench $(BENCH) -corner $(CORNER)
 
 # the output is kept only when sign-off ends PASS or OPEN with exit status 0; MAKEFLAGS is
 # emptied so that a fault's make in sign-off's copy takes none of this make's options (-B would remake the tables)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. Where that test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
+The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. The rows that name the benches (DR-3, DR-7, R2-4, R3-4, R4-1 and R4-3) quote runs on the tree of branch gain of 2026-12-23, named in the row and described in ``doc/benches.rst``. Where a test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - serious
      - A 25 MHz IF tone sits at bin 12.5 of a 0.5 µs window and reads 3.9 dB low (a 73 MHz bandwidth reported as about 19 MHz). A 0.8 µs IIP3 window leaks -13 dBc of the 12 MHz tone into the 14 MHz IM3 bin.
      - Every tone on the 2 MHz grid (24 MHz in place of 25), every window a whole number of 500 ns periods, and every bench and the checker refuse a tone that is not a whole number of cycles.
-     - Not built yet (step 5, benches and checker): a checker case with a 25 MHz tone must fail, bandwidth-bench gains at 10 and 50 MHz match single-tone runs within 0.2 dB, and the IIP3 slope is 3 ± 0.3.
+     - Partly. The ``conversion_gain`` deck stops with exit status 1 unless 10 MHz, 2.390 GHz and 2.400 GHz complete whole cycles in the window, the ``supply_current`` deck unless the LO does, and ``checks/spectrum.py`` refuses such a window. In ``pytest tests/test_spectrum.py`` on the tree of branch gain, 2026-12-23 (17 of 17 passed), test_broken_window refuses a 100.5 ns window (241.2 RF cycles), and test_whole_cycles_tolerance passes an IF tone or a window 0.9e-6 cycles off a whole number and refuses one 1.1e-6 cycles off. No case uses a 25 MHz tone itself, and no test runs a deck on a broken window. The short forms use a 100 ns window after R3-4, not a whole number of 500 ns periods. The bandwidth and IIP3 benches are not built, so the 10 and 50 MHz comparison and the IIP3 slope are not tested (``mixer:spec:if_bandwidth*`` and ``mixer:spec:iip3*`` in ``signoff/pending``).
    * - DR-4
      - serious
      - Eight 1 µs segments over 9 to 11 MHz give 24 values and a standard deviation near 0.9 dB. Correct sources then miss the 1 dB static check about one time in four per state, and a true 14.3 dB reads over 15 dB nearly one time in five.
@@ -49,7 +49,7 @@ First review
      - serious
      - Mixer headroom binds hot, not cold. I·R_L reaches about 0.73 V at ss_hot and at the fast-hot crossing at 1.62 V, and with the 0.2 V LO lift and the RF pair's V_DS,sat the stack needs about 1.66 V.
      - The stack is computed at every corner with the LO lift and the IIP3 test's IF swing, and less than 50 mV of V_DS - V_DS,sat on any device is refused.
-     - Partly: ``make sizing`` computes the stack at six corners with the LO lift and the IIP3 test's IF swing and refuses under 50 mV, and ``tests/sizer.test`` (sizer-second-1) compares its margins with the top cell's operating point. ``make optest`` (the core with the reference and the top cell's replicas fed by ideal copies) and ``make toptest`` (the whole top cell) run the sign-off corners and the review crossings with the LO at the crossing and at each static peak, and fail under 50 mV. The ``headroom`` bench with the LO running and the IIP3 slope check at the hot corners come with step 5.
+     - Partly: ``make sizing`` computes the stack at six corners with the LO lift and the IIP3 test's IF swing and refuses under 50 mV, and ``tests/sizer.test`` (sizer-second-1) compares its margins with the top cell's operating point. ``make optest`` (the core with the reference and the top cell's replicas fed by ideal copies) and ``make toptest`` (the whole top cell) run the sign-off corners and the review crossings with the LO at the crossing and at each static peak, and fail under 50 mV. The ``headroom`` bench runs with the LO on the schematic and reads 102.6 mV at the RF pair and 165.4 mV at the quad at ss_hot (``nenmix sim -bench headroom`` on the tree of branch gain, 2026-12-23, ``doc/benches.rst``). It judges no row and is not run at the fast-hot crossing yet. The IIP3 slope check comes with the IIP3 bench.
    * - DR-8
      - serious
      - In the ΔV_BE loop both branches stand as tall as the small PNP's V_BE (0.90 V at -40 °C), and a self-biased NMOS loop needs about 1.71 V at ss_cold, more than 1.62 V.
@@ -89,7 +89,7 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - R2-4
      - At ff_hot the budget leaves 8.5 % below 3 mA, and ΔV_BE is 97.5 mV there, so 8.3 mV of amplifier offset alone reaches the limit. With 3 mV of offset sigma and 3 % in the PMOS copies, about one part in 40 exceeds 3 mA, and no run applied mismatch to the supply current.
      - The locked specification gained ``supply_current_mismatch`` (40 samples at ff_hot, each at most 3 mA) and ``conversion_gain_mismatch`` (40 samples at ss_cold, each at least 8 dB), and the typical total current is held at or under 1.85 mA.
-     - Not built yet (steps 3 and 7). Both rows stand under the wildcards ``mixer:spec:supply_current*`` and ``mixer:spec:conversion_gain*``, and the 400-sample run under ``unbuilt:study:monte_carlo_400``.
+     - Both rows run in sign-off, and neither holds. In the sign-off run of make on branch gain, 2026-12-23, 9 of 40 supply samples at ff_hot exceed 3 mA (1.69 to 3.44 mA), and 18 of the 38 gain samples at ss_cold that gave a value fall under 8 dB (1.70 to 10.88 dB), two more being voided by an ngspice error (``doc/benches.rst``). The typical current is 1.7013 mA at tt. Both rows stand in ``signoff/pending``, and the 400-sample run under ``unbuilt:study:monte_carlo_400``.
 
 Review of the changed reference
 -------------------------------
@@ -119,8 +119,30 @@ The reference and budget changes that followed the second review were read once 
    * - R3-4
      - Three sampled benches of 40 runs each made about 45 CPU minutes with 0.8 µs runs, and CI reached about 60 minutes on two cores.
      - The single-tone benches get a 100 ns short form, proved against the long form, and the budget was rebuilt at about 90 CPU minutes.
-     - Partly: CI prints the wall time of every step. The benches come with step 5.
+     - Partly. The gain and supply decks have a short form of 150 ns of settling and a 100 ns window and a long form of 300 ns and 500 ns (``.param long=1``). ``tests/benches.test`` on the tree of branch gain, 2026-12-23 proves the short forms on the joined top cell at tt, bench-gain-long with 8.55766 against 8.55697 dB (limit 0.05 dB) and bench-supply-long with 1.7013 against 1.70106 mA (limit 0.5 %), and prints each run's CPU time (22.6 s short and 63.9 s long for the gain). CI prints the wall time of every step. The budget of ``doc/ci_budget.rst`` has not been rebuilt from these runs, and no CI run with the benches has been timed on two cores.
    * - R3-5
      - The PTAT amplifier's inputs follow V_BE, about 0.61 V hot at a 3 µA core, where an nfet_01v8 input pair leaves its tail about 0.06 V.
      - An nfet_01v8_lvt input pair, the supply sweep at ss_hot too, and every device of the core and both amplifiers held to 50 mV of V_DS - V_DS,sat.
      - ``make ptattest`` rows margin at ss_cold, ss_hot and ff_hot at 1.62 V over every transistor but the start-up branch and the gate capacitors, on both netlists. The core amplifier's tail binds at ss_hot with 63.5 mV.
+
+Review of the gain model and the bench budget
+---------------------------------------------
+
+The first sized top cell missed the conversion gain at ss_cold on its joined extraction, and the plan gained a gain model with commutation and back-annotation, a 20 ps bench step, fewer res_xhigh_po instances and a repriced budget. A fourth reading of these changes showed five faults. The two rows below concern the benches. R4-2 (the parasitics file), R4-4 (the gain target) and R4-5 (the supply current guard) concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - row
+     - failing case
+     - fix
+     - covered by
+   * - R4-1
+     - Linear interpolation between time points up to h apart keeps 1 - (2πfh)²/12 of a tone, -0.066 dB for the 2.4 GHz RF at a 20 ps step and nothing at 10 MHz, so the gain reads high. The review's runs read 9.549, 9.563 and 9.618 dB at 5, 10 and 20 ps on the schematic at tt, and 7.960 against 8.011 dB on the joined netlist at ss_cold, which would turn a miss into a pass.
+     - Every bench and the checker read tones from the raw time points by a trapezoid-weighted DFT or after cubic interpolation, never after linear interpolation.
+     - The gain deck and ``checks/spectrum.py`` read tones by a trapezoid-weighted DFT, the supply deck takes a trapezoid mean, and a PWL corner places a time point on the window's start. ``tests/test_spectrum.py`` case test_trapezoid_against_interpolation reads a 2.4 GHz sine on random points 16 to 20 ps apart within 0.005 dB, and more than 0.05 dB low after linear interpolation (passed in ``pytest tests/test_spectrum.py`` on the tree of branch gain, 2026-12-23). ``tests/benches.test`` case bench-gain-step reads the 20 ps short form on the joined top cell at ss_cold at 7.93136 dB against 7.94327 dB at 5 ps, 0.0119 dB low, inside the one-sided limit of 0.01 dB above (tests/benches.test on the tree of branch gain, 2026-12-23). No bench uses cubic interpolation.
+   * - R4-3
+     - Every ``trrandom`` sample is a breakpoint, so noise runs with a 25 ps hold under a 20 ps step need at least 80,000 points a microsecond. The mismatch runs had been priced at an unproved 0.25 µs and IIP3 at 1 µs a level. Repriced, the budget came to about 174 CPU minutes, 87 minutes on two cores against the specification's 60.
+     - The white noise hold equals the 20 ps step, IIP3 runs 0.5 µs a level, each deck uses one settling time for its short form and its mismatch samples, and the res_xhigh_po instances drop from 18 to two, which halved a joined run in the review's profiling run with plain resistors (26 s against 52 s). The budget came to about 106 CPU minutes.
+     - Partly. The gain and supply decks use one settling time, 150 ns, for the short form and the 40 mismatch samples. ``tests/benches.test`` prints the CPU time of each run on the joined top cell (gain 22.6 s short and 63.9 s long at tt, 20.9 s short and 74.2 s at 5 ps at ss_cold, supply current 20.9 s short and 62.0 s long at tt, about 75 s per simulated microsecond at 20 ps), tests/benches.test on the tree of branch gain, 2026-12-23. The budget rows of ``doc/ci_budget.rst`` are not rewritten from these times yet. The noise and IIP3 benches are not built, so the hold and the 0.5 µs level are not in place. ``build/joined/mixer.spice`` of the sign-off run of make on branch gain, 2026-12-23 still holds 18 res_xhigh_po instances, four of them dummies with every terminal on VSS, which the joining keeps because it leaves out one-net transistors only.

@@ -328,13 +328,13 @@ The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on eac
      - 90.0
      - +3.4 %
 
-At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and over the specification's 50 MHz. The two split-resistor cases of ``make toptest``, which the sizer does not predict, read 54.7 MHz (ss_hot_split) and 75.6 MHz (ss_cold_split). The conversion gain, noise figure and IIP3 have no bench yet (their rows stand in ``signoff/pending``, as does the comparison of the prediction with extracted results), so only the top cell's two-tone transient reads a gain so far (see Known weak points).
+At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and over the specification's 50 MHz. The two split-resistor cases of ``make toptest``, which the sizer does not predict, read 54.7 MHz (ss_hot_split) and 75.6 MHz (ss_cold_split). The noise figure and IIP3 have no bench yet (their rows stand in ``signoff/pending``). The conversion gain and the supply current are measured by sign-off on the joined top cell (``doc/benches.rst``), and ``nenmix compare`` prints the prediction beside them without judging it: the sizer reads the gain 2.16 to 2.61 dB high and the supply current 0.7 to 5.1 % high (the sign-off run of ``make`` on branch gain, 2026-12-23).
 
 Known weak points
 -----------------
 
 * The sizer holds the 10 dB gain target (``target_gain_db`` of ``design/mixer.tcl``) with equation 6, but the project's own two-tone transient of the joined top cell (``nenmix transienttimes -views top``, in ``build/test/times_fingers.out`` of the CI run of commit 84db48f) reads 8.410 dB (``gain_db``) at tt, against the sizer's 10.98 dB at tt in ``build/mixer.prediction.tsv`` of the same run. From the source EMF rather than the pins the sizer gives 10.95 dB at tt (the search in tclsh at commit 84db48f), so the reference point does not explain the gap. The same run's transient of ``mixer_core`` alone, with ideal sources at its gates and an ideal current into its tail mirror, reads 9.524 dB on the schematic and 8.842 dB on the joined and the per-finger extracted netlists (``build/test/transient_times.out`` and ``build/test/times_fingers.out``). The gap stands until a gain model of the architecture (commutation, current division, back-annotated parasitics) replaces equation 6.
-* The top cell's transient is not the specification's conversion-gain bench, which does not exist yet. It drives each RF and LO pin from a source through 25 Ω, with 0.5 pF on each IF pin, and its LO source is the sizing's ``lo_amplitude`` of 0.57 V differential peak, not the 0.632 V EMF of 0 dBm from 50 Ω that the sizer assumes.
+* The top cell's transient is not the specification's conversion-gain bench (``doc/benches.rst``), which reads 8.5577 dB at tt with the 0.632 V LO EMF of 0 dBm from 50 Ω. The transient drives each RF and LO pin from a source through 25 Ω, with 0.5 pF on each IF pin, and its LO source is the sizing's ``lo_amplitude`` of 0.57 V differential peak, not the 0.632 V EMF of 0 dBm from 50 Ω that the sizer assumes.
 * The noise figure rests on equation 5 as printed and on the added flicker term, neither yet compared with a simulation.
 * IIP3 comes from the RF pair alone.
 * The RF pair's V_DS falls under the tables' 0.2 V at tt, ss_cold and ff_cold (0.15 to 0.19 V in the top cell, the switch source less the tail in ``make toptest`` of the CI run of commit 84db48f), where its point is read at 0.2 V.

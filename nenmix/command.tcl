@@ -50,7 +50,7 @@ namespace eval nenmix::command {
             -cell "cells to join"
             -i "extracted netlist of the one cell named, in place of build/extracted"
             -o "joined netlist of the one cell named, in place of build/joined"
-            -dummies "apart leaves out every transistor whose terminals are one net, joined keeps them"
+            -dummies "dropped leaves out every transistor whose four terminals are one net, apart keeps each finger of a dummy, joined joins them"
         }
         points {
             summary "one unit finger of the RF pair, quad and tail at the bias of an operating-point case"
@@ -84,6 +84,20 @@ namespace eval nenmix::command {
             -pending "pending list whose miss rows are read"
             -jobs "ngspice runs at once"
             -schematic "schematic whose device names label the extracted report"
+        }
+        sim {
+            summary "one bench deck alone on a netlist at one corner, with the corner's models and supply"
+            -bench "deck of benches/ without its .sp"
+            -corner "corner of the operating-point cases"
+            -netlist "netlist of mixer"
+            -param "deck parameters to set, as a list of name value"
+            -o "folder of the runs"
+        }
+        compare {
+            summary "the checker's gain against ngspice's at every conversion gain run, a gate, and the sizer's prediction against sign-off, not judged"
+            -signoff "sign-off folder whose runs and values.csv are read, and where compare.txt is written"
+            -prediction "prediction table of the sizer"
+            -limit "largest difference in dB between gain_db and gain_db_check"
         }
         transienttimes {
             summary "CPU time of one two-tone transient on each view, a benchmark figure"

@@ -79,7 +79,8 @@ proc nenmix::join::transistor {model} {
 
 # fingers that may join share gate, bulk, model and every size, and have the same pair of
 # drain and source nets in either order; a finger that already carries m or mult stays apart,
-# and so does a dummy (drain, gate and source on one net) unless dummies are joined too
+# and so does a dummy (drain, gate and source on one net) unless dummies are joined too.
+# A dummy whose bulk is that net as well is left out altogether unless dummies stay apart.
 proc nenmix::join::key {device dummies} {
     variable geometry
     lassign [dict get $device nets] drain gate source bulk
@@ -138,9 +139,9 @@ proc nenmix::join::combine {fingers} {
 }
 
 # the joined netlist of one cell, and counts of what was done
-proc nenmix::join::netlist {text cell {source {}} {dummies apart}} {
-    if {$dummies ni {apart joined}} {
-        error "dummies are apart or joined, not $dummies"
+proc nenmix::join::netlist {text cell {source {}} {dummies dropped}} {
+    if {$dummies ni {dropped apart joined}} {
+        error "dummies are dropped, apart or joined, not $dummies"
     }
     set cards [cards $text]
 
@@ -163,7 +164,8 @@ proc nenmix::join::netlist {text cell {source {}} {dummies apart}} {
     # group the fingers
     set groups {}
     set devices {}
-    set counts [dict create fingers 0 instances 0 apart 0 other 0]
+    set counts [dict create fingers 0 instances 0 apart 0 dropped 0 other 0]
+    set replaced {}
     for {set index [expr {$start + 1}]} {$index < $end} {incr index} {
         set card [lindex $cards $index]
         if {![string match -nocase x* $card]} {
@@ -184,6 +186,11 @@ proc nenmix::join::netlist {text cell {source {}} {dummies apart}} {
             number $value
         }
         dict incr counts fingers
+        if {$dummies eq "dropped" && [llength [lsort -unique [dict get $device nets]]] == 1} {
+            dict incr counts dropped
+            dict set replaced $index ""
+            continue
+        }
         set key [key $device $dummies]
         if {$key eq ""} {
             dict incr counts apart
@@ -195,7 +202,6 @@ proc nenmix::join::netlist {text cell {source {}} {dummies apart}} {
     }
 
     # the first finger of a group takes the joined line, the others are dropped
-    set replaced {}
     dict for {key indices} $groups {
         dict incr counts instances
         if {[llength $indices] == 1} {
@@ -217,7 +223,7 @@ proc nenmix::join::netlist {text cell {source {}} {dummies apart}} {
     list "[string trimright [::join $lines \n] \n]\n" $counts
 }
 
-proc nenmix::join::cell {cell {input {}} {output {}} {dummies apart}} {
+proc nenmix::join::cell {cell {input {}} {output {}} {dummies dropped}} {
     variable input_folder
     variable output_folder
     if {$input eq ""} {
@@ -352,15 +358,16 @@ proc nenmix::command::joinfingers {args} {
     set cells [option args -cell mixer_core]
     set input [option args -i {}]
     set output [option args -o {}]
-    set dummies [option args -dummies apart]
+    set dummies [option args -dummies dropped]
     done $args
     if {[llength $cells] > 1 && ($input ne "" || $output ne "")} {
         error "-i and -o take one cell"
     }
     foreach cell $cells {
         set counts [nenmix::join::cell $cell $input $output $dummies]
-        puts [format "%s: %d transistor fingers in %d instances, %d of them kept apart, and %d other devices" $cell \
-            [dict get $counts fingers] [dict get $counts instances] [dict get $counts apart] [dict get $counts other]]
+        puts [format "%s: %d transistor fingers in %d instances, %d of them kept apart, %d one-net dummies left out, and %d other devices" \
+            $cell [dict get $counts fingers] [dict get $counts instances] [dict get $counts apart] [dict get $counts dropped] \
+            [dict get $counts other]]
     }
 }
 

@@ -76,11 +76,27 @@ test join-terminals {fingers that differ in drain, gate, bulk or model stay apar
         "X4 A G B A $nfet w=2 l=0.15" "X5 A G B VSS ${nfet}_lvt w=2 l=0.15"]]]
 } -result 5
 
-test join-dummies {dummies stay apart, as Magic wrote them} -body {
+test join-dummies {dummies stay apart on request, as Magic wrote them} -body {
     set cards [list [finger X1 VSS VSS VSS {ad=0.58 pd=4.58 as=171.68 ps=1.35568k w=2 l=0.15}] \
         [finger X2 VSS VSS VSS {ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.15}]]
-    expr {[devices [joined $cards]] eq $cards}
+    expr {[devices [lindex [nenmix::join::netlist [extracted $cards] cell {} apart] 0]] eq $cards}
 } -result 1
+
+test join-dummies-dropped {a dummy whose four terminals are one net is left out and counted} -body {
+    set cards [list [finger X1 VSS VSS VSS] [finger X2 VSS VSS VSS] [finger X3 A G B]]
+    lassign [nenmix::join::netlist [extracted $cards] cell] text counts
+    list [devices $text] [dict get $counts dropped] [dict get $counts fingers]
+} -result [list [list [finger X3 A G B]] 2 3]
+
+test join-dummies-bulk {a dummy on one net with its bulk elsewhere stays apart} -body {
+    set cards [list "X1 A A A VSS $nfet w=2 l=0.15" "X2 A A A VSS $nfet w=2 l=0.15"]
+    lassign [nenmix::join::netlist [extracted $cards] cell] text counts
+    list [expr {[devices $text] eq $cards}] [dict get $counts dropped]
+} -result {1 0}
+
+test join-dummies-unknown {an unknown dummy mode is refused} -body {
+    nenmix::join::netlist [extracted [list [finger X1 A G B]]] cell {} nokit
+} -returnCodes error -result {dummies are dropped, apart or joined, not nokit}
 
 test join-dummies-joined {dummies join on request, their areas summed with the scale factor read} -body {
     set cards [list [finger X1 VSS VSS VSS {ad=0.58 pd=4.58 as=171.68 ps=1.35568k w=2 l=0.15}] \
@@ -227,6 +243,10 @@ test join-core-areas {the joined core keeps each net's drain and source area} -b
                 continue
             }
             set device [nenmix::join::instance $line]
+            # the joined core leaves out the dummies whose four terminals are one net
+            if {[llength [lsort -unique [dict get $device nets]]] == 1} {
+                continue
+            }
             set parameters [dict get $device parameters]
             set count [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
             lassign [dict get $device nets] drain - source
@@ -241,6 +261,17 @@ test join-core-areas {the joined core keeps each net's drain and source area} -b
     }
     expr {[lindex $totals 0] eq [lindex $totals 1]}
 } -result 1
+
+test join-core-dummies {the core's 0.8 us transient prints the same figures with and without its one-net dummies} -body {
+    set kept [file join $scratch joined_apart mixer_core.spice]
+    nenmix::join::cell mixer_core $fingers $kept apart
+    set rows [nenmix::join::times $sizing [dict create dropped $merged kept $kept] [file join $scratch dummies] 2]
+    set dropped [dict get $rows dropped]
+    set kept [dict get $rows kept]
+    puts [format "compare %-28s %.10g against %.10g with the dummies, %d and %d time points" dummies_gain_db \
+        [dict get $dropped gain] [dict get $kept gain] [dict get $dropped points] [dict get $kept points]]
+    list [expr {[dict get $dropped gain] == [dict get $kept gain]}] [expr {[dict get $dropped points] == [dict get $kept points]}]
+} -result {1 1}
 
 test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 0.01 dB of the per-finger netlist} -body {
     set work {}

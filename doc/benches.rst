@@ -1,0 +1,346 @@
+Benches
+=======
+
+The conversion gain and supply current rows of the specification are measured by two ngspice decks in ``benches/``, ``conversion_gain.sp`` and ``supply_current.sp``. Sign-off runs both on the joined extraction of ``mixer`` (``build/joined/mixer.spice``) at the five sign-off corners, runs the gain at ss_cold and the current at ff_hot in 40 mismatch samples each, and runs the checker ``checks/spectrum.py`` after every run of the gain deck. A third deck, ``headroom.sp``, reads the least V_DS - V_DS,sat of the RF pair and the quad with the LO running. It is a study bench on the schematic and holds no sign-off row.
+
+Each deck instantiates ``mixer`` and feeds it from ``{vdd}``. For a run alone it includes ``benches/models.spice``, which holds comments only, and ``build/netlist/mixer.spice``. ``make sim BENCH=name CORNER=name`` (``nenmix sim``) replaces these two lines with the corner's models, temperature and supply and with the netlist, together with the netlists of the cells that the schematic uses but does not define. Sign-off drops both lines and supplies its own models and cells. A deck prints its figures as ``name = number``.
+
+Stimulus
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - port
+     - drive
+     - connection
+   * - RF
+     - 2.400 GHz at -40 dBm available from a 50 Ω differential source, 6.32 mV peak differential EMF
+     - 25 Ω in series with each of RFP and RFN
+   * - LO
+     - 2.390 GHz at 0 dBm available from a 50 Ω differential source, 0.632 V peak differential EMF
+     - 25 Ω in series with each of LOP and LON
+   * - IF
+     - none
+     - 0.5 pF from each of IFP and IFN to ground
+   * - VDD
+     - the corner's supply, 1.8 V at tt, 1.62 V at ss and 1.98 V at ff
+     - ``vvdd``
+
+The supply and headroom decks keep the RF source connected and silent, as 25 Ω from each RF pin to ground. Every deck holds a PWL source with a corner at the start of the window, so that ngspice places a time point exactly there.
+
+Method
+------
+
+The transient runs as ``tran TMAX STOP SETTLE TMAX`` with a 20 ps maximum step (``.param tmax``), so ngspice keeps only the points of the window. Before any figure is read, the deck checks that the window holds a whole number of cycles of each of its tones to within 1e-6 cycles (10 MHz, 2.390 GHz and 2.400 GHz for the gain, the LO for the supply current), and it stops with exit status 1 otherwise. A tone is read from the raw time points by a DFT with trapezoid weights, which integrates each of the simulator's uneven steps as it stands. No bench reads a tone after linear interpolation onto an even grid. Linear interpolation between points h apart keeps 1 - (2πfh)²/12 of a tone's amplitude, -0.066 dB for the 2.4 GHz RF at 20 ps and nothing for the 10 MHz IF, and so reads the gain high (design review R4-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 38 24
+
+   * - deck
+     - prints
+     - method
+     - window
+   * - ``conversion_gain``
+     - ``gain_db``, ``gain_emf_db``
+     - amplitude of V(IFP) - V(IFN) at 10 MHz over that of V(RFP) - V(RFN) at 2.4 GHz (``gain_db``) and over the RF source's EMF (``gain_emf_db``). Writes ``conversion_gain.raw`` with the four pin voltages for the checker.
+     - short form 150 ns of settling and a 100 ns window, long form 300 ns and 500 ns
+   * - ``supply_current``
+     - ``idd_ma``
+     - mean of -I(vvdd) by the trapezoid rule over the window, which holds whole LO periods
+     - as ``conversion_gain``
+   * - ``headroom``
+     - ``least_<device>_mv`` for ``xrf_p``, ``xrf_n`` and ``xsw_1`` to ``xsw_4``, and ``headroom_mv``
+     - least V_DS - V_DS,sat of each device from its operating-point probes, and the least of all
+     - one LO period after 150 ns, at a 5 ps step
+
+The long form is chosen by ``.param long=1`` (``nenmix sim -param {long 1}``). The 100 ns window holds one IF cycle, 239 LO cycles and 240 RF cycles. The headroom deck runs at a 5 ps step because the margin moves fast at each LO crossing. Its probes name the schematic's instances (``xdut.xcore.xrf_p`` and so on), which the joined netlist renumbers, so it runs on the schematic only.
+
+Proofs
+------
+
+``tests/benches.test`` proves the short forms on the joined top cell, running the decks as ``nenmix sim`` does, with the models included directly. The figures below come from tests/benches.test on the tree of branch gain, 2026-12-23, where all 13 cases passed. The eight other cases cover the deck text of ``nenmix sim`` and its errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 36 28 16
+
+   * - case
+     - comparison
+     - figures
+     - limit
+   * - bench-gain-long
+     - gain at tt, short form against long form
+     - 8.55766 against 8.55697 dB
+     - 0.05 dB
+   * - bench-gain-step
+     - gain at ss_cold, the 20 ps short form against a 5 ps run
+     - 7.93136 against 7.94327 dB, 0.0119 dB low
+     - at most 0.01 dB above
+   * - bench-supply-long
+     - supply current at tt, short form against long form
+     - 1.7013 against 1.70106 mA
+     - 0.5 %
+   * - bench-gain-emf
+     - ``gain_db`` less ``gain_emf_db`` at tt
+     - passed, not printed
+     - between 0 and 1 dB
+   * - bench-headroom
+     - the RF pair's least margin from the headroom deck with the LO off (``lo_emf`` 0), against an operating point on the schematic at tt
+     - 98.2567 against 98.2567 mV
+     - 1 mV
+
+The six runs of the joined top cell ran side by side. Their CPU times follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - step
+     - simulated
+     - CPU s
+   * - gain, tt, short form
+     - 20 ps
+     - 0.25 µs
+     - 22.6
+   * - gain, tt, long form
+     - 20 ps
+     - 0.8 µs
+     - 63.9
+   * - gain, ss_cold, short form
+     - 20 ps
+     - 0.25 µs
+     - 20.9
+   * - gain, ss_cold, short form
+     - 5 ps
+     - 0.25 µs
+     - 74.2
+   * - supply current, tt, short form
+     - 20 ps
+     - 0.25 µs
+     - 20.9
+   * - supply current, tt, long form
+     - 20 ps
+     - 0.8 µs
+     - 62.0
+
+The long form less the short form gives about 75 s of CPU per simulated microsecond for both decks.
+
+The joined netlist leaves out every transistor whose four terminals are one net (``nenmix joinfingers -dummies dropped``, the default). ``make joined`` in the sign-off run of make on branch gain, 2026-12-23 left out 34 in ``mixer_core``, 10 in ``ptat_reference`` and 48 in ``mixer``. In tests/join.test on the tree of branch gain, 2026-12-23, case join-core-dummies ran the core's 0.8 µs transient with and without them and read 8.842139359 dB and 80,008 time points both times.
+
+Results
+-------
+
+The sign-off figures come from the sign-off run of make on branch gain, 2026-12-23, on the joined top cell. The schematic figures come from ``nenmix sim -bench conversion_gain -corner C`` and ``nenmix sim -bench supply_current -corner C`` on ``build/netlist/mixer.spice`` at the five corners, on the tree of branch gain, 2026-12-23 (9.5 to 12.3 s of CPU a run). The prediction is ``build/mixer.prediction.tsv`` of the same make, and the error is the prediction less the sign-off figure, as ``nenmix compare`` prints it. The corner figures of sign-off equal, to the digits shown, those of an earlier sign-off run of the same benches that was made before the one-net dummies were left out.
+
+.. list-table:: Conversion gain, dB
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - sign-off
+     - schematic
+     - prediction
+     - error
+   * - tt
+     - 8.5577
+     - 9.535
+     - 10.98
+     - +2.42
+   * - ss_cold
+     - 7.9314
+     - 8.800
+     - 10.54
+     - +2.61
+   * - ss_hot
+     - 8.7715
+     - 9.788
+     - 11.29
+     - +2.52
+   * - ff_cold
+     - 8.0186
+     - 9.011
+     - 10.18
+     - +2.16
+   * - ff_hot
+     - 8.8992
+     - 9.799
+     - 11.24
+     - +2.34
+
+.. list-table:: Supply current, mA
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - sign-off
+     - schematic
+     - prediction
+     - error
+   * - tt
+     - 1.7013
+     - 1.717
+     - 1.741
+     - +2.3 %
+   * - ss_cold
+     - 1.1553
+     - 1.179
+     - 1.214
+     - +5.1 %
+   * - ss_hot
+     - 1.8944
+     - 1.906
+     - 1.935
+     - +2.1 %
+   * - ff_cold
+     - 1.5797
+     - 1.599
+     - 1.621
+     - +2.6 %
+   * - ff_hot
+     - 2.6030
+     - 2.612
+     - 2.622
+     - +0.7 %
+
+The gain misses its 8 dB limit at ss_cold only. The joined top cell reads 0.87 to 1.02 dB under the schematic at every corner. In the sign-off runs ``gain_emf_db`` lies 0.084 to 0.095 dB under ``gain_db``, which is the loss from the source EMF to the RF pins. The supply current stays under its 3 mA limit at every corner, and the joined top cell draws 0.4 to 2.0 % less than the schematic. Sign-off does not run the sizer's sixth corner, ff_hot_1v62 (``unbuilt:study:crossings`` in ``signoff/pending``).
+
+The headroom deck was run on the schematic at each corner (``nenmix sim -bench headroom -corner C`` on the tree of branch gain, 2026-12-23). The devices of each pair read the same within 0.2 mV.
+
+.. list-table:: Least V_DS - V_DS,sat over one LO period, schematic, mV
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - RF pair
+     - quad
+     - ``headroom_mv``
+   * - tt
+     - 126.1
+     - 613.4
+     - 126.1
+   * - ss_cold
+     - 131.1
+     - 675.5
+     - 131.1
+   * - ss_hot
+     - 102.6
+     - 165.4
+     - 102.6
+   * - ff_cold
+     - 139.6
+     - 968.9
+     - 139.6
+   * - ff_hot
+     - 130.3
+     - 434.2
+     - 130.3
+
+Every device keeps more than the 50 mV of the headroom rule. The sizer's margin (``margin_mv`` of the prediction) includes the IF swing of the IIP3 test, which this deck does not apply, so the two are not compared.
+
+Mismatch
+--------
+
+Sign-off runs ``conversion_gain`` at ss_cold and ``supply_current`` at ff_hot in 40 samples each with the kit's mismatch models (``MC_MM_SWITCH=1``), sample n with seed n. In the sign-off run of make on branch gain, 2026-12-23, neither row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - row
+     - samples with a value
+     - range
+     - outside the limit
+   * - ``conversion_gain_mismatch``, ss_cold
+     - 38 of 40
+     - 1.70 dB (sample 10) to 10.88 dB (sample 1)
+     - 18 under 8 dB
+   * - ``supply_current_mismatch``, ff_hot
+     - 40 of 40
+     - 1.69 mA (sample 10) to 3.44 mA (sample 1)
+     - 9 over 3 mA
+
+The gain samples have a standard deviation of 2.03 dB and the current samples 0.42 mA. Samples 13 and 34 of the gain were voided by sign-off. They printed 8.24 and 6.55 dB, so 19 of the 40 printed gains are under 8 dB. Because two runs gave no value, sign-off reports the gain row as an error rather than a failure.
+
+The spread is one of bias current. Each gain sample follows the supply current of its operating point (``vvdd#branch`` in its ``run.log``), which spreads from 0.51 to 1.87 mA across the 38 samples against 1.17 mA without mismatch, with a correlation of 0.97. Sample 10 is the lowest and sample 1 the highest in both rows. The sizer allows 0.336 mA for three sigmas of the reference's error at ff_hot (``idd_3sigma_ma`` 2.958 mA against ``idd_ma`` 2.622 mA), while the samples show 0.42 mA for one sigma. ``doc/ptat_reference.rst`` gives 4.6 % at tt and 6.0 % at ss_cold of the reference's output for 3 mV of its amplifier's offset, and that offset is the likely carrier of the spread. No run here separates the amplifier's share from that of the mirrors and the resistors.
+
+An earlier sign-off run of the same benches, made before the one-net dummies were left out, drew other values with the same seeds (gain -0.05 to 10.96 dB with 22 of 40 under 8 dB, current 1.60 to 3.51 mA with 9 over 3 mA). The spread is of the same size.
+
+Checker
+-------
+
+``checks/spectrum.py`` (numpy) reads the binary raw file that a gain run writes, checks that the window holds whole cycles of the RF, LO and IF tones to within 1e-6 cycles, recomputes both tones with its own trapezoid-weighted DFT and prints ``gain_db_check``. Sign-off runs it as the bench's ``post`` after every ``conversion_gain`` run. It refuses an ASCII raw file, complex data, a truncated or overlong body, a garbled header, a missing vector, a value that is not finite, time that does not increase and a window that is not whole cycles, each with exit status 1 and one line that names the cause.
+
+``tests/test_spectrum.py`` holds its tests. In ``pytest tests/test_spectrum.py`` on the tree of branch gain, 2026-12-23, all 17 cases passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - case
+     - what must hold
+   * - test_synthetic_gain
+     - 30 mV of IF over 10 mV of RF, with LO leakage and offsets on the pins, on random steps of 2 to 20 ps, reads 9.5424 dB within 0.001 dB, with the vector names in lower and in upper case
+   * - test_inverted_ratio_is_caught
+     - a copy patched with ``tests/faults/spectrum_ratio_inverted.patch``, a deliberate test bug that inverts the ratio, reads -9.5424 dB, which the synthetic case would fail
+   * - test_broken_window
+     - a 100.5 ns window is refused, naming 241.2 RF cycles
+   * - test_bad_raw_file
+     - eight damaged or wrong raw files are refused with their cause
+   * - test_trapezoid_against_interpolation
+     - a 2.4 GHz sine on random points 16 to 20 ps apart reads within 0.005 dB, while linear interpolation onto a 1 ps grid reads it more than 0.05 dB low
+   * - test_whole_cycles_tolerance
+     - a tone 0.9e-6 cycles off a whole number passes and one 1.1e-6 cycles off is refused, for the IF tone and for the window's length
+
+Sign-off's goals see only the worst figure of each row, so the agreement of the checker with the deck is held outside sign-off by ``nenmix compare`` (``make compare``, and a step of ``make test``). It reads ``gain_db`` from every ``run.log`` and ``gain_db_check`` from every ``post.log`` of the last sign-off, corners and samples, and fails when a pair is more than 0.2 dB apart or cannot be read. A run that sign-off voided is listed with its reason and judged no further. The same command prints the sizer's prediction beside sign-off's figures without judging it. Its tests are in ``tests/compare.test``.
+
+``nenmix compare`` over the folders of the sign-off run of make on branch gain, 2026-12-23 checked 43 of the 45 runs and listed samples 13 and 34 as voided. The worst difference was 0.00005 dB (ss_cold sample 29), which is the rounding of the checker's four printed decimals.
+
+Planted fault
+-------------
+
+``load_half_length`` (``tests/faults/load_half_length.patch``) halves the length of every load strip of ``mixer_core`` in the schematic and in the layout, so LVS still matches. Sign-off builds the patched copy with ``make -o build/mixer.sizing.tcl joined``, which keeps the copy's sizing, and expects ``spec:conversion_gain`` to fail. In the sign-off run of make on branch gain, 2026-12-23, the patched copy read as follows.
+
+.. list-table:: Conversion gain with the fault, dB
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - with the fault
+     - without
+     - loss
+   * - tt
+     - 4.0224
+     - 8.5577
+     - 4.54
+   * - ss_cold
+     - 3.3837
+     - 7.9314
+     - 4.55
+   * - ss_hot
+     - 4.4585
+     - 8.7715
+     - 4.31
+   * - ff_cold
+     - 3.3792
+     - 8.0186
+     - 4.64
+   * - ff_hot
+     - 4.5036
+     - 8.8992
+     - 4.40
+
+Every corner fails the 8 dB limit with the fault. Sign-off still counts no catch, because ``conversion_gain`` already fails at ss_cold without it, so the fault stands in ``signoff/pending`` as ``mixer:faults:load_half_length``.
+
+Known weak points
+-----------------
+
+* The gain misses 8 dB at ss_cold on the joined top cell (7.9314 dB), and the row stands in ``signoff/pending``. ff_cold passes by 0.019 dB.
+* The sizer's equation 6 reads 2.16 to 2.61 dB above sign-off and 1.17 to 1.74 dB above the schematic. The gap stands until a gain model replaces equation 6 (``doc/sizing.rst``).
+* Neither mismatch row holds. The spread of the bias current is about four times the sizer's allowance at ff_hot. The reference's amplifier offset is the likely carrier, which no run here has confirmed.
+* ngspice reports "out of range for ^" in the behavioural body source of the kit's res_xhigh_po model in some samples, during the first operating-point solution (sample 13 in the RF gate bias resistor on ``rf_gate_p``, sample 34 in a unit of R2 at the ``ptat`` node). The run then converges and prints a gain, but sign-off voids every run whose log holds an ngspice ``Error:`` line, so those samples give no value.
+* At ss_cold the 20 ps step reads the gain 0.0119 dB under a 5 ps run. A low reading can fail a good block but cannot pass a bad one. The step is proved at ss_cold only.
+* The headroom deck runs on the schematic only and judges nothing. It is not yet run at the fast-hot crossing.

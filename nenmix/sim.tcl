@@ -1,0 +1,93 @@
+namespace eval nenmix::sim {
+    # the deck's standalone includes, which sign-off drops
+    variable models_line {.include "benches/models.spice"}
+    variable netlist_line {.include "build/netlist/mixer.spice"}
+}
+
+# the deck with the corner's models, temperature and supply and the netlist in place of its
+# standalone includes, and each parameter of the dict set in place of the deck's own value
+proc nenmix::sim::deck {text name netlist parameters} {
+    variable models_line
+    variable netlist_line
+    if {![dict exists $nenmix::optest::cases $name]} {
+        error "no corner $name; the corners are [join [dict keys $nenmix::optest::cases] {, }]"
+    }
+    set corner [dict get $nenmix::optest::cases $name]
+    set split [expr {[dict exists $corner split] ? [dict get $corner split] : {}}]
+    set lines [split $text \n]
+    foreach {line replacement} [list $models_line [concat [nenmix::spice::models [dict get $corner process] \
+            [dict get $corner passives] $split] [list ".temp [dict get $corner temp]"]] \
+            $netlist_line [includes $netlist]] {
+        set index [lsearch -exact $lines $line]
+        if {$index < 0} {
+            error "the deck has no line '$line'"
+        }
+        set lines [lreplace $lines $index $index {*}$replacement]
+    }
+    dict set parameters vdd [dict get $corner vdd]
+    dict for {parameter value} $parameters {
+        set index [lsearch -regexp $lines "^\\.param\\s+$parameter\\s*="]
+        if {$index < 0} {
+            error "the deck has no parameter $parameter"
+        }
+        lset lines $index ".param $parameter=$value"
+    }
+    join $lines \n
+}
+
+# the netlist of mixer, and beside it those of the cells that it uses and does not define
+proc nenmix::sim::includes {netlist} {
+    set text [nenmix::spice::slurp $netlist]
+    set lines {}
+    foreach cell {mixer_core ptat_reference} {
+        if {[regexp -line -nocase "^x.*\\s$cell\\s*$" $text] && ![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]} {
+            set path [file join [file dirname $netlist] $cell.spice]
+            if {![file readable $path]} {
+                error "$netlist needs $cell, and $path is missing"
+            }
+            lappend lines ".include \"[file normalize $path]\""
+        }
+    }
+    lappend lines ".include \"[file normalize $netlist]\""
+}
+
+# one deck written into its own folder for a standalone run; returns the folder and the deck
+proc nenmix::sim::prepare {bench name netlist parameters folder} {
+    set path [file join benches $bench.sp]
+    if {![file readable $path]} {
+        error "no bench $path"
+    }
+    if {![file readable $netlist]} {
+        error "netlist $netlist is missing"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    nenmix::gmid::write [file join $folder $bench.sp] [deck [nenmix::spice::slurp $path] $name $netlist $parameters]
+    list $folder $bench.sp
+}
+
+# one deck alone; returns the figures it printed and its cpu seconds
+proc nenmix::sim::run {bench name netlist parameters folder} {
+    lassign [prepare $bench $name $netlist $parameters $folder] folder deck
+    lassign [nenmix::spice::simulate $folder $deck "sim $bench $name"] output cpu
+    set figures [nenmix::spice::parse $output]
+    if {![dict size $figures]} {
+        error "$bench printed no figure, see [file join $folder output.log]"
+    }
+    list $figures $cpu
+}
+
+proc nenmix::command::sim {args} {
+    set bench [option args -bench conversion_gain]
+    set name [option args -corner tt]
+    set netlist [option args -netlist build/netlist/mixer.spice]
+    set parameters [option args -param {}]
+    set output [option args -o build/sim]
+    done $args
+    set folder [file join $output ${bench}_$name]
+    lassign [nenmix::sim::run $bench $name $netlist $parameters $folder] figures cpu
+    dict for {figure value} $figures {
+        puts [format "%s = %s" $figure $value]
+    }
+    puts [format "%s at %s on %s: %.1f s cpu, run in %s" $bench $name $netlist $cpu $folder]
+}
