@@ -1,14 +1,14 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine of two cores, so it has at most 120 CPU minutes. Almost all of that goes to ngspice transients of the joined extraction. The runs measured here use a 10 ps maximum step, so the number of time points follows the simulated time (80,008 points for 0.8 µs) and the CPU time of a run is a rate per simulated microsecond plus a fixed cost for loading the models. The rates and fixed costs below were measured. The simulation-heavy rows of the budget are estimates built from them, because the benches they stand for are not written yet.
+CI must end within 60 minutes on a machine of two cores, so it has at most 120 CPU minutes. Almost all of that goes to ngspice transients of the joined extraction of ``mixer``. The CPU time of a run is a rate per simulated microsecond, which the maximum step sets, plus a small fixed cost. The rates below were measured. The rows of the budget for benches that are not written yet are estimates built from them.
 
-Unless a section names another run, the figures on this page come from the CI run of commit 84db48f on 2026-12-23: ``bash .ci/run`` on a clean clone with an empty HOME, held to two cores by ``taskset -c 0,1``. The one-off runs were made on the build of that run at the same commit, each held to one core by ``taskset``. CPU times are user plus system time of the ngspice process as reported by ``sh``'s ``times`` (as ``nenmix transienttimes`` reads them).
+Unless a section names another run, the figures on this page come from the CI run of commit e924589 on 2026-12-23: ``bash .ci/run`` on a clean clone with an empty HOME, held to two cores by ``taskset -c 0,1``. CPU times are user plus system time of the ngspice process as reported by ``sh``'s ``times`` (as ``nenmix transienttimes`` and ``nenmix sim`` read them).
 
 Transient cost per view
 -----------------------
 
-``nenmix transienttimes`` runs the 0.8 µs two-tone transient of ``mixer_core`` at tt (RF 2.400 GHz, LO 2.390 GHz) on each view. In the CI run the schematic and the joined core ran two at once after sign-off, and the per-finger core and the joined top cell ran one after the other beside the steps from the Tcl unit tests on.
+``nenmix transienttimes`` runs a 0.8 µs two-tone transient at tt (RF 2.400 GHz, LO 2.390 GHz) at a 10 ps step. In the CI run the schematic and the joined core ran two at once after sign-off, and the joined top cell ran beside the steps from the Tcl unit tests on. The per-finger core no longer runs in CI, because no check reads it, and its row is from the CI run of commit 84db48f.
 
 .. list-table::
    :header-rows: 1
@@ -19,30 +19,33 @@ Transient cost per view
      - CPU s
      - time points
      - gain dB
-   * - schematic
+   * - schematic core
      - ``build/netlist/mixer_core.spice``
-     - 3.7
+     - 5.9
      - 80,008
      - 9.524
-   * - joined
+   * - joined core
      - ``build/joined/mixer_core.spice``
-     - 15.9
+     - 7.2
      - 80,008
      - 8.842
-   * - fingers
+   * - per-finger core (commit 84db48f)
      - ``build/extracted/mixer_core.spice``
      - 233.0
      - 80,008
      - 8.842
+   * - joined top cell
+     - ``build/joined/mixer.spice``
+     - 101.2
+     - 80,008
+     - 8.410
 
-The joined extraction costs 4.3 times the schematic (15.9 s against 3.7 s) and the per-finger extraction costs 14.7 times the joined one (233.0 s against 15.9 s), at the same time points. The joined and per-finger gains agree to the printed digits. The architecture's 2.1 to 2.4 times for joined against schematic, taken on the first-cut core, is not reproduced on the current core.
-
-A 1.6 µs run of the joined core (``taskset -c 3 tclsh bin/nenmix transienttimes -views joined -stop 1600n -jobs 1``) took 32.0 s for 160,008 points, which is 19.9 s/µs over the whole run and 20.1 s/µs for its second half against the CI run's 0.8 µs. The rate therefore holds for longer runs.
+The joined netlists leave out every transistor whose four terminals are one net (34 in the core and 48 in the top cell). The joined core's run took 7.2 s here against 15.9 s in the CI run of commit 84db48f, before they were left out, with the gain unchanged to ten digits (``join-core-dummies`` in ``tests/join.test`` runs both netlists). The top cell's run took about as long as at commit 84db48f (103.6 s). The architecture's profiling run puts half of it in the 18 res_xhigh_po instances, which the join leaves as they are. A 1.6 µs run of the joined core at commit 84db48f (``taskset -c 3 tclsh bin/nenmix transienttimes -views joined -stop 1600n -jobs 1``) took 32.0 s for 160,008 points, 20.1 s/µs for its second half against 19.9 s/µs over the whole run, so the rates hold for longer runs.
 
 Fixed cost of a run
 -------------------
 
-The fixed cost was measured with one-off decks made from the CI run's ``build/test/times/*/tones.sp``, with the control section replaced by ``op`` and everything else kept, each run three times as ``ngspice -b`` with the folder's ``.spiceinit`` on one core.
+The fixed cost was measured at commit 84db48f with one-off decks made from that CI run's ``build/test/times/*/tones.sp``, with the control section replaced by ``op`` and everything else kept, each run three times as ``ngspice -b`` with the folder's ``.spiceinit`` on one core.
 
 .. list-table::
    :header-rows: 1
@@ -61,33 +64,52 @@ The fixed cost was measured with one-off decks made from the CI run's ``build/te
      - joined core
      - 3.42 to 4.16
 
-The models as ``nenmix`` includes them cost under 2 % of the joined 0.8 µs run. Loading the combined library costs about 18 times more. The budget assumes 4.1 s per run, the middle of the three, because sign-off supplies the models to every deck and the architecture has every simulation load the combined library. A run that includes the continuous models directly would save about 3.9 s.
+The models as ``nenmix`` includes them cost under 2 % of the joined 0.8 µs run. Loading the combined library costs about 18 times more. Sign-off and ``nenmix sim`` both include the continuous models directly, as the first two rows do, so a bench run pays well under a second for its models.
 
-Top cell
---------
+Benches at 20 ps
+----------------
 
-The benches instantiate ``mixer``, not ``mixer_core``. ``nenmix transienttimes -views top`` runs the same two tones on ``build/joined/mixer.spice`` with the top cell's own bias, each RF and LO source behind 25 Ω and 0.5 pF on each IF pin. In the CI run it took 103.6 s of CPU for 80,008 time points (8.410 dB) beside the other steps. Alone on one core (``taskset -c 2 tclsh bin/nenmix transienttimes -views top -jobs 1``) it took 98.2 s. The budget takes the CI figure.
+The sign-off benches run the joined top cell at a 20 ps maximum step (``doc/benches.rst``). ``tests/benches.test`` in the CI run gave these CPU times, six runs side by side on the two cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 40 30
+   :widths: 40 20 20 20
 
-   * - cell
-     - arithmetic
+   * - run
+     - simulated µs
+     - CPU s
      - rate
-   * - ``mixer_core``, joined
-     - (15.9 s - 0.23 s) / 0.8 µs
-     - 19.6 s/µs
-   * - ``mixer``, joined
-     - (103.6 s - 0.23 s) / 0.8 µs
-     - 129.2 s/µs
+   * - ``conversion_gain`` short form at tt
+     - 0.25
+     - 17.5
+     -
+   * - ``conversion_gain`` long form at tt
+     - 0.8
+     - 56.4
+     - 70.7 s/µs over the short form
+   * - ``conversion_gain`` short form at ss_cold
+     - 0.25
+     - 18.6
+     -
+   * - ``conversion_gain`` at ss_cold, 5 ps step
+     - 0.25
+     - 61.0
+     -
+   * - ``supply_current`` short form at tt
+     - 0.25
+     - 17.5
+     -
+   * - ``supply_current`` long form at tt
+     - 0.8
+     - 54.5
+     - 67.3 s/µs over the short form
 
-The top cell costs about 6.6 times the core per simulated microsecond at the same time points. Its joined netlist holds 90 transistor instances and 91 other devices, against 41 and 6 in the core (``make joined`` in the CI run).
+The short form costs about 18 s, and the long form's extra 0.55 µs costs 70.7 s/µs, so the fixed cost of a run is negligible. The top cell at 20 ps costs 55 % of its 10 ps rate (129.2 s/µs at commit 84db48f).
 
 Steps measured in CI
 --------------------
 
-The CI run passed 427 checks and failed none in 435 s of wall time. Its step times are wall seconds as ``tests/run`` printed them.
+The CI run passed 481 checks and failed none in 1379 s of wall time. Its step times are wall seconds as ``tests/run`` printed them.
 
 .. list-table::
    :header-rows: 1
@@ -97,93 +119,93 @@ The CI run passed 427 checks and failed none in 435 s of wall time. Its step tim
      - wall s
      - result
    * - ``make -B tables``
-     - 17
-     - pass, 15 ngspice runs with 27.1 s of CPU
+     - 23
+     - pass
    * - ``nenmix size``
-     - 11
+     - 13
      - pass
    * - ``nenmix netlist``, ``nenmix layout``
-     - 14
+     - 17
      - pass
    * - ``make joined``
      - 5
      - pass
    * - Tcl unit tests
-     - 39
-     - 354 of 354 passed
+     - 267
+     - 390 of 390 passed, the bench proofs of ``tests/benches.test`` and the dummies run of ``tests/join.test`` among them
    * - Python unit tests
-     - 18
-     - 60 passed
+     - 23
+     - 77 passed
    * - ``make layoutcheck``
-     - 3
+     - 4
      - pass
    * - ``make optest``
-     - 9
+     - 11
      - pass
    * - ``make toptest``
-     - 9
+     - 8
      - pass
    * - ``make ptattest``
-     - 42
+     - 38
      - pass
-   * - ``make signoff`` (``signoff run signoff/mixer.toml -v``)
-     - 121
-     - SIGNOFF OPEN, everything open listed in ``signoff/pending`` (sign-off printed DRC 16 s, LVS 8 s, extraction 7 s, faults 104 s)
+   * - ``make signoff``
+     - 958
+     - SIGNOFF OPEN, everything open listed in ``signoff/pending`` (sign-off printed spec 777 s, faults 180 s, DRC 13 s, LVS 6 s, extraction 6 s)
+   * - ``nenmix compare``
+     - 1
+     - pass, 43 gain runs checked, worst difference 0.00005 dB
    * - transient times, schematic and joined core
-     - 18
-     - 3.7 s and 15.9 s of CPU
-   * - transient times, per-finger core and joined top cell
-     - 126 waited
-     - 233.0 s and 103.6 s of CPU
+     - 8
+     - 5.9 s and 7.2 s of CPU
+   * - transient time, joined top cell
+     - 0 waited
+     - 101.2 s of CPU
    * - ``make -q all`` and the dry runs of ``make -n -W``
      - 1 and 1
-     - pass, nothing left to do and every step redone after a change of ``design/mixer.tcl``
+     - pass
 
-Two cores for 435 s bound the run at 14.5 CPU minutes. The faults step builds five patched copies, two at a time beside the per-finger transient, so Magic's runs there take about twice as long as in the ``build`` step.
+The spec step runs 90 bench runs: the two benches at five corners and the 40 mismatch samples of each. The faults step adds five gain runs of the ``load_half_length`` copy and its build. Two cores for 1379 s bound the run at 46.0 CPU minutes.
 
 Budget
 ------
 
-The simulation-heavy rows take the short forms of the architecture's benches with 300 ns of settling before each window at the 10 ps step measured above. That gives 0.4 µs for ``conversion_gain``, ``supply_current`` and ``lo_feedthrough``, 0.8 µs for ``if_bandwidth``, two runs of 1.3 µs for ``iip3`` and, for ``noise_figure``, a 4.3 µs noise run and a 0.4 µs tone run with an operating point, counted as three model loads. ``lo_feedthrough`` runs only in its 40 mismatch samples at tt. A fault build is ``make joined`` on an up-to-date sizing, taken as the 19 s that netlist, layout and joining took above. Each row is given at the top-cell rate r = 129.2 s/µs, which the benches will see, and at the core rate r = 19.6 s/µs for comparison, with a model load of 4.1 s.
+The benches not written yet are priced at the measured top-cell rate r = 70.7 s/µs at 20 ps, with no fixed cost, on the architecture's short forms: two levels of 0.65 µs each for ``iip3``, 0.8 µs for ``if_bandwidth``, 0.25 µs for each ``lo_feedthrough`` sample, and for ``noise_figure`` a 4.3 µs noise run at 1.3 times the rate (each ``trrandom`` sample is a breakpoint) and a 0.25 µs tone run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 34 12 12 12
+   :widths: 34 40 14 12
 
    * - CI step
      - arithmetic
-     - CPU min at 129.2 s/µs
-     - CPU min at 19.6 s/µs
+     - CPU min
      - source
-   * - the present ``tests/run``: unit tests, tables, sizing, netlist, layout, joining, own checks, DRC, LVS, extraction, layout faults, transient times
-     - 2 cores x 435 s
-     - 14.5
-     - 14.5
+   * - the present ``tests/run``, the gain and supply rows with their mismatch samples and the load fault included
+     - 2 cores x 1379 s
+     - 46.0
      - bound from the CI run
-   * - four deck benches (gain, IIP3, bandwidth, supply current) at five corners
-     - 5 x (4.2 µs x r + 5 x 4.1 s)
-     - 46.9
-     - 8.6
+   * - ``iip3`` at five corners
+     - 5 x 1.3 µs x r
+     - 7.7
      - estimate
-   * - noise figure at five corners
-     - 5 x (4.7 µs x r + 3 x 4.1 s)
-     - 51.6
-     - 8.7
+   * - ``if_bandwidth`` at five corners
+     - 5 x 0.8 µs x r
+     - 4.7
      - estimate
-   * - mismatch, feedthrough at tt, current at ff_hot and gain at ss_cold, 40 samples each
-     - 120 x (0.4 µs x r + 4.1 s)
-     - 111.6
-     - 23.9
+   * - ``noise_figure`` at five corners
+     - 5 x (4.3 µs x 1.3 r + 0.25 µs x r)
+     - 34.4
      - estimate
-   * - faults ``load_half_length`` (gain at five corners) and ``rf_pair_quarter_width`` (noise figure at five corners)
-     - 5 x (0.4 µs x r + 4.1 s) + 5 x (4.7 µs x r + 3 x 4.1 s) + 2 x 19 s
-     - 56.9
-     - 10.3
+   * - ``lo_feedthrough``, 40 samples at tt
+     - 40 x 0.25 µs x r
+     - 11.8
+     - estimate
+   * - fault ``rf_pair_quarter_width`` (noise figure at five corners)
+     - as ``noise_figure``, and a 22 s build
+     - 34.8
      - estimate
    * - total
      -
-     - 282
-     - 66
+     - 139
      -
 
-At the top-cell rate CI needs about 282 CPU minutes, which is at least 141 minutes of wall time on two cores, against the limit of 60 minutes. The mismatch rows alone take 112 CPU minutes, and 0.3 µs of each 0.4 µs sample is settling. The model load is 7 % of a mismatch sample at the top-cell rate and 34 % at the core rate. At the core rate the total is 66 CPU minutes, about 33 minutes of wall time. The top-cell rate therefore decides whether CI fits. The architecture's plan answers it with a 20 ps step, 0.25 µs single-tone runs and fewer res_xhigh_po instances, none of which these runs at a 10 ps step measure yet. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.
+The whole plan comes to about 139 CPU minutes, about 70 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 109 CPU minutes, 54 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 18 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.
