@@ -80,7 +80,8 @@ proc nenmix::join::transistor {model} {
 # fingers that may join share gate, bulk, model and every size, and have the same pair of
 # drain and source nets in either order; a finger that already carries m or mult stays apart,
 # and so does a dummy (drain, gate and source on one net) unless dummies are joined too.
-# A dummy whose bulk is that net as well is left out altogether unless dummies stay apart.
+# In the default mode, dropped, a dummy whose bulk is that net as well never reaches this key:
+# the netlist leaves it out altogether.
 proc nenmix::join::key {device dummies} {
     variable geometry
     lassign [dict get $device nets] drain gate source bulk
