@@ -77,15 +77,24 @@ transienttimes: build/joined/times/report.txt
 build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
 	@$(call timed,transienttimes) $(NENMIX) transienttimes | tee $@
 
-# the checker against the gain bench at every run of the last sign-off, and the prediction beside sign-off
-compare: build/signoff.out
+# the checker against the gain bench at every run of the last sign-off, and the prediction against
+# sign-off and against the benches alone on the schematic
+compare: build/signoff.out build/sim/schematic.txt
 	@$(call timed,compare) $(NENMIX) compare
 
-# one deck alone on the schematic: make sim BENCH=conversion_gain CORNER=ss_cold
+# both sign-off benches alone on the schematic at the five sign-off corners
+SIM_JOBS ?= 3
+build/sim/schematic.txt: $(NETLISTS) benches/conversion_gain.sp benches/supply_current.sp benches/models.spice $(SOURCES)
+	@$(call timed,sim schematic) { $(NENMIX) sim -bench conversion_gain -corner all -jobs $(SIM_JOBS) && \
+	$(NENMIX) sim -bench supply_current -corner all -jobs $(SIM_JOBS); } | tee $@
+
+# one deck alone on the schematic: make sim BENCH=conversion_gain CORNER=ss_cold (or CORNER=all).
+# It overwrites run folders that compare reads, so their list is removed and made again for compare.
 BENCH ?= conversion_gain
 CORNER ?= tt
 sim: $(NETLISTS)
-	@$(call timed,sim $(BENCH) $(CORNER)) $(NENMIX) sim -bench $(BENCH) -corner $(CORNER)
+	@rm -f build/sim/schematic.txt
+	@$(call timed,sim $(BENCH) $(CORNER)) $(NENMIX) sim -bench $(BENCH) -corner $(CORNER) -jobs $(SIM_JOBS)
 
 # the output is kept only when sign-off ends PASS or OPEN with exit status 0; MAKEFLAGS is
 # emptied so that a fault's make in sign-off's copy takes none of this make's options (-B would remake the tables)

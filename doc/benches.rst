@@ -3,7 +3,7 @@ Benches
 
 The conversion gain and supply current rows of the specification are measured by two ngspice decks in ``benches/``, ``conversion_gain.sp`` and ``supply_current.sp``. Sign-off runs both on the joined extraction of ``mixer`` (``build/joined/mixer.spice``) at the five sign-off corners, runs the gain at ss_cold and the current at ff_hot in 40 mismatch samples each, and runs the checker ``checks/spectrum.py`` after every run of the gain deck. A third deck, ``headroom.sp``, reads the least V_DS - V_DS,sat of the RF pair and the quad with the LO running. It is a study bench on the schematic and holds no sign-off row.
 
-Each deck instantiates ``mixer`` and feeds it from ``{vdd}``. For a run alone it includes ``benches/models.spice``, which holds comments only, and ``build/netlist/mixer.spice``. ``make sim BENCH=name CORNER=name`` (``nenmix sim``) replaces these two lines with the corner's models, temperature and supply and with the netlist, together with the netlists of the cells that the schematic uses but does not define. Sign-off drops both lines and supplies its own models and cells. A deck prints its figures as ``name = number``.
+Each deck instantiates ``mixer`` and feeds it from ``{vdd}``. For a run alone it includes ``benches/models.spice``, which holds comments only, and ``build/netlist/mixer.spice``. ``make sim BENCH=name CORNER=name`` (``nenmix sim``, where ``CORNER=all`` runs the five sign-off corners) replaces these two lines with the corner's models, temperature and supply and with the netlist, together with the netlists of the cells that the schematic uses but does not define. Sign-off drops both lines and supplies its own models and cells. A deck prints its figures as ``name = number``.
 
 Stimulus
 --------
@@ -134,7 +134,7 @@ The joined netlist leaves out every transistor whose four terminals are one net 
 Results
 -------
 
-The sign-off figures come from the sign-off run of make on branch gain, 2026-12-23, on the joined top cell. The schematic figures come from ``nenmix sim -bench conversion_gain -corner C`` and ``nenmix sim -bench supply_current -corner C`` on ``build/netlist/mixer.spice`` at the five corners, on the tree of branch gain, 2026-12-23 (9.5 to 12.3 s of CPU a run). The prediction is ``build/mixer.prediction.tsv`` of the same make, and the error is the prediction less the sign-off figure, as ``nenmix compare`` prints it. The corner figures of sign-off equal, to the digits shown, those of an earlier sign-off run of the same benches that was made before the one-net dummies were left out.
+The sign-off figures come from the sign-off run of make on branch gain, 2026-12-23, on the joined top cell. The schematic figures come from ``nenmix sim -bench conversion_gain -corner C`` and ``nenmix sim -bench supply_current -corner C`` on ``build/netlist/mixer.spice`` at the five corners, on the tree of branch gain, 2026-12-23 (9.5 to 12.3 s of CPU a run). ``nenmix sim -corner all -jobs 3`` for both benches, the recipe of ``make build/sim/schematic.txt``, repeated them to the digits shown on the tree of branch compare (9.1 to 9.5 s of CPU a run, 37 s of wall time for the ten runs). The prediction is ``build/mixer.prediction.tsv`` of the same make, and the error is the prediction less the sign-off figure, as ``nenmix compare`` prints it. The corner figures of sign-off equal, to the digits shown, those of an earlier sign-off run of the same benches that was made before the one-net dummies were left out.
 
 .. list-table:: Conversion gain, dB
    :header-rows: 1
@@ -295,9 +295,27 @@ Checker
    * - test_whole_cycles_tolerance
      - a tone 0.9e-6 cycles off a whole number passes and one 1.1e-6 cycles off is refused, for the IF tone and for the window's length
 
-Sign-off's goals see only the worst figure of each row, so the agreement of the checker with the deck is held outside sign-off by ``nenmix compare`` (``make compare``, and a step of ``make test``). It reads ``gain_db`` from every ``run.log`` and ``gain_db_check`` from every ``post.log`` of the last sign-off, corners and samples, and fails when a pair is more than 0.2 dB apart or cannot be read. A run that sign-off voided is listed with its reason and judged no further. The same command prints the sizer's prediction beside sign-off's figures without judging it. Its tests are in ``tests/compare.test``.
+Sign-off's goals see only the worst figure of each row, so the agreement of the checker with the deck is held outside sign-off by ``nenmix compare`` (``make compare``, and a step of ``make test``). It reads ``gain_db`` from every ``run.log`` and ``gain_db_check`` from every ``post.log`` of the last sign-off, corners and samples, and fails when a pair is more than 0.2 dB apart or cannot be read. A run that sign-off voided is listed with its reason and judged no further.
 
 ``nenmix compare`` over the folders of the sign-off run of make on branch gain, 2026-12-23 checked 43 of the 45 runs and listed samples 13 and 34 as voided. The worst difference was 0.00005 dB (ss_cold sample 29), which is the rounding of the checker's four printed decimals.
+
+The same command holds the sizer's prediction against the benches in two comparisons, each at the five sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - comparison
+     - prediction
+     - bench
+   * - ``joined``
+     - ``build/mixer.prediction.tsv``, with the back-annotated parasitics
+     - sign-off's ``spec/values.csv`` (rows ``conversion_gain`` and ``supply_current``) on the joined top cell
+   * - ``schematic``
+     - ``build/mixer.prediction.schematic.tsv``, without annotation
+     - ``build/sim/BENCH_CORNER/output.log`` of both benches run alone on the schematic by ``make build/sim/schematic.txt``
+
+The error is the prediction less the bench, in dB for ``gain_db`` and relative to the bench for ``idd_ma``. It must be within 0.5 dB and 2 %. A miss must stand in ``signoff/pending`` as the row that compare prints for it, ``prediction:COMPARISON:FIGURE:CORNER`` followed by the error and both figures. compare fails on a miss without its row, on a ``prediction:`` row whose figure is met or that names no figure and corner, and on an input that is missing or cannot be read. A corner without a value fails too, whether sign-off voided it, the prediction leaves it out or ngspice failed the standalone run. ``make sim`` writes into the same run folders, so it removes ``build/sim/schematic.txt`` and the next ``make compare`` runs both benches again. A run of ``nenmix sim`` by hand at a sign-off corner is not noticed. IIP3, the IF bandwidth and the noise figure are not compared until their benches exist. The tests of both parts are in ``tests/compare.test``.
 
 Planted fault
 -------------
@@ -339,7 +357,7 @@ Known weak points
 -----------------
 
 * The gain misses 8 dB at ss_cold on the joined top cell (7.9314 dB), and the row stands in ``signoff/pending``. ff_cold passes by 0.019 dB.
-* The sizer's equation 6 reads 2.16 to 2.61 dB above sign-off and 1.17 to 1.74 dB above the schematic. The gap stands until a gain model replaces equation 6 (``doc/sizing.rst``).
+* The sizer's equation 6 reads 2.16 to 2.61 dB above sign-off and 1.17 to 1.74 dB above the schematic. ``nenmix compare`` counts each of these as a miss and fails while any of them lacks its row in ``signoff/pending``. The gain model is to replace equation 6 (``doc/sizing.rst``).
 * Neither mismatch row holds. The spread of the bias current is about four times the sizer's allowance at ff_hot. The reference's amplifier offset is the likely carrier, which no run here has confirmed.
 * ngspice reports "out of range for ^" in the behavioural body source of the kit's res_xhigh_po model in some samples, during the first operating-point solution (sample 13 in the RF gate bias resistor on ``rf_gate_p``, sample 34 in a unit of R2 at the ``ptat`` node). The run then converges and prints a gain, but sign-off voids every run whose log holds an ngspice ``Error:`` line, so those samples give no value.
 * At ss_cold the 20 ps step reads the gain 0.0119 dB under a 5 ps run. A low reading can fail a good block but cannot pass a bad one. The step is proved at ss_cold only.

@@ -183,6 +183,10 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - 2 cores x 1379 s
      - 46.0
      - bound from the CI run
+   * - both benches alone on the schematic at five corners (``make build/sim/schematic.txt``), added to ``tests/run`` after that run
+     - 10 runs, 92.6 s in all
+     - 1.5
+     - measured on branch compare (``doc/benches.rst``)
    * - ``iip3`` at five corners
      - 5 x 1.3 µs x r
      - 7.7
@@ -205,7 +209,7 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - estimate
    * - total
      -
-     - 139
+     - 141
      -
 
-The whole plan comes to about 139 CPU minutes, about 70 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 109 CPU minutes, 54 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 18 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.
+The whole plan comes to about 141 CPU minutes, about 70 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 110 CPU minutes, 55 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 18 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.

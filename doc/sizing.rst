@@ -328,7 +328,7 @@ The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on eac
      - 90.0
      - +3.4 %
 
-At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and over the specification's 50 MHz. The two split-resistor cases of ``make toptest``, which the sizer does not predict, read 54.7 MHz (ss_hot_split) and 75.6 MHz (ss_cold_split). The noise figure and IIP3 have no bench yet (their rows stand in ``signoff/pending``). The conversion gain and the supply current are measured by sign-off on the joined top cell (``doc/benches.rst``), and ``nenmix compare`` prints the prediction beside them without judging it: the sizer reads the gain 2.16 to 2.61 dB high and the supply current 0.7 to 5.1 % high (the sign-off run of ``make`` on branch gain, 2026-12-23).
+At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and over the specification's 50 MHz. The two split-resistor cases of ``make toptest``, which the sizer does not predict, read 54.7 MHz (ss_hot_split) and 75.6 MHz (ss_cold_split). The noise figure and IIP3 have no bench yet (their rows stand in ``signoff/pending``). The conversion gain and the supply current are measured by sign-off on the joined top cell (``doc/benches.rst``), and ``nenmix compare`` holds the prediction against them within 0.5 dB and 2 %. The sizer reads the gain 2.16 to 2.61 dB high and the supply current 0.7 to 5.1 % high (the sign-off run of ``make`` on branch gain, 2026-12-23).
 
 Known weak points
 -----------------

@@ -86,17 +86,21 @@ namespace eval nenmix::command {
             -schematic "schematic whose device names label the extracted report"
         }
         sim {
-            summary "one bench deck alone on a netlist at one corner, with the corner's models and supply"
+            summary "one bench deck alone on a netlist at one corner or more, with each corner's models and supply"
             -bench "deck of benches/ without its .sp"
-            -corner "corner of the operating-point cases"
+            -corner "corners of the operating-point cases, or all for the five sign-off corners"
             -netlist "netlist of mixer"
             -param "deck parameters to set, as a list of name value"
             -o "folder of the runs"
+            -jobs "ngspice runs at once"
         }
         compare {
-            summary "the checker's gain against ngspice's at every conversion gain run, a gate, and the sizer's prediction against sign-off, not judged"
+            summary "the checker's gain against ngspice's at every conversion gain run, and the sizer's prediction against sign-off and the schematic, each a gate"
             -signoff "sign-off folder whose runs and values.csv are read, and where compare.txt is written"
-            -prediction "prediction table of the sizer"
+            -prediction "prediction of the sizer with the back-annotated parasitics, held against sign-off"
+            -schematic "prediction of the sizer without annotation, held against the runs on the schematic"
+            -runs "folder of the runs of nenmix sim -corner all on the schematic"
+            -pending "pending list whose prediction rows are read"
             -limit "largest difference in dB between gain_db and gain_db_check"
         }
         transienttimes {

@@ -1,6 +1,15 @@
 namespace eval nenmix::compare {
     variable bench conversion_gain
-    variable figures {conversion_gain {gain_db dB} supply_current {idd_ma %}}
+
+    # each figure's sign-off row, its bench, and how far the prediction may stray
+    variable figures {
+        gain_db {row conversion_gain bench conversion_gain limit 0.5 unit dB}
+        idd_ma {row supply_current bench supply_current limit 2 unit %}
+    }
+    variable comparisons {
+        joined {bench sign-off about "the prediction with the back-annotated parasitics against sign-off on the joined top cell"}
+        schematic {bench schematic about "the prediction without annotation against the benches alone on the schematic"}
+    }
 }
 
 # run folders with the corners first, in the operating-point cases' order, then the samples
@@ -121,116 +130,334 @@ proc nenmix::compare::agreement_table {agreement limit} {
     join $lines \n
 }
 
-# rows of values.csv as a list of dicts
-proc nenmix::compare::values {path} {
-    set lines [lsearch -all -inline -not -exact [split [nenmix::spice::slurp $path] \n] ""]
-    set header [split [lindex $lines 0] ,]
-    foreach column {row where value unit} {
-        if {$column ni $header} {
-            error "$path has no column $column"
-        }
+# a figure as {value NUMBER}, or as {reason TEXT} where it can't be read
+proc nenmix::compare::entry {values name} {
+    if {[catch {nenmix::spice::value $values $name} value]} {
+        return [dict create reason $value]
     }
-    lmap line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        set row {}
-        foreach column $header field $fields {
-            dict set row $column $field
-        }
-        set row
-    }
+    dict create value $value
 }
 
-# the sizer's table as a dict of rows by corner
+# the sizer's figures by corner; a line whose fields don't match the header is refused
 proc nenmix::compare::prediction {path} {
-    set lines [lsearch -all -inline -not -regexp [split [nenmix::spice::slurp $path] \n] {^#|^\s*$}]
-    set header [split [lindex $lines 0] \t]
-    foreach column {corner gain_db idd_ma} {
+    variable figures
+    if {![file readable $path]} {
+        error "prediction $path is missing"
+    }
+    set lines {}
+    set number 0
+    foreach line [split [nenmix::spice::slurp $path] \n] {
+        incr number
+        if {![regexp {^#|^\s*$} $line]} {
+            lappend lines $number $line
+        }
+    }
+    set header [split [lindex $lines 1] \t]
+    foreach column [list corner {*}[dict keys $figures]] {
         if {$column ni $header} {
             error "prediction $path has no column $column"
         }
     }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
+
+    set found {}
+    foreach {number line} [lrange $lines 2 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            error "prediction $path line $number has [llength $fields] fields and the header [llength $header]"
+        }
         set row {}
-        foreach column $header field [split $line \t] {
+        foreach column $header field $fields {
             dict set row $column $field
         }
-        dict set rows [dict get $row corner] $row
+        set corner [dict get $row corner]
+        if {[dict exists $found $corner]} {
+            error "prediction $path line $number repeats corner $corner"
+        }
+        foreach figure [dict keys $figures] {
+            dict set found $corner $figure [entry $row $figure]
+        }
     }
-    return $rows
+    return $found
 }
 
-# the sizer's figure at every corner of sign-off's rows, with its error
-proc nenmix::compare::against {values prediction} {
+# sign-off's figures at the sign-off corners by corner, from values.csv; rows of other figures
+# are skipped unread, because csv quotes a field that holds a comma
+proc nenmix::compare::signoff_figures {path} {
     variable figures
+    if {![file readable $path]} {
+        error "sign-off values $path are missing"
+    }
     set rows {}
-    foreach row $values {
-        set name [dict get $row row]
-        if {![dict exists $figures $name]} {
+    dict for {figure about} $figures {
+        dict set rows [dict get $about row] $figure
+    }
+    set lines [split [nenmix::spice::slurp $path] \n]
+    set header [split [lindex $lines 0] ,]
+    foreach column {row where value} {
+        if {$column ni $header} {
+            error "sign-off values $path have no column $column"
+        }
+    }
+
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        set name [lindex $fields [lsearch -exact $header row]]
+        if {![dict exists $rows $name]} {
             continue
         }
-        lassign [dict get $figures $name] column unit
+        if {[llength $fields] != [llength $header]} {
+            error "sign-off values $path line $number has [llength $fields] fields and the header [llength $header]"
+        }
+        set row {}
+        foreach column $header field $fields {
+            dict set row $column $field
+        }
         set where [dict get $row where]
-        set measured [dict get $row value]
-        set predicted -
-        set error "not in the prediction"
-        if {[dict exists $prediction $where $column]} {
-            set predicted [dict get $prediction $where $column]
-            if {![string is double -strict $predicted] || ![string is double -strict $measured]} {
-                set error "not a number"
-            } elseif {$unit eq "dB"} {
-                set error [format "%+.2f dB" [expr {$predicted - $measured}]]
-            } else {
-                set error [format "%+.1f %%" [expr {100.0 * ($predicted - $measured) / $measured}]]
-            }
+        set figure [dict get $rows $name]
+        if {$where ni $nenmix::sim::corners} {
+            continue
         }
-        if {[string is double -strict $measured]} {
-            set measured [format %.4f $measured]
+        if {[dict exists $found $where $figure]} {
+            error "sign-off values $path line $number repeats $name at $where"
         }
-        lappend rows [list $name $where [dict get $row unit] $predicted $measured $error]
+        dict set found $where $figure [entry [dict create $figure [dict get $row value]] $figure]
     }
-    return $rows
+    return $found
 }
 
-proc nenmix::compare::against_table {rows} {
-    set lines [list "the sizer's prediction against sign-off, error = prediction - sign-off, not judged" ""]
-    if {![llength $rows]} {
-        lappend lines "values.csv holds no conversion_gain or supply_current row"
-        return [join $lines \n]
+# the benches' figures alone on the schematic by corner, from FOLDER/BENCH_CORNER/output.log
+proc nenmix::compare::schematic_figures {folder} {
+    variable figures
+    if {![file isdirectory $folder]} {
+        error "no folder $folder of runs on the schematic"
     }
-    set width [tcl::mathfunc::max 5 {*}[lmap row $rows {string length [lindex $row 1]}]]
-    lappend lines [format "%-15s %-*s %-4s %10s %9s  %s" row $width where unit prediction sign-off error]
-    foreach row $rows {
-        lassign $row name where unit predicted measured error
-        lappend lines [format "%-15s %-*s %-4s %10s %9s  %s" $name $width $where $unit $predicted $measured $error]
+    set found {}
+    foreach corner $nenmix::sim::corners {
+        dict for {figure about} $figures {
+            dict set found $corner $figure [run_figure [file join $folder [dict get $about bench]_$corner] $figure]
+        }
+    }
+    return $found
+}
+
+# one figure of a standalone run; a run that ngspice failed has no value
+proc nenmix::compare::run_figure {folder figure} {
+    set log [file join $folder output.log]
+    if {![file exists $log]} {
+        return [dict create reason "no output.log in $folder"]
+    }
+    set text [nenmix::spice::slurp $log]
+    set failures [nenmix::spice::failures "$text\n[nenmix::spice::slurp [file join $folder error.log]]"]
+    if {[llength $failures]} {
+        return [dict create reason "ngspice: [string trim [lindex $failures 0]] in $folder"]
+    }
+    set found [entry [nenmix::spice::parse $text] $figure]
+    if {[dict exists $found reason]} {
+        dict set found reason "$log: [dict get $found reason]"
+    }
+    return $found
+}
+
+# one figure at one corner: its error against the tolerance, or why it has none
+proc nenmix::compare::judge {figure predicted measured bench} {
+    variable figures
+    foreach side [list prediction $bench] entry [list $predicted $measured] {
+        if {[dict exists $entry reason]} {
+            return [dict create status problem reason "$side: [dict get $entry reason]"]
+        }
+    }
+    set predicted [dict get $predicted value]
+    set measured [dict get $measured value]
+    if {[dict get $figures $figure unit] eq "dB"} {
+        set error [expr {$predicted - $measured}]
+    } elseif {$measured <= 0} {
+        return [dict create status problem reason "$bench: $figure $measured is not positive"]
+    } else {
+        set error [expr {100.0 * ($predicted - $measured) / $measured}]
+    }
+    set status [expr {abs($error) > [dict get $figures $figure limit] ? "miss" : "pass"}]
+    dict create status $status predicted $predicted measured $measured error $error
+}
+
+proc nenmix::compare::look {found corner figure missing} {
+    if {[dict exists $found $corner $figure]} {
+        return [dict get $found $corner $figure]
+    }
+    dict create reason $missing
+}
+
+# every figure at every sign-off corner of one comparison; each reader is a command that
+# returns figures by corner, and a reader's error leaves the comparison unjudged
+proc nenmix::compare::comparison {name read_prediction read_bench} {
+    variable figures
+    variable comparisons
+    set bench [dict get $comparisons $name bench]
+    set result [dict create name $name rows {} problems {}]
+    set sources {}
+    foreach side {prediction bench} reader [list $read_prediction $read_bench] {
+        if {[catch {{*}$reader} found]} {
+            dict lappend result problems "$name: $found"
+            dict set sources $side [dict create found {} missing "not read"]
+        } else {
+            dict set sources $side [dict create found $found missing "no value at this corner"]
+        }
+    }
+
+    set unread [llength [dict get $result problems]]
+    foreach figure [dict keys $figures] {
+        foreach corner $nenmix::sim::corners {
+            set pair [lmap side {prediction bench} {
+                look [dict get $sources $side found] $corner $figure [dict get $sources $side missing]
+            }]
+            set row [judge $figure {*}$pair $bench]
+            dict set result rows $figure $corner $row
+            if {[dict get $row status] eq "problem" && !$unread} {
+                dict lappend result problems "$name $figure $corner: [dict get $row reason]"
+            }
+        }
+    }
+    return $result
+}
+
+# the largest error of one figure, as corner and error
+proc nenmix::compare::worst {result figure} {
+    set worst {}
+    dict for {corner row} [dict get $result rows $figure] {
+        if {[dict get $row status] eq "problem"} {
+            continue
+        }
+        if {$worst eq "" || abs([dict get $row error]) > abs([lindex $worst 1])} {
+            set worst [list $corner [dict get $row error]]
+        }
+    }
+    return $worst
+}
+
+proc nenmix::compare::error_text {figure error} {
+    variable figures
+    format "%+.2f %s" $error [dict get $figures $figure unit]
+}
+
+# a miss as the pending row gives it, the error then both figures
+proc nenmix::compare::detail {figure row bench} {
+    set digits [expr {[dict get $nenmix::compare::figures $figure unit] eq "dB" ? 2 : 3}]
+    format "%s (%.*f predicted, %.*f %s)" [error_text $figure [dict get $row error]] \
+        $digits [dict get $row predicted] $digits [dict get $row measured] $bench
+}
+
+# every row of the comparisons by its pending key: the verdicts, and the misses with their details
+proc nenmix::compare::keys {results} {
+    variable comparisons
+    set verdicts {}
+    set misses {}
+    foreach result $results {
+        set name [dict get $result name]
+        dict for {figure corners} [dict get $result rows] {
+            dict for {corner row} $corners {
+                set key prediction:$name:$figure:$corner
+                dict set verdicts $key [dict get $row status]
+                if {[dict get $row status] eq "miss"} {
+                    dict set misses $key [detail $figure $row [dict get $comparisons $name bench]]
+                }
+            }
+        }
+    }
+    list $verdicts $misses
+}
+
+proc nenmix::compare::comparison_table {result} {
+    variable comparisons
+    variable figures
+    set name [dict get $result name]
+    set bench [dict get $comparisons $name bench]
+    set limits [join [dict values [dict map {figure about} $figures {
+        format "%s within %g %s" $figure [dict get $about limit] [dict get $about unit]
+    }]] ", "]
+    set lines [list "$name: [dict get $comparisons $name about], error = prediction - $bench, $limits" ""]
+    lappend lines [format "%-8s %-8s %10s %10s %10s  %s" figure corner prediction $bench error verdict]
+    dict for {figure corners} [dict get $result rows] {
+        set digits [expr {[dict get $figures $figure unit] eq "dB" ? 3 : 4}]
+        dict for {corner row} $corners {
+            if {[dict get $row status] eq "problem"} {
+                lappend lines [format "%-8s %-8s %10s %10s %10s  ERROR (%s)" $figure $corner - - - [dict get $row reason]]
+                continue
+            }
+            lappend lines [format "%-8s %-8s %10.*f %10.*f %10s  %s" $figure $corner $digits [dict get $row predicted] \
+                $digits [dict get $row measured] [error_text $figure [dict get $row error]] \
+                [expr {[dict get $row status] eq "miss" ? "MISS" : "pass"}]]
+        }
+    }
+    lappend lines ""
+    foreach figure [dict keys $figures] {
+        set worst [worst $result $figure]
+        if {[llength $worst]} {
+            lappend lines "worst $figure error [error_text $figure [lindex $worst 1]] at [lindex $worst 0]"
+        }
     }
     join $lines \n
 }
 
+# the misses, each with whether the pending list holds its row
+proc nenmix::compare::misses_table {misses listed pending} {
+    if {![dict size $misses]} {
+        return "the prediction misses nowhere"
+    }
+    set width [tcl::mathfunc::max {*}[lmap key [dict keys $misses] {string length $key}]]
+    set lines [list "misses of the prediction, each of which needs its row in $pending" ""]
+    dict for {key detail} $misses {
+        set state [expr {[dict exists $listed $key] ? "listed" : "NOT LISTED"}]
+        lappend lines [format "%-10s  %-*s  %s" $state $width $key $detail]
+    }
+    join $lines \n
+}
+
+# both comparisons held against the pending list's prediction rows; the report and what fails
+proc nenmix::compare::predictions {csv joined schematic runs pending} {
+    set results [list \
+        [comparison joined [list nenmix::compare::prediction $joined] [list nenmix::compare::signoff_figures $csv]] \
+        [comparison schematic [list nenmix::compare::prediction $schematic] [list nenmix::compare::schematic_figures $runs]]]
+    set problems [concat {*}[lmap result $results {dict get $result problems}]]
+    lassign [keys $results] verdicts misses
+    if {[catch {nenmix::pending::predictions $pending} listed]} {
+        lappend problems $listed
+        set listed {}
+    } else {
+        lappend problems {*}[nenmix::pending::unsettled $pending $listed $verdicts $misses]
+    }
+    set tables [lmap result $results {comparison_table $result}]
+    lappend tables [misses_table $misses $listed $pending]
+    list [join $tables \n\n] $problems
+}
+
 proc nenmix::command::compare {args} {
     set signoff [option args -signoff build/signoff/mixer]
-    set source [option args -prediction build/mixer.prediction.tsv]
+    set joined [option args -prediction build/mixer.prediction.tsv]
+    set schematic [option args -schematic build/mixer.prediction.schematic.tsv]
+    set runs [option args -runs build/sim]
+    set pending [option args -pending signoff/pending]
     set limit [option args -limit 0.2]
     done $args
 
     if {![string is double -strict $limit] || $limit < 0} {
         error "-limit must be a difference in dB, not '$limit'"
     }
-    set csv [file join $signoff spec values.csv]
-    foreach {what path} [list "sign-off values" $csv prediction $source] {
-        if {![file readable $path]} {
-            error "$what $path is missing"
-        }
-    }
-
     set agreement [nenmix::compare::agreement [file join $signoff spec $nenmix::compare::bench] $limit]
-    set against [nenmix::compare::against [nenmix::compare::values $csv] [nenmix::compare::prediction $source]]
     set problems [dict get $agreement problems]
     set report [nenmix::compare::agreement_table $agreement $limit]
     if {[llength $problems]} {
         append report \n\n [join $problems \n]
     }
-    append report \n\n [nenmix::compare::against_table $against]
+
+    lassign [nenmix::compare::predictions [file join $signoff spec values.csv] $joined $schematic $runs $pending] \
+        tables failed
+    append report \n\n $tables
+    if {[llength $failed]} {
+        append report \n\n [join $failed \n]
+    }
+    lappend problems {*}$failed
     puts $report
     set path [file join $signoff compare.txt]
     nenmix::gmid::write $path $report\n

@@ -35,3 +35,40 @@ proc nenmix::pending::settle {group name passed listed detail} {
     }
     return "$name fails: $detail"
 }
+
+# rows prediction:COMPARISON:FIGURE:CORNER of the pending list, as a dict of reasons by key
+proc nenmix::pending::predictions {path} {
+    if {![file readable $path]} {
+        error "pending list $path is missing"
+    }
+    set found {}
+    foreach line [split [nenmix::spice::slurp $path] \n] {
+        if {![regexp {^\s*(prediction:\S*)\s*(.*?)\s*$} $line -> key reason]} {
+            continue
+        }
+        if {$reason eq ""} {
+            error "$path: $key needs a reason"
+        }
+        dict set found $key $reason
+    }
+    return $found
+}
+
+# the misses (details by key) held against the listed rows; verdicts holds every key that compare
+# knows, as pass, miss or problem, and what fails the gate is returned
+proc nenmix::pending::unsettled {path listed verdicts misses} {
+    set problems {}
+    dict for {key detail} $misses {
+        if {![dict exists $listed $key]} {
+            lappend problems "$key $detail, and $path has no row for it"
+        }
+    }
+    dict for {key reason} $listed {
+        if {![dict exists $verdicts $key]} {
+            lappend problems "$path: $key names no comparison, figure and corner of compare"
+        } elseif {[dict get $verdicts $key] eq "pass"} {
+            lappend problems "$key passes, so its row must be removed from $path"
+        }
+    }
+    return $problems
+}

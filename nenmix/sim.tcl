@@ -2,6 +2,8 @@ namespace eval nenmix::sim {
     # the deck's standalone includes, which sign-off drops
     variable models_line {.include "benches/models.spice"}
     variable netlist_line {.include "build/netlist/mixer.spice"}
+    # what -corner all runs
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
 }
 
 # the deck with the corner's models, temperature and supply and the netlist in place of its
@@ -70,6 +72,10 @@ proc nenmix::sim::prepare {bench name netlist parameters folder} {
 proc nenmix::sim::run {bench name netlist parameters folder} {
     lassign [prepare $bench $name $netlist $parameters $folder] folder deck
     lassign [nenmix::spice::simulate $folder $deck "sim $bench $name"] output cpu
+    figures $bench $folder $output $cpu
+}
+
+proc nenmix::sim::figures {bench folder output cpu} {
     set figures [nenmix::spice::parse $output]
     if {![dict size $figures]} {
         error "$bench printed no figure, see [file join $folder output.log]"
@@ -77,17 +83,55 @@ proc nenmix::sim::run {bench name netlist parameters folder} {
     list $figures $cpu
 }
 
+# one deck at several corners, jobs at once; a dict by corner of {figures cpu folder} or {error}
+proc nenmix::sim::run_many {bench names netlist parameters output jobs} {
+    set work {}
+    foreach name $names {
+        lappend work {*}[prepare $bench $name $netlist $parameters [file join $output ${bench}_$name]]
+    }
+    set results [nenmix::spice::simulate_many $work $jobs "sim $bench"]
+    set runs {}
+    foreach name $names {folder deck} $work {
+        set result [dict get $results $folder]
+        if {[dict exists $result error]} {
+            dict set runs $name $result
+        } elseif {[catch {figures $bench $folder [dict get $result output] [dict get $result cpu]} parsed]} {
+            dict set runs $name [dict create error $parsed]
+        } else {
+            lassign $parsed figures cpu
+            dict set runs $name [dict create figures $figures cpu $cpu folder $folder]
+        }
+    }
+    return $runs
+}
+
 proc nenmix::command::sim {args} {
     set bench [option args -bench conversion_gain]
-    set name [option args -corner tt]
+    set names [option args -corner tt]
     set netlist [option args -netlist build/netlist/mixer.spice]
     set parameters [option args -param {}]
     set output [option args -o build/sim]
+    set jobs [option args -jobs 1]
     done $args
-    set folder [file join $output ${bench}_$name]
-    lassign [nenmix::sim::run $bench $name $netlist $parameters $folder] figures cpu
-    dict for {figure value} $figures {
-        puts [format "%s = %s" $figure $value]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a whole number of at least 1, not '$jobs'"
     }
-    puts [format "%s at %s on %s: %.1f s cpu, run in %s" $bench $name $netlist $cpu $folder]
+    if {$names eq "all"} {
+        set names $nenmix::sim::corners
+    }
+
+    set failed {}
+    dict for {corner run} [nenmix::sim::run_many $bench $names $netlist $parameters $output $jobs] {
+        if {[dict exists $run error]} {
+            lappend failed [expr {[llength $names] > 1 ? "$bench at $corner: [dict get $run error]" : [dict get $run error]}]
+            continue
+        }
+        dict for {figure value} [dict get $run figures] {
+            puts [format "%s = %s" $figure $value]
+        }
+        puts [format "%s at %s on %s: %.1f s cpu, run in %s" $bench $corner $netlist [dict get $run cpu] [dict get $run folder]]
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
 }

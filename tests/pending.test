@@ -32,4 +32,23 @@ test pending-misses-3 {a missing pending list fails} -body {
     nenmix::pending::misses /nonexistent/pending tables {}
 } -returnCodes error -result {pending list /nonexistent/pending is missing}
 
+test pending-predictions-1 {only prediction rows are read, by key} -body {
+    nenmix::pending::predictions [makeFile "unbuilt:study:prediction  IIP3\nprediction:joined:gain_db:ss_cold  +0.62 dB (10.54 predicted, 7.93 sign-off)\n" pending]
+} -result {prediction:joined:gain_db:ss_cold {+0.62 dB (10.54 predicted, 7.93 sign-off)}}
+
+test pending-predictions-2 {a prediction row without a reason fails} -body {
+    nenmix::pending::predictions [makeFile "prediction:joined:gain_db:ss_cold\n" pending]
+} -returnCodes error -match glob -result {*: prediction:joined:gain_db:ss_cold needs a reason}
+
+test pending-predictions-3 {a missing pending list fails} -body {
+    nenmix::pending::predictions /nonexistent/pending
+} -returnCodes error -result {pending list /nonexistent/pending is missing}
+
+test pending-unsettled-1 {an unlisted miss, a listed pass and a listed unknown fail; a listed miss and a listed problem do not} -body {
+    nenmix::pending::unsettled pending \
+        {prediction:a:g:tt listed prediction:a:g:ss listed prediction:a:g:ff listed prediction:a:g:nokit listed} \
+        {prediction:a:g:tt miss prediction:a:g:ss pass prediction:a:g:ff problem prediction:a:i:tt miss} \
+        {prediction:a:g:tt {+0.6 dB} prediction:a:i:tt {+2.5 %}}
+} -result {{prediction:a:i:tt +2.5 %, and pending has no row for it} {prediction:a:g:ss passes, so its row must be removed from pending} {pending: prediction:a:g:nokit names no comparison, figure and corner of compare}}
+
 ::tcltest::cleanupTests
