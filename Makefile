@@ -7,6 +7,7 @@ NENMIX = $(TCLSH) bin/nenmix
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/mixer.toml | tr -d '",')
 FIRST_CUT := $(shell sed -n 's/^sizing  *//p' design/mixer.tcl)
+HELD := $(shell sed -n 's/^hold  *//p' design/mixer.tcl)
 
 # every step but the tables loads the whole package, so it is redone when any part changes
 SOURCES := bin/nenmix $(wildcard nenmix/*.tcl)
@@ -30,7 +31,8 @@ build/tables/tables.txt: design/mixer.tcl $(FIRST_CUT) $(TABLE_SOURCES)
 	@$(call timed,tables) $(NENMIX) gmid -sizing $(FIRST_CUT)
 
 sizing: build/mixer.sizing.tcl
-build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl $(FIRST_CUT) build/tables/tables.txt $(SOURCES)
+build/mixer.sizing.tcl build/mixer.prediction.tsv build/mixer.prediction.schematic.tsv &: design/mixer.tcl $(FIRST_CUT) $(HELD) \
+		build/tables/tables.txt $(SOURCES)
 	@$(call timed,sizing) $(NENMIX) size
 
 netlist: $(NETLISTS)

@@ -6,7 +6,7 @@ lo_dbm 0
 source_ohm 50
 if_load_pf 0.5
 tail_ma 1.6
-target_gain_db 10
+target_gain_db 8.5
 target_nf_db 15
 iip3_dbm -12
 supply_ma 3.0
@@ -18,3 +18,4 @@ quad_area_max 15
 tail_vds 0.26
 switch_source 0.49
 area_um2 19500
+hold design/first_sized.sizing.tcl

@@ -18,8 +18,6 @@ namespace eval nenmix::sizer {
     # Estimates that no table holds, each named where it is used in doc/sizing.rst.
     variable estimates {
         vdsat_factor 1.2
-        gate_line_f 60e-15
-        if_node_f_per_um 1.0e-15
         poly_sheet 48.2
         estimator_sigma_db 0.36
         avt_nfet 5e-3
@@ -55,16 +53,92 @@ proc nenmix::sizer::passive_deck {corner sizing} {
             "etail$index gate$index 0 tail$index target 1000" \
             "xtail$index tail$index gate$index 0 0 sky130_fd_pr__nfet_01v8 w=$width l=[dict get $sizing tail length] nf=1"
     }
+    lappend lines {*}[junction_lines $sizing]
     lappend lines .control "set num_threads=1" op
     lappend lines "let r_short = -0.02 / i(vshort)" "let r_long = -0.02 / i(vlong)" "let r_unit = -0.03 / i(vunit)"
     lappend lines "print r_short r_long r_unit"
     foreach index {1 2 3 4} {
         lappend lines "let vdsat_$index = @m.xtail$index.msky130_fd_pr__nfet_01v8\[vdsat\]" "print vdsat_$index"
     }
+    lappend lines {*}[junction_prints]
     lappend lines "ac lin 1 10meg 10meg"
     lappend lines "let c_small = abs(imag(i(vcsmall))) / (2 * pi * 10e6)" "let c_large = abs(imag(i(vclarge))) / (2 * pi * 10e6)"
     lappend lines "print c_small c_large" .endc .end
     return "[join $lines \n]\n"
+}
+
+# One off finger of each table length with the drawn junctions, drain and source reverse biased
+# at each level; its capbd, capbs and overlaps give the node capacitances the tables lack.
+namespace eval nenmix::sizer {
+    variable junction_levels {0.2 0.6 1.0 1.4 1.8}
+    variable junction_lengths {0.15 0.3}
+}
+
+proc nenmix::sizer::junction_lines {sizing} {
+    variable junction_levels
+    variable junction_lengths
+    set width [dict get $sizing unit_width]
+    set lines {}
+    foreach length $junction_lengths {
+        foreach level $junction_levels {
+            set name [junction_name $length $level]
+            lappend lines "v$name $name 0 dc $level" \
+                "x$name $name $name $name 0 sky130_fd_pr__nfet_01v8 w=$width l=$length nf=1 [nenmix::netlist::junctions $width $length]"
+        }
+    }
+    return $lines
+}
+
+proc nenmix::sizer::junction_name {length level} {
+    string map {. p} "j[format %g $length]_[format %g $level]"
+}
+
+proc nenmix::sizer::junction_prints {} {
+    variable junction_levels
+    variable junction_lengths
+    set lines {}
+    foreach length $junction_lengths {
+        foreach level $junction_levels {
+            set name [junction_name $length $level]
+            foreach parameter {capbd capbs cgdo cgso} {
+                lappend lines "let ${name}_$parameter = @m.x$name.msky130_fd_pr__nfet_01v8\[$parameter\]" \
+                    "print ${name}_$parameter"
+            }
+        }
+    }
+    return $lines
+}
+
+# the finger's capacitances by length, each a list over the levels
+proc nenmix::sizer::junction_values {values} {
+    variable junction_levels
+    variable junction_lengths
+    set result {}
+    foreach length $junction_lengths {
+        foreach parameter {capbd capbs cgdo cgso} {
+            dict set result $length $parameter [lmap level $junction_levels {
+                set value [nenmix::spice::value $values [junction_name $length $level]_$parameter]
+                if {!($value > 0 && $value < 1e-12)} {
+                    error "the junction run gave $parameter $value at $level V, l $length"
+                }
+                set value
+            }]
+        }
+    }
+    return $result
+}
+
+# one finger's capacitance at a reverse bias, linear between the run's levels
+proc nenmix::sizer::finger {passive length parameter bias} {
+    variable junction_levels
+    set key [format %g $length]
+    if {![dict exists $passive junction $key $parameter]} {
+        error "the junction run has no $parameter for length $length"
+    }
+    set values [dict get $passive junction $key $parameter]
+    lassign [nenmix::gmid::bracket $junction_levels $bias bias "$parameter of a finger of l $length"] index fraction
+    set next [expr {min($index + 1, [llength $values] - 1)}]
+    expr {[lindex $values $index] + $fraction * ([lindex $values $next] - [lindex $values $index])}
 }
 
 proc nenmix::sizer::passives {values} {
@@ -84,7 +158,8 @@ proc nenmix::sizer::passives {values} {
     if {$sheet <= 0 || $r_unit <= 0 || $area <= 0} {
         error "the passive run gave no usable values: $values"
     }
-    dict create strip_sheet $sheet strip_head $head unit $r_unit mim_area $area mim_edge $perimeter tail $tail
+    dict create strip_sheet $sheet strip_head $head unit $r_unit mim_area $area mim_edge $perimeter tail $tail \
+        junction [junction_values $values]
 }
 
 # the tail finger's V_DS,sat at a current density in A/m (uA/um), between the run's four densities
@@ -307,16 +382,15 @@ proc nenmix::sizer::reference_sigma {sizing solved} {
 
 # the quad's source node at the LO peak, where one switch carries the whole pair current
 proc nenmix::sizer::peak_node {corner sizing current gate if_node switch_source} {
-    set low $switch_source
-    set high [expr {$gate - 0.15}]
     set length [dict get $sizing quad length]
+    set range [node_range $corner $length $if_node]
+    set low [expr {max($switch_source, [dict get $range low])}]
+    set high [expr {min($gate - 0.15, [dict get $range high])}]
     set fingers [dict get $sizing quad fingers]
     set width [dict get $sizing unit_width]
     for {set step 0} {$step < 14} {incr step} {
         set node [expr {($low + $high) / 2.0}]
-        set vsb [expr {min($node, 1.0)}]
-        set vds [expr {max(0.2, min(0.9, $if_node - $node))}]
-        set point [device $corner $length $fingers $width $current $vds $vsb]
+        set point [device $corner $length $fingers $width $current [expr {$if_node - $node}] $node]
         if {$node + [dict get $point vgs] > $gate} {
             set high $node
         } else {
@@ -330,20 +404,16 @@ proc nenmix::sizer::dbm {volts source} {
     expr {10.0 * log10($volts * $volts / (8.0 * $source) / 1e-3)}
 }
 
-# every figure of one sizing at one corner
-proc nenmix::sizer::predict {sizing design name corner passive curve} {
-    variable pi
+# every figure of one sizing at one corner; parasitics are the annotated wiring, or empty
+proc nenmix::sizer::predict {sizing design name corner passive curve {parasitics {}}} {
     set op [operating_point $sizing $corner $passive]
     dict with op {}
-    lassign [couplings $sizing $design $passive $rf $quad] rf_ratio rf_pin lo_ratio lo_amplitude
-
-    # IF node: the load against the conducting switch, which the rf pair's drain resistance
-    # cascodes (equation 6's r_ds1 seen at the output), the switches' drains and the filter, which
-    # sits across the outputs and so counts twice for the differential signal
-    lassign [if_node $sizing $design $corner $passive $op] rout pole if_loss
+    lassign [couplings $sizing $design $passive $rf $quad $parasitics] rf_ratio rf_pin lo_ratio lo_amplitude
+    set conversion [conversion $sizing $design $corner $passive $op $lo_amplitude $parasitics]
+    lassign [if_node $sizing $design $passive $op $conversion $parasitics] rout pole if_loss
 
     # gain from the pins and from the source EMF
-    set core_gain [expr {2.0 / $pi * [dict get $rf gm] * $rout * $if_loss}]
+    set core_gain [expr {[dict get $conversion transfer] * $rout * $if_loss}]
     set gain [expr {$core_gain * $rf_pin}]
     set emf_gain [expr {$core_gain * $rf_ratio}]
     set noise [noise $sizing $design $corner $op $rf_ratio $lo_amplitude $rout $emf_gain]
@@ -358,12 +428,29 @@ proc nenmix::sizer::predict {sizing design name corner passive curve} {
     set supply [expr {$tail + [reference_supply $solved] + [replica_supply $sizing $iref]}]
     set sigma [reference_sigma $sizing $solved]
 
-    dict merge $noise $headroom [dict create corner $name gain_db [nenmix::equations::decibels $gain] \
+    dict merge $noise $headroom [split_figures $conversion $op $rout $if_loss $rf_pin] \
+        [dict create corner $name gain_db [nenmix::equations::decibels $gain] \
         emf_gain_db [nenmix::equations::decibels $emf_gain] \
         iip3_dbm $iip3 idd_ma [expr {1e3 * $supply}] idd_3sigma_ma [expr {1e3 * $supply * (1.0 + 3.0 * $sigma)}] \
         bw_mhz [expr {$pole / 1e6}] rf_coupling $rf_ratio lo_coupling $lo_ratio lo_amplitude $lo_amplitude \
         iref_ua [expr {1e6 * $iref}] tail_ma [expr {1e3 * $tail}] load_ohm $load rout $rout gm_id_rf [dict get $rf gm_id] \
         if_node $if_node tail_vds $tail_vds switch_source $switch_source sigma $sigma]
+}
+
+# The gain's chain in the order of the signal, each part in dB against its ideal: the gate
+# over the pin, commutation against 2/pi, the division's resistive and capacitive parts, the
+# rf pair's transconductance over the period against its value at the crossing, the output
+# resistance against the load, and the IF pole.
+proc nenmix::sizer::split_figures {conversion op rout if_loss rf_pin} {
+    variable pi
+    set db [list apply {{ratio} {expr {20.0 * log10($ratio)}}}]
+    dict with conversion {}
+    set gm [dict get $op rf gm]
+    dict create gate_db [{*}$db $rf_pin] commutation_db [{*}$db [expr {$commutation * $pi / 2.0}]] \
+        small_signal_db [{*}$db [expr {$small / $commutation}]] resistive_db [{*}$db [expr {$resistive / $small}]] \
+        node_db [{*}$db [expr {$divided / $resistive}]] gm_period_db [{*}$db [expr {$transfer / ($divided * $gm)}]] \
+        rout_db [{*}$db [expr {$rout / [dict get $op load]}]] pole_db [{*}$db $if_loss] \
+        gm_rf_ms [expr {1e3 * $gm}] node_low $node_low node_high $node_high
 }
 
 # bias from the reference, and the devices at the LO crossing with the tail's V_DS and the
@@ -376,58 +463,122 @@ proc nenmix::sizer::operating_point {sizing corner passive} {
     set tail [expr {$iref * [dict get $sizing tail fingers] / [dict get $sizing bias mirror_fingers]}]
     set load [expr {[strip_ohm $passive [dict get $sizing load length]] / [dict get $sizing load strips]}]
     set if_node [expr {[dict get $corner vdd] - $tail / 2.0 * $load}]
+    set quad_group [list $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width [expr {$tail / 4.0}]]
+    set rf_group [list $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width [expr {$tail / 2.0}]]
 
     # Each replica is diode-connected, so its V_GS at the same current differs from that of the
     # device it stands for, whose V_DS is another; the tail and the switch source move by the
     # difference, which is read from the tables with one pass of correction.
-    set quad_vds [expr {max(0.2, min(0.9, $if_node - $switch_source))}]
-    set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
-        [expr {$tail / 4.0}] $quad_vds $switch_source]
-    set replica [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
-        [expr {$tail / 4.0}] [expr {min(0.9, [dict get $quad vgs])}] $switch_source]
+    set quad [device {*}$quad_group [expr {$if_node - $switch_source}] $switch_source]
+    set replica [device {*}$quad_group [dict get $quad vgs] $switch_source]
     set switch_source [expr {$switch_source + [dict get $replica vgs] - [dict get $quad vgs]}]
-    set quad_vds [expr {max(0.2, min(0.9, $if_node - $switch_source))}]
-    set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
-        [expr {$tail / 4.0}] $quad_vds $switch_source]
-    set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
-        [expr {$tail / 2.0}] [expr {max(0.2, $switch_source - $tail_vds)}] $tail_vds]
-    set replica [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
-        [expr {$tail / 2.0}] [expr {min(0.9, [dict get $rf vgs])}] $tail_vds]
+    set quad_vds [expr {$if_node - $switch_source}]
+    set quad [device {*}$quad_group $quad_vds $switch_source]
+    set rf [device {*}$rf_group [expr {$switch_source - $tail_vds}] $tail_vds]
+    set replica [device {*}$rf_group [dict get $rf vgs] $tail_vds]
     set tail_vds [expr {$tail_vds + [dict get $replica vgs] - [dict get $rf vgs]}]
-    set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width \
-        [expr {$tail / 2.0}] [expr {max(0.2, $switch_source - $tail_vds)}] $tail_vds]
+    set rf [device {*}$rf_group [expr {$switch_source - $tail_vds}] $tail_vds]
     set tail_vdsat [tail_vdsat $passive [expr {1e6 * $tail / ([dict get $sizing tail fingers] * $width)}]]
     dict create width $width solved $solved iref $iref tail $tail load $load if_node $if_node quad_vds $quad_vds \
         quad $quad rf $rf tail_vds $tail_vds switch_source $switch_source tail_vdsat $tail_vdsat
 }
 
+# annotated wiring of a net at a finger count, as the load to ground (the partner counted twice,
+# since it moves the other way) and the part across the net's coupling capacitor
+proc nenmix::sizer::wiring {parasitics net fingers} {
+    if {![dict size $parasitics]} {
+        return {0.0 0.0}
+    }
+    set scaled [nenmix::annotate::scaled $parasitics $net $fingers]
+    list [expr {[dict get $scaled c_vss] + 2.0 * [dict get $scaled c_partner]}] [dict get $scaled c_pin]
+}
+
 # coupling of the rf and lo pins, each side from half the differential source
-proc nenmix::sizer::couplings {sizing design passive rf quad} {
-    variable estimates
+proc nenmix::sizer::couplings {sizing design passive rf quad parasitics} {
     set source [dict get $design source_ohm]
     set top [dict get $sizing top]
     set frequency [expr {1e9 * [dict get $design rf_ghz]}]
     set bias_r [expr {[dict get $passive unit] * [dict get $top bias_resistor length] / [dict get $sizing reference unit_resistor length]}]
-    set rf_c [mim $passive [dict get $top rf_coupling]]
-    set lo_c [mim $passive [dict get $top lo_coupling]]
-    set rf_load [expr {[dict get $rf cgg] + [dict get $estimates gate_line_f]}]
-    set lo_load [expr {2.0 * [dict get $quad cgg] + [dict get $estimates gate_line_f]}]
+    lassign [wiring $parasitics rf_gate_p [dict get $sizing rf_pair fingers]] rf_wire rf_across
+    lassign [wiring $parasitics lo_gate_p [dict get $sizing quad fingers]] lo_wire lo_across
+    set rf_c [expr {[mim $passive [dict get $top rf_coupling]] + $rf_across}]
+    set lo_c [expr {[mim $passive [dict get $top lo_coupling]] + $lo_across}]
+    set rf_load [expr {[dict get $rf cgg] + $rf_wire}]
+    set lo_load [expr {2.0 * [dict get $quad cgg] + $lo_wire}]
     lassign [coupling $frequency $rf_c $rf_load $bias_r [expr {$source / 2.0}]] rf_ratio rf_pin
     lassign [coupling [expr {1e9 * [dict get $design lo_ghz]}] $lo_c $lo_load $bias_r [expr {$source / 2.0}]] lo_ratio -
     set lo_emf [expr {sqrt(8.0 * $source * 1e-3 * pow(10.0, [dict get $design lo_dbm] / 10.0))}]
     list $rf_ratio $rf_pin $lo_ratio [expr {$lo_emf * $lo_ratio}]
 }
 
-# output resistance, IF pole and the pole's loss at the IF
-proc nenmix::sizer::if_node {sizing design corner passive op} {
-    variable estimates
+# a switch finger group at a bias, for the commutation
+proc nenmix::sizer::switch_device {corner length fingers width vgs vds vsb} {
+    set metres [expr {$fingers * $width * 1e-6}]
+    set point [nenmix::gmid::point nfet_01v8 $length [dict get $corner table] -vgs $vgs -vds $vds -vsb $vsb]
+    set id [expr {[dict get $point id_w] * $metres}]
+    dict create id $id gm [expr {[dict get $point gm_id] * $id}] gmb [expr {[dict get $point gmb_id] * $id}] \
+        gds [expr {[dict get $point gds_id] * $id}] cgs [expr {[dict get $point cgs_w] * $metres}]
+}
+
+# the rf pair's junction and overlap at the switch source, the switches' sources, and the wiring
+proc nenmix::sizer::node_capacitance {sizing passive node parasitics} {
+    set quad_fingers [dict get $sizing quad fingers]
+    set rf_length [dict get $sizing rf_pair length]
+    set rf_fingers [dict get $sizing rf_pair fingers]
+    set junctions [expr {2.0 * $quad_fingers * [finger $passive [dict get $sizing quad length] capbs $node] \
+        + $rf_fingers * ([finger $passive $rf_length capbd $node] + [finger $passive $rf_length cgdo $node])}]
+    expr {$junctions + [lindex [wiring $parasitics xcore_switch_p $quad_fingers] 0]}
+}
+
+# commutation and current division over one LO period at this corner's bias
+proc nenmix::sizer::conversion {sizing design corner passive op lo_amplitude parasitics} {
+    variable pi
     dict with op {}
-    set conducting [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width \
-        [expr {$tail / 2.0}] $quad_vds $switch_source]
-    set rds [expr {(1.0 + [dict get $conducting gm] / [dict get $rf gds]) / [dict get $conducting gds]}]
-    set rout [nenmix::equations::parallel $load $rds]
-    set c_if [expr {2.0 * [mim $passive [dict get $sizing top if_filter]] + 1e-12 * [dict get $design if_load_pf] \
-        + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
+    set current [expr {$tail / 2.0}]
+    set quad_length [dict get $sizing quad length]
+    if {$quad_length ni {0.15 0.3}} {
+        error "the commutation reads the quad from the tables, which hold l 0.15 and 0.3 um, not $quad_length"
+    }
+    set drive [dict create \
+        quad [list nenmix::sizer::switch_device $corner $quad_length [dict get $sizing quad fingers] $width] \
+        rf [list nenmix::sizer::rf_device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] \
+            $width $current $tail_vds] \
+        current $current common [expr {$switch_source + [dict get $quad vgs]}] amplitude [expr {$lo_amplitude / 2.0}] \
+        drain $if_node tail $tail_vds omega [expr {2.0 * $pi * 1e9 * [dict get $design rf_ghz]}] \
+        capacitance [node_capacitance $sizing $passive $switch_source $parasitics] \
+        {*}[node_range $corner $quad_length $if_node]]
+    nenmix::gain::commutate $drive
+}
+
+# where the switches' source may be sought, so that every lookup stays on the table's grid
+proc nenmix::sizer::node_range {corner length drain} {
+    set table [nenmix::gmid::table nfet_01v8 $length [dict get $corner table]]
+    set drains [dict get $table vds]
+    set sources [dict get $table vsb]
+    list low [expr {max([lindex $sources 0], $drain - [lindex $drains end])}] \
+        high [expr {min([lindex $sources end], $drain - [lindex $drains 0])}]
+}
+
+proc nenmix::sizer::rf_device {corner length fingers width current vsb vds} {
+    device $corner $length $fingers $width $current $vds $vsb
+}
+
+# the IF node's capacitance for the differential signal: the filter across the outputs counts
+# twice, the switches' drains and overlaps, the external load and the wiring
+proc nenmix::sizer::if_capacitance {sizing design passive node parasitics {filter 1}} {
+    set length [dict get $sizing quad length]
+    set fingers [dict get $sizing quad fingers]
+    set drains [expr {2.0 * $fingers * ([finger $passive $length capbd $node] + [finger $passive $length cgdo $node])}]
+    set mim [expr {$filter ? 2.0 * [mim $passive [dict get $sizing top if_filter]] : 0.0}]
+    expr {$mim + 1e-12 * [dict get $design if_load_pf] + $drains + [lindex [wiring $parasitics IFP $fingers] 0]}
+}
+
+# output resistance from the load and the switches' conductance averaged over the period, the
+# IF pole and its loss at the IF
+proc nenmix::sizer::if_node {sizing design passive op conversion parasitics} {
+    set load [dict get $op load]
+    set rout [expr {1.0 / (1.0 / $load + [dict get $conversion output])}]
+    set c_if [if_capacitance $sizing $design $passive [dict get $op if_node] $parasitics]
     set pole [nenmix::equations::if_pole -resistance $rout -capacitance $c_if]
     list $rout $pole [nenmix::equations::pole_loss -frequency [expr {1e6 * [dict get $design if_mhz]}] -pole $pole]
 }
@@ -656,7 +807,7 @@ proc nenmix::sizer::coupling_size {design passives loads frequency limit} {
     foreach size [mim_sizes] {
         set pass 1
         dict for {name passive} $passives {
-            set capacitor [mim $passive $size]
+            set capacitor [expr {[mim $passive $size] + [dict get $loads across_$name]}]
             lassign [coupling $frequency $capacitor [dict get $loads $name] [dict get $loads bias_$name] $source] ratio
             if {$ratio < $limit} {
                 set pass 0
@@ -688,21 +839,20 @@ proc nenmix::sizer::candidate {sizing design data} {
     set sizing [feeds $sizing $design $passive [dict get [reference $sizing $tt $passive] output]]
 
     # gate loads at each corner, then the coupling capacitors
+    set parasitics [dict get $data parasitics]
+    lassign [wiring $parasitics rf_gate_p [dict get $sizing rf_pair fingers]] rf_wire rf_across
+    lassign [wiring $parasitics lo_gate_p [dict get $sizing quad fingers]] lo_wire lo_across
     set loads {}
     set lo_loads {}
     dict for {name corner} $corners {
-        set passive [dict get $passives $name]
-        set solved [reference $sizing $corner $passive]
-        set tail [expr {[dict get $solved output] * [dict get $sizing tail fingers] / [dict get $sizing bias mirror_fingers]}]
-        set rf [device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] $width [expr {$tail / 2.0}] \
-            [expr {[dict get $sizing headroom switch_source] - [dict get $sizing headroom tail_vds]}] [dict get $sizing headroom tail_vds]]
-        set quad [device $corner [dict get $sizing quad length] [dict get $sizing quad fingers] $width [expr {$tail / 4.0}] \
-            0.6 [dict get $sizing headroom switch_source]]
-        set bias_r [expr {[dict get $passive unit] * [dict get $sizing top bias_resistor length] / [dict get $sizing reference unit_resistor length]}]
-        dict set loads $name [expr {[dict get $rf cgg] + [dict get $estimates gate_line_f]}]
-        dict set loads bias_$name $bias_r
-        dict set lo_loads $name [expr {2.0 * [dict get $quad cgg] + [dict get $estimates gate_line_f]}]
-        dict set lo_loads bias_$name $bias_r
+        set op [operating_point $sizing $corner [dict get $passives $name]]
+        set bias_r [expr {[dict get $passives $name unit] * [dict get $sizing top bias_resistor length] / [dict get $sizing reference unit_resistor length]}]
+        dict set loads $name [expr {[dict get $op rf cgg] + $rf_wire}]
+        dict set lo_loads $name [expr {2.0 * [dict get $op quad cgg] + $lo_wire}]
+        foreach group {loads lo_loads} across [list $rf_across $lo_across] {
+            dict set $group bias_$name $bias_r
+            dict set $group across_$name $across
+        }
     }
     set limit [dict get $design coupling]
     dict set sizing top rf_coupling [coupling_size $design $passives $loads [expr {1e9 * [dict get $design rf_ghz]}] $limit]
@@ -713,7 +863,8 @@ proc nenmix::sizer::candidate {sizing design data} {
     foreach pass {open balanced filtered} {
         set predictions {}
         dict for {name corner} $corners {
-            lappend predictions [predict $sizing $design $name $corner [dict get $passives $name] [dict get $data curves $name]]
+            lappend predictions [predict $sizing $design $name $corner [dict get $passives $name] [dict get $data curves $name] \
+                $parasitics]
         }
         if {$pass eq "filtered"} {
             break
@@ -728,7 +879,7 @@ proc nenmix::sizer::candidate {sizing design data} {
             set passive [dict get $passives $name]
 
             # twice the MIM takes what the bandwidth leaves of the node's capacitance
-            set fixed [expr {1e-12 * [dict get $design if_load_pf] + 2.0 * [dict get $estimates if_node_f_per_um] * [dict get $sizing quad fingers] * $width}]
+            set fixed [if_capacitance $sizing $design $passive [dict get $prediction if_node] $parasitics 0]
             set wanted [expr {(1.0 / (2.0 * acos(-1) * 1e6 * [dict get $design bandwidth_mhz] * [dict get $prediction rout])) - $fixed}]
             set fits [lindex [mim_sizes] 0]
             foreach size [mim_sizes] {
@@ -925,6 +1076,9 @@ proc nenmix::sizer::design {path} {
             error "design file $path: $name must be a number, not '[dict get $text $name]'"
         }
     }
+    if {[dict exists $text hold] && ![file readable [dict get $text hold]]} {
+        error "design file $path: the held sizing [dict get $text hold] is missing"
+    }
     return $text
 }
 
@@ -939,8 +1093,8 @@ proc nenmix::sizer::data {base folder jobs} {
         lappend work $run passives.sp
     }
     set results [nenmix::spice::simulate_many $work $jobs "size, passive corners"]
-    set data {}
-    set vds [expr {max(0.2, [dict get $base headroom switch_source] - [dict get $base headroom tail_vds])}]
+    set data [dict create parasitics {}]
+    set vds [expr {[dict get $base headroom switch_source] - [dict get $base headroom tail_vds]}]
     dict for {name corner} $corners {
         set result [dict get $results [file join $folder $name]]
         if {[dict exists $result error]} {
@@ -955,14 +1109,20 @@ proc nenmix::sizer::data {base folder jobs} {
 namespace eval nenmix::sizer {
     variable prediction_columns {corner gain_db nf_dsb_db nf_guarded_db nf_no_flicker_db flicker_share iip3_dbm idd_ma
         idd_3sigma_ma bw_mhz rf_coupling lo_coupling margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
+    variable split_columns {corner gain_db gm_rf_ms load_ohm rout gate_db commutation_db small_signal_db resistive_db
+        node_db gm_period_db rout_db pole_db}
 }
 
 # the predictions as rows of text, a header first
-proc nenmix::sizer::prediction_rows {predictions} {
+proc nenmix::sizer::prediction_rows {predictions {columns {}}} {
     variable prediction_columns
-    set rows [list $prediction_columns]
+    variable split_columns
+    if {![llength $columns]} {
+        set columns [concat $prediction_columns [lrange $split_columns 2 end]]
+    }
+    set rows [list $columns]
     foreach prediction $predictions {
-        lappend rows [lmap column $prediction_columns {
+        lappend rows [lmap column $columns {
             set value [dict get $prediction $column]
             expr {[string is double -strict $value] ? [format %.4g $value] : $value}
         }]
@@ -970,9 +1130,10 @@ proc nenmix::sizer::prediction_rows {predictions} {
     return $rows
 }
 
-proc nenmix::sizer::prediction_table {predictions command} {
-    set lines [list "# prediction of every figure at every corner, written by $command" \
-        "# nf_guarded_db is nf_dsb_db plus four estimator sigmas; idd_3sigma_ma adds the reference's three-sigma error"]
+proc nenmix::sizer::prediction_table {predictions command wiring} {
+    set lines [list "# prediction of every figure at every corner $wiring, written by $command" \
+        "# nf_guarded_db is nf_dsb_db plus four estimator sigmas; idd_3sigma_ma adds the reference's three-sigma error" \
+        "# gate_db to pole_db split the gain, each part in dB against its ideal, as doc/sizing.rst gives them"]
     foreach row [prediction_rows $predictions] {
         lappend lines [join $row \t]
     }
@@ -980,8 +1141,8 @@ proc nenmix::sizer::prediction_table {predictions command} {
 }
 
 # the same rows in columns padded to their widest entry, numbers to the right
-proc nenmix::sizer::aligned {predictions} {
-    set rows [prediction_rows $predictions]
+proc nenmix::sizer::aligned {predictions columns} {
+    set rows [prediction_rows $predictions $columns]
     set widths [lmap column [lindex $rows 0] {string length $column}]
     foreach row $rows {
         set widths [lmap width $widths value $row {expr {max($width, [string length $value])}}]
@@ -1000,6 +1161,8 @@ proc nenmix::command::size {args} {
     set design_path [option args -design design/mixer.tcl]
     set output [option args -o build/mixer.sizing.tcl]
     set prediction [option args -prediction build/mixer.prediction.tsv]
+    set plain [option args -plain build/mixer.prediction.schematic.tsv]
+    set parasitics_path [option args -parasitics design/mixer.parasitics.tsv]
     set tables [option args -tables $nenmix::gmid::folder]
     set runs [option args -runs build/sizer]
     done $args
@@ -1010,12 +1173,54 @@ proc nenmix::command::size {args} {
     nenmix::gmid::folder $tables
     nenmix::sizer::forget
     set data [nenmix::sizer::data $base $runs 1]
-    lassign [nenmix::sizer::search $design $base $data] sizing predictions
+    dict set data parasitics [nenmix::annotate::read $parasitics_path]
+    if {[dict exists $design hold]} {
+        set sizing [nenmix::sizing::read [dict get $design hold]]
+        set predictions [nenmix::sizer::predict_all $sizing $design $data]
+        puts "the sizing [dict get $design hold] is held, so it is predicted and not searched"
+    } else {
+        lassign [nenmix::sizer::search $design $base $data] sizing predictions
+    }
     nenmix::sizing::check $sizing $output
     file mkdir [file dirname $output]
     nenmix::gmid::write $output "[join [lmap {key value} $sizing {list $key $value}] \n]\n"
-    nenmix::gmid::write $prediction [nenmix::sizer::prediction_table $predictions $command]
-    puts "prediction of every figure at every corner, also in $prediction"
-    puts [nenmix::sizer::aligned $predictions]
+    nenmix::gmid::write $prediction [nenmix::sizer::prediction_table $predictions $command \
+        "with the wiring of $parasitics_path"]
+    dict set data parasitics {}
+    nenmix::gmid::write $plain [nenmix::sizer::prediction_table [nenmix::sizer::predict_all $sizing $design $data] \
+        $command "without wiring, for the schematic"]
+    puts "prediction of every figure at every corner with the annotated wiring, also in $prediction"
+    puts [nenmix::sizer::aligned $predictions $nenmix::sizer::prediction_columns]
+    puts "\nthe gain's chain, each part in dB against its ideal (doc/sizing.rst)"
+    puts [nenmix::sizer::aligned $predictions $nenmix::sizer::split_columns]
+    puts "the same without wiring, for the schematic, in $plain"
+    foreach violation [nenmix::sizer::held_violations $design $predictions] {
+        puts $violation
+    }
     puts [format "sized in %.1f s wall on one core" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc nenmix::sizer::predict_all {sizing design data} {
+    variable corners
+    set predictions {}
+    dict for {name corner} $corners {
+        lappend predictions [predict $sizing $design $name $corner [dict get $data passives $name] \
+            [dict get $data curves $name] [dict get $data parasitics]]
+    }
+    return $predictions
+}
+
+# a held sizing is predicted whatever it misses; each miss is printed
+proc nenmix::sizer::held_violations {design predictions} {
+    if {![dict exists $design hold]} {
+        return {}
+    }
+    set lines {}
+    foreach prediction $predictions {
+        foreach violation [violations $prediction [limits $design]] {
+            lassign $violation figure corner value bound
+            lappend lines [format "held sizing misses %s at %s: %.4g against %.4g" $figure $corner $value $bound]
+        }
+    }
+    return $lines
 }

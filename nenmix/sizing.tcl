@@ -39,6 +39,9 @@ proc nenmix::sizing::read {path} {
     set channel [open $path]
     set text [::read $channel]
     close $channel
+
+    # a written sizing names its writer in comment lines
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}]} {
         error "sizing file $path is not a Tcl dict"
     }

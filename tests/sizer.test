@@ -173,6 +173,28 @@ test sizer-tables-1 {a missing corner's table stops the sizer, naming the file} 
     nenmix::sizer::forget
 } -returnCodes error -match glob -result {*nfet_01v8_l0p15_ss_125.tsv*}
 
+# design review R5-3: every device at its own V_DS, and nothing off the grid
+test sizer-vds-1 {the ss_cold rf pair is read at its own V_DS, under the 0.2 V that the old clamp gave} -body {
+    set corner [dict get $nenmix::sizer::corners ss_cold]
+    set sized [nenmix::sizing::read [file join $root build mixer.sizing.tcl]]
+    set op [nenmix::sizer::operating_point $sized $corner [dict get $data passives ss_cold]]
+    set own [expr {[dict get $op switch_source] - [dict get $op tail_vds]}]
+    list [expr {abs([dict get $op rf vds] - $own) < 1e-12}] [expr {$own < 0.2}]
+} -result {1 1}
+
+test sizer-vds-2 {a device read at 0.05 V stops with an error naming V_DS} -body {
+    nenmix::sizer::device [dict get $nenmix::sizer::corners tt] 0.15 48 2.0 0.8e-3 0.05 0.25
+} -returnCodes error -match glob -result {*vds 0.05 V is outside the table's*}
+
+test sizer-junction-1 {a finger's junction between the run's levels is interpolated, and one past the last fails} -body {
+    set passive [dict get $data passives tt]
+    set low [nenmix::sizer::finger $passive 0.15 capbs 0.6]
+    set high [nenmix::sizer::finger $passive 0.15 capbs 1.0]
+    set middle [nenmix::sizer::finger $passive 0.15 capbs 0.8]
+    list [expr {$low > $high}] [expr {abs($middle - ($low + $high) / 2.0) < 1e-20}] \
+        [catch {nenmix::sizer::finger $passive 0.15 capbs 1.9} message] [string match "*bias 1.9*outside*" $message]
+} -result {1 1 1 1}
+
 # the sized design against second simulations of the top cell; make sizing and make netlist run first
 set sized [nenmix::sizing::read [file join $root build mixer.sizing.tcl]]
 set netlists [lmap cell {mixer_core ptat_reference mixer} {file join $root build netlist $cell.spice}]
