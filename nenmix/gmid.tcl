@@ -4,16 +4,16 @@ namespace eval nenmix::gmid {
 
     # device, length, drain voltages, source-bulk voltages
     variable transistors {
-        nfet_01v8 0.15 {0.2 0.9} {0.0 0.2 0.4 0.6 0.8 1.0}
-        nfet_01v8 0.3  {0.2 0.9} {0.0 0.2 0.4 0.6 0.8 1.0}
+        nfet_01v8 0.15 {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.6 0.9} {0.0 0.2 0.4 0.6 0.8 1.0}
+        nfet_01v8 0.3  {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.6 0.9} {0.0 0.2 0.4 0.6 0.8 1.0}
         pfet_01v8 0.35 {0.2 0.9} {0.0}
     }
     variable vgs_stop 1.8
     variable vgs_step 0.01
     variable noise_frequencies {10meg 1g}
 
-    # the model's cgg leaves out the overlap capacitances, which come in beside it
-    variable gate_parts {cgg cgso cgdo cgbo}
+    # the model's cgg and cgs leave out the overlap capacitances, which come in beside them
+    variable saved_parameters {id gm gds gmbs cgs cgg cgso cgdo cgbo}
 
     variable pnps {
         w0p68 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -23,7 +23,7 @@ namespace eval nenmix::gmid {
     variable pnp_floor 1e-7
     variable pnp_points 31
 
-    variable columns {vgs vds vsb id_w gm_id gds_id cgg_w ft sid_10meg_w sid_1g_w}
+    variable columns {vgs vds vsb id_w gm_id gmb_id gds_id cgg_w cgs_w ft sid_10meg_w sid_1g_w}
     variable pnp_columns {ie vbe}
 
     variable folder build/tables
@@ -83,12 +83,12 @@ proc nenmix::gmid::steps {stop step} {
     return $values
 }
 
-# one deck per corner: the noise points first, since a save list would drop the noise vectors
+# one deck per corner: the noise points first, each under a save list of the fingers' totals
 proc nenmix::gmid::deck {process temperature width} {
     variable vgs_stop
     variable vgs_step
     variable noise_frequencies
-    variable gate_parts
+    variable saved_parameters
     variable pnps
     variable pnp_points
     variable pnp_floor
@@ -127,12 +127,16 @@ proc nenmix::gmid::deck {process temperature width} {
         incr index
         set name [format [inner [lindex $curve 0]] $index]
         lappend contributions onoise.$name
-        foreach parameter [list id gm gds {*}$gate_parts] {
+        foreach parameter $saved_parameters {
             lappend saved "@$name\[$parameter\]"
         }
     }
 
     lappend lines .control "set wr_singlescale" "set wr_vecnames" "set appendwrite"
+
+    # wrdata slows with every vector of the plot, so the noise plot keeps each finger's total
+    # only; a run whose integrated plot saves nothing fails, hence onoise_total
+    lappend lines "save onoise_total [join $contributions { }]"
     foreach vgs [steps $vgs_stop $vgs_step] {
         lappend lines "alter vsweep dc = $vgs"
         lappend lines "noise v(sum) vsweep lin 2 [join $noise_frequencies { }] 1"
@@ -191,6 +195,7 @@ proc nenmix::gmid::column {blocks name path} {
 proc nenmix::gmid::rows {folder width} {
     variable vgs_stop
     variable vgs_step
+    variable saved_parameters
     set metres [expr {$width * 1e-6}]
     set grid [steps $vgs_stop $vgs_step]
 
@@ -216,14 +221,9 @@ proc nenmix::gmid::rows {folder width} {
         incr index
         set name [format [inner [lindex $curve 0]] $index]
         set parameters {}
-        foreach parameter [list id gm gds {*}$nenmix::gmid::gate_parts] {
-            dict set parameters $parameter [column $sweep "@$name\[$parameter\]" $path]
+        foreach parameter $saved_parameters {
+            lappend parameters $parameter [column $sweep "@$name\[$parameter\]" $path]
         }
-        set total [lrepeat [llength $grid] 0.0]
-        foreach part $nenmix::gmid::gate_parts {
-            set total [lmap sum $total value [dict get $parameters $part] {expr {$sum + $value}}]
-        }
-        dict set parameters cgg $total
 
         # drain noise density by gate voltage, rounded to the sweep grid
         set densities {}
@@ -232,25 +232,32 @@ proc nenmix::gmid::rows {folder width} {
             set slot [expr {$frequency < 1e8 ? 0 : 1}]
             dict set densities $key $slot [expr {$value * $value / $metres}]
         }
-
-        set rows {}
-        foreach vgs $grid id [dict get $parameters id] gm [dict get $parameters gm] \
-            gds [dict get $parameters gds] cgg [dict get $parameters cgg] {
-            set id [expr {abs($id)}]
-            if {$id <= 0 || $gm <= 0 || $cgg <= 0} {
-                error "curve $curve at vgs $vgs: id $id, gm $gm, cgg $cgg"
-            }
-            if {![dict exists $densities $vgs 0] || ![dict exists $densities $vgs 1]} {
-                error "$noise_path has no noise at vgs $vgs for curve $curve"
-            }
-            set pair [list [dict get $densities $vgs 0] [dict get $densities $vgs 1]]
-            lappend rows [list $vgs [lindex $curve 2] [lindex $curve 3] \
-                [expr {$id / $metres}] [expr {$gm / $id}] [expr {$gds / $id}] \
-                [expr {$cgg / $metres}] [expr {$gm / (2 * acos(-1) * $cgg)}] {*}$pair]
-        }
-        lappend result $curve $rows
+        lappend result $curve [curve_rows $curve $grid $parameters $densities $metres $noise_path]
     }
     return $result
+}
+
+# one curve's rows from the model's values along the gate sweep and the noise densities
+proc nenmix::gmid::curve_rows {curve grid parameters densities metres noise_path} {
+    lassign $curve - - vds vsb
+    set rows {}
+    foreach vgs $grid {*}$parameters {
+        set id [expr {abs($id)}]
+        set cgg [expr {$cgg + $cgso + $cgdo + $cgbo}]
+
+        # the model's cgs is the derivative of the gate charge in the source voltage, negative
+        set cgs [expr {$cgso - $cgs}]
+        if {$id <= 0 || $gm <= 0 || $cgg <= 0 || $cgs <= 0} {
+            error "curve $curve at vgs $vgs: id $id, gm $gm, cgg $cgg, cgs $cgs"
+        }
+        if {![dict exists $densities $vgs 0] || ![dict exists $densities $vgs 1]} {
+            error "$noise_path has no noise at vgs $vgs for curve $curve"
+        }
+        lappend rows [list $vgs $vds $vsb [expr {$id / $metres}] [expr {$gm / $id}] [expr {$gmbs / $id}] \
+            [expr {$gds / $id}] [expr {$cgg / $metres}] [expr {$cgs / $metres}] [expr {$gm / (2 * acos(-1) * $cgg)}] \
+            [dict get $densities $vgs 0] [dict get $densities $vgs 1]]
+    }
+    return $rows
 }
 
 proc nenmix::gmid::pnp_rows {folder} {
@@ -286,6 +293,7 @@ proc nenmix::gmid::write_tables {folder output process temperature width} {
     set corner [corner $process $temperature]
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set rows [rows $folder $width]
+    set layout [join [concat {%s %s %s} [lrepeat [expr {[llength $columns] - 3}] %.6e]] \t]
     set written {}
 
     foreach {device length drains sources} $transistors {
@@ -299,7 +307,7 @@ proc nenmix::gmid::write_tables {folder output process temperature width} {
                 continue
             }
             foreach row $curve_rows {
-                append text [join [concat [lrange $row 0 2] [lmap value [lrange $row 3 end] {format %.6e $value}]] \t] \n
+                append text [format $layout {*}$row] \n
             }
         }
         write $path $text
@@ -327,7 +335,7 @@ proc nenmix::gmid::write {path text} {
     close $channel
 }
 
-# every corner's run, as many at once as there are jobs
+# every corner's run, as many at once as there are jobs, each written out as it ends
 proc nenmix::gmid::build {output runs width jobs {processes {}} {temperatures {}}} {
     if {![llength $processes]} {
         set processes $nenmix::gmid::processes
@@ -345,31 +353,33 @@ proc nenmix::gmid::build {output runs width jobs {processes {}} {temperatures {}
             lappend work $folder gmid.sp
         }
     }
-    set results [nenmix::spice::simulate_many $work $jobs gmid]
+    set results [nenmix::spice::simulate_many $work $jobs gmid [list nenmix::gmid::finish $output $width]]
 
     set written {}
     set problems {}
     set seconds 0.0
-    foreach process $processes {
-        foreach temperature $temperatures {
-            set folder [file join $runs [corner $process $temperature]]
-            set result [dict get $results $folder]
-            if {[dict exists $result error]} {
-                lappend problems [dict get $result error]
-                continue
-            }
-            set seconds [expr {$seconds + [dict get $result cpu]}]
-            if {[catch {write_tables $folder $output $process $temperature $width} paths]} {
-                lappend problems "[corner $process $temperature]: $paths"
-                continue
-            }
-            lappend written {*}$paths
+    foreach {folder deck} $work {
+        set result [dict get $results $folder]
+        if {[dict exists $result error]} {
+            lappend problems [dict get $result error]
+            continue
         }
+        set seconds [expr {$seconds + [dict get $result cpu]}]
+        lappend written {*}[dict get $result written]
     }
     if {[llength $problems]} {
         error [join $problems \n]
     }
     list $written $seconds
+}
+
+proc nenmix::gmid::finish {output width folder result} {
+    set corner [file tail $folder]
+    lassign [split_corner $corner] process temperature
+    if {[catch {write_tables $folder $output $process $temperature $width} paths]} {
+        error "$corner: $paths"
+    }
+    dict set result written $paths
 }
 
 # reading tables

@@ -155,14 +155,14 @@ proc nenmix::spice::simulate {folder deck {label ngspice}} {
 }
 
 # decks given as folder and deck pairs, at most jobs at once; a dict by folder of
-# {output ... cpu ...} or {error ...}
-proc nenmix::spice::simulate_many {work jobs {label ngspice}} {
+# {output ... cpu ...} or {error ...}, each result passed through finish, when given, as its run ends
+proc nenmix::spice::simulate_many {work jobs {label ngspice} {finish {}}} {
     variable pool
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs must be a whole number of at least 1, not '$jobs'"
     }
     set pool [dict create waiting $work running {} results {} label $label total [expr {[llength $work] / 2}] \
-        start [clock milliseconds] names [short_names [dict keys $work]]]
+        start [clock milliseconds] names [short_names [dict keys $work]] finish $finish]
     nenmix::progress::start nenmix::spice::progress
     try {
         while {[llength [dict get $pool waiting]] || [dict size [dict get $pool running]]} {
@@ -215,6 +215,12 @@ proc nenmix::spice::finished {channel folder} {
         lassign $collected output cpu
         set result [dict create output $output cpu $cpu]
         set outcome [format "done, %.1f s cpu" $cpu]
+    }
+    if {[dict get $pool finish] ne "" && ![dict exists $result error]} {
+        if {[catch {{*}[dict get $pool finish] $folder $result} result]} {
+            set result [dict create error $result]
+            set outcome failed
+        }
     }
     set begun [dict get $pool running $folder]
     dict unset pool running $folder

@@ -80,7 +80,7 @@ test gmid-lookup-1 {a grid point returns its row} -body {
     set point [cut -vds 0.9 -vsb 0.2 -vgs 0.5]
     set expected [row 0.500 0.9 0.2]
     lmap name $nenmix::gmid::columns {expr {abs([dict get $point $name] - [dict get $expected $name]) <= 1e-12 * abs([dict get $expected $name])}}
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test gmid-lookup-2 {halfway along V_GS, I_D/W is the geometric mean and gm/I_D the mean} -body {
     set point [cut -vds 0.9 -vsb 0.0 -vgs 0.705]
@@ -94,6 +94,18 @@ test gmid-lookup-3 {halfway between two source-bulk voltages gm/I_D is the mean 
     set point [cut -vds 0.2 -vsb 0.1 -vgs 0.6]
     near [dict get $point gm_id] [expr {([dict get [row 0.600 0.2 0.0] gm_id] + [dict get [row 0.600 0.2 0.2] gm_id]) / 2}] 1e-9
 } -result near
+
+test gmid-lookup-7 {gmb/I_D and C_gs/W are the means halfway along V_GS and halfway between two drain voltages} -body {
+    set along [cut -vds 0.15 -vsb 0.2 -vgs 0.705]
+    set low [row 0.700 0.15 0.2]
+    set high [row 0.710 0.15 0.2]
+    set across [cut -vds 0.125 -vsb 0.2 -vgs 0.7]
+    set first [row 0.700 0.1 0.2]
+    lmap name {gmb_id cgs_w} {
+        list [near [dict get $along $name] [expr {([dict get $low $name] + [dict get $high $name]) / 2}] 1e-9] \
+            [near [dict get $across $name] [expr {([dict get $first $name] + [dict get $low $name]) / 2}] 1e-9]
+    }
+} -result {{near near} {near near}}
 
 test gmid-lookup-4 {a point given by I_D/W of a row lands on that row} -body {
     set expected [row 0.650 0.9 0.2]
@@ -139,8 +151,8 @@ test gmid-edge-3 {just below the first source-bulk voltage fails} -body {
 } -returnCodes error -match glob -result {*vsb -0.000001 V is outside the table's 0.0 to 0.2 V}
 
 test gmid-edge-4 {just under the lowest drain voltage fails, naming V_DS} -body {
-    cut -vds 0.199999 -vsb 0.0 -vgs 0.6
-} -returnCodes error -match glob -result {*vds 0.199999 V is outside the table's 0.2 to 0.9 V}
+    cut -vds 0.099999 -vsb 0.0 -vgs 0.6
+} -returnCodes error -match glob -result {*vds 0.099999 V is outside the table's 0.1 to 0.9 V}
 
 test gmid-edge-5 {just over the highest drain voltage fails} -body {
     cut -vds 0.900001 -vsb 0.0 -vgs 0.6
@@ -192,14 +204,14 @@ test gmid-call-6 {a missing corner fails, naming the table} -body {
 
 # tables that can't be read
 test gmid-table-1 {a garbled number fails, naming the line and column} -body {
-    altered nfet_01v8_l0p15_tt_27.tsv {string map {2.554718e+01 2.5547l8e+01} $text}
+    altered nfet_01v8_l0p15_tt_27.tsv {string map {2.561172e+01 2.56ll72e+01} $text}
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
-} -cleanup {use $cases} -returnCodes error -match glob -result {*nfet_01v8_l0p15_tt_27.tsv line 8: gm_id '2.5547l8e+01' is not a number}
+} -cleanup {use $cases} -returnCodes error -match glob -result {*nfet_01v8_l0p15_tt_27.tsv line 8: gm_id '2.56ll72e+01' is not a number}
 
 test gmid-table-2 {a file cut off inside a row fails} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {string range $text 0 [string last \t [string trimright $text]]-1}
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
-} -cleanup {use $cases} -returnCodes error -match glob -result {*line 251: 9 values for 10 columns}
+} -cleanup {use $cases} -returnCodes error -match glob -result {*line 1105: 11 values for 12 columns}
 
 test gmid-table-3 {a file cut off between rows leaves its last curve short} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {join [lrange [split $text \n] 0 end-20] \n}
@@ -212,9 +224,9 @@ test gmid-table-4 {a file without a whole curve fails} -body {
 } -cleanup {use $cases} -returnCodes error -match glob -result {*has no curve at vds 0.2 vsb 0.2}
 
 test gmid-table-5 {a wrong column line fails} -body {
-    altered nfet_01v8_l0p15_tt_27.tsv {string map [list "\tgm_id\tgds_id" "\tgds_id\tgm_id"] $text}
+    altered nfet_01v8_l0p15_tt_27.tsv {string map [list "\tgm_id\tgmb_id" "\tgmb_id\tgm_id"] $text}
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
-} -cleanup {use $cases} -returnCodes error -match glob -result {*the columns are 'vgs vds vsb id_w gds_id gm_id *', not 'vgs vds vsb id_w gm_id gds_id *'}
+} -cleanup {use $cases} -returnCodes error -match glob -result {*the columns are 'vgs vds vsb id_w gmb_id gm_id *', not 'vgs vds vsb id_w gm_id gmb_id *'}
 
 test gmid-table-6 {an empty file fails} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {string cat}
@@ -225,6 +237,19 @@ test gmid-table-7 {a current density that is not positive fails} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {string map {"\t1.378748e-04\t" "\t-1.378748e-04\t"} $text}
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
 } -cleanup {use $cases} -returnCodes error -match glob -result {*id_w -1.378748e-04 at vgs 0.300 vds 0.2 vsb 0.0 is not positive}
+
+test gmid-table-8 {a table written before gmb_id and cgs_w fails, naming its columns} -body {
+    altered nfet_01v8_l0p15_tt_27.tsv {
+        join [lmap line [split $text \n] {
+            if {[string match #* $line] || $line eq ""} {
+                set line
+            } else {
+                join [lreplace [lreplace [split $line \t] 8 8] 5 5] \t
+            }
+        }] \n
+    }
+    cut -vds 0.9 -vsb 0.0 -vgs 0.6
+} -cleanup {use $cases} -returnCodes error -match glob -result {*the columns are 'vgs vds vsb id_w gm_id gds_id cgg_w ft sid_10meg_w sid_1g_w', not *}
 
 # pnp
 test gmid-pnp-1 {V_BE at a row of the table and halfway in log current} -body {

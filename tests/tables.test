@@ -145,7 +145,7 @@ foreach source {0.6 0.9} {
     } -result within
 }
 
-# The V_DS grid has 0.2 and 0.9 V only, and I_D at a fixed V_GS is not log-linear between them.
+# 0.45 V lies between the grid's 0.4 and 0.6 V, where I_D at a fixed V_GS is not log-linear
 test tables-id-w-between-vds {I_D/W at V_DS 0.45 V, between the grid's drain voltages} -body {
     set results {}
     foreach source {0.6 0.9} {
@@ -154,7 +154,56 @@ test tables-id-w-between-vds {I_D/W at V_DS 0.45 V, between the grid's drain vol
     }
     set passed [expr {$results eq {within within}}]
     nenmix::pending::settle tables id_w_between_vds $passed [dict exists $misses id_w_between_vds] [join $results {; }]
-} -result {listed miss}
+} -result pass
+
+# the switches' and the rf pair's region: V_GS 0.8 V, V_DS 0.15 V, V_SB 0.4 V, all on the grid
+proc low_drain {gate drain bulk} {
+    list "x1 d g 0 b sky130_fd_pr__nfet_01v8 w=$::width l=0.15 nf=1" \
+        "vd d 0 dc $drain" "vg g 0 dc $gate" "vb b 0 dc $bulk"
+}
+
+test tables-vds-0.15 {I_D/W and gds/I_D at V_DS 0.15 V against a one-device operating point} -body {
+    set point [nenmix::gmid::point nfet_01v8 0.15 tt_27 -vds 0.15 -vsb 0.4 -vgs 0.8]
+    lassign [currents vds_0.15 [low_drain 0.8 0.15 -0.4] vd {0.15 0.145 0.155}] middle low high
+    list [ratio id_w_vds_0.15 [expr {$middle / $metres}] [dict get $point id_w] 0.03] \
+        [ratio gds_id_vds_0.15 [expr {($high - $low) / 0.01 / $middle}] [dict get $point gds_id] 0.03]
+} -result {within within}
+
+# the bulk moves, so V_SB changes with V_GS and V_DS held
+test tables-gmb-id {gmb/I_D against a finite difference of I_D in V_SB} -body {
+    set point [nenmix::gmid::point nfet_01v8 0.15 tt_27 -vds 0.15 -vsb 0.4 -vgs 0.8]
+    lassign [currents gmb_id [low_drain 0.8 0.15 -0.4] vb {-0.4 -0.405 -0.395}] middle low high
+    ratio gmb_id [expr {($high - $low) / 0.01 / $middle}] [dict get $point gmb_id] 0.03
+} -result within
+
+# the source swings with gate, drain and bulk held; the current out of the gate is positive
+test tables-cgs {C_gs/W against the gate current of an ac run driven at the source} -body {
+    set point [nenmix::gmid::point nfet_01v8 0.15 tt_27 -vds 0.15 -vsb 0.4 -vgs 0.8]
+    set values [simulated cgs [list "x1 d g s b sky130_fd_pr__nfet_01v8 w=$width l=0.15 nf=1" \
+        "vd d 0 dc 0.15" "vg g 0 dc 0.8" "vb b 0 dc -0.4" "vs s 0 dc 0 ac 1" .control \
+        "ac lin 1 100meg 100meg" "let cgs = imag(i(vg)) / (2 * pi * 100e6)" "print cgs" .endc]]
+    ratio cgs_w [expr {[value $values cgs] / $metres}] [dict get $point cgs_w] 0.03
+} -result within
+
+# the rf pair finger at the first cut's 12.5 uA/um and V_SB 0.3 V, at ss_cold
+proc rf_pair {drain} {
+    nenmix::gmid::point nfet_01v8 0.15 ss_m40 -vds $drain -vsb 0.3 -id_w 12.5
+}
+
+test tables-vds-between {at V_DS 0.15 V, V_GS, gm/I_D and gds/I_D lie between the 0.1 and 0.2 V curves} -body {
+    set middle [rf_pair 0.15]
+    set low [rf_pair 0.1]
+    set high [rf_pair 0.2]
+    lmap name {vgs gm_id gds_id} {
+        set value [dict get $middle $name]
+        set ends [lsort -real [list [dict get $low $name] [dict get $high $name]]]
+        expr {$value > [lindex $ends 0] && $value < [lindex $ends 1] ? "between" : "$name $value outside $ends"}
+    }
+} -result {between between between}
+
+test tables-vds-0.05 {a lookup at V_DS 0.05 V fails, naming V_DS} -body {
+    rf_pair 0.05
+} -returnCodes error -result {nfet_01v8 l 0.15 at ss_m40: vds 0.05 V is outside the table's 0.1 to 0.9 V}
 
 test tables-vsb-1.1 {a lookup at V_SB 1.1 V fails, naming V_SB} -body {
     nenmix::gmid::point nfet_01v8 0.15 tt_27 -vds 0.45 -vsb 1.1 -id_w 5.0
@@ -180,7 +229,7 @@ test tables-deck-1 {a corner's deck holds every curve, a noise run per gate step
     list [llength [lsearch -all -regexp $deck {^x\d+ }]] [llength [lsearch -all -glob $deck "noise v(sum) *"]] \
         [llength [lsearch -all -glob $deck "xq_* sky130_fd_pr__pnp_05v5_*"]] [lsearch -inline $deck .temp*] \
         [llength [lsearch -all -glob $deck "*parameters_fet_ss.spice"]]
-} -result {26 181 2 {.temp -40} 1}
+} -result {110 181 2 {.temp -40} 1}
 
 proc damaged {file change} {
     set folder [file join $::scratch damaged]
@@ -219,5 +268,35 @@ test tables-run-4 {a run that fails is reported with its folder and the others g
 test tables-run-5 {a job count that is not a whole number fails} -body {
     nenmix::spice::simulate_many {} two
 } -returnCodes error -result {jobs must be a whole number of at least 1, not 'two'}
+
+test tables-run-6 {each run's result passes through the finish command, and its error becomes the run's} -body {
+    set good [file join $scratch run_good]
+    set other [file join $scratch run_other]
+    file mkdir $other
+    nenmix::gmid::write [file join $other deck.sp] "* other\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
+    proc finish {folder result} {
+        if {[file tail $folder] eq "run_other"} {
+            error "no tables from $folder"
+        }
+        dict set result written [file tail $folder]
+    }
+    set results [nenmix::spice::simulate_many [list $good deck.sp $other deck.sp] 2 ngspice finish]
+    list [dict get $results $good written] [dict get $results $other error]
+} -result [list run_good "no tables from [file join $scratch run_other]"]
+
+# one gate step of a model's values: 1 uA, gm 10 uS, gmbs 2 uS, intrinsic cgs -1 fF, cgso 0.5 fF
+proc one_row {cgs} {
+    nenmix::gmid::curve_rows {nfet_01v8 0.15 0.2 0.0} 0.000 \
+        [list id 1e-6 gm 1e-5 gds 1e-6 gmbs 2e-6 cgs $cgs cgg 2e-15 cgso 5e-16 cgdo 5e-16 cgbo 0] \
+        {0.000 {0 1e-20 1 1e-21}} 2e-6 noise.txt
+}
+
+test tables-row-1 {gmb/I_D is gmbs over I_D and C_gs/W the overlap less the model's cgs} -body {
+    lmap value [lindex [one_row -1e-15] 0] {format %.4g $value}
+} -result {0 0.2 0 0.5 10 2 1 1.5e-09 7.5e-10 5.305e+08 1e-20 1e-21}
+
+test tables-row-2 {a C_gs of zero fails} -body {
+    one_row 5e-16
+} -returnCodes error -match glob -result {curve nfet_01v8 0.15 0.2 0.0 at vgs 0.000: *, cgs 0.0}
 
 ::tcltest::cleanupTests
