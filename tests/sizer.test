@@ -142,12 +142,16 @@ test sizer-area-1 {an area just past the bound is a violation and one just insid
     list [nenmix::sizer::area_violations 20000.5 20000] [nenmix::sizer::area_violations 19999.5 20000]
 } -result {{{area_um2 layout 20000.5 20000 0.5}} {}}
 
+# three of these hold every limit, the least margin 57 mV; 32 fingers at 500 ohm, once among
+# them, now misses the tail margin at ff_cold by 0.3 mV
+set spread {rf_fingers {32 48} quad_length {0.15} quad_fingers {48} load_ohm {450 500}}
+
 test sizer-area-2 {the search keeps the best candidate that fits and names the area when none does} -body {
-    set loose [nenmix::sizer::search [designed target_gain_db 0 area_um2 1e9] $base $data $narrow]
+    set loose [nenmix::sizer::search [designed target_gain_db 0 area_um2 1e9] $base $data $spread]
     set loose_area [nenmix::sizer::area [lindex $loose 0]]
-    set tight [nenmix::sizer::search [designed target_gain_db 0 area_um2 [expr {$loose_area - 1.0}]] $base $data $narrow]
+    set tight [nenmix::sizer::search [designed target_gain_db 0 area_um2 [expr {$loose_area - 1.0}]] $base $data $spread]
     set tight_area [nenmix::sizer::area [lindex $tight 0]]
-    set none [catch {nenmix::sizer::search [designed target_gain_db 0 area_um2 1000] $base $data $narrow} message]
+    set none [catch {nenmix::sizer::search [designed target_gain_db 0 area_um2 1000] $base $data $spread} message]
     list [expr {$tight_area < $loose_area}] $none [string match "*misses area_um2 at layout*" $message]
 } -result {1 1 1}
 
