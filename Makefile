@@ -14,13 +14,14 @@ TABLE_SOURCES := bin/nenmix nenmix/command.tcl nenmix/gmid.tcl nenmix/spice.tcl 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 JOINED := $(CELLS:%=build/joined/%.spice)
+ANNOTATION := build/annotate/mixer.parasitics.tsv
 SIGNOFF_INPUTS := signoff/mixer.toml signoff/mixer.limits.toml signoff/pending $(wildcard tests/faults/*.patch) \
 	checks/layout_check.py Makefile
 
 # bash's time prints one line a step with its wall time
 timed = TIMEFORMAT='make: $(1) took %1R s of wall time'; time
 
-.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest joined transienttimes sim compare signoff python test clean
+.PHONY: all sizing tables netlist layout layoutcheck optest toptest ptattest joined annotate transienttimes sim compare signoff python test clean
 
 all: signoff
 
@@ -30,7 +31,8 @@ build/tables/tables.txt: design/mixer.tcl $(FIRST_CUT) $(TABLE_SOURCES)
 	@$(call timed,tables) $(NENMIX) gmid -sizing $(FIRST_CUT)
 
 sizing: build/mixer.sizing.tcl
-build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl $(FIRST_CUT) build/tables/tables.txt $(SOURCES)
+build/mixer.sizing.tcl build/mixer.prediction.tsv &: design/mixer.tcl $(FIRST_CUT) design/mixer.parasitics.tsv \
+		build/tables/tables.txt $(SOURCES)
 	@$(call timed,sizing) $(NENMIX) size
 
 netlist: $(NETLISTS)
@@ -73,6 +75,14 @@ $(JOINED) &: $(GDS) $(NETLISTS) signoff/mixer.toml $(SOURCES)
 	@$(call timed,joined) { signoff extract signoff/mixer.toml -D extracted= $(CELLS) && \
 	$(NENMIX) joinfingers -cell "$(CELLS)"; }
 
+# the wiring capacitance that the sizer reads; make annotate sizes, draws, extracts and annotates
+# again until the built file equals the committed one, at most three rounds
+$(ANNOTATION): $(JOINED) build/mixer.sizing.tcl $(SOURCES)
+	@$(call timed,annotation) $(NENMIX) annotate -o $@
+
+annotate:
+	+@$(call timed,annotate) $(NENMIX) annotate -rounds 3 -o $(ANNOTATION)
+
 transienttimes: build/joined/times/report.txt
 build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
 	@$(call timed,transienttimes) $(NENMIX) transienttimes | tee $@
@@ -90,7 +100,7 @@ sim: $(NETLISTS)
 # the output is kept only when sign-off ends PASS or OPEN with exit status 0; MAKEFLAGS is
 # emptied so that a fault's make in sign-off's copy takes none of this make's options (-B would remake the tables)
 signoff: build/signoff.out
-build/signoff.out: $(JOINED) $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(SOURCES)
+build/signoff.out: $(JOINED) $(ANNOTATION) $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(SOURCES)
 	@$(call timed,signoff) env MAKEFLAGS= MAKELEVEL= signoff run signoff/mixer.toml $(SIGNOFF_FLAGS) | tee $@
 
 python:

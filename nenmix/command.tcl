@@ -52,6 +52,15 @@ namespace eval nenmix::command {
             -o "joined netlist of the one cell named, in place of build/joined"
             -dummies "dropped leaves out every transistor whose four terminals are one net, apart keeps each finger of a dummy, joined joins them"
         }
+        annotate {
+            summary "wiring capacitance of the named nets from the joined extraction, for the sizer"
+            -top "joined netlist of mixer"
+            -core "joined netlist of mixer_core"
+            -sizing "sized dict whose rf_pair and quad finger counts are written"
+            -o "parasitics file; with -rounds, the make target that is rebuilt"
+            -rounds "when over 0, make the parasitics file until it equals -committed, at most this many rounds"
+            -committed "committed parasitics file that -rounds compares and overwrites"
+        }
         points {
             summary "one unit finger of the RF pair, quad and tail at the bias of an operating-point case"
             -sizing "sized dict"
