@@ -160,3 +160,147 @@ proc nenmix::gain::summary {samples} {
         output [expr {[tcl::mathop::+ {*}$outputs] / [llength $outputs]}] \
         node_low [tcl::mathfunc::min {*}$nodes] node_high [tcl::mathfunc::max {*}$nodes]
 }
+
+# complex arithmetic on {re im} pairs
+proc nenmix::gain::times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc nenmix::gain::over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]
+}
+
+proc nenmix::gain::plus {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+# The source node over one LO period with its capacitance, by the trapezoidal rule from the
+# static solution at the LO peak: the node cannot follow the LO where its charge current at
+# twice the LO is a fair part of the pair's current. Each state holds the node, both switches,
+# the rf device and the capacitance there.
+proc nenmix::gain::trajectory {drive count} {
+    variable pi
+    dict with drive {}
+    set step [expr {1.0 / ($lo_hz * $count)}]
+    set gates [list apply {{common amplitude theta} {
+        list [expr {$common + $amplitude * cos($theta)}] [expr {$common - $amplitude * cos($theta)}] \
+            [expr {-$amplitude * sin($theta)}] [expr {$amplitude * sin($theta)}]
+    }} $common $amplitude]
+    lassign [{*}$gates 0.0] gate_a gate_b
+    set node [lindex [node $quad $current $gate_a $gate_b $drain $low $high] 0]
+    set state [state $drive $node 0.0 $gates]
+    for {set period 0} {$period < 6} {incr period} {
+        set states [list $state]
+        for {set index 1} {$index <= $count} {incr index} {
+            set state [advance $drive $state [expr {2.0 * $pi * $index / $count}] $step $gates]
+            lappend states $state
+        }
+        set start [dict get [lindex $states 0] node]
+        if {abs([dict get $state node] - $start) < 1e-6} {
+            return [lrange $states 0 end-1]
+        }
+        set state [dict replace $state theta 0.0]
+    }
+    error [format "the switch pair's source did not settle to a periodic state in six LO periods (%.6f against %.6f V)" \
+        [dict get $state node] $start]
+}
+
+# the node's state at a phase: both switches, the rf device, the charge current the gates push
+# through C_gs, and the slope of the node
+proc nenmix::gain::state {drive node theta gates} {
+    dict with drive {}
+    lassign [{*}$gates $theta] gate_a gate_b slope_a slope_b
+    set omega_lo [expr {2.0 * acos(-1) * $lo_hz}]
+    set a [{*}$quad [expr {$gate_a - $node}] [expr {$drain - $node}] $node]
+    set b [{*}$quad [expr {$gate_b - $node}] [expr {$drain - $node}] $node]
+    set rf_point [{*}$rf [expr {$node - $tail}]]
+    set total [expr {$capacitance + [dict get $a cgs] + [dict get $b cgs]}]
+    set pushed [expr {$omega_lo * ([dict get $a cgs] * $slope_a + [dict get $b cgs] * $slope_b)}]
+    set slope [expr {([dict get $a id] + [dict get $b id] - $current + $pushed) / $total}]
+    dict create node $node theta $theta a $a b $b rf $rf_point total $total slope $slope
+}
+
+# one trapezoidal step, the new node found by Newton's method inside the table's range
+proc nenmix::gain::advance {drive state theta step gates} {
+    dict with drive {}
+    set node [expr {[dict get $state node] + $step * [dict get $state slope]}]
+    for {set iteration 0} {$iteration < 30} {incr iteration} {
+        set node [expr {min($high, max($low, $node))}]
+        set next [state $drive $node $theta $gates]
+        set residual [expr {$node - [dict get $state node] - 0.5 * $step * ([dict get $state slope] + [dict get $next slope])}]
+        set derivative [expr {1.0 + 0.5 * $step * ([admittance [dict get $next a]] + [admittance [dict get $next b]]) \
+            / [dict get $next total]}]
+        set change [expr {$residual / $derivative}]
+        set node [expr {$node - $change}]
+        if {abs($change) < 1e-9} {
+            if {$node < $low || $node > $high} {
+                error [format "the switch pair's source at %.4f V leaves the tables' %.3f to %.3f V" $node $low $high]
+            }
+            return [state $drive $node $theta $gates]
+        }
+    }
+    error "the switch pair's source found no step at phase $theta"
+}
+
+# The rf signal on the trajectory: its node voltage is p(t) exp(j w t), with p periodic over the
+# LO period, from C p' = -(Y + g_ds,rf + j w C) p - g_m + j w C_gd per volt at the gate. The
+# switches turn (Y_a - Y_b) p into the differential current, and its IF part is the harmonic
+# at the LO frequency below the rf. Returns the transfer in siemens and the period's output
+# conductance.
+proc nenmix::gain::signal {states omega cgd step} {
+    set rates {}
+    set drives {}
+    foreach state $states {
+        set total [dict get $state total]
+        set conductance [expr {[admittance [dict get $state a]] + [admittance [dict get $state b]] + [dict get $state rf gds]}]
+        lappend rates [list [expr {$conductance / $total}] $omega]
+        lappend drives [list [expr {-[dict get $state rf gm] / $total}] [expr {$omega * $cgd / $total}]]
+    }
+    lappend rates [lindex $rates 0]
+    lappend drives [lindex $drives 0]
+
+    # the periodic solution: one pass from zero gives the forced part, the product of the
+    # steps' factors the free part
+    set forced {0.0 0.0}
+    set free {1.0 0.0}
+    set half [expr {0.5 * $step}]
+    foreach rate [lrange $rates 0 end-1] next [lrange $rates 1 end] drive [lrange $drives 0 end-1] later [lrange $drives 1 end] {
+        set factor [over [list [expr {1.0 - $half * [lindex $rate 0]}] [expr {-$half * [lindex $rate 1]}]] \
+            [list [expr {1.0 + $half * [lindex $next 0]}] [expr {$half * [lindex $next 1]}]]]
+        set push [over [list [expr {$half * ([lindex $drive 0] + [lindex $later 0])}] [expr {$half * ([lindex $drive 1] + [lindex $later 1])}]] \
+            [list [expr {1.0 + $half * [lindex $next 0]}] [expr {$half * [lindex $next 1]}]]]
+        set forced [plus [times $factor $forced] $push]
+        set free [times $factor $free]
+        lappend factors $factor
+        lappend pushes $push
+    }
+    set value [over $forced [list [expr {1.0 - [lindex $free 0]}] [expr {-[lindex $free 1]}]]]
+
+    set currents {}
+    set outputs {}
+    foreach state $states factor $factors push $pushes {
+        set a [dict get $state a]
+        set b [dict get $state b]
+        set weight [expr {[admittance $a] - [admittance $b]}]
+        lappend currents [list [expr {$weight * [lindex $value 0]}] [expr {$weight * [lindex $value 1]}]]
+        lappend outputs [output $a $b [dict get $state rf gds]]
+        set value [plus [times $factor $value] $push]
+    }
+    set count [llength $currents]
+    set harmonic [harmonic [lmap current $currents {list [lindex $current 0] [expr {-[lindex $current 1]}]}]]
+    list [magnitude $harmonic] [expr {[tcl::mathop::+ {*}$outputs] / $count}]
+}
+
+# differential output conductance at one IF node from both switches that drain into it
+proc nenmix::gain::output {a b gds_rf} {
+    set ga [expr {[dict get $a gm] + [dict get $a gmb]}]
+    set gb [expr {[dict get $b gm] + [dict get $b gmb]}]
+    set da [dict get $a gds]
+    set db [dict get $b gds]
+    expr {$da + $db - ($da - $db) * ($da - $db + $ga - $gb) / ($da + $db + $ga + $gb + $gds_rf)}
+}

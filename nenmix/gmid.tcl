@@ -4,8 +4,8 @@ namespace eval nenmix::gmid {
 
     # device, length, drain voltages, source-bulk voltages
     variable transistors {
-        nfet_01v8 0.15 {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.6 0.9} {0.0 0.2 0.4 0.6 0.8 1.0}
-        nfet_01v8 0.3  {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.6 0.9} {0.0 0.2 0.4 0.6 0.8 1.0}
+        nfet_01v8 0.15 {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.6 0.9 1.2 1.5} {0.0 0.2 0.4 0.6 0.8 1.0}
+        nfet_01v8 0.3  {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.6 0.9 1.2 1.5} {0.0 0.2 0.4 0.6 0.8 1.0}
         pfet_01v8 0.35 {0.2 0.9} {0.0}
     }
     variable vgs_stop 1.8
@@ -144,7 +144,11 @@ proc nenmix::gmid::deck {process temperature width} {
         lappend lines "wrdata noise.txt gate [join $contributions { }]" "destroy all"
     }
     lappend lines "unset appendwrite"
-    lappend lines "save v(sweep) v(decade) [join [lmap {size model} $pnps {format v(e_%s) $size}] { }] [join $saved { }]"
+    # ngspice refuses a save of more than about a thousand words, and successive saves add up
+    lappend lines "save v(sweep) v(decade) [join [lmap {size model} $pnps {format v(e_%s) $size}] { }]"
+    for {set first 0} {$first < [llength $saved]} {incr first 400} {
+        lappend lines "save [join [lrange $saved $first [expr {$first + 399}]] { }]"
+    }
     lappend lines "dc vsweep 0 $vgs_stop $vgs_step" "wrdata sweep.txt [join $saved { }]" "destroy all"
     lappend lines "dc vdecade 0 [expr {$pnp_points - 1}] 1"
     lappend lines "wrdata pnp.txt [join [lmap {size model} $pnps {format v(e_%s) $size}] { }]"

@@ -72,6 +72,9 @@ proc nenmix::sizer::passive_deck {corner sizing} {
 namespace eval nenmix::sizer {
     variable junction_levels {0.2 0.6 1.0 1.4 1.8}
     variable junction_lengths {0.15 0.3}
+
+    # time steps of one LO period for the source node's trajectory
+    variable trajectory_steps 128
 }
 
 proc nenmix::sizer::junction_lines {sizing} {
@@ -448,7 +451,7 @@ proc nenmix::sizer::split_figures {conversion op rout if_loss rf_pin} {
     set gm [dict get $op rf gm]
     dict create gate_db [{*}$db $rf_pin] commutation_db [{*}$db [expr {$commutation * $pi / 2.0}]] \
         small_signal_db [{*}$db [expr {$small / $commutation}]] resistive_db [{*}$db [expr {$resistive / $small}]] \
-        node_db [{*}$db [expr {$divided / $resistive}]] gm_period_db [{*}$db [expr {$transfer / ($divided * $gm)}]] \
+        gm_period_db [{*}$db [expr {$static / ($resistive * $gm)}]] node_db [{*}$db [expr {$transfer / $static}]] \
         rout_db [{*}$db [expr {$rout / [dict get $op load]}]] pole_db [{*}$db $if_loss] \
         gm_rf_ms [expr {1e3 * $gm}] node_low $node_low node_high $node_high
 }
@@ -530,24 +533,37 @@ proc nenmix::sizer::node_capacitance {sizing passive node parasitics} {
     expr {$junctions + [lindex [wiring $parasitics xcore_switch_p $quad_fingers] 0]}
 }
 
-# commutation and current division over one LO period at this corner's bias
+# Commutation and current division over one LO period at this corner's bias: first with the
+# node following the LO and no capacitance, then with the node's capacitance in both the large
+# signal and the rf
 proc nenmix::sizer::conversion {sizing design corner passive op lo_amplitude parasitics} {
     variable pi
+    variable trajectory_steps
     dict with op {}
     set current [expr {$tail / 2.0}]
     set quad_length [dict get $sizing quad length]
     if {$quad_length ni {0.15 0.3}} {
         error "the commutation reads the quad from the tables, which hold l 0.15 and 0.3 um, not $quad_length"
     }
+    set rf_length [dict get $sizing rf_pair length]
+    set rf_fingers [dict get $sizing rf_pair fingers]
     set drive [dict create \
         quad [list nenmix::sizer::switch_device $corner $quad_length [dict get $sizing quad fingers] $width] \
-        rf [list nenmix::sizer::rf_device $corner [dict get $sizing rf_pair length] [dict get $sizing rf_pair fingers] \
-            $width $current $tail_vds] \
+        rf [list nenmix::sizer::rf_device $corner $rf_length $rf_fingers $width $current $tail_vds] \
         current $current common [expr {$switch_source + [dict get $quad vgs]}] amplitude [expr {$lo_amplitude / 2.0}] \
-        drain $if_node tail $tail_vds omega [expr {2.0 * $pi * 1e9 * [dict get $design rf_ghz]}] \
-        capacitance [node_capacitance $sizing $passive $switch_source $parasitics] \
+        drain $if_node tail $tail_vds omega 0.0 capacitance 0.0 lo_hz [expr {1e9 * [dict get $design lo_ghz]}] \
         {*}[node_range $corner $quad_length $if_node]]
-    nenmix::gain::commutate $drive
+    set static [nenmix::gain::commutate $drive]
+
+    dict set drive capacitance [node_capacitance $sizing $passive $switch_source $parasitics]
+    set omega [expr {2.0 * $pi * 1e9 * [dict get $design rf_ghz]}]
+    set cgd [expr {$rf_fingers * [finger $passive $rf_length cgdo $switch_source]}]
+    set states [nenmix::gain::trajectory $drive $trajectory_steps]
+    lassign [nenmix::gain::signal $states $omega $cgd [expr {1.0 / ([dict get $drive lo_hz] * $trajectory_steps)}]] \
+        transfer output
+    set nodes [lmap state $states {dict get $state node}]
+    dict merge $static [dict create static [dict get $static transfer] transfer $transfer output $output \
+        node_low [tcl::mathfunc::min {*}$nodes] node_high [tcl::mathfunc::max {*}$nodes]]
 }
 
 # where the switches' source may be sought, so that every lookup stays on the table's grid

@@ -129,4 +129,98 @@ test gain-phase-2 {a node capacitance turns the division by its susceptance} -bo
     list [format %.4f $re] [format %.4f $im] [dict get $phase small] [format %.1e [dict get $phase output]]
 } -result {0.5000 -0.5000 0.0 1.0e-03}
 
+
+# the node of the dynamic case integrated by the trapezoidal rule with the rf current of a
+# 1 mV tone; returns the 10 MHz part of the differential current per unit of g_m times the tone
+proc timed {drive step tone} {
+    set count [expr {round(100e-9 / $step)}]
+    set node [dict get [lindex [nenmix::gain::trajectory $drive 128] 0] node]
+    lassign [timed_slope $node 0.0 $tone] slope
+    set real 0.0
+    set imaginary 0.0
+    for {set index 1} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set next [expr {$node + $step * $slope}]
+        for {set iteration 0} {$iteration < 20} {incr iteration} {
+            lassign [timed_slope $next $time $tone] later difference admittance
+            set change [expr {($next - $node - 0.5 * $step * ($slope + $later)) / (1.0 + 0.5 * $step * $admittance / 250e-15)}]
+            set next [expr {$next - $change}]
+            if {abs($change) < 1e-12} {
+                break
+            }
+        }
+        lassign [timed_slope $next $time $tone] slope difference
+        set real [expr {$real + $difference * cos(2.0 * $::pi * 10e6 * $time)}]
+        set imaginary [expr {$imaginary + $difference * sin(2.0 * $::pi * 10e6 * $time)}]
+        set node $next
+    }
+    expr {2.0 * hypot($real, $imaginary) / $count / (8e-3 * $tone)}
+}
+
+proc timed_slope {node time tone} {
+    set swing [expr {0.3 * cos(2.0 * $::pi * 2.39e9 * $time)}]
+    set a [device [expr {1.2 + $swing - $node}] [expr {1.5 - $node}] $node]
+    set b [device [expr {1.2 - $swing - $node}] [expr {1.5 - $node}] $node]
+    set rf [expr {0.5e-3 + 8e-3 * $tone * cos(2.0 * $::pi * 2.4e9 * $time)}]
+    list [expr {([dict get $a id] + [dict get $b id] - $rf) / 250e-15}] [expr {[dict get $a id] - [dict get $b id]}] \
+        [expr {[nenmix::gain::admittance $a] + [nenmix::gain::admittance $b]}]
+}
+
+# the node's trajectory and the rf on it
+proc switch_flat {vgs vds vsb} {
+    dict replace [device $vgs $vds $vsb] cgs 0.0
+}
+
+proc rf_flat {vds} {
+    dict create gm 8e-3 gds 0.0
+}
+
+proc dynamic {capacitance} {
+    dict create quad switch_flat rf rf_flat current 0.5e-3 common 1.2 amplitude 0.3 drain 1.5 tail 0.2 \
+        capacitance $capacitance low 0.0 high 1.3 lo_hz 2.39e9
+}
+
+test gain-trajectory-1 {with a negligible capacitance the node follows the static solution} -body {
+    set states [nenmix::gain::trajectory [dynamic 1e-18] 64]
+    set worst 0.0
+    foreach state $states {
+        set swing [expr {0.3 * cos([dict get $state theta])}]
+        set static [lindex [nenmix::gain::node switch_flat 0.5e-3 [expr {1.2 + $swing}] [expr {1.2 - $swing}] 1.5 0.0 1.3] 0]
+        set worst [expr {max($worst, abs([dict get $state node] - $static))}]
+    }
+    list [llength $states] [expr {$worst < 1e-4}]
+} -result {64 1}
+
+test gain-trajectory-2 {a node capacitance that cannot follow twice the LO narrows the node's swing} -body {
+    set swing [lmap capacitance {1e-18 250e-15} {
+        set nodes [lmap state [nenmix::gain::trajectory [dynamic $capacitance] 128] {dict get $state node}]
+        expr {[tcl::mathfunc::max {*}$nodes] - [tcl::mathfunc::min {*}$nodes]}
+    }]
+    expr {[lindex $swing 1] < 0.9 * [lindex $swing 0]}
+} -result 1
+
+test gain-signal-1 {a constant pair gives the divider of an RC node at the rf, halved by cos theta} -body {
+    set states {}
+    for {set index 0} {$index < 128} {incr index} {
+        set cosine [expr {cos(2.0 * $::pi * $index / 128)}]
+        lappend states [dict create total 264e-15 rf [dict create gm 9e-3 gds 1e-3] \
+            a [dict create gm [expr {6e-3 * (1.0 + $cosine)}] gmb 0.0 gds 0.0] \
+            b [dict create gm [expr {6e-3 * (1.0 - $cosine)}] gmb 0.0 gds 0.0]]
+    }
+    set omega [expr {2.0 * $::pi * 2.4e9}]
+    lassign [nenmix::gain::signal $states $omega 0.0 [expr {1.0 / (2.39e9 * 128)}]] transfer
+    set expected [expr {12e-3 / 2.0 * 9e-3 / hypot(13e-3, $omega * 264e-15)}]
+    expr {abs($transfer / $expected - 1.0) < 1e-9}
+} -result 1
+
+# the linear solution against the same circuit integrated in time with a 1 mV tone, over one
+# period of the 10 MHz IF
+test gain-signal-2 {the rf on the trajectory agrees with a time-domain run of the same node within 0.3 %} -body {
+    set drive [dynamic 250e-15]
+    set states [nenmix::gain::trajectory $drive 128]
+    set step [expr {1.0 / (2.39e9 * 128)}]
+    lassign [nenmix::gain::signal $states [expr {2.0 * $::pi * 2.4e9}] 0.0 $step] transfer
+    list [expr {abs([timed $drive $step 1e-3] / ($transfer / 8e-3) - 1.0) < 3e-3}]
+} -result 1
+
 ::tcltest::cleanupTests
