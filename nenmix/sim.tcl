@@ -5,7 +5,8 @@ namespace eval nenmix::sim {
 }
 
 # the deck with the corner's models, temperature and supply and the netlist in place of its
-# standalone includes, and each parameter of the dict set in place of the deck's own value
+# standalone includes, its probe settings found in the netlist, and each parameter of the dict
+# set in place of the deck's own value
 proc nenmix::sim::deck {text name netlist parameters} {
     variable models_line
     variable netlist_line
@@ -23,6 +24,9 @@ proc nenmix::sim::deck {text name netlist parameters} {
             error "the deck has no line '$line'"
         }
         set lines [lreplace $lines $index $index {*}$replacement]
+    }
+    if {[lsearch -regexp $lines {^\s*set\s+probe_\w+\s*=}] >= 0} {
+        set lines [nenmix::split::fill $lines [join [lmap path [included $netlist] {nenmix::spice::slurp $path}] \n]]
     }
     dict set parameters vdd [dict get $corner vdd]
     dict for {parameter value} $parameters {
@@ -49,6 +53,14 @@ proc nenmix::sim::includes {netlist} {
         }
     }
     lappend lines ".include \"[file normalize $netlist]\""
+}
+
+# the paths of the netlists that includes names
+proc nenmix::sim::included {netlist} {
+    lmap line [includes $netlist] {
+        regexp {^\.include "(.*)"$} $line -> path
+        set path
+    }
 }
 
 # one deck written into its own folder for a standalone run; returns the folder and the deck
