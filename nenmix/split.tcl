@@ -68,8 +68,7 @@ proc nenmix::split::transistors {cells cell {prefix ""} {outer {}}} {
 
 # the switches, nfets with a channel terminal on either IF port, and the RF pair, nfets with one
 # on a switch's other terminal, as a dict: switches by IF port and the pair by gate net, each
-# device as {path model sign}, where sign times its drain current is the current into the
-# terminal that joins it to the switches' side
+# device as {path model}
 proc nenmix::split::roles {transistors if_p if_n} {
     set switches [dict create $if_p {} $if_n {}]
     set sources {}
@@ -79,9 +78,9 @@ proc nenmix::split::roles {transistors if_p if_n} {
         if {![string match *nfet* $model]} {
             continue
         }
-        foreach {sign upper lower} [list 1 $drain $source -1 $source $drain] {
+        foreach {upper lower} [list $drain $source $source $drain] {
             if {$upper in [list $if_p $if_n] && $path ni $paths} {
-                dict lappend switches $upper [list $path $model $sign]
+                dict lappend switches $upper [list $path $model]
                 lappend sources $lower
                 lappend paths $path
             }
@@ -90,13 +89,8 @@ proc nenmix::split::roles {transistors if_p if_n} {
     set pair {}
     foreach device $transistors {
         lassign $device path drain gate source model
-        if {![string match *nfet* $model] || $path in $paths} {
-            continue
-        }
-        foreach {sign upper} [list 1 $drain -1 $source] {
-            if {$upper in $sources} {
-                dict lappend pair $gate [list $path $model $sign]
-            }
+        if {[string match *nfet* $model] && $path ni $paths && ($drain in $sources || $source in $sources)} {
+            dict lappend pair $gate [list $path $model]
         }
     }
     dict for {net devices} $switches {
@@ -110,13 +104,15 @@ proc nenmix::split::roles {transistors if_p if_n} {
     dict create switches $switches pair [lsort -stride 2 -index 0 $pair]
 }
 
-# the ngspice expression of the first group's summed current less the second's
+# the ngspice expression of the first group's summed current less the second's. A device's [id]
+# is its channel current in its own forward direction, whichever terminal the netlist calls the
+# drain, so a device drawn source side up needs no sign of its own.
 proc nenmix::split::difference {instance first second} {
     set terms {}
-    foreach group [list $first $second] side {1 -1} {
+    foreach group [list $first $second] side {+ -} {
         foreach device $group {
-            lassign $device path model sign
-            lappend terms [expr {$sign * $side > 0 ? "+" : "-"}]@m.$instance.$path.m$model\[id\]
+            lassign $device path model
+            lappend terms $side@m.$instance.$path.m$model\[id\]
         }
     }
     string trimleft [join $terms ""] +

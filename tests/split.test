@@ -39,12 +39,12 @@ xtail tail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
 # probes found by their connections
 
-test split-probes-renamed {renamed devices and swapped drains give the probes with their signs} -body {
+test split-probes-renamed {renamed devices, two of them drawn source side up, give the probes} -body {
     set lines [nenmix::split::fill $deck $renamed]
     set device {@m.xdut.xbig.%s.msky130_fd_pr__nfet_01v8[id]}
     list [expr {[probe $lines probe_rf_gate] eq {"v(xdut.gn)-v(xdut.gp)"}}] \
-        [expr {[probe $lines probe_rf_current] eq "\"-[format $device xlower_b]-[format $device xlower_a]\""}] \
-        [expr {[probe $lines probe_if_current] eq "\"[format $device xs1]+[format $device xs4]+[format $device xs2]-[format $device xs3]\""}] \
+        [expr {[probe $lines probe_rf_current] eq "\"[format $device xlower_b]-[format $device xlower_a]\""}] \
+        [expr {[probe $lines probe_if_current] eq "\"[format $device xs1]+[format $device xs4]-[format $device xs2]-[format $device xs3]\""}] \
         [llength [probe $lines probe_saves]]
 } -result {1 1 1 8}
 
@@ -58,9 +58,26 @@ test split-probes-schematic {the schematic's probes are the deck's own} -body {
 
 test split-probes-joined {the joined netlist's renumbered devices are found} -body {
     set lines [split [nenmix::sim::deck [join $deck \n] tt build/joined/mixer.spice {}] \n]
-    list [regexp {^"(-?@m\.xdut\.x\d+\.msky130_fd_pr__nfet_01v8\[id\][-+]?){4}"$} [probe $lines probe_if_current]] \
-        [regexp {^"(-?@m\.xdut\.x\d+\.msky130_fd_pr__nfet_01v8\[id\][-+]?){2}"$} [probe $lines probe_rf_current]]
-} -result {1 1}
+    set device {@m\.xdut\.x\d+\.msky130_fd_pr__nfet_01v8\[id\]}
+    list [regexp "^\"$device\\+$device-$device-$device\"\$" [probe $lines probe_if_current]] \
+        [regexp "^\"$device-$device\"\$" [probe $lines probe_rf_current]] [llength [probe $lines probe_saves]]
+} -result {1 1 8}
+
+test split-probes-reversed {ngspice reads the same [id] from a device drawn source side up} -body {
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set probe {@m.%s.msky130_fd_pr__nfet_01v8[id]}
+    nenmix::gmid::write [file join $scratch reversed op.sp] [join [list "* one nfet each way round" \
+        ".lib \"$library\" tt" "vhigh high 0 0.5" "vgate gate 0 1.8" \
+        "xforward high gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3" \
+        "xreversed 0 gate high 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3" \
+        ".control" "save all [format $probe xforward] [format $probe xreversed]" "op" \
+        "let forward_ma = 1e3 * [format $probe xforward]" "let reversed_ma = 1e3 * [format $probe xreversed]" \
+        "let supply_ma = -1e3 * i(vhigh)" "print forward_ma reversed_ma supply_ma" ".endc" ".end"] \n]\n
+    lassign [nenmix::spice::simulate [file join $scratch reversed] op.sp] output
+    set figures [nenmix::spice::parse $output]
+    lassign [lmap name {forward_ma reversed_ma supply_ma} {nenmix::spice::value $figures $name}] forward reversed supply
+    list [expr {$forward > 0.1}] [expr {abs($reversed / $forward - 1) < 1e-6}] [expr {abs($supply / (2 * $forward) - 1) < 1e-3}]
+} -result {1 1 1}
 
 test split-probes-no-switch {a mixer with no switch on one IF port fails} -body {
     nenmix::split::fill $deck [string map {{xs2 up_a D OUTN} {xs2 up_a D up_a} {xs3 OUTN C} {xs3 up_a C}} $renamed]
