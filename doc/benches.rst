@@ -1,7 +1,7 @@
 Benches
 =======
 
-The conversion gain and supply current rows of the specification are measured by two ngspice decks in ``benches/``, ``conversion_gain.sp`` and ``supply_current.sp``. Sign-off runs both on the joined extraction of ``mixer`` (``build/joined/mixer.spice``) at the five sign-off corners, runs the gain at ss_cold and the current at ff_hot in 40 mismatch samples each, and runs the checker ``checks/spectrum.py`` after every run of the gain deck. A third deck, ``headroom.sp``, reads the least V_DS - V_DS,sat of the RF pair and the quad with the LO running. It is a study bench on the schematic and holds no sign-off row.
+The conversion gain and supply current rows of the specification are measured by two ngspice decks in ``benches/``, ``conversion_gain.sp`` and ``supply_current.sp``. Sign-off runs both on the joined extraction of ``mixer`` (``build/joined/mixer.spice``) at the five sign-off corners, runs the gain at ss_cold and the current at ff_hot in 40 mismatch samples each, and runs the checker ``checks/spectrum.py`` after every run of the gain deck. A third deck, ``headroom.sp``, reads the least V_DS - V_DS,sat of the RF pair and the quad with the LO running. It is a study bench on the schematic and holds no sign-off row. A fourth, ``gain_split.sp``, splits the gain into the gate divider, the RF pair's transconductance, the switches' current ratio and the output resistance (``gain_split.rst``), and is a study bench as well.
 
 Each deck instantiates ``mixer`` and feeds it from ``{vdd}``. For a run alone it includes ``benches/models.spice``, which holds comments only, and ``build/netlist/mixer.spice``. ``make sim BENCH=name CORNER=name`` (``nenmix sim``) replaces these two lines with the corner's models, temperature and supply and with the netlist, together with the netlists of the cells that the schematic uses but does not define. Sign-off drops both lines and supplies its own models and cells. A deck prints its figures as ``name = number``.
 

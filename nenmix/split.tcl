@@ -136,6 +136,8 @@ proc nenmix::split::settings {cells card} {
         }
     }
     set roles [roles [transistors $cells mixer] ifp ifn]
+
+    # each transistor subcircuit of the PDK holds one device, named m and its model
     set saves [lmap device [concat {*}[dict values [dict get $roles switches]] {*}[dict values [dict get $roles pair]]] {
         lassign $device path model
         string cat @m.$instance.$path.m$model {[id]}

@@ -99,6 +99,14 @@ test split-probes-no-ends {a subcircuit left open fails} -body {
     nenmix::split::fill $deck [string map {{.ends quad} {}} $renamed]
 } -returnCodes error -result {subcircuit quad has no .ends}
 
+test split-probes-nested {a subcircuit opened inside another fails} -body {
+    nenmix::split::fill $deck [string map {{.ends mixer} {}} $renamed]
+} -returnCodes error -result {subcircuit quad opens inside mixer}
+
+test split-probes-no-if-port {a mixer without its IF port fails} -body {
+    nenmix::split::fill $deck [string map {{LON IFP IFN} {LON OUTP IFN} {ln IFP IFN quad} {ln OUTP IFN quad}} $renamed]
+} -returnCodes error -result {mixer has no port ifp}
+
 test split-probes-unknown {a probe setting the helper does not know fails} -body {
     nenmix::split::fill [linsert $deck end {set probe_nokit = 1}] $renamed
 } -returnCodes error -result {the deck sets probe_nokit, which is none of probe_saves, probe_rf_gate, probe_rf_current, probe_if_current}

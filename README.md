@@ -45,10 +45,10 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 | `nenmix/` | the Tcl package |
 | `bin/` | `nenmix`, the front end |
 | `design/` | the mixer's targets (`mixer.tcl`) and the first cut the sizer starts from |
-| `benches/` | ngspice decks: the sign-off benches `conversion_gain.sp` and `supply_current.sp`, the study bench `headroom.sp`, and the operating-point decks |
+| `benches/` | ngspice decks: the sign-off benches `conversion_gain.sp` and `supply_current.sp`, the study benches `headroom.sp` and `gain_split.sp`, and the operating-point decks |
 | `checks/` | the layout check and the spectrum checker |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | tcltest and pytest files, `cases/` (test inputs the project writes, with the cut tables in `cases/gmid/`), `fixtures/`, `faults/` |
-| `doc/` | benches (`benches.rst`), CI budget (`ci_budget.rst`), the top cell and its picture (`top_cell.rst`, `mixer.png`), design review, first-cut sizing notes, the sizing and its prediction (`sizing.rst`), the PTAT reference (`ptat_reference.rst`), the gm/ID tables (`tables.rst`) and the equations (`equations.rst`) |
+| `doc/` | benches (`benches.rst`), the gain split (`gain_split.rst`), CI budget (`ci_budget.rst`), the top cell and its picture (`top_cell.rst`, `mixer.png`), design review, first-cut sizing notes, the sizing and its prediction (`sizing.rst`), the PTAT reference (`ptat_reference.rst`), the gm/ID tables (`tables.rst`) and the equations (`equations.rst`) |
 
 The specification is locked. `signoff/mixer.limits.toml` is an exact copy of the locked file, `signoff/pending` may only narrow the locked pending list, and `signoff run` compares both with the lock.
