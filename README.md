@@ -44,8 +44,8 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 |---|---|
 | `nenmix/` | the Tcl package |
 | `bin/` | `nenmix`, the front end |
-| `design/` | the mixer's targets (`mixer.tcl`), the first cut the sizer starts from and the annotated wiring capacitance (`mixer.parasitics.tsv`) |
-| `benches/` | ngspice decks: the sign-off benches `conversion_gain.sp` and `supply_current.sp`, the study bench `headroom.sp`, and the operating-point decks |
+| `design/` | the mixer's targets (`mixer.tcl`), the first cut the sizer starts from, the held first sized mixer (`first_sized.sizing.tcl`) and the annotated wiring capacitance (`mixer.parasitics.tsv`) |
+| `benches/` | ngspice decks: the sign-off benches `conversion_gain.sp` and `supply_current.sp`, the study benches `headroom.sp` and `gain_split.sp`, and the operating-point decks |
 | `checks/` | the layout check and the spectrum checker |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | tcltest and pytest files, `cases/` (test inputs the project writes, with the cut tables in `cases/gmid/`), `fixtures/`, `faults/` |
