@@ -82,13 +82,8 @@ proc nenmix::gain::phase {a b rf omega node_capacitance current} {
     set division [list [expr {$scale * $conductance}] [expr {-$scale * $susceptance}]]
     set resistive [expr {($ya + $yb) / $conductance}]
 
-    # differential output conductance at one IF node: both switches that drain into it, the
-    # source node held by the rf pair's drain conductance
-    set ga [expr {[dict get $a gm] + [dict get $a gmb]}]
-    set gb [expr {[dict get $b gm] + [dict get $b gmb]}]
-    set da [dict get $a gds]
-    set db [dict get $b gds]
-    set output [expr {$da + $db - ($da - $db) * ($da - $db + $ga - $gb) / ($da + $db + $ga + $gb + $gds_rf)}]
+    # the IF output conductance with the source node following the IF drive at once
+    set output [output $a $b [expr {([dict get $a gds] - [dict get $b gds]) / $conductance}]]
     dict create fraction $fraction small $small division $division resistive $resistive output $output \
         gm_rf [dict get $rf gm] node [dict get $rf node]
 }
@@ -247,60 +242,69 @@ proc nenmix::gain::advance {drive state theta step gates} {
     error "the switch pair's source found no step at phase $theta"
 }
 
-# The rf signal on the trajectory: its node voltage is p(t) exp(j w t), with p periodic over the
-# LO period, from C p' = -(Y + g_ds,rf + j w C) p - g_m + j w C_gd per volt at the gate. The
-# switches turn (Y_a - Y_b) p into the differential current, and its IF part is the harmonic
-# at the LO frequency below the rf. Returns the transfer in siemens and the period's output
-# conductance.
-proc nenmix::gain::signal {states omega cgd step} {
-    set rates {}
-    set drives {}
-    foreach state $states {
-        set total [dict get $state total]
-        set conductance [expr {[admittance [dict get $state a]] + [admittance [dict get $state b]] + [dict get $state rf gds]}]
-        lappend rates [list [expr {$conductance / $total}] $omega]
-        lappend drives [list [expr {-[dict get $state rf gm] / $total}] [expr {$omega * $cgd / $total}]]
-    }
+# The periodic solution of p' = -r(t) p + d(t) over one LO period by the trapezoidal rule, the
+# rates and drives complex pairs at each state: one pass from zero gives the forced part, the
+# product of the steps' factors the free part. Returns p at each state.
+proc nenmix::gain::periodic {rates drives step} {
     lappend rates [lindex $rates 0]
     lappend drives [lindex $drives 0]
-
-    # the periodic solution: one pass from zero gives the forced part, the product of the
-    # steps' factors the free part
+    set half [expr {0.5 * $step}]
     set forced {0.0 0.0}
     set free {1.0 0.0}
-    set half [expr {0.5 * $step}]
+    set factors {}
+    set pushes {}
     foreach rate [lrange $rates 0 end-1] next [lrange $rates 1 end] drive [lrange $drives 0 end-1] later [lrange $drives 1 end] {
-        set factor [over [list [expr {1.0 - $half * [lindex $rate 0]}] [expr {-$half * [lindex $rate 1]}]] \
-            [list [expr {1.0 + $half * [lindex $next 0]}] [expr {$half * [lindex $next 1]}]]]
-        set push [over [list [expr {$half * ([lindex $drive 0] + [lindex $later 0])}] [expr {$half * ([lindex $drive 1] + [lindex $later 1])}]] \
-            [list [expr {1.0 + $half * [lindex $next 0]}] [expr {$half * [lindex $next 1]}]]]
+        set denominator [list [expr {1.0 + $half * [lindex $next 0]}] [expr {$half * [lindex $next 1]}]]
+        set factor [over [list [expr {1.0 - $half * [lindex $rate 0]}] [expr {-$half * [lindex $rate 1]}]] $denominator]
+        set push [over [list [expr {$half * ([lindex $drive 0] + [lindex $later 0])}] \
+            [expr {$half * ([lindex $drive 1] + [lindex $later 1])}]] $denominator]
         set forced [plus [times $factor $forced] $push]
         set free [times $factor $free]
         lappend factors $factor
         lappend pushes $push
     }
     set value [over $forced [list [expr {1.0 - [lindex $free 0]}] [expr {-[lindex $free 1]}]]]
-
-    set currents {}
-    set outputs {}
-    foreach state $states factor $factors push $pushes {
-        set a [dict get $state a]
-        set b [dict get $state b]
-        set weight [expr {[admittance $a] - [admittance $b]}]
-        lappend currents [list [expr {$weight * [lindex $value 0]}] [expr {$weight * [lindex $value 1]}]]
-        lappend outputs [output $a $b [dict get $state rf gds]]
+    set values {}
+    foreach factor $factors push $pushes {
+        lappend values $value
         set value [plus [times $factor $value] $push]
     }
-    set count [llength $currents]
-    set harmonic [harmonic [lmap current $currents {list [lindex $current 0] [expr {-[lindex $current 1]}]}]]
-    list [magnitude $harmonic] [expr {[tcl::mathop::+ {*}$outputs] / $count}]
+    return $values
 }
 
-# differential output conductance at one IF node from both switches that drain into it
-proc nenmix::gain::output {a b gds_rf} {
+# The rf signal on the trajectory: its node voltage is p(t) exp(j w t), with p periodic over the
+# LO period, from C p' = -(Y + g_ds,rf + j w C) p - g_m + j w C_gd per volt at the gate, and the
+# switches turn (Y_a - Y_b) p into the differential current, whose IF part is the harmonic at
+# the LO frequency below the rf. The IF output conductance comes from the same node driven by
+# half the differential IF voltage on the drains, because the node cannot follow the switches'
+# conductance at twice the LO either. Returns the transfer and the output conductance, siemens.
+proc nenmix::gain::signal {states omega cgd step} {
+    foreach state $states {
+        set total [dict get $state total]
+        set conductance [expr {[admittance [dict get $state a]] + [admittance [dict get $state b]] + [dict get $state rf gds]}]
+        lappend rates [list [expr {$conductance / $total}] $omega]
+        lappend drives [list [expr {-[dict get $state rf gm] / $total}] [expr {$omega * $cgd / $total}]]
+        lappend output_rates [list [expr {$conductance / $total}] 0.0]
+        lappend output_drives [list [expr {([dict get $state a gds] - [dict get $state b gds]) / $total}] 0.0]
+    }
+    set currents {}
+    foreach state $states value [periodic $rates $drives $step] {
+        set weight [expr {[admittance [dict get $state a]] - [admittance [dict get $state b]]}]
+        lappend currents [list [expr {$weight * [lindex $value 0]}] [expr {-$weight * [lindex $value 1]}]]
+    }
+    set outputs {}
+    foreach state $states value [periodic $output_rates $output_drives $step] {
+        lappend outputs [output [dict get $state a] [dict get $state b] [lindex $value 0]]
+    }
+    list [magnitude [harmonic $currents]] [expr {[tcl::mathop::+ {*}$outputs] / [llength $outputs]}]
+}
+
+# the conductance that one IF node sees into both switches that drain into it, with the source
+# node at the given fraction of half the differential IF voltage
+proc nenmix::gain::output {a b node} {
     set ga [expr {[dict get $a gm] + [dict get $a gmb]}]
     set gb [expr {[dict get $b gm] + [dict get $b gmb]}]
     set da [dict get $a gds]
     set db [dict get $b gds]
-    expr {$da + $db - ($da - $db) * ($da - $db + $ga - $gb) / ($da + $db + $ga + $gb + $gds_rf)}
+    expr {$da + $db - $node * ($da + $ga - $db - $gb)}
 }

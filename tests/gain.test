@@ -223,4 +223,22 @@ test gain-signal-2 {the rf on the trajectory agrees with a time-domain run of th
     list [expr {abs([timed $drive $step 1e-3] / ($transfer / 8e-3) - 1.0) < 3e-3}]
 } -result 1
 
+test gain-output-1 {the IF output conductance from the trajectory equals the static one when the node follows, and rises when it cannot} -body {
+    set step [expr {1.0 / (2.39e9 * 128)}]
+    set outputs {}
+    foreach capacitance {1e-18 250e-15} {
+        set states [nenmix::gain::trajectory [dynamic $capacitance] 128]
+        lassign [nenmix::gain::signal $states 0.0 0.0 $step] - output
+        set static [lmap state $states {
+            set a [dict get $state a]
+            set b [dict get $state b]
+            nenmix::gain::output $a $b [expr {([dict get $a gds] - [dict get $b gds]) \
+                / ([nenmix::gain::admittance $a] + [nenmix::gain::admittance $b] + [dict get $state rf gds])}]
+        }]
+        lappend outputs $output [expr {[tcl::mathop::+ {*}$static] / [llength $static]}]
+    }
+    lassign $outputs follows follows_static lags lags_static
+    list [expr {abs($follows / $follows_static - 1.0) < 1e-3}] [expr {$lags > 1.2 * $lags_static}]
+} -result {1 1}
+
 ::tcltest::cleanupTests
