@@ -97,6 +97,7 @@ compare: build/signoff.out build/sim/schematic.txt
 # both sign-off benches alone on the schematic at the five sign-off corners
 SIM_JOBS ?= 3
 build/sim/schematic.txt: $(NETLISTS) benches/conversion_gain.sp benches/supply_current.sp benches/models.spice $(SOURCES)
+	@mkdir -p $(@D)
 	@$(call timed,sim schematic) { $(NENMIX) sim -bench conversion_gain -corner all -jobs $(SIM_JOBS) && \
 	$(NENMIX) sim -bench supply_current -corner all -jobs $(SIM_JOBS); } | tee $@
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. The rows that name the benches (DR-3, DR-7, R2-4, R3-4, R4-1 and R4-3) quote runs on the tree of branch gain of 2026-12-23, named in the row and described in ``doc/benches.rst``. Where a test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
+The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. The rows that name the benches (DR-3, DR-7, R2-4, R3-4, R4-1 and R4-3) quote runs on the tree of branch gain of 2026-12-23, named in the row and described in ``doc/benches.rst``. The rows of the tables and the gain model (DR-9, R4-2, R5-2 and R5-3) quote tests on the tree of branch model of 2026-12-23. Where a test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - moderate
      - Tables swept at V_SB of 0 to 0.4 V and one V_DS miss the quad's source (0.4 to 0.62 V), the PTAT amplifier's inputs (near 0.9 V) and the RF pair's low V_DS.
      - nfet_01v8 swept at V_SB from 0 to 1.0 V in 0.2 V steps and at V_DS of 0.2 and 0.9 V, every device looked up at its own bias.
-     - ``tests/tables.test``, cases tables-vsb-0.6 and tables-vsb-0.9 (gm/I_D within 2 % of a one-device ``.op``, -1.88 % at both) and tables-vsb-1.1 (the lookup fails naming V_SB). I_D/W between the two V_DS points misses its 3 % and stands as ``miss:tables:id_w_between_vds`` (``doc/tables.rst``). The fix is only partly in place. The sizer still clamps V_DS to 0.2 to 0.9 V before a lookup, so the RF pair, which sits at 0.15 V at ss_cold in ``make optest`` of the CI run of commit 84db48f, is read at 0.2 V without an error (R5-3). The PTAT amplifier's pair is nfet_01v8_lvt, which has no table, so the V_SB range does not reach it.
+     - ``tests/tables.test``, cases tables-vsb-0.6 and tables-vsb-0.9 (gm/I_D within 2 % of a one-device ``.op``, -0.15 % and -0.04 %) and tables-vsb-1.1 (the lookup fails naming V_SB), on tables swept at V_DS from 0.1 to 0.4 V in 50 mV steps and at 0.6, 0.9, 1.2 and 1.5 V (``doc/tables.rst``). I_D/W between V_DS points now holds its 3 % (+0.43 % and -0.06 % at 0.45 V), and its listed miss left ``signoff/pending``. The sizer reads every device at its own V_DS and V_SB (R5-3). The PTAT amplifier's pair is nfet_01v8_lvt, which has no table, so the V_SB range does not reach it.
 
 Second review
 -------------
@@ -128,7 +128,7 @@ The reference and budget changes that followed the second review were read once 
 Review of the gain model and the bench budget
 ---------------------------------------------
 
-The first sized top cell missed the conversion gain at ss_cold on its joined extraction, and the plan gained a gain model with commutation and back-annotation, a 20 ps bench step, fewer res_xhigh_po instances and a repriced budget. A fourth reading of these changes showed five faults. The two rows below concern the benches. R4-2 (the parasitics file), R4-4 (the gain target) and R4-5 (the supply current guard) concern parts that are not built yet.
+The first sized top cell missed the conversion gain at ss_cold on its joined extraction, and the plan gained a gain model with commutation and back-annotation, a 20 ps bench step, fewer res_xhigh_po instances and a repriced budget. A fourth reading of these changes showed five faults. R4-1 and R4-3 concern the benches and R4-2 the parasitics file. R4-4 (the gain target) and R4-5 (the supply current guard) concern the resize and the quieter reference, which are not built yet; the gain target of 8.5 dB that ``design/mixer.tcl`` holds now lacks the three mismatch sigmas of R5-1, and the reference's sigma is still the assumed one.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,41 @@ The first sized top cell missed the conversion gain at ss_cold on its joined ext
      - Linear interpolation between time points up to h apart keeps 1 - (2πfh)²/12 of a tone, -0.066 dB for the 2.4 GHz RF at a 20 ps step and nothing at 10 MHz, so the gain reads high. The review's runs read 9.549, 9.563 and 9.618 dB at 5, 10 and 20 ps on the schematic at tt, and 7.960 against 8.011 dB on the joined netlist at ss_cold, which would turn a miss into a pass.
      - Every bench and the checker read tones from the raw time points by a trapezoid-weighted DFT or after cubic interpolation, never after linear interpolation.
      - The gain deck and ``checks/spectrum.py`` read tones by a trapezoid-weighted DFT, the supply deck takes a trapezoid mean, and a PWL corner places a time point on the window's start. ``tests/test_spectrum.py`` case test_trapezoid_against_interpolation reads a 2.4 GHz sine on random points 16 to 20 ps apart within 0.005 dB, and more than 0.05 dB low after linear interpolation (passed in ``pytest tests/test_spectrum.py`` on the tree of branch gain, 2026-12-23). ``tests/benches.test`` case bench-gain-step reads the 20 ps short form on the joined top cell at ss_cold at 7.93136 dB against 7.94327 dB at 5 ps, 0.0119 dB low, inside the one-sided limit of 0.01 dB above (tests/benches.test on the tree of branch gain, 2026-12-23). No bench uses cubic interpolation.
+   * - R4-2
+     - A commit named inside the committed parasitics file differs from the commit under test, so the rebuilt check would fail on every landing, and nothing ended the rounds of regeneration.
+     - The file holds totals with the finger count they were read at and a digest of the joined netlist, no commit or date, and ``make annotate`` repeats sizing, layout, extraction and annotation until the file is unchanged, failing after three rounds.
+     - ``nenmix annotate`` writes ``design/mixer.parasitics.tsv`` (``doc/annotation.rst``) and sign-off's ``rebuilt`` check holds it equal to ``build/annotate/mixer.parasitics.tsv``. ``tests/annotate.test`` case annotate-built-twice writes the file twice from the built netlists and compares the bytes, and further cases check the digest's change with one capacitor and the three-round failure on a small makefile. The planted fault ``if_lines_wide`` (IF lines drawn wider) is caught by ``rebuilt`` (``signoff run signoff/mixer.toml --only rebuilt,faults`` on branch annotate, commit e7eb0ae). ``make annotate`` stopped in its first round on the held sizing, which the annotation does not move, so the loop's convergence under a search is not shown yet.
    * - R4-3
      - Every ``trrandom`` sample is a breakpoint, so noise runs with a 25 ps hold under a 20 ps step need at least 80,000 points a microsecond. The mismatch runs had been priced at an unproved 0.25 µs and IIP3 at 1 µs a level. Repriced, the budget came to about 174 CPU minutes, 87 minutes on two cores against the specification's 60.
      - The white noise hold equals the 20 ps step, IIP3 runs 0.5 µs a level, each deck uses one settling time for its short form and its mismatch samples, and the res_xhigh_po instances drop from 18 to two, which halved a joined run in the review's profiling run with plain resistors (26 s against 52 s). The budget came to about 106 CPU minutes.
      - Partly. The gain and supply decks use one settling time, 150 ns, for the short form and the 40 mismatch samples. ``tests/benches.test`` prints the CPU time of each run on the joined top cell (gain 22.6 s short and 63.9 s long at tt, 20.9 s short and 74.2 s at 5 ps at ss_cold, supply current 20.9 s short and 62.0 s long at tt, about 75 s per simulated microsecond at 20 ps), tests/benches.test on the tree of branch gain, 2026-12-23. The budget rows of ``doc/ci_budget.rst`` are not rewritten from these times yet. The noise and IIP3 benches are not built, so the hold and the 0.5 µs level are not in place. ``build/joined/mixer.spice`` of the sign-off run of make on branch gain, 2026-12-23 still holds 18 res_xhigh_po instances, four of them dummies with every terminal on VSS, which the joining keeps because it leaves out one-net transistors only.
+
+Review of the split gain model
+------------------------------
+
+Runs at ss_cold split the first sized cell's gain loss, and the gain model was rewritten around current division. A fifth reading showed four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - row
+     - failing case
+     - fix
+     - covered by
+   * - R5-1
+     - The sizer's assumed reference sigma (7.3 % at ss_cold) and the slope of g_m against I_D give a gain sigma near 0.4 dB, so a cell sized to 8.7 dB would fail ``conversion_gain_mismatch``.
+     - The gain target is 8.5 dB plus three gain sigmas from σ_ref and the tables' slope, and the reference's amplifier grows.
+     - Not built yet: the simulated σ_ref and the allowance come with the quieter reference and the resize. ``design/mixer.tcl`` holds 8.5 dB without the allowance.
+   * - R5-2
+     - Current division argued at the LO crossing, where the differential fraction and cos θ are both zero, overstates its weight in the fundamental.
+     - The gain takes the first harmonic of the fraction times the division over the LO period, with g_m + g_mb, C_gs and the RF pair's g_ds at its own V_DS, and the tables gain g_mb/I_D and C_gs/W.
+     - ``tests/gain.test`` case gain-division-1: half the current lost within 10° of each crossing under a hard LO costs 0.042 dB, under the limit of 0.1 dB. ``tests/tables.test`` compares gmb_id and cgs_w with one-device runs (-0.50 % and -0.28 %, limit 3 %). The model itself is in ``nenmix/gain.tcl`` and ``doc/sizing.rst``.
+   * - R5-3
+     - The sizer read the RF pair at max(0.2 V, its V_DS) and the quad between 0.2 and 0.9 V, so an off-grid bias was read at the grid's edge without an error.
+     - Every clamp goes, and a lookup off the grid fails.
+     - ``tests/sizer.test`` case sizer-vds-1 reads the ss_cold RF pair at its own V_DS (0.168 V, under the old 0.2 V edge), and sizer-vds-2 stops a lookup at 0.05 V with an error naming vds. The tables reach 1.5 V of V_DS, because the quad sits at about 1 V at its crossing (0.983 V at ss_cold in ``make toptest``), beyond the 0.9 V that the plan's grid holds.
+   * - R5-4
+     - An RF pair at L = 0.3 µm raises C_gg about 2.7 times, which the coupling and the area must carry.
+     - The switch-source strips are the first lever, and L = 0.3 µm is sized as a candidate with its own coupling capacitors.
+     - Not built yet: it comes with the resize.
