@@ -1,7 +1,7 @@
 Back-annotation
 ===============
 
-The sizer adds the extracted wiring capacitance of the built top cell to its nodes. ``nenmix annotate`` reads the joined extraction of ``mixer`` (``build/joined/mixer.spice``) and of ``mixer_core`` (``build/joined/mixer_core.spice``), both written by ``nenmix joinfingers``, and the finger counts of the sized dict (``build/mixer.sizing.tcl``). It sums the wiring capacitors (the ``Cw`` lines) on nine named nets and writes ``build/annotate/mixer.parasitics.tsv``. The committed copy is ``design/mixer.parasitics.tsv``, which the sizer reads, so ``make sizing`` depends on it.
+The sizer adds the extracted wiring capacitance of the built top cell to its nodes: to the RF and LO gates' load and across their coupling capacitors, to the switches' common source node and to the IF outputs (``doc/sizing.rst``). ``nenmix annotate`` reads the joined extraction of ``mixer`` (``build/joined/mixer.spice``) and of ``mixer_core`` (``build/joined/mixer_core.spice``), both written by ``nenmix joinfingers``, and the finger counts of the sized dict (``build/mixer.sizing.tcl``). It sums the wiring capacitors (the ``Cw`` lines) on nine named nets and writes ``build/annotate/mixer.parasitics.tsv``. The committed copy is ``design/mixer.parasitics.tsv``, which the sizer reads, so ``make sizing`` depends on it.
 
 Each net's capacitance is split three ways. The part to the partner net is the differential load, and the part to the pin lies across the coupling capacitor beside the MIM. The part to every other net counts as capacitance to VSS, because the supplies, the bias lines and the nets of the other phase are small-signal grounds at the frequencies where the sizer uses them. Device capacitors such as the MIMs are ``X`` lines of the netlist and are not counted.
 
@@ -97,7 +97,7 @@ Sign-off holds the committed file equal to the built one with a ``[[rebuilt]]`` 
 Committed figures
 -----------------
 
-``make annotate`` on branch annotate, on the sizing and layout of commit eeb9a64, whose sizer does not read the file yet, found the fixed point in its first round. The committed ``design/mixer.parasitics.tsv`` holds (fF):
+``make annotate`` on branch annotate, on the sizing and layout of commit eeb9a64, found the fixed point in its first round. The sizing is the held one (``doc/sizing.rst``), which the annotation moves in the prediction only, so the file is the same with the sizer that reads it (``make`` on branch model, 2026-12-23, whose sign-off passes ``rebuilt``). The committed ``design/mixer.parasitics.tsv`` holds (fF):
 
 .. list-table::
    :header-rows: 1

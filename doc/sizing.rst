@@ -1,7 +1,11 @@
 Sizing
 ======
 
-``make sizing`` (``nenmix size``) sizes the mixer from the targets in ``design/mixer.tcl``, the gm/ID and PNP tables of ``make tables`` and one short ngspice run of the passives at each corner. It starts from the first cut (``design/first_cut.sizing.tcl``), which fixes the unit finger, the lengths, the reference's devices and the bias feeds, and writes the sized dict ``build/mixer.sizing.tcl`` and the prediction ``build/mixer.prediction.tsv``. Every later step of the flow (netlist, layout, the operating-point tests and sign-off) reads the sized dict. The first cut stays in ``design/`` as the starting point and as the fixture of the unit tests.
+``make sizing`` (``nenmix size``) sizes the mixer from the targets in ``design/mixer.tcl``, the gm/ID and PNP tables of ``make tables``, one short ngspice run of the passives and junctions at each corner, and the wiring capacitance that ``make annotate`` extracted from the layout (``design/mixer.parasitics.tsv``, ``doc/annotation.rst``). It starts from the first cut (``design/first_cut.sizing.tcl``), which fixes the unit finger, the lengths, the reference's devices and the bias feeds, and writes the sized dict ``build/mixer.sizing.tcl``. Every later step of the flow (netlist, layout, the operating-point tests and sign-off) reads the sized dict. The first cut stays in ``design/`` as the starting point and as the fixture of the unit tests.
+
+``design/mixer.tcl`` names a held sizing, ``design/first_sized.sizing.tcl``, the sizing that the search of commit eeb9a64 wrote with equation 6 as its gain. While it is held, the sizer predicts that sizing at every corner and does not search, so the gain model below is compared with sign-off on the cell that sign-off has measured since. Each limit the held sizing misses is printed after the prediction. The resize removes the hold.
+
+The sizer writes two predictions. ``build/mixer.prediction.tsv`` includes the annotated wiring and is compared with sign-off on the joined extraction, and ``build/mixer.prediction.schematic.tsv`` leaves the wiring out and is compared with the same benches run alone on the schematic (``nenmix compare``, ``doc/benches.rst``).
 
 Corners
 -------
@@ -59,8 +63,8 @@ Limits
      - limit
      - source
    * - conversion gain
-     - ≥ 10 dB
-     - the Budget's design target, 2 dB over the specification's 8 dB
+     - ≥ 8.5 dB
+     - the specification's 8 dB plus the gain model's tolerance of 0.5 dB; the three mismatch sigmas of design review R5-1 are added when the reference's sigma is simulated
    * - DSB noise figure plus four estimator sigmas
      - ≤ 15 dB
      - the specification's limit less the bench's two-sigma guard and two more for its draw (design review R3-3), with σ = 0.36 dB
@@ -106,7 +110,7 @@ Each figure at each corner is computed as follows.
    * - bias
      - The reference's output from the solved loop with R1, R2 and R3 at the corner. The tail is that times the mirror ratio. The tail's V_DS and the switch source are each replica's current through its strips.
    * - conversion gain
-     - (2/π)·g_m3·(r_ds1 ∥ R_L) (equation 6 of "A 5.2GHz RF Front-End", section III-B), with g_m3 from the tables at the RF pair's own V_DS and V_SB, r_ds1 the conducting switch's output resistance cascoded by the RF pair's drain resistance, the IF pole's loss at 10 MHz, and the RF coupling from the pins to the gates.
+     - The gain model below, at the RF pair's and the switches' own V_DS and V_SB from the tables, times the RF coupling from the pins to the gates and the IF pole's loss at 10 MHz.
    * - noise figure
      - Equation 5 of the same section with α = 1 and c = 2/π, γ and g_m of the RF pair and of the quad at the crossing from the tables, and gate resistances from the poly sheet (48.2 Ω/sq, contacted at one end). Its internal terms are raised by the RF coupling loss. The switch flicker term (Darabi and Abidi) is added apart, from the quad's flicker density at 10 MHz referred to its gates at the crossing and the LO amplitude at the gates. DSB is half the SSB noise factor.
    * - IIP3
@@ -114,7 +118,9 @@ Each figure at each corner is computed as follows.
    * - supply current
      - The tail, the reference's own draw (6.5 times the core current, the resistor branch, the output and 0.7 µA of start-up pull-up) and the replica feeds. The three-sigma figure adds three times the reference's relative sigma from both amplifiers' offsets (A_VT of 5 mV·µm assumed for both device types) and 1 % per mirror copy.
    * - IF bandwidth
-     - 1/(2π·R_out·C) with R_out as in the gain, and C twice the filter across the outputs, the 0.5 pF load and 1 fF/µm of switch drain.
+     - 1/(2π·R_out·C) with R_out as in the gain model, and C twice the filter across the outputs, the 0.5 pF load, the switches' drain junctions and gate-drain overlaps from the passives run at the IF node's voltage, and the annotated wiring of IFP (to ground, and twice that to IFN).
+   * - coupling
+     - The capacitive divider of the coupling MIM, with the annotated wiring across it, into the gate's C_gg (twice the quad's on the LO side) and its annotated wiring, with the gate bias resistor, from half the 50 Ω source.
    * - margins
      - V_DS,sat is 1.2/(gm/I_D) for the RF pair and the quad (fitted to BSIM4's vdsat at the first-cut points) and the passives run's value for the tail. The LO's peak moves the switch source to where one switch carries the whole pair current.
 
@@ -127,10 +133,72 @@ The candidates that hold every other limit are sorted by their guarded noise fig
 
 The floorplan took three attempts. With the MIMs in a band of their own over the blocks and the LO strip, the top cell covered 36,865 µm² (the generator of commit 79bd1a8 on the sizing of that time, with two filters to VSS). With capacitor columns over the met3 of the reference and the bias block, the 96-finger sizing covers 27,179 to 33,713 µm² depending on the arrangement (``nenmix::top_layout::core`` of commit eb2fc49, run on each of its 13 arrangements in turn, on the 96-finger sizing that the search of commit 84db48f keeps without the bound). The current floorplan packs the columns over the blocks clear of their spine lanes, above the core and past the bias block. It draws the 96-finger sizing in 23,300 µm², and with the sizer's area bound the sized top cell covers 19,123 µm².
 
+Gain model
+----------
+
+The gain is computed at every corner in three parts, each from the tables at the devices' own bias (``nenmix/gain.tcl``).
+
+Commutation. The LO drives the quad's gates on their common mode with the LO amplitude at the gates from the coupling. At each of 64 phases of the LO period, the switch pair's common source voltage is solved so that the two drain currents add up to the RF pair's drain current, which gives the differential fraction D(θ). Its first harmonic replaces 2/π, which it equals for a square wave.
+
+Trajectory. The common source node carries the junctions of the switches' sources and the RF pair's drains, the RF pair's gate-drain overlap (the passives run measures one finger of each length at five reverse biases) and the switches' C_gs from the tables, 250 to 350 fF in the first sized cell. At twice the LO its charge current is as large as the pair's current, so the node cannot follow the LO. The node's voltage over one LO period is found by the trapezoidal rule from the static solution, with the charge that the LO pushes through C_gs, until it repeats. On the schematic at ss_cold the node moves from 0.368 to 0.525 V in the model and from 0.366 to 0.529 V in a transient of the top cell with the LO alone, and the switch's peak current is 1.082 mA against 1.095 mA (``nenmix sim`` on a copy of the gain deck with the RF off, branch model, 2026-12-23).
+
+RF on the trajectory. The RF signal at the node is p(t)·exp(jωt), with p periodic over the LO period, from C·p' = -(Y_a + Y_b + g_ds,RF + jωC)·p - g_m + jωC_gd per volt at the RF gate, where Y is a switch's g_m + g_mb + g_ds at its point on the trajectory and the RF pair's g_m and g_ds are read at the node's V_DS. The switches turn (Y_a - Y_b)·p into the differential current, whose IF part is the harmonic at the LO below the RF. The IF output conductance comes from the same node driven by half the differential IF voltage on the switches' drains, averaged over the period. At 10 MHz it is not the static cascode's, because the node cannot follow the switches' conductance at twice the LO either, and on the schematic of the first sized cell it costs 0.4 to 1.0 dB of the gain. The case of ``tests/gain.test`` gain-signal-2 holds this linear solution within 0.3 % of the same node integrated in time with a 1 mV tone over a 100 ns IF period.
+
+The prediction prints the gain's chain, each part in dB against its ideal: ``gate_db`` (gate over pin), ``commutation_db`` (the harmonic of D against 2/π), ``small_signal_db`` (the small-signal fraction (Y_a - Y_b)/(Y_a + Y_b) against D), ``resistive_db`` (the division by the RF pair's g_ds), ``gm_period_db`` (the RF pair's g_m over the period against its value at the crossing), ``node_db`` (the trajectory and the RF on it against the static node with no capacitance), ``rout_db`` (the output resistance against the load) and ``pole_db``. They add up to the gain over 20·log(2/π·g_m·R_L).
+
+Split of the loss at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs of ``benches/gain_split.sp`` (``doc/gain_split.rst``) read the RF gate voltage, the RF pair's differential drain current and the switches' differential IF current from one coherent window, at 2.4 and 2.39 GHz and with RF and LO moved to 240 and 230 MHz. Their split takes the operating point's g_m of the RF pair (9.258 mS in a ``show`` of the top cell's operating point at ss_cold with the LO at its crossing): the RF pair's measured transconductance at 240 MHz against it is the division by its g_ds, the current ratio at 240 MHz against 2/π is commutation together with the switches' output conductance (the switches' current is net of it), and the current ratio at 2.4 GHz against 240 MHz is the node's capacitance. The model's parts are the prediction's, from ``nenmix size`` on branch model (2026-12-23) without wiring for the schematic and with it for the joined netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - part, dB
+     - schematic run
+     - model
+     - joined run
+     - model, annotated
+   * - gate over pin
+     - -0.42
+     - -0.36
+     - -0.70
+     - -0.66
+   * - RF pair g_m at the crossing against the run's operating point
+     - 0
+     - +0.27
+     - 0
+     - +0.27
+   * - division by the RF pair's g_ds
+     - -0.62
+     - -0.56
+     - -0.66
+     - -0.56
+   * - commutation, with the output conductance and the load's pole
+     - -0.47
+     - -0.75
+     - -0.48
+     - -0.93
+   * - node capacitance at 2.4 GHz
+     - -0.77
+     - -0.85
+     - -1.26
+     - -1.00
+   * - gain, dB
+     - 8.800
+     - 8.855
+     - 7.931
+     - 8.232
+
+The schematic run is ``nenmix sim -bench gain_split -corner ss_cold`` at both frequency pairs (branch split, commit 93af4c9), and the joined run the same on ``build/joined/mixer.spice`` (branch split, 2026-12-23). Both read the gain to the digits of the conversion gain bench.
+
+Neither split explains all of the difference. The model's g_m at the crossing is 3.1 % over the operating point's, because its tail current is 3.9 % high (1.117 against 1.075 mA in ``make toptest`` at ss_cold): the reference's output reads 2.2 % over the top cell's, and the tail mirror copies 1.5 % under its ratio in the top cell. That is 0.27 dB, and at 240 MHz the model reads 0.29 dB over the run (9.854 against 9.566 dB). At 2.4 GHz it reads 0.06 dB over, so its loss from 240 MHz to 2.4 GHz, 1.00 dB, is 0.23 dB more than the run's 0.77 dB on the schematic, while on the joined netlist the two agree (1.28 against 1.25 dB). With ideal drives on the core alone (ideal LO gates, tail current and IF voltages, a one-off deck at ss_cold on branch model), the model's IF transfer is 1.3 % under the run's, and 100 fF more at each switch source costs 0.135 dB in the model against 0.24 dB in the run, with the node's trajectory matched within 3 mV in both cases.
+
 Prediction
 ----------
 
-From ``nenmix size`` on the committed targets and first cut in the CI run of commit 84db48f (``build/mixer.prediction.tsv``, sized in 10.4 s wall on one core, the tables excluded):
+From ``nenmix size`` on the held sizing at commit of branch model, 2026-12-23 (sized in 10.2 s wall on one core, the tables excluded). With the annotated wiring (``build/mixer.prediction.tsv``):
 
 .. list-table::
    :header-rows: 1
@@ -148,83 +216,124 @@ From ``nenmix size`` on the committed targets and first cut in the CI run of com
      - coupling RF / LO
      - least margin, mV
    * - tt
-     - 10.98
-     - 11.30
-     - 12.74
-     - 6.8 %
+     - 8.731
+     - 11.58
+     - 13.02
+     - 10.0 %
      - -4.6
      - 1.741
      - 2.038
-     - 71.77
-     - 0.932 / 0.932
-     - 88.9 tail
+     - 72.38
+     - 0.916 / 0.914
+     - 82.5 tail
    * - ss_cold
-     - 10.54
-     - 11.53
-     - 12.97
-     - 4.4 %
-     - -6.8
+     - 8.232
+     - 11.79
+     - 13.23
+     - 6.5 %
+     - -6.7
      - 1.214
      - 1.479
-     - 58.40
-     - 0.938 / 0.938
-     - 68.2 tail
+     - 59.24
+     - 0.923 / 0.922
+     - 58.3 tail
    * - ss_hot
-     - 11.29
-     - 12.04
-     - 13.48
-     - 7.6 %
+     - 8.866
+     - 12.33
+     - 13.77
+     - 11.6 %
      - -2.7
      - 1.935
      - 2.189
-     - 56.25
-     - 0.939 / 0.938
-     - 74.7 quad peak
+     - 57.81
+     - 0.925 / 0.922
+     - 111.3 quad peak
    * - ff_cold
-     - 10.18
-     - 10.77
-     - 12.21
-     - 5.8 %
-     - -6.1
+     - 8.293
+     - 11.04
+     - 12.48
+     - 8.0 %
+     - -6.0
      - 1.621
      - 1.971
-     - 95.12
-     - 0.922 / 0.923
-     - 59.4 tail
+     - 92.78
+     - 0.905 / 0.905
+     - 50.3 tail
    * - ff_hot
-     - 11.24
-     - 11.15
-     - 12.59
-     - 12.3 %
+     - 9.046
+     - 11.49
+     - 12.93
+     - 17.4 %
      - -2.3
      - 2.622
      - 2.958
-     - 90.02
-     - 0.923 / 0.923
-     - 113.0 tail
+     - 91.59
+     - 0.907 / 0.904
+     - 112.0 tail
    * - ff_hot_1v62
-     - 10.94
-     - 11.15
-     - 12.59
-     - 10.5 %
+     - 8.739
+     - 11.50
+     - 12.94
+     - 15.5 %
      - -2.3
      - 2.622
      - 2.958
-     - 93.04
-     - 0.923 / 0.922
-     - 54.9 quad peak
+     - 94.61
+     - 0.906 / 0.903
+     - 88.8 quad peak
 
-The choices, in a sentence each:
+Against the benches (``make compare`` on branch model, 2026-12-23; sign-off of ``make`` on the same tree, and the benches alone on the schematic by ``make build/sim/schematic.txt``):
 
-* RF pair, 48 fingers (96 µm, gm/I_D 10.95 to 17.18 /V): the candidate with the lowest guarded noise figure whose top cell fits the area.
-* Quad, L 0.15 µm and 36 fingers (10.8 µm² a device): the switch flicker term is 4.4 to 12.3 % of the noise over the corners.
-* Load, 550 Ω at tt (strips of 8.40 µm).
-* Tail, 192 fingers of L 0.5 µm: the fewest that keep twice the margin limit (100 mV) over the tail finger's V_DS,sat at the first cut's 0.3 V at every corner.
-* Mirror ratio 6:192 and reference R2 = 8, R3 = 19 strips: 50.05 µA at tt gives 1.602 mA of tail.
-* Replica feeds 16 and 32 of 8, on 14 and 11 strips: the strips alone put the tail at 0.257 V and the switch source at 0.404 V at tt.
-* Coupling 2 × 25 µm (RF) and 2 × 28.5 µm (LO) squares on each side, IF filter one 29.5 µm square across the outputs: the smallest that couple 0.92 at ff, where the MIM is low, and the largest filter that keeps 55 MHz at ss_hot.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 14
 
-The area binds the search (19,193 µm² against 19,500). Of the other limits, in the order of their distance from the limit, the LO coupling comes closest at ff_hot_1v62 (0.9219 against 0.92), then the supply current with the reference's three-sigma error at ff_hot and ff_hot_1v62 (2.958 mA against 3 mA), the gain at ff_cold (10.18 dB against 10), the IF bandwidth at ss_hot (56.25 MHz against 55) and the headroom at ff_hot_1v62 (54.85 mV at the quad's peak against 50).
+   * - corner
+     - gain annotated, dB
+     - sign-off, dB
+     - gain schematic, dB
+     - bench, dB
+     - I_DD, mA
+     - sign-off / schematic, mA
+   * - tt
+     - 8.731
+     - 8.558
+     - 9.550
+     - 9.535
+     - 1.741
+     - 1.701 / 1.717
+   * - ss_cold
+     - 8.232
+     - 7.931
+     - 8.855
+     - 8.800
+     - 1.214
+     - 1.155 / 1.179
+   * - ss_hot
+     - 8.866
+     - 8.772
+     - 9.768
+     - 9.788
+     - 1.935
+     - 1.894 / 1.906
+   * - ff_cold
+     - 8.293
+     - 8.019
+     - 9.078
+     - 9.011
+     - 1.621
+     - 1.580 / 1.599
+   * - ff_hot
+     - 9.046
+     - 8.899
+     - 9.871
+     - 9.799
+     - 2.622
+     - 2.603 / 2.612
+
+The gain agrees within 0.5 dB at every corner, +0.09 to +0.30 dB on the joined netlist and -0.02 to +0.07 dB on the schematic. The supply current misses its 2 % at four corners on the joined netlist (+2.1 to +5.1 %) and at ss_cold on the schematic (+3.0 %). The extraction lowers the supply 0.4 to 2.0 % under the schematic's, which the annotation of the signal nets does not see, and the reference and the tail mirror read high as above. The misses stand as ``prediction:`` rows in ``signoff/pending``.
+
+The held sizing misses, in the prediction with the wiring, the gain target of 8.5 dB at ss_cold and ff_cold (8.232 and 8.293 dB) and the RF and LO coupling of 0.92 at tt and at the fast corners (0.903 to 0.916), because the search that made it took 60 fF of estimated wiring at each gate where the extraction has about 113 fF on the RF gates and 133 fF on the LO gates, with more across the coupling capacitors. ``nenmix size`` prints each of these as it finds it.
 
 Checks against second simulations
 ---------------------------------
@@ -333,13 +442,14 @@ At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and o
 Known weak points
 -----------------
 
-* The sizer holds the 10 dB gain target (``target_gain_db`` of ``design/mixer.tcl``) with equation 6, but the project's own two-tone transient of the joined top cell (``nenmix transienttimes -views top``, in ``build/test/times_fingers.out`` of the CI run of commit 84db48f) reads 8.410 dB (``gain_db``) at tt, against the sizer's 10.98 dB at tt in ``build/mixer.prediction.tsv`` of the same run. From the source EMF rather than the pins the sizer gives 10.95 dB at tt (the search in tclsh at commit 84db48f), so the reference point does not explain the gap. The same run's transient of ``mixer_core`` alone, with ideal sources at its gates and an ideal current into its tail mirror, reads 9.524 dB on the schematic and 8.842 dB on the joined and the per-finger extracted netlists (``build/test/transient_times.out`` and ``build/test/times_fingers.out``). The gap stands until a gain model of the architecture (commutation, current division, back-annotated parasitics) replaces equation 6.
-* The top cell's transient is not the specification's conversion-gain bench (``doc/benches.rst``), which reads 8.5577 dB at tt with the 0.632 V LO EMF of 0 dBm from 50 Ω. The transient drives each RF and LO pin from a source through 25 Ω, with 0.5 pF on each IF pin, and its LO source is the sizing's ``lo_amplitude`` of 0.57 V differential peak, not the 0.632 V EMF of 0 dBm from 50 Ω that the sizer assumes.
-* The noise figure rests on equation 5 as printed and on the added flicker term, neither yet compared with a simulation.
+* The gain model reads the RF pair's g_m 3.1 % high at ss_cold through the bias (tail current 3.9 % over ``make toptest``'s), and its loss from 240 MHz to 2.4 GHz is 0.23 dB more than the run's on the schematic (Split of the loss). The two nearly cancel at 2.4 GHz on the schematic and leave +0.30 dB at ss_cold on the joined netlist.
+* The supply current reads 0.4 to 5.1 % high against sign-off. The extraction lowers the supply by up to 2 % through nets that the annotation does not hold, and the reference's output and the tail mirror read high.
+* The gain model takes the switches' drains at a fixed voltage at the RF and the LO gates as ideal sources. The IF nodes' impedance at the RF and the LO gates' own impedance are not in it.
+* The LO at the gates is the coupling's linear figure at the crossing. The switches' C_gs changes by three times over the period, which the run's gates show as a waveform that is not a pure sine (``make toptest`` does not read it).
+* Scaling the annotated wiring with the finger count takes the whole core part of a net as growing with the device named in the file (``doc/annotation.rst``). With the held sizing the count never differs, so the scaling has not yet been used.
+* The noise figure rests on equation 5 as printed and on the added flicker term, neither yet compared with a simulation. It now takes the gain model's output resistance and gain.
 * IIP3 comes from the RF pair alone.
-* The RF pair's V_DS falls under the tables' 0.2 V at tt, ss_cold and ff_cold (0.15 to 0.19 V in the top cell, the switch source less the tail in ``make toptest`` of the CI run of commit 84db48f), where its point is read at 0.2 V.
-* The coupling takes 60 fF of line and stray load at each gate, set on an earlier sizing so that the top cell's AC run met 0.92 at ff. For the current sizing the top cell couples 0.938 to 0.943 at ff where the sizer reads 0.922 to 0.923 (``make toptest`` and the prediction of the CI run of commit 84db48f), so the coupling MIMs are larger than the rule asks for.
-* The three-sigma supply figure rests on an assumed A_VT, not on the kit's mismatch models, until the mismatch rows run.
-* The area is held through the generator's own arithmetic, not the drawn GDS, which it overstates by 0.37 % for the current sizing (see Area). The nine MIM units of the current sizing take 7,451 µm² of capacitor columns, the sum of width times height of ``nenmix::top_layout::mim_size`` over the five capacitors (two RF and two LO coupling capacitors and the filter) in a tclsh run at commit 84db48f, where the 96-finger sizing kept without the bound takes 10,474 µm² in 14 units.
-* The kit's cap_mim_m3_1 model holds no bottom-plate capacitance. In the layout the bottom plate's capacitance to the substrate sits on IFN alone, which unbalances the two outputs by an amount that only the extracted netlist will show.
+* The three-sigma supply figure rests on an assumed A_VT, not on the kit's mismatch models, until the reference's sigma is simulated.
+* The area is held through the generator's own arithmetic, not the drawn GDS, which it overstates by 0.37 % for the current sizing (see Area).
+* The kit's cap_mim_m3_1 model holds no bottom-plate capacitance. In the layout the bottom plate's capacitance to the substrate sits on IFN alone, which unbalances the two outputs (the annotation gives IFN 14.5 fF more to ground than IFP).
 * The IF pole is checked by an AC run with the LO held high, not yet by the specification's multi-tone bandwidth run with the LO switching.

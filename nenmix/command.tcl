@@ -24,10 +24,12 @@ namespace eval nenmix::command {
             -tables "folder of the tables"
         }
         size {
-            summary "the sizer: the sized dict and its prediction at every corner"
+            summary "the sizer: the sized dict and its prediction at every corner, or the held sizing's prediction"
             -design "targets and choices of the design"
             -o "sized dict"
-            -prediction "prediction table"
+            -prediction "prediction table with the annotated wiring"
+            -plain "prediction table without wiring, for the schematic"
+            -parasitics "annotated wiring capacitance"
             -tables "folder of the tables"
             -runs "folder of the passive-corner runs"
         }

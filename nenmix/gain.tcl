@@ -189,6 +189,13 @@ proc nenmix::gain::trajectory {drive count} {
     lassign [{*}$gates 0.0] gate_a gate_b
     set node [lindex [node $quad $current $gate_a $gate_b $drain $low $high] 0]
     set state [state $drive $node 0.0 $gates]
+
+    # one period in coarse steps brings the node near its periodic state
+    set coarse [expr {max(16, $count / 2)}]
+    for {set index 1} {$index <= $coarse} {incr index} {
+        set state [advance $drive $state [expr {2.0 * $pi * $index / $coarse}] [expr {$step * $count / $coarse}] $gates]
+    }
+    set state [dict replace $state theta 0.0]
     for {set period 0} {$period < 6} {incr period} {
         set states [list $state]
         for {set index 1} {$index <= $count} {incr index} {
@@ -196,7 +203,7 @@ proc nenmix::gain::trajectory {drive count} {
             lappend states $state
         }
         set start [dict get [lindex $states 0] node]
-        if {abs([dict get $state node] - $start) < 1e-6} {
+        if {abs([dict get $state node] - $start) < 1e-4} {
             return [lrange $states 0 end-1]
         }
         set state [dict replace $state theta 0.0]
@@ -232,11 +239,11 @@ proc nenmix::gain::advance {drive state theta step gates} {
             / [dict get $next total]}]
         set change [expr {$residual / $derivative}]
         set node [expr {$node - $change}]
-        if {abs($change) < 1e-9} {
+        if {abs($change) < 1e-7} {
             if {$node < $low || $node > $high} {
                 error [format "the switch pair's source at %.4f V leaves the tables' %.3f to %.3f V" $node $low $high]
             }
-            return [state $drive $node $theta $gates]
+            return $next
         }
     }
     error "the switch pair's source found no step at phase $theta"

@@ -531,9 +531,16 @@ proc nenmix::gmid::bracket {axis value quantity where} {
     if {[llength $axis] == 1} {
         return [list 0 0.0]
     }
+    # the last grid value under the point, by halving, since the gate axis has 181 points
     set index 0
-    while {$index < [llength $axis] - 2 && $value > [lindex $axis $index+1]} {
-        incr index
+    set top [expr {[llength $axis] - 2}]
+    while {$index < $top} {
+        set middle [expr {($index + $top + 1) / 2}]
+        if {$value > [lindex $axis $middle]} {
+            set index $middle
+        } else {
+            set top [expr {$middle - 1}]
+        }
     }
     set a [lindex $axis $index]
     set b [lindex $axis $index+1]

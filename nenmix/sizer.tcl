@@ -75,6 +75,9 @@ namespace eval nenmix::sizer {
 
     # time steps of one LO period for the source node's trajectory
     variable trajectory_steps 128
+
+    # the static node alone, for the candidate's first passes, which set strips and the filter
+    variable quick 0
 }
 
 proc nenmix::sizer::junction_lines {sizing} {
@@ -539,6 +542,7 @@ proc nenmix::sizer::node_capacitance {sizing passive node parasitics} {
 proc nenmix::sizer::conversion {sizing design corner passive op lo_amplitude parasitics} {
     variable pi
     variable trajectory_steps
+    variable quick
     dict with op {}
     set current [expr {$tail / 2.0}]
     set quad_length [dict get $sizing quad length]
@@ -554,6 +558,9 @@ proc nenmix::sizer::conversion {sizing design corner passive op lo_amplitude par
         drain $if_node tail $tail_vds omega 0.0 capacitance 0.0 lo_hz [expr {1e9 * [dict get $design lo_ghz]}] \
         {*}[node_range $corner $quad_length $if_node]]
     set static [nenmix::gain::commutate $drive]
+    if {$quick} {
+        return [dict merge $static [dict create static [dict get $static transfer]]]
+    }
 
     dict set drive capacitance [node_capacitance $sizing $passive $switch_source $parasitics]
     set omega [expr {2.0 * $pi * 1e9 * [dict get $design rf_ghz]}]
@@ -840,9 +847,7 @@ proc nenmix::sizer::coupling_size {design passives loads frequency limit} {
 # one candidate: caps chosen for it, then every corner predicted
 proc nenmix::sizer::candidate {sizing design data} {
     variable corners
-    variable estimates
     set passives [dict get $data passives]
-    set width [dict get $sizing unit_width]
     set tt [dict get $corners tt]
 
     # load length for the asked resistance at tt, and the reference for the tail target
@@ -876,41 +881,54 @@ proc nenmix::sizer::candidate {sizing design data} {
 
     # predictions, first with no IF filter to find the largest that keeps the bandwidth
     dict set sizing top if_filter {width 5.0 length 5.0 units 1}
+    try {
+        passes $sizing $design $data
+    } finally {
+        set nenmix::sizer::quick 0
+    }
+}
+
+# the strips balanced and the filter chosen on the static node, then every corner in full
+proc nenmix::sizer::passes {sizing design data} {
+    variable corners
     foreach pass {open balanced filtered} {
         set predictions {}
+        set nenmix::sizer::quick [expr {$pass ne "filtered"}]
         dict for {name corner} $corners {
-            lappend predictions [predict $sizing $design $name $corner [dict get $passives $name] [dict get $data curves $name] \
-                $parasitics]
+            lappend predictions [predict $sizing $design $name $corner [dict get $data passives $name] \
+                [dict get $data curves $name] [dict get $data parasitics]]
         }
-        if {$pass eq "filtered"} {
-            break
-        }
-        if {$pass eq "open"} {
-            set sizing [balance $sizing $predictions]
-            continue
-        }
-        set chosen {}
-        foreach prediction $predictions {
-            set name [dict get $prediction corner]
-            set passive [dict get $passives $name]
-
-            # twice the MIM takes what the bandwidth leaves of the node's capacitance
-            set fixed [if_capacitance $sizing $design $passive [dict get $prediction if_node] $parasitics 0]
-            set wanted [expr {(1.0 / (2.0 * acos(-1) * 1e6 * [dict get $design bandwidth_mhz] * [dict get $prediction rout])) - $fixed}]
-            set fits [lindex [mim_sizes] 0]
-            foreach size [mim_sizes] {
-                if {2.0 * [mim $passive $size] > $wanted} {
-                    break
-                }
-                set fits $size
+        switch $pass {
+            open {
+                set sizing [balance $sizing $predictions]
             }
-            if {$chosen eq "" || [mim $passive $fits] < [mim $passive $chosen]} {
-                set chosen $fits
+            balanced {
+                dict set sizing top if_filter [filter_choice $sizing $design $data $predictions]
             }
         }
-        dict set sizing top if_filter $chosen
     }
     list $sizing $predictions
+}
+
+# the largest filter whose twice takes what the bandwidth leaves of the node's capacitance at every corner
+proc nenmix::sizer::filter_choice {sizing design data predictions} {
+    set chosen {}
+    foreach prediction $predictions {
+        set passive [dict get $data passives [dict get $prediction corner]]
+        set fixed [if_capacitance $sizing $design $passive [dict get $prediction if_node] [dict get $data parasitics] 0]
+        set wanted [expr {(1.0 / (2.0 * acos(-1) * 1e6 * [dict get $design bandwidth_mhz] * [dict get $prediction rout])) - $fixed}]
+        set fits [lindex [mim_sizes] 0]
+        foreach size [mim_sizes] {
+            if {2.0 * [mim $passive $size] > $wanted} {
+                break
+            }
+            set fits $size
+        }
+        if {$chosen eq "" || [mim $passive $fits] < [mim $passive $chosen]} {
+            set chosen $fits
+        }
+    }
+    return $chosen
 }
 
 # the fewest tail fingers that keep twice the margin at every corner, the tail current following

@@ -221,20 +221,38 @@ test sizer-second-1 {coupling, margins, tail and supply at tt against an ac and 
         [compare margin_quad_peak [dict get $margins quad_peak] [nenmix::spice::value $output margin_sw_1_lop_high] 0.3]
 } -result {within within within within within within within within}
 
+# the model's output resistance and pole with the LO held high, as the AC run holds it
+proc held_high {sized design corner passive} {
+    set op [nenmix::sizer::operating_point $sized $corner $passive]
+    set half [expr {[dict get $sized headroom lo_amplitude] / 2.0}]
+    set common [expr {[dict get $op switch_source] + [dict get $op quad vgs]}]
+    set quad [list nenmix::sizer::switch_device $corner [dict get $sized quad length] [dict get $sized quad fingers] \
+        [dict get $sized unit_width]]
+    set range [nenmix::sizer::node_range $corner [dict get $sized quad length] [dict get $op if_node]]
+    lassign [nenmix::gain::node $quad [expr {[dict get $op tail] / 2.0}] [expr {$common + $half}] [expr {$common - $half}] \
+        [dict get $op if_node] [dict get $range low] [dict get $range high]] node a b
+    set rf [nenmix::sizer::rf_device $corner [dict get $sized rf_pair length] [dict get $sized rf_pair fingers] \
+        [dict get $sized unit_width] [expr {[dict get $op tail] / 2.0}] [dict get $op tail_vds] [expr {$node - [dict get $op tail_vds]}]]
+    set fraction [expr {([dict get $a gds] - [dict get $b gds]) \
+        / ([nenmix::gain::admittance $a] + [nenmix::gain::admittance $b] + [dict get $rf gds])}]
+    set rout [expr {1.0 / (1.0 / [dict get $op load] + [nenmix::gain::output $a $b $fraction])}]
+    set capacitance [nenmix::sizer::if_capacitance $sized $design $passive [dict get $op if_node] {}]
+    list $rout [expr {1e-6 / (2.0 * acos(-1) * $rout * $capacitance)}] $capacitance
+}
+
 test sizer-second-2 {the IF pole at tt against an ac run of the top cell from IFP and IFN, which would show the filter counted once} -body {
     nenmix::sizer::forget
     set tt [dict get $nenmix::sizer::corners tt]
     set data [nenmix::sizer::data $sized [file join $scratch pole] [nenmix::spice::cores]]
     set passive [dict get $data passives tt]
-    set prediction [nenmix::sizer::predict $sized $design tt $tt $passive [dict get $data curves tt]]
+    lassign [held_high $sized $design $tt $passive] rout pole capacitance
     set top [dict get [nenmix::top::run $sized $netlists [file join $scratch pole_top] tt [nenmix::spice::cores]] tt]
 
-    # the node's capacitance from the predicted pole, and the pole with the filter taken once
+    # the pole with the filter taken once
     set filter [nenmix::sizer::mim $passive [dict get $sized top if_filter]]
-    set node [expr {1.0 / (2.0 * acos(-1) * 1e6 * [dict get $prediction bw_mhz] * [dict get $prediction rout])}]
-    set once [expr {[dict get $prediction bw_mhz] * $node / ($node - $filter)}]
-    list [compare if_output_ohm [dict get $prediction rout] [expr {[dict get $top if_ohm] / 2.0}] 0.05] \
-        [compare bw_mhz [dict get $prediction bw_mhz] [dict get $top bw_mhz] 0.10] \
+    set once [expr {$pole * $capacitance / ($capacitance - $filter)}]
+    list [compare if_output_ohm_lo_high $rout [expr {[dict get $top if_ohm] / 2.0}] 0.05] \
+        [compare bw_mhz_lo_high $pole [dict get $top bw_mhz] 0.10] \
         [expr {[compare bw_mhz_filter_once $once [dict get $top bw_mhz] 0.10] ne "within"}]
 } -result {within within 1}
 
