@@ -20,7 +20,7 @@ Every transistor is swept at the layout's unit finger width (``unit_width`` of t
    * - nfet_01v8
      - 0.15, 0.30
      - 0 to 1.8 V, 10 mV steps
-     - 0.1 to 0.4 V in 50 mV steps, 0.6 and 0.9 V
+     - 0.1 to 0.4 V in 50 mV steps, 0.6, 0.9, 1.2 and 1.5 V
      - 0 to 1.0 V, 0.2 V steps
    * - pfet_01v8
      - 0.35
@@ -28,7 +28,7 @@ Every transistor is swept at the layout's unit finger width (``unit_width`` of t
      - 0.2 and 0.9 V
      - 0
 
-The RF pair's V_DS is near 0.15 V at ss_cold (Known weak points, below) and the quad's moves with the LO, so the nfet_01v8 grid is dense below 0.4 V, where g_ds and I_D change fastest with V_DS. One file is written per device, length and corner, 45 in all, for example ``nfet_01v8_l0p15_ss_m40.tsv``. Comment lines start with ``#`` and name the device, W, L, corner and model file. The first other line names the tab-separated columns. pfet voltages and currents are written as magnitudes.
+The RF pair's V_DS is near 0.15 V at ss_cold (Known weak points, below) and the quad's moves with the LO, so the nfet_01v8 grid is dense below 0.4 V, where g_ds and I_D change fastest with V_DS. The quad's switches sit near 1 V of V_DS at the LO crossing (0.983 V at ss_cold in ``make toptest``), so the grid reaches 1.5 V. One file is written per device, length and corner, 45 in all, for example ``nfet_01v8_l0p15_ss_m40.tsv``. Comment lines start with ``#`` and name the device, W, L, corner and model file. The first other line names the tab-separated columns. pfet voltages and currents are written as magnitudes.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +74,9 @@ C_gs is the current out of the gate per unit rate of change of the source voltag
 
 The noise columns come from a ``.noise`` run at every V_GS step. Each finger's drain current is copied by a current-controlled source into a shared noiseless node, and the per-device output noise of each finger is read at 10 MHz and 1 GHz. At 1 GHz the flicker part is negligible, so ``nenmix::gmid::gamma`` gives γ = S_id(1 GHz) / (4kT·g_m), and ``nenmix::gmid::flicker`` gives the flicker density at 10 MHz as the difference of the two columns. The noise runs keep the full 10 mV step and are most of each run's time.
 
-Each noise run saves only every finger's total output noise. ngspice otherwise keeps every noise source of every finger (about 1,550 vectors for the 110 fingers of a corner), and ``wrdata`` slows with every vector in the plot. At commit 64afe3e (branch tables), ``ngspice -b`` of ``build/gmid/tt_27/gmid.sp`` on one core took 4.7 s of user time, the same deck without its save line 9.9 s of user and 3.6 s of system time for the same output files, and the deck without its noise runs 1.2 s of user time. Each corner's tables are written as soon as its run ends, while the other runs go on.
+Each noise run saves only every finger's total output noise. ngspice otherwise keeps every noise source of every finger (about 1,550 vectors for 110 fingers), and ``wrdata`` slows with every vector in the plot. At commit 64afe3e (branch tables), ``ngspice -b`` of ``build/gmid/tt_27/gmid.sp`` on one core took 4.7 s of user time, the same deck without its save line 9.9 s of user and 3.6 s of system time for the same output files, and the deck without its noise runs 1.2 s of user time. Each corner's tables are written as soon as its run ends, while the other runs go on.
 
-``make tables`` prints the wall time of the whole step and the CPU time of the ngspice runs, which leaves out the writing of the tables. Run as ``taskset -c 0-2 make -B tables`` on a shared eight-core machine, three runs at once, it took 32.2 and 32.3 s of wall time and 78.3 and 76.7 s of CPU time in two runs at commit 64afe3e (branch tables), against 12.9 and 11.5 s of wall time and 30.3 and 26.8 s of CPU time at commit eeb9a64, which swept 26 fingers a corner with V_DS at 0.2 and 0.9 V only.
+``make tables`` prints the wall time of the whole step and the CPU time of the ngspice runs, which leaves out the writing of the tables. Run as ``taskset -c 0-2 make -B tables`` on a shared eight-core machine, three runs at once, it took 32.2 and 32.3 s of wall time and 78.3 and 76.7 s of CPU time in two runs at commit 64afe3e (branch tables), against 12.9 and 11.5 s of wall time and 30.3 and 26.8 s of CPU time at commit eeb9a64, which swept 26 fingers a corner with V_DS at 0.2 and 0.9 V only. With V_DS at 1.2 and 1.5 V too, 134 fingers a corner, ``make tables`` took 26.3 s of wall and 110.5 s of CPU time on eight cores (branch model, 2026-12-23). ngspice refuses a ``save`` of more than about a thousand words, so the deck saves the operating-point columns in pieces of 400.
 
 PNP tables
 ----------
@@ -88,7 +88,7 @@ Lookups
 
 ``nenmix::gmid::point DEVICE LENGTH CORNER -vds V -vsb V`` with exactly one of ``-vgs``, ``-gm_id`` or ``-id_w`` returns every column at that point, and ``nenmix::gmid::lookup`` returns one column. The point is found on each of the (up to four) neighbouring V_DS and V_SB curves and then blended across V_SB and V_DS. Along V_GS and across the curves id_w, ft and both noise columns are interpolated in their logarithm and the other columns linearly. A gm/I_D is looked up on the strong-inversion side of its peak, where it falls with V_GS. A value outside the grid, a V_DS or V_SB outside the sweep, or a gm/I_D above the curve's peak stops the lookup with an error that names the quantity, its value and the table's range. ``nenmix::gmid::vbe SIZE CORNER CURRENT`` and ``delta_vbe`` interpolate V_BE in the logarithm of the current.
 
-The sizer looks up every nfet_01v8 device of the core at its own V_SB, and at its own V_DS held within 0.2 to 0.9 V. In the operating points of ``make optest`` in the CI run of commit 84db48f the quad's source lies between 0.31 V (ss_cold_split, LO at its crossing) and 0.75 V (ff_hot, LO at its peak), which the V_SB range covers (``doc/design_review.rst``, DR-9). The PTAT amplifier's input pair is nfet_01v8_lvt, which has no table, so the reference reads only the PNP tables.
+The sizer looks up every nfet_01v8 device of the core at its own V_SB and its own V_DS, and a bias off the grid stops it with the lookup's error (``doc/design_review.rst``, R5-3). In the operating points of ``make optest`` in the CI run of commit 84db48f the quad's source lies between 0.31 V (ss_cold_split, LO at its crossing) and 0.75 V (ff_hot, LO at its peak), which the V_SB range covers (``doc/design_review.rst``, DR-9). The PTAT amplifier's input pair is nfet_01v8_lvt, which has no table, so the reference reads only the PNP tables.
 
 A loaded table is checked before use: its columns and grid must match the sweep, every value must be a number, and id_w, ft and the noise columns must be positive. A truncated or garbled file, a table written before the gmb_id and cgs_w columns, or a missing corner stops the lookup with the file's name. gmb_id and cgs_w are interpolated linearly, as gm_id and cgg_w are. The table run itself stops when a row's I_D, g_m, C_gg or C_gs is not positive.
 
@@ -202,9 +202,9 @@ Known weak points
 
 Between 0.4 and 0.9 V the grid has one point, at 0.6 V. At V_DS = 0.45 V the looked-up I_D/W is within 0.5 % of a one-device ``.op`` (the table above). With V_DS at 0.2 and 0.9 V only, up to commit eeb9a64, the same check read 6.5 % and 6.2 % in the CI run of commit 84db48f and stood in ``signoff/pending`` as ``miss:tables:id_w_between_vds``, which has been removed.
 
-The sizer still holds V_DS within 0.2 to 0.9 V before the lookup, so a device under 0.2 V is read at 0.2 V without an error. In the operating points of ``make optest`` in the CI run of commit 84db48f the RF pair's V_DS at the LO crossing (switch source less tail node) is 0.15 V at ss_cold and 0.18 V at ff_cold. For the first cut's RF pair finger at ss, -40 °C, the table's gds/I_D is 1.37 /V at 0.2 V against 1.91 /V at 0.15 V.
+In the operating points of ``make optest`` in the CI run of commit 84db48f the RF pair's V_DS at the LO crossing (switch source less tail node) is 0.15 V at ss_cold and 0.18 V at ff_cold, which the sizer now reads at its own value. For the first cut's RF pair finger at ss, -40 °C, the table's gds/I_D is 1.37 /V at 0.2 V against 1.91 /V at 0.15 V.
 
-The finer grid moved the sizer's choice. ``make sizing`` at commit 64afe3e gives a switch source of 0.367 V with 10 switch-source strips and a 29.0 µm IF filter MIM, against 0.404 V, 11 strips and 29.5 µm at commit eeb9a64. Among the candidates of ``tests/sizer.test``, 32 RF pair fingers with 48 quad fingers and 500 Ω loads now miss the tail margin at ff_cold by 0.3 mV (``nenmix::sizer::candidate`` on the first cut, 49.67 mV against the 50 mV limit with the tables of commit 64afe3e, 50.41 mV with those of commit eeb9a64), because the RF pair's diode-connected replica, near V_DS = 0.84 V, is now read between the 0.6 and 0.9 V curves.
+The finer grid moved the search's choice. ``make sizing`` at commit 64afe3e, before the sizing was held, gave a switch source of 0.367 V with 10 switch-source strips and a 29.0 µm IF filter MIM, against 0.404 V, 11 strips and 29.5 µm at commit eeb9a64. The held sizing keeps the latter (``doc/sizing.rst``). Among the candidates of ``tests/sizer.test``, 32 RF pair fingers with 48 quad fingers and 500 Ω loads now miss the tail margin at ff_cold by 0.3 mV (``nenmix::sizer::candidate`` on the first cut, 49.67 mV against the 50 mV limit with the tables of commit 64afe3e, 50.41 mV with those of commit eeb9a64), because the RF pair's diode-connected replica, near V_DS = 0.84 V, is now read between the 0.6 and 0.9 V curves.
 
 Figures
 -------

@@ -443,10 +443,11 @@ proc nenmix::sizer::predict {sizing design name corner passive curve {parasitics
         if_node $if_node tail_vds $tail_vds switch_source $switch_source sigma $sigma]
 }
 
-# The gain's chain in the order of the signal, each part in dB against its ideal: the gate
-# over the pin, commutation against 2/pi, the division's resistive and capacitive parts, the
-# rf pair's transconductance over the period against its value at the crossing, the output
-# resistance against the load, and the IF pole.
+# The gain's chain, each part in dB against its ideal: the gate over the pin, commutation
+# against 2/pi, the small-signal fraction against the large-signal one, the division by the rf
+# pair's g_ds, its g_m over the period against the crossing's, the node's capacitance, the
+# output resistance against the load, and the IF pole. They add up to the gain over
+# 20 log(2/pi g_m R_L).
 proc nenmix::sizer::split_figures {conversion op rout if_loss rf_pin} {
     variable pi
     set db [list apply {{ratio} {expr {20.0 * log10($ratio)}}}]

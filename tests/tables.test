@@ -203,7 +203,7 @@ test tables-vds-between {at V_DS 0.15 V, V_GS, gm/I_D and gds/I_D lie between th
 
 test tables-vds-0.05 {a lookup at V_DS 0.05 V fails, naming V_DS} -body {
     rf_pair 0.05
-} -returnCodes error -result {nfet_01v8 l 0.15 at ss_m40: vds 0.05 V is outside the table's 0.1 to 0.9 V}
+} -returnCodes error -result {nfet_01v8 l 0.15 at ss_m40: vds 0.05 V is outside the table's 0.1 to 1.5 V}
 
 test tables-vsb-1.1 {a lookup at V_SB 1.1 V fails, naming V_SB} -body {
     nenmix::gmid::point nfet_01v8 0.15 tt_27 -vds 0.45 -vsb 1.1 -id_w 5.0
@@ -229,7 +229,7 @@ test tables-deck-1 {a corner's deck holds every curve, a noise run per gate step
     list [llength [lsearch -all -regexp $deck {^x\d+ }]] [llength [lsearch -all -glob $deck "noise v(sum) *"]] \
         [llength [lsearch -all -glob $deck "xq_* sky130_fd_pr__pnp_05v5_*"]] [lsearch -inline $deck .temp*] \
         [llength [lsearch -all -glob $deck "*parameters_fet_ss.spice"]]
-} -result {110 181 2 {.temp -40} 1}
+} -result {134 181 2 {.temp -40} 1}
 
 proc damaged {file change} {
     set folder [file join $::scratch damaged]
