@@ -97,7 +97,7 @@ Sign-off holds the committed file equal to the built one with a ``[[rebuilt]]`` 
 Committed figures
 -----------------
 
-``make annotate`` on branch annotate, on the sizing and layout of commit eeb9a64, found the fixed point in its first round. The sizing is the held one (``doc/sizing.rst``), which the annotation moves in the prediction only, so the file is the same with the sizer that reads it (``make`` on branch model, 2026-12-23, whose sign-off passes ``rebuilt``). The committed ``design/mixer.parasitics.tsv`` holds (fF):
+``make annotate`` on branch annotate, on the sizing and layout of commit eeb9a64, found the fixed point in its first round. The sizing is the held one (``doc/sizing.rst``), which the annotation moves in the prediction only, so the file is the same with the sizer that reads it (the CI run of commit 016e74d, whose sign-off passes ``rebuilt``). The committed ``design/mixer.parasitics.tsv`` holds (fF):
 
 .. list-table::
    :header-rows: 1

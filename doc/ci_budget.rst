@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine of two cores, so it has at most 120 CPU minutes. Almost all of that goes to ngspice transients of the joined extraction of ``mixer``. The CPU time of a run is a rate per simulated microsecond, which the maximum step sets, plus a small fixed cost. The rates below were measured. The rows of the budget for benches that are not written yet are estimates built from them.
 
-Unless a section names another run, the figures on this page come from the CI run of commit e924589 on 2026-12-23: ``bash .ci/run`` on a clean clone with an empty HOME, held to two cores by ``taskset -c 0,1``. CPU times are user plus system time of the ngspice process as reported by ``sh``'s ``times`` (as ``nenmix transienttimes`` and ``nenmix sim`` read them).
+Unless a section names another run, the figures on this page come from the CI run of commit e924589 on 2026-12-23, and the steps measured in CI from that of commit 016e74d: ``bash .ci/run`` on a clean clone with an empty HOME, held to two cores by ``taskset -c 0,1``. CPU times are user plus system time of the ngspice process as reported by ``sh``'s ``times`` (as ``nenmix transienttimes`` and ``nenmix sim`` read them).
 
 Transient cost per view
 -----------------------
@@ -109,7 +109,7 @@ The short form costs about 18 s, and the long form's extra 0.55 µs costs 70.7 s
 Steps measured in CI
 --------------------
 
-The CI run passed 481 checks and failed none in 1379 s of wall time. Its step times are wall seconds as ``tests/run`` printed them.
+The CI run of commit 016e74d (``bash .ci/run`` on a clean clone with an empty HOME, ``taskset -c 0,1``) passed 611 checks and failed none in 1235 s of wall time. Its step times are wall seconds as ``tests/run`` printed them.
 
 .. list-table::
    :header-rows: 1
@@ -119,52 +119,55 @@ The CI run passed 481 checks and failed none in 1379 s of wall time. Its step ti
      - wall s
      - result
    * - ``make -B tables``
-     - 23
-     - pass
+     - 77
+     - pass, 134 fingers a corner at eleven V_DS points, 94.1 s of ngspice CPU
    * - ``nenmix size``
-     - 13
-     - pass
+     - 9
+     - pass, the held sizing predicted at seven corners with and without wiring
    * - ``nenmix netlist``, ``nenmix layout``
-     - 17
+     - 14
      - pass
    * - ``make joined``
-     - 5
+     - 7
      - pass
    * - Tcl unit tests
-     - 267
-     - 390 of 390 passed, the bench proofs of ``tests/benches.test`` and the dummies run of ``tests/join.test`` among them
+     - 277
+     - 519 of 519 passed, the bench proofs of ``tests/benches.test``, the split runs of ``tests/split.test`` and the sizer's searches among them
    * - Python unit tests
-     - 23
+     - 19
      - 77 passed
    * - ``make layoutcheck``
-     - 4
+     - 3
      - pass
    * - ``make optest``
-     - 11
+     - 9
      - pass
    * - ``make toptest``
-     - 8
+     - 6
      - pass
    * - ``make ptattest``
-     - 38
+     - 29
      - pass
    * - ``make signoff``
-     - 958
-     - SIGNOFF OPEN, everything open listed in ``signoff/pending`` (sign-off printed spec 777 s, faults 180 s, DRC 13 s, LVS 6 s, extraction 6 s)
+     - 716
+     - SIGNOFF OPEN, everything open listed in ``signoff/pending`` (sign-off printed spec 584 s, faults 132 s, DRC 10 s, LVS 9 s, extraction 8 s, rebuilt 0 s)
+   * - ``make build/sim/schematic.txt``
+     - 57
+     - both benches alone on the schematic at five corners
    * - ``nenmix compare``
      - 1
-     - pass, 43 gain runs checked, worst difference 0.00005 dB
+     - pass, the checker within 0.2 dB at 43 gain runs, the gain prediction within 0.5 dB at every corner, and the supply misses listed
    * - transient times, schematic and joined core
-     - 8
-     - 5.9 s and 7.2 s of CPU
+     - 5
+     - 3.8 s and 4.0 s of CPU
    * - transient time, joined top cell
      - 0 waited
-     - 101.2 s of CPU
+     - 79.5 s of CPU
    * - ``make -q all`` and the dry runs of ``make -n -W``
      - 1 and 1
      - pass
 
-The spec step runs 90 bench runs: the two benches at five corners and the 40 mismatch samples of each. The faults step adds five gain runs of the ``load_half_length`` copy and its build. Two cores for 1379 s bound the run at 46.0 CPU minutes.
+The spec step runs 90 bench runs: the two benches at five corners and the 40 mismatch samples of each. The faults step adds five gain runs of the ``load_half_length`` copy and its build, and the build of the ``if_lines_wide`` copy, which the ``rebuilt`` check catches. Two cores for 1235 s bound the run at 41.2 CPU minutes.
 
 Budget
 ------
@@ -179,14 +182,10 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - arithmetic
      - CPU min
      - source
-   * - the present ``tests/run``, the gain and supply rows with their mismatch samples and the load fault included
-     - 2 cores x 1379 s
-     - 46.0
-     - bound from the CI run
-   * - both benches alone on the schematic at five corners (``make build/sim/schematic.txt``), added to ``tests/run`` after that run
-     - 10 runs, 92.6 s in all
-     - 1.5
-     - measured on branch compare (``doc/benches.rst``)
+   * - the present ``tests/run``, the gain and supply rows with their mismatch samples, the two faults and the benches alone on the schematic included
+     - 2 cores x 1235 s
+     - 41.2
+     - bound from the CI run of commit 016e74d
    * - ``iip3`` at five corners
      - 5 x 1.3 µs x r
      - 7.7
@@ -209,7 +208,7 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - estimate
    * - total
      -
-     - 141
+     - 135
      -
 
-The whole plan comes to about 141 CPU minutes, about 70 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 110 CPU minutes, 55 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 18 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.
+The whole plan comes to about 135 CPU minutes, about 67 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 104 CPU minutes, 52 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 18 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.

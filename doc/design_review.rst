@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. The rows that name the benches (DR-3, DR-7, R2-4, R3-4, R4-1 and R4-3) quote runs on the tree of branch gain of 2026-12-23, named in the row and described in ``doc/benches.rst``. The rows of the tables and the gain model (DR-9, R4-2, R5-2 and R5-3) quote tests on the tree of branch model of 2026-12-23. Where a test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
+The plan was read for failures in ordinary operation, at limits and mode changes, and against the budgets. Each row below is a fault that was shown with a failing case, with the change that removed it and the test or run that covers it. The figures of a failing case are the review's own, worked on the plan before the part was built, so they describe the design of that time and were not rerun on the built one unless the row says so. The figures under "covered by" come from the CI run of commit 84db48f (a clean clone on two cores), from its reports of ``make optest``, ``make toptest`` and ``make ptattest`` and its output of ``tests/tables.test``. The rows that name the benches (DR-3, DR-7, R2-4, R3-4, R4-1 and R4-3) quote runs on the tree of branch gain of 2026-12-23, named in the row and described in ``doc/benches.rst``. The rows of the tables and the gain model (DR-9, R4-2, R5-2 and R5-3) quote tests of the CI run of commit 016e74d (a clean clone on two cores, 519 Tcl cases passed). Where a test is not built yet, the row names the step of the order of work that builds it, and the part stands in ``signoff/pending``. No limit of the specification was eased for any row.
 
 First review
 ------------

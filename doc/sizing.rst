@@ -140,7 +140,7 @@ The gain is computed at every corner in three parts, each from the tables at the
 
 Commutation. The LO drives the quad's gates on their common mode with the LO amplitude at the gates from the coupling. At each of 64 phases of the LO period, the switch pair's common source voltage is solved so that the two drain currents add up to the RF pair's drain current, which gives the differential fraction D(θ). Its first harmonic replaces 2/π, which it equals for a square wave.
 
-Trajectory. The common source node carries the junctions of the switches' sources and the RF pair's drains, the RF pair's gate-drain overlap (the passives run measures one finger of each length at five reverse biases) and the switches' C_gs from the tables, 250 to 350 fF in the first sized cell. At twice the LO its charge current is as large as the pair's current, so the node cannot follow the LO. The node's voltage over one LO period is found by the trapezoidal rule from the static solution, with the charge that the LO pushes through C_gs, until it repeats. On the schematic at ss_cold the node moves from 0.368 to 0.525 V in the model and from 0.366 to 0.529 V in a transient of the top cell with the LO alone, and the switch's peak current is 1.082 mA against 1.095 mA (``nenmix sim`` on a copy of the gain deck with the RF off, branch model, 2026-12-23).
+Trajectory. The common source node carries the junctions of the switches' sources and the RF pair's drains, the RF pair's gate-drain overlap (the passives run measures one finger of each length at five reverse biases) and the switches' C_gs from the tables, 250 to 350 fF in the first sized cell. At twice the LO its charge current is as large as the pair's current, so the node cannot follow the LO. The node's voltage over one LO period is found by the trapezoidal rule from the static solution, with the charge that the LO pushes through C_gs, until it repeats. On the schematic at ss_cold the node moves from 0.368 to 0.525 V in the model and from 0.366 to 0.529 V in a transient of the top cell with the LO alone, and the switch's peak current is 1.082 mA against 1.095 mA (``nenmix sim`` on a copy of the gain deck with the RF off, branch model, 2026-12-23, a one-off deck not kept in the tree).
 
 RF on the trajectory. The RF signal at the node is p(t)·exp(jωt), with p periodic over the LO period, from C·p' = -(Y_a + Y_b + g_ds,RF + jωC)·p - g_m + jωC_gd per volt at the RF gate, where Y is a switch's g_m + g_mb + g_ds at its point on the trajectory and the RF pair's g_m and g_ds are read at the node's V_DS. The switches turn (Y_a - Y_b)·p into the differential current, whose IF part is the harmonic at the LO below the RF. The IF output conductance comes from the same node driven by half the differential IF voltage on the switches' drains, averaged over the period. At 10 MHz it is not the static cascode's, because the node cannot follow the switches' conductance at twice the LO either, and on the schematic of the first sized cell it costs 0.4 to 1.0 dB of the gain. The case of ``tests/gain.test`` gain-signal-2 holds this linear solution within 0.3 % of the same node integrated in time with a 1 mV tone over a 100 ns IF period.
 
@@ -149,7 +149,7 @@ The prediction prints the gain's chain, each part in dB against its ideal: ``gat
 Split of the loss at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The runs of ``benches/gain_split.sp`` (``doc/gain_split.rst``) read the RF gate voltage, the RF pair's differential drain current and the switches' differential IF current from one coherent window, at 2.4 and 2.39 GHz and with RF and LO moved to 240 and 230 MHz. Their split takes the operating point's g_m of the RF pair (9.258 mS in a ``show`` of the top cell's operating point at ss_cold with the LO at its crossing): the RF pair's measured transconductance at 240 MHz against it is the division by its g_ds, the current ratio at 240 MHz against 2/π is commutation together with the switches' output conductance (the switches' current is net of it), and the current ratio at 2.4 GHz against 240 MHz is the node's capacitance. The model's parts are the prediction's, from ``nenmix size`` on branch model (2026-12-23) without wiring for the schematic and with it for the joined netlist.
+The runs of ``benches/gain_split.sp`` (``doc/gain_split.rst``) read the RF gate voltage, the RF pair's differential drain current and the switches' differential IF current from one coherent window, at 2.4 and 2.39 GHz and with RF and LO moved to 240 and 230 MHz. Their split takes the operating point's g_m of the RF pair (9.258 mS in a ``show`` of the top cell's operating point at ss_cold with the LO at its crossing): the RF pair's measured transconductance at 240 MHz against it is the division by its g_ds, the current ratio at 240 MHz against 2/π is commutation together with the switches' output conductance (the switches' current is net of it), and the current ratio at 2.4 GHz against 240 MHz is the node's capacitance. The model's parts are the prediction's, from ``nenmix size`` in the CI run of commit 016e74d, without wiring for the schematic and with it for the joined netlist.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +193,12 @@ The runs of ``benches/gain_split.sp`` (``doc/gain_split.rst``) read the RF gate 
 
 The schematic run is ``nenmix sim -bench gain_split -corner ss_cold`` at both frequency pairs (branch split, commit 93af4c9), and the joined run the same on ``build/joined/mixer.spice`` (branch split, 2026-12-23). Both read the gain to the digits of the conversion gain bench.
 
-Neither split explains all of the difference. The model's g_m at the crossing is 3.1 % over the operating point's, because its tail current is 3.9 % high (1.117 against 1.075 mA in ``make toptest`` at ss_cold): the reference's output reads 2.2 % over the top cell's, and the tail mirror copies 1.5 % under its ratio in the top cell. That is 0.27 dB, and at 240 MHz the model reads 0.29 dB over the run (9.854 against 9.566 dB). At 2.4 GHz it reads 0.06 dB over, so its loss from 240 MHz to 2.4 GHz, 1.00 dB, is 0.23 dB more than the run's 0.77 dB on the schematic, while on the joined netlist the two agree (1.28 against 1.25 dB). With ideal drives on the core alone (ideal LO gates, tail current and IF voltages, a one-off deck at ss_cold on branch model), the model's IF transfer is 1.3 % under the run's, and 100 fF more at each switch source costs 0.135 dB in the model against 0.24 dB in the run, with the node's trajectory matched within 3 mV in both cases.
+Neither split explains all of the difference. The model's g_m at the crossing is 3.1 % over the operating point's, because its tail current is 3.9 % high (1.117 against 1.075 mA in ``make toptest`` at ss_cold): the reference's output reads 2.2 % over the top cell's, and the tail mirror copies 1.5 % under its ratio in the top cell. That is 0.27 dB, and at 240 MHz the model reads 0.29 dB over the run (9.854 against 9.566 dB). At 2.4 GHz it reads 0.06 dB over, so its loss from 240 MHz to 2.4 GHz, 1.00 dB, is 0.23 dB more than the run's 0.77 dB on the schematic, while on the joined netlist the two agree (1.28 against 1.25 dB). With ideal drives on the core alone (ideal LO gates, tail current and IF voltages, a one-off deck at ss_cold on branch model, not kept in the tree), the model's IF transfer is 1.3 % under the run's, and 100 fF more at each switch source costs 0.135 dB in the model against 0.24 dB in the run, with the node's trajectory matched within 3 mV in both cases.
 
 Prediction
 ----------
 
-From ``nenmix size`` on the held sizing at commit of branch model, 2026-12-23 (sized in 10.2 s wall on one core, the tables excluded). With the annotated wiring (``build/mixer.prediction.tsv``):
+From ``nenmix size`` on the held sizing in the CI run of commit 016e74d (a clean clone on two cores, sized in 8.9 s wall on one core, the tables excluded). With the annotated wiring (``build/mixer.prediction.tsv``):
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +282,7 @@ From ``nenmix size`` on the held sizing at commit of branch model, 2026-12-23 (s
      - 0.906 / 0.903
      - 88.8 quad peak
 
-Against the benches (``make compare`` on branch model, 2026-12-23; sign-off of ``make`` on the same tree, and the benches alone on the schematic by ``make build/sim/schematic.txt``):
+Against the benches (``nenmix compare`` in the same CI run, on its sign-off and on the benches alone on the schematic, ``make build/sim/schematic.txt``):
 
 .. list-table::
    :header-rows: 1
