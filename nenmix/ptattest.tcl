@@ -16,6 +16,10 @@ namespace eval nenmix::ptattest {
     }
 
     variable sweeps {ss_cold ss_hot ff_hot}
+
+    # points of the supply sweep; the points from judged up are held to the line through
+    # their neighbours, so the point one step under it is read as well
+    variable sweep {start 1.40 stop 1.98 step 0.02 judged 1.62}
     variable ramps {tt ss_cold ss_hot ff_cold ff_hot}
     variable ramp_times {1us 1e-6 100us 1e-4}
 
@@ -38,6 +42,7 @@ namespace eval nenmix::ptattest {
         phase 45.0
         balance 0.002
         converter 0.01
+        line 0.05
     }
 
     variable mos_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
@@ -222,15 +227,37 @@ proc nenmix::ptattest::op_deck {name corner sizing netlist transistors {split {}
     return "[join $lines \n]\n"
 }
 
+# the read points of the sweep as {label index voltage}, from one step under the judged range
+proc nenmix::ptattest::sweep_points {} {
+    variable sweep
+    dict with sweep {}
+    set points {}
+    set first [expr {round(($judged - $start) / $step) - 1}]
+    set last [expr {round(($stop - $start) / $step)}]
+    for {set index $first} {$index <= $last} {incr index} {
+        set voltage [format %.2f [expr {$start + $index * $step}]]
+        lappend points [list [string map {. v} $voltage] $index $voltage]
+    }
+    return $points
+}
+
 # gmin stepping on the kit's resistor models overflows at some corners, so the sweep's first
 # point is found by source stepping alone
 proc nenmix::ptattest::sweep_deck {name corner sizing netlist} {
+    variable sweep
     set lines [header "ptattest supply sweep at $name" $corner $sizing $netlist]
-    lappend lines ".option gminsteps=0" .control "set num_threads=1" "dc vvdd 1.4 1.98 0.02"
-    lappend lines "let current = i(vload)" "meas dc i_1v62 find current at=1.62"
-    lappend lines "let apart = v(xref.ea) - v(xref.eb)" "meas dc apart_1v62 find apart at=1.62"
-    lappend lines "let off = v(xref.vr) - v(xref.ptat)" "meas dc off_1v62 find off at=1.62"
-    lappend lines "let i_1v40 = current\[0\]" "let i_1v98 = current\[length(current) - 1\]" "print i_1v40 i_1v98"
+    lappend lines ".option gminsteps=0" .control "set num_threads=1"
+    lappend lines "dc vvdd [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]"
+    lappend lines "let current = i(vload)" "let apart = v(xref.ea) - v(xref.eb)" "let off = v(xref.vr) - v(xref.ptat)"
+    foreach point [sweep_points] {
+        lassign $point label index
+        set names {}
+        foreach {key vector} {supply v(VDD) i current apart apart off off} {
+            lappend lines "let ${key}_$label = $vector\[$index\]"
+            lappend names ${key}_$label
+        }
+        lappend lines "print $names"
+    }
     lappend lines .endc .end
     return "[join $lines \n]\n"
 }
@@ -390,15 +417,12 @@ proc nenmix::ptattest::figures {sizing outputs} {
     }
 
     foreach name $sweeps {
-        set values [nenmix::spice::parse [output $outputs sweep_$name]]
-        set low [nenmix::spice::value $values i_1v62]
-        set high [nenmix::spice::value $values i_1v98]
-        if {abs([nenmix::spice::value $values apart_1v62]) > [dict get $limits balance]
-                || abs([nenmix::spice::value $values off_1v62]) > [dict get $limits converter]} {
-            error "sweep_$name found no valid operating point at 1.62 V (emitters [nenmix::spice::value $values apart_1v62] V and R3 [nenmix::spice::value $values off_1v62] V apart)"
-        }
+        set points [sweep_values sweep_$name [nenmix::spice::parse [output $outputs sweep_$name]]]
+        set low [lindex $points 1 1]
+        set high [lindex $points end 1]
         set op [dict get $figures op [dict get $low_supply $name]]
         dict set figures supply $name [list $low $high [expr {$low / $high - 1}] {*}[dict get $op worst]]
+        dict set figures line $name [list {*}[line_deviation $points] {*}[sweep_balance $points]]
     }
 
     foreach name $ramps {
@@ -424,6 +448,71 @@ proc nenmix::ptattest::figures {sizing outputs} {
     return $figures
 }
 
+# the read points of one sweep as {voltage current apart off}; every judged point must have
+# the emitters and R3 balanced, as an operating point must
+proc nenmix::ptattest::sweep_values {run values} {
+    variable limits
+    variable sweep
+    set points {}
+    foreach point [sweep_points] {
+        lassign $point label index voltage
+        set supply [nenmix::spice::value $values supply_$label]
+        if {abs($supply - $voltage) > 1e-6} {
+            error "$run: point $index of the sweep is at $supply V, not $voltage V"
+        }
+        set current [nenmix::spice::value $values i_$label]
+        set apart [nenmix::spice::value $values apart_$label]
+        set off [nenmix::spice::value $values off_$label]
+        if {$voltage >= [dict get $sweep judged] - 1e-9 && (abs($apart) > [dict get $limits balance]
+                || abs($off) > [dict get $limits converter] || $current <= 0)} {
+            error "$run found no valid operating point at $voltage V (emitters [format %.4f $apart] V and R3 [format %.4f $off] V apart, output $current A)"
+        }
+        lappend points [list $voltage $current $apart $off]
+    }
+    return $points
+}
+
+# the judged point farthest from the line through its two neighbours, as {voltage deviation};
+# the last point has none above, so the line through the two under it is taken there
+proc nenmix::ptattest::line_deviation {points} {
+    if {[llength $points] < 3} {
+        error "the sweep has [llength $points] points, too few for a line"
+    }
+    set worst {}
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        set pair [expr {$index == [llength $points] - 1 ? [list [expr {$index - 2}] [expr {$index - 1}]]
+            : [list [expr {$index - 1}] [expr {$index + 1}]]}]
+        lassign [lindex $points [lindex $pair 0]] v1 i1
+        lassign [lindex $points [lindex $pair 1]] v2 i2
+        lassign [lindex $points $index] voltage current
+        set line [expr {$i1 + ($i2 - $i1) * ($voltage - $v1) / ($v2 - $v1)}]
+        if {$line <= 0} {
+            error "the line through the neighbours of $voltage V has no positive current ($line A)"
+        }
+        set deviation [expr {$current / $line - 1}]
+        if {$worst eq "" || abs($deviation) > abs([lindex $worst 1])} {
+            set worst [list $voltage $deviation]
+        }
+    }
+    return $worst
+}
+
+# the greatest emitter and R3 gaps of the judged points, as {volts at}
+proc nenmix::ptattest::sweep_balance {points} {
+    set apart {0.0 {}}
+    set off {0.0 {}}
+    foreach point [lrange $points 1 end] {
+        lassign $point voltage - gap converter
+        if {abs($gap) >= abs([lindex $apart 0])} {
+            set apart [list $gap $voltage]
+        }
+        if {abs($converter) >= abs([lindex $off 0])} {
+            set off [list $converter $voltage]
+        }
+    }
+    concat $apart $off
+}
+
 # every check's item, for both views
 proc nenmix::ptattest::items {} {
     variable corners
@@ -440,7 +529,7 @@ proc nenmix::ptattest::items {} {
         lappend keys split_$name
     }
     foreach name $sweeps {
-        lappend keys supply_$name margin_$name
+        lappend keys supply_$name line_$name margin_$name
     }
     foreach name $ramps {
         foreach label [dict keys $ramp_times] {
@@ -532,6 +621,10 @@ proc nenmix::ptattest::checks {figures} {
         lappend checks [list supply_$name $change [dict get $limits supply] [expr {abs($change) <= [dict get $limits supply]}]]
         lappend checks [list margin_$name $margin [dict get $limits margin] [expr {$margin >= [dict get $limits margin]}]]
     }
+    dict for {name row} [dict get $figures line] {
+        set deviation [lindex $row 1]
+        lappend checks [list line_$name $deviation [dict get $limits line] [expr {abs($deviation) <= [dict get $limits line]}]]
+    }
     dict for {name row} [dict get $figures ramp] {
         foreach {label settle startup} $row {
             lappend checks [list ramp_${name}_$label $settle [dict get $limits settle] [expr {abs($settle) <= [dict get $limits settle]}]]
@@ -567,6 +660,12 @@ proc nenmix::ptattest::report {view figures} {
         lassign $row low high change device margin
         lappend lines [format "%-13s %9.2f %9.2f %+7.2f%%   %s %.1f mV" $name [expr {1e6 * $low}] [expr {1e6 * $high}] \
             [expr {100 * $change}] $device [expr {1e3 * $margin}]]
+    }
+    lappend lines "" [format "%-13s %9s %9s %20s %20s" "supply line" "worst at" "off line" "emitters apart" "R3 off"]
+    dict for {name row} [dict get $figures line] {
+        lassign $row voltage deviation apart apart_at off off_at
+        lappend lines [format "%-13s %7.2f V %+8.3f%% %+8.3f mV at %.2f V %+8.3f mV at %.2f V" $name $voltage [expr {100 * $deviation}] \
+            [expr {1e3 * $apart}] $apart_at [expr {1e3 * $off}] $off_at]
     }
     lappend lines "" [format "%-13s %11s %11s %13s %13s" ramp "1 us end" "100 us end" "start-up 1 us" "start-up 100 us"]
     dict for {name row} [dict get $figures ramp] {

@@ -51,6 +51,7 @@ proc figures {args} {
         current {tt {60e-6 60e-6 0.0}} \
         split {ss_hot_split {0.05 0.05 0.0}} \
         supply {ss_hot {66e-6 66e-6 0.0 xtail 0.1}} \
+        line {ss_hot {1.80 0.0 0.0001 1.80 -0.0008 1.62}} \
         ramp {tt {1us 0.0 0.0 100us 0.0 0.0}} \
         loop {tt {core {30.0 1e7 80.0} converter {50.0 1e7 70.0}}}]
     foreach {path value} $args {
@@ -130,6 +131,8 @@ foreach {name path inside past} {
     split {split ss_hot_split} {0.05 0.05 0.0299} {0.05 0.05 -0.0301}
     supply {supply ss_hot} {66e-6 66e-6 -0.0199 xtail 0.1} {66e-6 66e-6 -0.0201 xtail 0.1}
     margin {supply ss_hot} {66e-6 66e-6 0.0 xtail 0.0501} {66e-6 66e-6 0.0 xtail 0.0499}
+    line {line ss_hot} {1.80 0.0499 0.0 1.80 0.0 1.62} {1.80 0.0501 0.0 1.80 0.0 1.62}
+    line_low {line ss_hot} {1.80 -0.0499 0.0 1.80 0.0 1.62} {1.80 -0.0501 0.0 1.80 0.0 1.62}
     settle {ramp tt} {1us 0.0099 0.0 100us 0.0 0.0} {1us 0.0 0.0 100us -0.0101 0.0}
     startup {ramp tt} {1us 0.0 0.0099 100us 0.0 0.0} {1us 0.0 0.0101 100us 0.0 0.0}
     phase_core {loop tt} {core {30.0 1e7 45.1} converter {50.0 1e7 70.0}} {core {30.0 1e7 44.9} converter {50.0 1e7 70.0}}
@@ -190,6 +193,84 @@ test ptattest-rails-4 {a missing or garbled node value fails} -body {
     list [catch {nenmix::ptattest::rails ramp [dict remove $values rail_vr] 1.62} one] $one \
         [catch {nenmix::ptattest::rails ramp [dict replace $values rail_po 0.3x] 1.62} two] $two
 } -result {1 {no line rail_vr in the output} 1 {rail_po is not a number: '0.3x'}}
+
+# the supply sweep's points, from the hand-made outputs
+proc sweep_case {name} {
+    set values [nenmix::spice::parse [nenmix::spice::slurp [file join $::cases ptattest $name.out]]]
+    set points [nenmix::ptattest::sweep_values sweep_ss_hot $values]
+    set worst [nenmix::ptattest::line_deviation $points]
+    list [lindex $worst 0] [format %.4f [lindex $worst 1]]
+}
+
+proc line_verdict {name} {
+    lassign [sweep_case $name] voltage deviation
+    set figures [figures {line ss_hot} [list $voltage $deviation 0.0 1.80 0.0 1.80]]
+    lindex [lsearch -inline -index 0 [verdicts $figures] line_ss_hot] 1
+}
+
+test ptattest-sweep-deck-1 {the sweep prints every point from one step under 1.62 V to 1.98 V} -body {
+    set deck [dict get [nenmix::ptattest::decks $sizing $schematic] sweep_ss_cold]
+    list [regexp -line {^dc vvdd 1.40 1.98 0.02$} $deck] [llength [regexp -all -line -inline {^print supply_} $deck]] \
+        [regexp -line {^let i_1v60 = current\[10\]$} $deck] [regexp -line {^let off_1v98 = off\[29\]$} $deck]
+} -result {1 20 1 1}
+
+test ptattest-sweep-1 {a straight sweep is on its line} -body {
+    sweep_case sweep_straight
+} -result {1.62 0.0000}
+
+foreach {name expected} {
+    sweep_inside_high {{1.80 0.0499} 1}
+    sweep_past_high {{1.80 0.0501} 0}
+    sweep_inside_low {{1.80 -0.0499} 1}
+    sweep_past_low {{1.80 -0.0501} 0}
+    sweep_past_end {{1.98 0.0501} 0}
+} {
+    test ptattest-$name "[lindex [split [nenmix::spice::slurp [file join $cases ptattest $name.out]] \n] 0]" -body {
+        list [sweep_case $name] [line_verdict $name]
+    } -result $expected
+}
+
+test ptattest-sweep-2 {emitters apart at a point in the middle refuse the sweep} -body {
+    sweep_case sweep_emitters_apart
+} -returnCodes error -result {sweep_ss_hot found no valid operating point at 1.80 V (emitters 0.0021 V and R3 -0.0008 V apart, output 3.44e-5 A)}
+
+test ptattest-sweep-3 {R3 off the PTAT voltage at a point in the middle refuses the sweep} -body {
+    sweep_case sweep_r3_off
+} -returnCodes error -match glob -result {sweep_ss_hot found no valid operating point at 1.80 V (emitters 0.0001 V and R3 -0.0101 V apart*}
+
+test ptattest-sweep-4 {a missing point fails} -body {
+    sweep_case sweep_missing
+} -returnCodes error -result {no line i_1v90 in the output}
+
+test ptattest-sweep-5 {a garbled point fails} -body {
+    sweep_case sweep_garbled
+} -returnCodes error -result {i_1v86 is not a number: '3.4720e-05x'}
+
+test ptattest-sweep-6 {a point at another supply than its place in the sweep fails} -body {
+    sweep_case sweep_shifted
+} -returnCodes error -result {sweep_ss_hot: point 20 of the sweep is at 1.78 V, not 1.80 V}
+
+test ptattest-sweep-7 {an empty output fails} -body {
+    nenmix::ptattest::sweep_values sweep_ss_hot {}
+} -returnCodes error -result {no line supply_1v60 in the output}
+
+# the worst point, unequal deviations in both orders
+test ptattest-line-1 {the larger deviation is picked when it comes second} -body {
+    nenmix::ptattest::line_deviation {{1.60 10.0} {1.62 10.1} {1.64 10.0} {1.66 10.0} {1.68 9.7} {1.70 10.0} {1.72 10.0} {1.74 10.0}}
+} -result {1.68 -0.030000000000000027}
+
+test ptattest-line-2 {the larger deviation is picked when it comes first} -body {
+    nenmix::ptattest::line_deviation {{1.60 10.0} {1.62 9.7} {1.64 10.0} {1.66 10.0} {1.68 10.1} {1.70 10.0} {1.72 10.0} {1.74 10.0}}
+} -result {1.62 -0.030000000000000027}
+
+test ptattest-line-3 {a sweep too short for a line fails} -body {
+    nenmix::ptattest::line_deviation {{1.60 10.0} {1.62 10.1}}
+} -returnCodes error -result {the sweep has 2 points, too few for a line}
+
+test ptattest-balance-1 {the greatest gaps are picked in either order, with their supply} -body {
+    list [nenmix::ptattest::sweep_balance {{1.60 1 0.009 0.5} {1.62 1 0.0002 -0.003} {1.64 1 -0.0005 0.001}}] \
+        [nenmix::ptattest::sweep_balance {{1.60 1 0.009 0.5} {1.62 1 -0.0005 0.001} {1.64 1 0.0002 -0.003}}]
+} -result {{-0.0005 1.64 -0.003 1.62} {-0.0005 1.62 -0.003 1.64}}
 
 # outputs that are missing or garbled
 test ptattest-output-1 {a run with no output fails} -body {
