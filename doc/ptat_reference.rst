@@ -76,8 +76,8 @@ Proof
      - ss_hot with res_xhigh_po at its low corner and res_high_po at its high one, and ss_cold with the reverse, by giving the kit's sheet-resistance parameter of one type the other corner's value. The figure is the output current times one load strip.
      - within 3 % of the unsplit corner (R2-1, R3-2)
    * - supply
-     - DC sweep of VDD from 1.4 to 1.98 V at ss_cold, ss_hot and ff_hot, and V_DS - V_DS,sat of every transistor but the start-up branch and the gate capacitors at 1.62 V.
-     - current at 1.62 V within 2 % of that at 1.98 V; margin at least 50 mV (DR-8, R3-5)
+     - DC sweep of VDD from 1.4 to 1.98 V in steps of 20 mV at ss_cold, ss_hot and ff_hot, and V_DS - V_DS,sat of every transistor but the start-up branch and the gate capacitors at 1.62 V. Every point from 1.62 to 1.98 V is judged. Its current is held against the line through the points 20 mV under and over it, and at 1.98 V, which has no point over it, against the line through the two points under it. A point with the emitters more than 2 mV apart or R3 more than 10 mV from the PTAT voltage refuses the run, as at every operating point.
+     - current at 1.62 V within 2 % of that at 1.98 V; every point within 5 % of its line; margin at least 50 mV (DR-8, R3-5)
    * - ramp
      - VDD from 0 V in 1 µs and in 100 µs at each sign-off corner, read 20 µs after the ramp ends, with the time step held to 1/200 of the rise. A run that ends with pg, ea, eb, at, nb, ptat, vr or po more than 0.1 V outside the rails fails as reaching no circuit state. With the step limit removed, the 1 µs ramp of the extracted reference at ss_hot ends with ptat at -1.0e5 V and the amplifier's tail node at 6.5 V (that deck of the CI run of commit 84db48f, rerun at the same commit).
      - within 1 % of the DC value; start-up switch current under 1 % of the core current
@@ -161,6 +161,15 @@ From ``make ptattest`` in the CI run of commit 84db48f, on the sized design of `
    * - supply, 1.62 V against 1.98 V
      - ss_cold -0.93 %, ss_hot -0.69 %, ff_hot -0.73 %
      - ss_cold -0.97 %, ss_hot -0.69 %, ff_hot -0.73 %
+   * - supply, worst point against its line (1)
+     - ss_cold +0.003 % at 1.94 V, ss_hot +0.031 % at 1.64 V, ff_hot +0.002 % at 1.68 V
+     - ss_cold -0.043 % at 1.62 V, ss_hot +0.011 % at 1.66 V, ff_hot +0.043 % at 1.88 V
+   * - emitters apart, 1.62 to 1.98 V (1)
+     - 0.051 to 0.147 mV (ss_cold), 0.059 to 0.152 mV (ss_hot), 0.007 to 0.108 mV (ff_hot)
+     - 0.051 to 0.181 mV (ss_cold), otherwise the same
+   * - R3 from the PTAT voltage, 1.62 to 1.98 V (1)
+     - 0.24 to 1.73 mV (ss_cold), 0.02 to 1.54 mV (ss_hot), 0.01 to 1.71 mV (ff_hot)
+     - 0.24 to 1.68 mV (ss_cold), 0.02 to 1.55 mV (ss_hot), 0.12 to 1.71 mV (ff_hot)
    * - least margin at 1.62 V
      - ss_cold source_a 135.3 mV, ss_hot tail 63.5 mV, ff_hot tail 88.4 mV
      - the same
@@ -177,12 +186,14 @@ From ``make ptattest`` in the CI run of commit 84db48f, on the sized design of `
      - 29.9 to 31.5 dB and 50.5 to 53.6 dB
      - the same
 
+(1) From ``make ptattest`` at commit 4931a29 of branch i22-ref, on the sizing of ``make joined`` at that commit, three runs at once. The greatest gaps of the emitters and of R3 sit at 1.62 V at every corner and in both views, and they shrink as the supply rises. The figures of the other rows are unchanged at that commit.
+
 The split at ss_hot moves I·R_L by 2.4 %, because the low res_xhigh_po raises the core current (4.40 against 3.19 µA) and ΔV_BE grows with it. This is the rise that the sizer's solved loop carries.
 
 Checks of the benches themselves
 --------------------------------
 
-``tests/ptattest.test`` holds a case just inside and one just past each limit, the least margin picked in both orders, missing, failed and garbled runs, and these comparisons with a second reading. The deviations are those printed in the CI run of commit 84db48f.
+``tests/ptattest.test`` holds a case just inside and one just past each limit, hand-made sweep outputs (``tests/cases/ptattest/sweep_*.out``) with a point 4.99 % and 5.01 % over and under its line, a point at 1.98 V past its line, an unbalanced point at 1.80 V, and a missing, a garbled and a misplaced point, the least margin picked in both orders, missing, failed and garbled runs, and these comparisons with a second reading. The deviations are those printed in the CI run of commit 84db48f.
 
 * The loop-gain run on two linear loops of known gain 1000/((1 + jf/1 kHz)(1 + jf/1 MHz)) finds the crossing within +0.016 % and the phase margin (51.9°) within +0.001 % of the closed-form values.
 * On the first cut (R2 of 9 units, R3 of 21 strips of 8.39 µm, 50.88 µA at tt): the output current against 4·V(vr)/R3 with R3 from the lone strip (-0.012 %), the core current against the drop across R1 over R1 (+0.038 %), the output device's V_DS against VDD less the IREF voltage (-0.050 %), the sweep at 1.62 V against the ``.op`` there (-0.002 %), the start-up current through its sense source against the device's own current at its peak in the 1 µs ramp (-0.340 %), and the load strip against the model's formula (-0.101 %).
@@ -204,9 +215,11 @@ The core loop has 29.9 to 31.5 dB of gain, so the emitters meet within 0.2 mV (a
 
 The start-up pull-up draws 0.35 µA (ss_cold) to 1.09 µA (ff_cold) at all times, 0.64 µA at tt. These are its drain current, printed from the operating-point decks of the CI run of commit 84db48f, rerun at the same commit. The lone-resistor readings of R1, R2 and R3 use the same models as the circuit, so the current comparison checks the loop solution and the mirrors, not the resistor models.
 
-The kit's resistor models can put ngspice's operating point on a false solution, with the emitters apart or with the PTAT node above the supply. The benches solve again with other settings when the emitters are more than 2 mV apart or R3 more than 10 mV from the PTAT voltage, refuse every figure of a run that stays so, and refuse a loop that crosses unity under 1 kHz. The supply sweep checks the emitters and R3 at 1.62 V only, and it finds its first point by source stepping alone, because gmin stepping overflowed at ff_hot.
+The kit's resistor models can put ngspice's operating point on a false solution, with the emitters apart or with the PTAT node above the supply. The benches solve again with other settings when the emitters are more than 2 mV apart or R3 more than 10 mV from the PTAT voltage, refuse every figure of a run that stays so, and refuse a loop that crosses unity under 1 kHz. The supply sweep finds its first point by source stepping alone, because gmin stepping overflowed at ff_hot. The point at 1.60 V is not judged, but the line of the 1.62 V point runs through it, so a false point there fails the row. A bend of the current under 5 % between neighbours passes the line rule, and only the two ends are held to the 2 % rule. Every judged point of the runs in the table lies within 0.05 % of its line, so the 5 % limit catches a jump to another solution and nothing finer.
 
-The ss_cold sweep of the CI run of commit 84db48f holds one false point. Its deck, rerun at the same commit to print every point, rises on the extracted netlist from 31.32 µA at 1.40 V to 34.90 µA at 1.98 V without a step. On the schematic it does the same, except at 1.42 V, where it reads 128.7 µA with the PTAT node at 3.07 V, against 33.78 µA at 1.44 V. The point lies under the 1.62 V supply limit and away from the two points that the bench reads, so the run passes. A state that appears and leaves between 1.62 and 1.98 V would pass in the same way.
+The ss_cold sweep of the CI run of commit 84db48f holds one false point. Its deck, rerun at the same commit to print every point, rises on the extracted netlist from 31.32 µA at 1.40 V to 34.90 µA at 1.98 V without a step. On the schematic it does the same, except at 1.42 V, where it reads 128.7 µA with the PTAT node at 3.07 V, against 33.78 µA at 1.44 V. The point lies under the 1.62 V supply limit, so the line rule does not judge it. A point like it between 1.62 and 1.98 V would refuse the run, because R3 is 2.34 V from the PTAT node there, although the emitters (1.90 mV apart) would pass, and its current is almost four times its line.
+
+The point is a false solution of the DC continuation and no state of the circuit. The decks of ``nenmix::ptattest`` at ss_cold were run on the schematic with VDD set to 1.42 V (commit 4931a29 of branch i22-ref, one-off runs that are not kept). The sweep deck again reads 31.32 µA at 1.40 V, 128.70 µA at 1.42 V with the PTAT node at 3.07 V, and 33.78 µA at 1.44 V. Ramps from 0 V that stop at 1.42 V end at 32.98 µA 20 µs after a rise of 1 µs (53.9 µA at the peak) and of 100 µs, with the emitters 1.90 mV apart, and the ``.op`` at 1.42 V gives the same 32.98 µA. At the false point the nodes between the eight units of R2 alternate near +2.6·10⁹ V and -2.6·10⁹ V, which the kit's res_xhigh_po model solves and no supply of 1.42 V can drive. A transient started on that point, with every node set from the sweep, stays at 128.9 µA for 20 µs, so the models hold a second solution there, but the ramps show that the circuit does not reach it from power-up. No ``miss:`` row is listed for it.
 
 An earlier trial with layout areas on every transistor of the schematic, recorded at commit fc77e8d on the older sizing of that commit, jumped in the ss_cold supply sweep at 1.68 V to a second state of about 196 µA at 1.98 V, while the extracted netlist did not. The schematic now carries the areas of the drawn fingers (see Schematic junctions), and its ss_cold sweep in the CI run of commit 84db48f gives 34.58 µA at 1.62 V and 34.90 µA at 1.98 V. The cause of the trial's second state was not found, so the sweep remains the check for it.
 
