@@ -129,7 +129,7 @@ The six runs of the joined top cell ran side by side. Their CPU times follow.
 
 The long form less the short form gives about 75 s of CPU per simulated microsecond for both decks.
 
-The joined netlist leaves out every transistor whose four terminals are one net (``nenmix joinfingers -dummies dropped``, the default). ``make joined`` in the sign-off run of make on branch gain, 2026-12-23 left out 34 in ``mixer_core``, 10 in ``ptat_reference`` and 48 in ``mixer``. In tests/join.test on the tree of branch gain, 2026-12-23, case join-core-dummies ran the core's 0.8 µs transient with and without them and read 8.842139359 dB and 80,008 time points both times.
+The joined netlist leaves out every kit device whose terminals are all one net (``nenmix joinfingers -dummies dropped``, the default): the transistor dummies, the dummy strips of the resistor arrays tied to VSS, and any capacitor with both plates on one net, which holds no charge. A subcircuit of another library stays, because it may hold sources of its own. ``make joined`` on branch i22-join left out 34 transistors and 2 resistors in ``mixer_core``, 10 and 6 in ``ptat_reference``, and 48 and 18 in ``mixer`` (4 res_xhigh_po and 14 res_high_po). No capacitor is on one net. In ``tests/join.test`` on branch i22-join, case join-core-dummies ran the core's 0.8 µs transient with and without the transistor dummies and read 8.842139359 dB and 80,008 time points both times, and 1e-10 dB apart without the resistors as well, which is rounding in the solver. Case join-top-gain ran the short gain bench at tt on the joined top cell with and without its 18 one-net resistors and read 8.5576636025 dB both times. The kit's resistor models draw their mismatch deviates per instance (``AGAUSS``), so a mismatch seed can give other values than before the resistors were left out, as it did for the transistor dummies.
 
 Results
 -------

@@ -40,7 +40,7 @@ Transient cost per view
      - 80,008
      - 8.410
 
-The joined netlists leave out every transistor whose four terminals are one net (34 in the core and 48 in the top cell). The joined core's run took 7.2 s here against 15.9 s in the CI run of commit 84db48f, before they were left out, with the gain unchanged to ten digits (``join-core-dummies`` in ``tests/join.test`` runs both netlists). The top cell's run took about as long as at commit 84db48f (103.6 s). The architecture's profiling run puts half of it in the 18 res_xhigh_po instances, which the join leaves as they are. A 1.6 µs run of the joined core at commit 84db48f (``taskset -c 3 tclsh bin/nenmix transienttimes -views joined -stop 1600n -jobs 1``) took 32.0 s for 160,008 points, 20.1 s/µs for its second half against 19.9 s/µs over the whole run, so the rates hold for longer runs.
+The joined netlists leave out every transistor whose four terminals are one net (34 in the core and 48 in the top cell). The joined core's run took 7.2 s here against 15.9 s in the CI run of commit 84db48f, before they were left out, with the gain unchanged to ten digits (``join-core-dummies`` in ``tests/join.test`` runs both netlists). The top cell's run took about as long as at commit 84db48f (103.6 s). The architecture's profiling run puts half of it in the 18 res_xhigh_po instances. The join now also leaves out every resistor and capacitor whose terminals are all one net. In the top cell these are 18 resistors with every terminal on VSS, four of the res_xhigh_po instances and 14 res_high_po dummy strips. On branch i22-join, ``taskset -c N tclsh bin/nenmix transienttimes -views top -jobs 1`` with N of 2 and 3, two runs at once, took 77.9 and 77.2 s of CPU at commit 016e74d and 69.6 and 68.6 s with the resistors left out, each run reading 8.4097530755 dB and 80,008 time points. A 1.6 µs run of the joined core at commit 84db48f (``taskset -c 3 tclsh bin/nenmix transienttimes -views joined -stop 1600n -jobs 1``) took 32.0 s for 160,008 points, 20.1 s/µs for its second half against 19.9 s/µs over the whole run, so the rates hold for longer runs.
 
 Fixed cost of a run
 -------------------
@@ -212,4 +212,4 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - 141
      -
 
-The whole plan comes to about 141 CPU minutes, about 70 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 110 CPU minutes, 55 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 18 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.
+The whole plan comes to about 141 CPU minutes, about 70 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 110 CPU minutes, 55 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 14 in the joined top cell, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.

@@ -149,7 +149,7 @@ The first sized top cell missed the conversion gain at ss_cold on its joined ext
    * - R4-3
      - Every ``trrandom`` sample is a breakpoint, so noise runs with a 25 ps hold under a 20 ps step need at least 80,000 points a microsecond. The mismatch runs had been priced at an unproved 0.25 µs and IIP3 at 1 µs a level. Repriced, the budget came to about 174 CPU minutes, 87 minutes on two cores against the specification's 60.
      - The white noise hold equals the 20 ps step, IIP3 runs 0.5 µs a level, each deck uses one settling time for its short form and its mismatch samples, and the res_xhigh_po instances drop from 18 to two, which halved a joined run in the review's profiling run with plain resistors (26 s against 52 s). The budget came to about 106 CPU minutes.
-     - Partly. The gain and supply decks use one settling time, 150 ns, for the short form and the 40 mismatch samples. ``tests/benches.test`` prints the CPU time of each run on the joined top cell (gain 22.6 s short and 63.9 s long at tt, 20.9 s short and 74.2 s at 5 ps at ss_cold, supply current 20.9 s short and 62.0 s long at tt, about 75 s per simulated microsecond at 20 ps), tests/benches.test on the tree of branch gain, 2026-12-23. The budget rows of ``doc/ci_budget.rst`` are not rewritten from these times yet. The noise and IIP3 benches are not built, so the hold and the 0.5 µs level are not in place. ``build/joined/mixer.spice`` of the sign-off run of make on branch gain, 2026-12-23 still holds 18 res_xhigh_po instances, four of them dummies with every terminal on VSS, which the joining keeps because it leaves out one-net transistors only.
+     - Partly. The gain and supply decks use one settling time, 150 ns, for the short form and the 40 mismatch samples. ``tests/benches.test`` prints the CPU time of each run on the joined top cell (gain 22.6 s short and 63.9 s long at tt, 20.9 s short and 74.2 s at 5 ps at ss_cold, supply current 20.9 s short and 62.0 s long at tt, about 75 s per simulated microsecond at 20 ps), tests/benches.test on the tree of branch gain, 2026-12-23. The budget rows of ``doc/ci_budget.rst`` are not rewritten from these times yet. The noise and IIP3 benches are not built, so the hold and the 0.5 µs level are not in place. ``build/joined/mixer.spice`` of the sign-off run of make on branch gain, 2026-12-23 still holds 18 res_xhigh_po instances, four of them dummies with every terminal on VSS, which the joining kept because it left out one-net transistors only. On branch i22-join the join leaves out every kit device on one net, so 14 res_xhigh_po instances remain, and the top cell's 0.8 µs transient took 69.6 and 68.6 s of CPU against 77.9 and 77.2 s before (``doc/ci_budget.rst``).
 
 Review of the split gain model
 ------------------------------

@@ -52,7 +52,7 @@ namespace eval nenmix::command {
             -cell "cells to join"
             -i "extracted netlist of the one cell named, in place of build/extracted"
             -o "joined netlist of the one cell named, in place of build/joined"
-            -dummies "dropped leaves out every transistor whose four terminals are one net, apart keeps each finger of a dummy, joined joins them"
+            -dummies "dropped leaves out every kit device whose terminals are all one net, transistors, resistors and capacitors alike; apart keeps them and each finger of a dummy; joined keeps them and joins the dummies' fingers"
         }
         annotate {
             summary "wiring capacitance of the named nets from the joined extraction, for the sizer"

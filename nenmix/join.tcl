@@ -77,11 +77,18 @@ proc nenmix::join::transistor {model} {
     regexp {^sky130_fd_pr__[np]fet_} $model
 }
 
+# a kit device with every terminal on one net carries no current and holds no charge; a
+# subcircuit of another library may hold its own sources, so it is never left out
+proc nenmix::join::idle {device} {
+    expr {[string match sky130_fd_pr__* [dict get $device model]]
+        && [llength [lsort -unique [dict get $device nets]]] == 1}
+}
+
 # fingers that may join share gate, bulk, model and every size, and have the same pair of
 # drain and source nets in either order; a finger that already carries m or mult stays apart,
 # and so does a dummy (drain, gate and source on one net) unless dummies are joined too.
 # In the default mode, dropped, a dummy whose bulk is that net as well never reaches this key:
-# the netlist leaves it out altogether.
+# the netlist leaves it out altogether, as it does every other kit device on one net.
 proc nenmix::join::key {device dummies} {
     variable geometry
     lassign [dict get $device nets] drain gate source bulk
@@ -165,7 +172,7 @@ proc nenmix::join::netlist {text cell {source {}} {dummies dropped}} {
     # group the fingers
     set groups {}
     set devices {}
-    set counts [dict create fingers 0 instances 0 apart 0 dropped 0 other 0]
+    set counts [dict create fingers 0 instances 0 apart 0 dropped 0 other 0 other_dropped 0]
     set replaced {}
     for {set index [expr {$start + 1}]} {$index < $end} {incr index} {
         set card [lindex $cards $index]
@@ -175,6 +182,10 @@ proc nenmix::join::netlist {text cell {source {}} {dummies dropped}} {
         set device [instance $card]
         if {![transistor [dict get $device model]]} {
             dict incr counts other
+            if {$dummies eq "dropped" && [idle $device]} {
+                dict incr counts other_dropped
+                dict set replaced $index ""
+            }
             continue
         }
         set parameters [dict get $device parameters]
@@ -187,7 +198,7 @@ proc nenmix::join::netlist {text cell {source {}} {dummies dropped}} {
             number $value
         }
         dict incr counts fingers
-        if {$dummies eq "dropped" && [llength [lsort -unique [dict get $device nets]]] == 1} {
+        if {$dummies eq "dropped" && [idle $device]} {
             dict incr counts dropped
             dict set replaced $index ""
             continue
@@ -366,9 +377,9 @@ proc nenmix::command::joinfingers {args} {
     }
     foreach cell $cells {
         set counts [nenmix::join::cell $cell $input $output $dummies]
-        puts [format "%s: %d transistor fingers in %d instances, %d of them kept apart, %d one-net dummies left out, and %d other devices" \
+        puts [format "%s: %d transistor fingers in %d instances, %d of them kept apart, %d one-net dummies left out, and %d other devices, %d of them on one net and left out" \
             $cell [dict get $counts fingers] [dict get $counts instances] [dict get $counts apart] [dict get $counts dropped] \
-            [dict get $counts other]]
+            [dict get $counts other] [dict get $counts other_dropped]]
     }
 }
 

@@ -36,6 +36,21 @@ proc finger {name drain gate source {rest {ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l
     return "$name $drain $gate $source VSS $::nfet $rest"
 }
 
+# a joined netlist without the lines of kit transistors on one net, the rest in place
+proc without_dummies {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            set device [nenmix::join::instance $line]
+            if {[nenmix::join::transistor [dict get $device model]] && [nenmix::join::idle $device]} {
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    ::join $lines \n
+}
+
 proc spread {values} {
     set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     set sum 0.0
@@ -108,6 +123,40 @@ test join-resistors {resistor strips stay apart} -body {
     set cards [list "X1 A B VSS sky130_fd_pr__res_high_po_2p85 l=7.52" "X2 A B VSS sky130_fd_pr__res_high_po_2p85 l=7.52"]
     expr {[devices [joined $cards]] eq $cards}
 } -result 1
+
+test join-resistors-one-net {a resistor with every terminal on one net is left out and counted} -body {
+    set cards [list "X1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=8" "X2 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=8.4" \
+        "X3 A B VSS sky130_fd_pr__res_high_po_2p85 l=8.4" [finger X4 VSS VSS VSS]]
+    lassign [nenmix::join::netlist [extracted $cards] cell] text counts
+    list [devices $text] [dict get $counts other] [dict get $counts other_dropped] [dict get $counts dropped]
+} -result [list [list "X3 A B VSS sky130_fd_pr__res_high_po_2p85 l=8.4"] 3 2 1]
+
+test join-resistors-two-nets {a resistor on two nets is kept, its ends on one net or not} -body {
+    set cards [list "X1 VSS A VSS sky130_fd_pr__res_xhigh_po_1p41 l=8" "X2 A A VSS sky130_fd_pr__res_high_po_2p85 l=8.4" \
+        "X3 VSS VSS A sky130_fd_pr__res_high_po_2p85 l=8.4"]
+    lassign [nenmix::join::netlist [extracted $cards] cell] text counts
+    list [expr {[devices $text] eq $cards}] [dict get $counts other] [dict get $counts other_dropped]
+} -result {1 3 0}
+
+test join-resistors-apart {one-net resistors stay when dummies are kept apart or joined} -body {
+    set cards [list "X1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=8"]
+    lmap mode {apart joined} {
+        lassign [nenmix::join::netlist [extracted $cards] cell {} $mode] text counts
+        list [expr {[devices $text] eq $cards}] [dict get $counts other_dropped]
+    }
+} -result {{1 0} {1 0}}
+
+test join-capacitors-one-net {a capacitor with both plates on one net is left out, one across two nets is kept} -body {
+    set cards [list "X1 A A sky130_fd_pr__cap_mim_m3_1 l=25 w=25" "X2 A B sky130_fd_pr__cap_mim_m3_1 l=25 w=25"]
+    lassign [nenmix::join::netlist [extracted $cards] cell] text counts
+    list [devices $text] [dict get $counts other_dropped]
+} -result [list [list "X2 A B sky130_fd_pr__cap_mim_m3_1 l=25 w=25"] 1]
+
+test join-other-library {a subcircuit of another library on one net stays} -body {
+    set cards [list "X1 VSS VSS VSS nokit_res l=8" "X2 VSS VSS VSS VSS nokit_nfet w=2 l=0.15"]
+    lassign [nenmix::join::netlist [extracted $cards] cell] text counts
+    list [expr {[devices $text] eq $cards}] [dict get $counts other] [dict get $counts other_dropped]
+} -result {1 2 0}
 
 test join-multiplied {a finger that already has m stays apart} -body {
     llength [devices [joined [list [finger X1 A G B] [finger X2 A G B {w=2 l=0.15 m=2}]]]]
@@ -226,12 +275,12 @@ test join-core-counts {each schematic device is one instance with its fingers as
         [list RFP {switch_p tail} $rf $rf]
 }} $sizing]
 
-test join-core-capacitors {the joined core keeps the capacitors and resistors line for line} -body {
+test join-core-capacitors {the joined core keeps the capacitors and every resistor not on one net line for line} -body {
     set before [nenmix::spice::slurp $fingers]
     set after [nenmix::spice::slurp $merged]
     set pattern {^(C|X\S+ \S+ \S+ \S+ sky130_fd_pr__res_).*$}
-    list [expr {[regexp -all -inline -line $pattern $before] eq [regexp -all -inline -line $pattern $after]}] \
-        [expr {[regexp -all -line {^C} $after] > 0}]
+    set kept [lsearch -all -inline -not -regexp [regexp -all -inline -line $pattern $before] {^X\S+ (\S+) \1 \1 }]
+    list [expr {$kept eq [regexp -all -inline -line $pattern $after]}] [expr {[regexp -all -line {^C} $after] > 0}]
 } -result {1 1}
 
 test join-core-areas {the joined core keeps each net's drain and source area} -body {
@@ -262,16 +311,22 @@ test join-core-areas {the joined core keeps each net's drain and source area} -b
     expr {[lindex $totals 0] eq [lindex $totals 1]}
 } -result 1
 
-test join-core-dummies {the core's 0.8 us transient prints the same figures with and without its one-net dummies} -body {
+# the one-net resistors add a floating node each, which moves the gain by rounding alone,
+# so only the transistor dummies are held to the same digits
+test join-core-dummies {the core's 0.8 us transient prints the same figures with and without its one-net transistors, and within 1e-6 dB without its one-net resistors} -body {
     set kept [file join $scratch joined_apart mixer_core.spice]
     nenmix::join::cell mixer_core $fingers $kept apart
-    set rows [nenmix::join::times $sizing [dict create dropped $merged kept $kept] [file join $scratch dummies] 2]
-    set dropped [dict get $rows dropped]
-    set kept [dict get $rows kept]
+    set resistors [file join $scratch joined_resistors mixer_core.spice]
+    nenmix::gmid::write $resistors [without_dummies [nenmix::spice::slurp $kept]]
+    set rows [nenmix::join::times $sizing [dict create dropped $merged resistors $resistors kept $kept] \
+        [file join $scratch dummies] 2]
+    lassign [lmap view {dropped resistors kept} {dict get $rows $view}] dropped resistors kept
     puts [format "compare %-28s %.10g against %.10g with the dummies, %d and %d time points" dummies_gain_db \
-        [dict get $dropped gain] [dict get $kept gain] [dict get $dropped points] [dict get $kept points]]
-    list [expr {[dict get $dropped gain] == [dict get $kept gain]}] [expr {[dict get $dropped points] == [dict get $kept points]}]
-} -result {1 1}
+        [dict get $resistors gain] [dict get $kept gain] [dict get $resistors points] [dict get $kept points]]
+    list [expr {[dict get $resistors gain] == [dict get $kept gain]}] [expr {[dict get $resistors points] == [dict get $kept points]}] \
+        [compare resistors_gain_db [dict get $dropped gain] [dict get $resistors gain] 1e-6] \
+        [expr {[dict get $dropped points] == [dict get $resistors points]}]
+} -result {1 1 1 1}
 
 test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 0.01 dB of the per-finger netlist} -body {
     set work {}
@@ -293,6 +348,51 @@ test join-core-simulated {supply current within 0.1 % and gain at 10 MHz within 
     list [compare idd_ma [nenmix::spice::value $together idd_ma] $current [expr {1e-3 * $current}]] \
         [compare gain_db [nenmix::spice::value $together gain_db] [nenmix::spice::value $apart gain_db] 0.01]
 } -result {1 1}
+
+# the top cell, joined, and again with its one-net kit devices put back before .ends
+set top_fingers [file join $scratch mixer.spice]
+set top_merged [file join $scratch joined mixer.spice]
+exec signoff extract signoff/mixer.toml -D extracted= mixer --to $scratch
+set top_counts [nenmix::join::cell mixer $top_fingers $top_merged]
+set top_kept [file join $scratch joined_resistors mixer.spice]
+nenmix::join::cell mixer $top_fingers $top_kept apart
+nenmix::gmid::write $top_kept [without_dummies [nenmix::spice::slurp $top_kept]]
+set idle {}
+foreach card [nenmix::join::cards [nenmix::spice::slurp $top_fingers]] {
+    if {[string match -nocase x* $card] && [nenmix::join::idle [nenmix::join::instance $card]]} {
+        lappend idle $card
+    }
+}
+
+test join-top-one-net {no device of the joined top cell has every terminal on one net} -body {
+    set found {}
+    foreach line [devices [nenmix::spice::slurp $top_merged]] {
+        if {[nenmix::join::idle [nenmix::join::instance $line]]} {
+            lappend found [lindex $line 0]
+        }
+    }
+    list $found [expr {[dict get $top_counts dropped] + [dict get $top_counts other_dropped] == [llength $idle]}] \
+        [expr {[dict get $top_counts other_dropped] > 0}]
+} -result {{} 1 1}
+
+test join-top-gain {the top cell's gain at tt is the same to 1e-6 dB with and without its one-net resistors} -body {
+    set pattern {^X.* sky130_fd_pr__res_.*$}
+    set before [regexp -all -line $pattern [nenmix::spice::slurp $top_kept]]
+    set after [regexp -all -line $pattern [nenmix::spice::slurp $top_merged]]
+    set work {}
+    foreach view {dropped kept} netlist [list $top_merged $top_kept] {
+        lappend work {*}[nenmix::sim::prepare conversion_gain tt $netlist {} [file join $scratch top_$view]]
+    }
+    set results [nenmix::spice::simulate_many $work 2]
+    set gains [lmap {folder deck} $work {
+        set result [dict get $results $folder]
+        if {[dict exists $result error]} {
+            error "$folder: [dict get $result error]"
+        }
+        nenmix::spice::value [nenmix::spice::parse [dict get $result output]] gain_db
+    }]
+    list [expr {$before - $after}] [compare top_gain_db {*}$gains 1e-6]
+} -result [list [dict get $top_counts other_dropped] 1]
 
 # mismatch: one rf device of 32 fingers, joined by the tool, against the 32 fingers apart; the
 # fingers' threshold is their mean, since their currents add
