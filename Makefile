@@ -54,11 +54,11 @@ build/layoutcheck.txt: build/gds/mixer_core.gds build/gds/mixer.gds checks/layou
 	exit $$status; } | tee $@
 
 optest: build/optest/report.txt
-build/optest/report.txt: build/netlist/mixer_core.spice build/netlist/ptat_reference.spice signoff/pending $(SOURCES)
+build/optest/report.txt: $(NETLISTS) design/mixer.tcl signoff/pending $(SOURCES)
 	@$(call timed,optest) $(NENMIX) optest
 
 toptest: build/toptest/report.txt
-build/toptest/report.txt: $(NETLISTS) $(SOURCES)
+build/toptest/report.txt: $(NETLISTS) design/mixer.tcl $(SOURCES)
 	@$(call timed,toptest) $(NENMIX) toptest
 
 # the reference on its schematic and on Magic's extraction through signoff
@@ -86,7 +86,7 @@ annotate:
 	+@$(call timed,annotate) $(NENMIX) annotate -rounds 3 -o $(ANNOTATION)
 
 transienttimes: build/joined/times/report.txt
-build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
+build/joined/times/report.txt: $(JOINED) $(NETLISTS) design/mixer.tcl $(SOURCES)
 	@$(call timed,transienttimes) $(NENMIX) transienttimes | tee $@
 
 # the checker against the gain bench at every run of the last sign-off, and the prediction against

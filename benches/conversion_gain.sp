@@ -54,19 +54,27 @@ let finish = time[1, points - 1]
 let step = finish - start
 let if_out = v(IFP) - v(IFN)
 let rf_in = v(RFP) - v(RFN)
+let lo_gate = v(xdut.lo_gate_p) - v(xdut.lo_gate_n)
 let if_cos = if_out * cos(2 * pi * 10e6 * time)
 let if_sin = if_out * sin(2 * pi * 10e6 * time)
 let rf_cos = rf_in * cos(2 * pi * 2.4e9 * time)
 let rf_sin = rf_in * sin(2 * pi * 2.4e9 * time)
+let lo_cos = lo_gate * cos(2 * pi * 2.39e9 * time)
+let lo_sin = lo_gate * sin(2 * pi * 2.39e9 * time)
 let if_real = mean((if_cos[0, points - 2] + if_cos[1, points - 1]) * step) * (points - 1) / window
 let if_imaginary = mean((if_sin[0, points - 2] + if_sin[1, points - 1]) * step) * (points - 1) / window
 let rf_real = mean((rf_cos[0, points - 2] + rf_cos[1, points - 1]) * step) * (points - 1) / window
 let rf_imaginary = mean((rf_sin[0, points - 2] + rf_sin[1, points - 1]) * step) * (points - 1) / window
+let lo_real = mean((lo_cos[0, points - 2] + lo_cos[1, points - 1]) * step) * (points - 1) / window
+let lo_imaginary = mean((lo_sin[0, points - 2] + lo_sin[1, points - 1]) * step) * (points - 1) / window
 let if_amplitude = sqrt(if_real^2 + if_imaginary^2)
 let rf_amplitude = sqrt(rf_real^2 + rf_imaginary^2)
 let gain_db = db(if_amplitude / rf_amplitude)
 let gain_emf_db = db(if_amplitude / rf_emf)
-print gain_db gain_emf_db
+
+* lo fundamental at the quad's gates, differential peak
+let lo_gate_v = sqrt(lo_real^2 + lo_imaginary^2)
+print gain_db gain_emf_db lo_gate_v
 write conversion_gain.raw v(IFP) v(IFN) v(RFP) v(RFN)
 .endc
 .end

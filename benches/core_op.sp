@@ -21,8 +21,8 @@ flo_replica 0 lo_cm vreference {lo_copy_gain}
 xlo_replica lo_cm lo_cm lo_source 0 sky130_fd_pr__nfet_01v8 w={unit_width} l={quad_length} nf=1 m={lo_replica_fingers}
 xswitch_strips lo_source 0 0 switch_strips
 vstate state 0 dc 0
-elop LOP lo_cm state 0 {lo_amplitude/2}
-elon LON lo_cm state 0 {-lo_amplitude/2}
+elop LOP lo_cm state 0 {lo_gate_amplitude/2}
+elon LON lo_cm state 0 {-lo_gate_amplitude/2}
 
 .control
 set num_threads=1

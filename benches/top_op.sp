@@ -17,8 +17,8 @@ vratio mirror_ratio 0 dc {tail_fingers/mirror_fingers}
 * The static lo states are set across the gate bias resistors, on the cell's inner nets by their flattened
 * names. The two sides draw opposite currents, so the lo common mode sees none.
 vstate state 0 dc 0
-elop xdut.lo_gate_p xdut.lo_common state 0 {lo_amplitude/2}
-elon xdut.lo_gate_n xdut.lo_common state 0 {-lo_amplitude/2}
+elop xdut.lo_gate_p xdut.lo_common state 0 {lo_gate_amplitude/2}
+elon xdut.lo_gate_n xdut.lo_common state 0 {-lo_gate_amplitude/2}
 
 .control
 set num_threads=1

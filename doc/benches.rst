@@ -28,6 +28,8 @@ Stimulus
      - the corner's supply, 1.8 V at tt, 1.62 V at ss and 1.98 V at ff
      - ``vvdd``
 
+The operating-point tests (``make optest`` and ``make toptest``) and the timing run of the top cell (``nenmix transienttimes -views top``) drive the LO from the same source, whose power and resistance are ``lo_dbm`` and ``source_ohm`` of ``design/mixer.tcl`` (``doc/sizing.rst``, LO drive).
+
 The supply and headroom decks keep the RF source connected and silent, as 25 Ω from each RF pin to ground. Every deck holds a PWL source with a corner at the start of the window, so that ngspice places a time point exactly there.
 
 Method
@@ -44,8 +46,8 @@ The transient runs as ``tran TMAX STOP SETTLE TMAX`` with a 20 ps maximum step (
      - method
      - window
    * - ``conversion_gain``
-     - ``gain_db``, ``gain_emf_db``
-     - amplitude of V(IFP) - V(IFN) at 10 MHz over that of V(RFP) - V(RFN) at 2.4 GHz (``gain_db``) and over the RF source's EMF (``gain_emf_db``). Writes ``conversion_gain.raw`` with the four pin voltages for the checker.
+     - ``gain_db``, ``gain_emf_db``, ``lo_gate_v``
+     - amplitude of V(IFP) - V(IFN) at 10 MHz over that of V(RFP) - V(RFN) at 2.4 GHz (``gain_db``) and over the RF source's EMF (``gain_emf_db``), and the amplitude of V(xdut.lo_gate_p) - V(xdut.lo_gate_n) at 2.39 GHz (``lo_gate_v``, which no row judges). Writes ``conversion_gain.raw`` with the four pin voltages for the checker.
      - short form 150 ns of settling and a 100 ns window, long form 300 ns and 500 ns
    * - ``supply_current``
      - ``idd_ma``
@@ -240,6 +242,30 @@ The headroom deck was run on the schematic at each corner (``nenmix sim -bench h
      - 130.3
 
 Every device keeps more than the 50 mV of the headroom rule. The sizer's margin (``margin_mv`` of the prediction) includes the IF swing of the IIP3 test, which this deck does not apply, so the two are not compared.
+
+LO at the gates
+---------------
+
+``lo_gate_v`` is the fundamental of the LO at the quad's gates, as a differential peak, read by the same DFT as the gain. The sizer's ``lo_amplitude`` is the source's EMF (0.632 V) times its linear coupling at the LO crossing. At tt the two agree within 1 %. ``tests/drive.test`` holds each prediction within 5 % of the bench on the netlist it models (cases drive-bench-schematic and drive-bench-joined), a limit that an amplitude taken twice or halved cannot meet.
+
+.. list-table:: LO amplitude at the gates at tt, differential peak, V
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - bench netlist
+     - bench ``lo_gate_v``
+     - sizer ``lo_amplitude``
+     - error
+   * - schematic
+     - 0.6056
+     - 0.6004 (without wiring)
+     - -0.86 %
+   * - joined top cell
+     - 0.5800
+     - 0.5780 (with wiring)
+     - -0.35 %
+
+The bench figures come from ``nenmix sim -bench conversion_gain -corner tt`` on ``build/netlist/mixer.spice`` and on ``build/joined/mixer.spice`` (branch i22-lo, 2026-12-23), which read ``gain_db`` 9.5353 and 8.5577 dB, the figures of the Results table. The sizer's figures are ``lo_amplitude`` of ``build/mixer.prediction.schematic.tsv`` and ``build/mixer.prediction.tsv`` from ``make sizing`` on the same tree, and the errors are the ``compare`` lines of ``tclsh tests/all.tcl -file drive.test`` there. The annotated prediction against the schematic reads 4.5 % low, which is the wiring on the LO gates (about 133 fF a side) that the schematic does not have. The former gate amplitude of the operating-point tests, the sizing's 0.57 V, is 5.9 % under the schematic's bench figure.
 
 Mismatch
 --------

@@ -40,6 +40,8 @@ Transient cost per view
      - 80,008
      - 8.410
 
+In that run the top cell's LO was the sizing's 0.57 V applied as the EMF behind 25 Ω a side. It is now the design's source, 0 dBm from 50 Ω (0.632 V of EMF), as in the sign-off benches, and ``nenmix transienttimes -views top -jobs 1`` on branch i22-lo (2026-12-23, one run alone on a shared machine) reads 8.471 dB for 80,008 points in 76.0 s of CPU.
+
 The joined netlists leave out every transistor whose four terminals are one net (34 in the core and 48 in the top cell). The joined core's run took 7.2 s here against 15.9 s in the CI run of commit 84db48f, before they were left out, with the gain unchanged to ten digits (``join-core-dummies`` in ``tests/join.test`` runs both netlists). The top cell's run took about as long as at commit 84db48f (103.6 s). The architecture's profiling run puts half of it in the 18 res_xhigh_po instances, which the join leaves as they are. A 1.6 µs run of the joined core at commit 84db48f (``taskset -c 3 tclsh bin/nenmix transienttimes -views joined -stop 1600n -jobs 1``) took 32.0 s for 160,008 points, 20.1 s/µs for its second half against 19.9 s/µs over the whole run, so the rates hold for longer runs.
 
 Fixed cost of a run

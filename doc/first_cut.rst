@@ -35,12 +35,12 @@ Values
      - The tail current of the plan. The mirror input gives a 5:160 ratio, and the reference with R3 of 21 strips delivers 50.4 µA at tt (optest run). The reference with its output draws 82 µA at tt (I(VDD) less the tail), and the bench's copies into the replicas add 45 µA at the feed ratios, inside the budget's 0.15 mA for the bias branches. The count of 5 gives the top cell's mirror cascode, which runs at the RF pair's density, a whole number of fingers (32 × 2 × 5/160 = 2), which 6 would not.
    * - headroom targets
      - tail V_DS 0.30 V, quad source 0.55 V, LO 0.57 V differential, margin 50 mV
-     - ``nenmix points`` biases the unit fingers at these voltages, the RF pair at a V_DS of 0.25 V. The operating-point benches apply the LO amplitude and the margin. 0.57 V is 0.90 of the 0.632 V EMF of 0 dBm from 50 Ω, so it lies a little under the 0.58 V that the coupling floor of 0.92 would give.
+     - ``nenmix points`` biases the unit fingers at these voltages, the RF pair at a V_DS of 0.25 V. The operating-point benches apply the margin, and applied this LO amplitude at the gates until they took it from the top cell's coupling (``doc/sizing.rst``, Static LO states). 0.57 V is 0.90 of the 0.632 V EMF of 0 dBm from 50 Ω, so it lies a little under the 0.58 V that the coupling floor of 0.92 would give.
 
 Operating point
 ---------------
 
-``nenmix optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The tail current comes from ``ptat_reference`` into the mirror input through the top cell's mirror cascode, and the RF and LO common modes come from the top cell's replicas on their strips, fed by ideal copies of the reference's output at the replica feed ratios. I(VDD) holds the core, the reference and its output, but not the replicas. The worst device and its margin are those of the run's report, and the other columns are read from each case's ngspice output, at the LO crossing unless marked.
+``nenmix optest`` holds the LO at the crossing and at each static peak (LOP - LON = ±0.57 V in the run of commit 84db48f) and prints V_DS - V_DS,sat of every device. A case fails under 50 mV. The tail current comes from ``ptat_reference`` into the mirror input through the top cell's mirror cascode, and the RF and LO common modes come from the top cell's replicas on their strips, fed by ideal copies of the reference's output at the replica feed ratios. I(VDD) holds the core, the reference and its output, but not the replicas. The worst device and its margin are those of the run's report, and the other columns are read from each case's ngspice output, at the LO crossing unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,8 @@ Operating point
      - pass
 
 Every case passes. The tail binds at every case but the three at 125 °C and 1.62 V, where the IF node is lowest and the conducting switch binds at the LO peak. The last three cases come from the reviews of the plan (``doc/design_review.rst``, R2-1 and R2-2). The split cases set the kit's sheet resistance of res_xhigh_po and res_high_po at opposite corners. At ss_hot_split the reference's current rises 2.4 % over ss_hot, and the conducting switch keeps 73.9 mV at the LO peak. ``make optest`` runs the same bench on the sized design (``doc/sizing.rst``).
+
+``nenmix optest`` now holds the peaks at the amplitude that 0 dBm from 50 Ω gives at the top cell's gates, 0.519 to 0.542 V for the first cut, whose coupling is lower than the sized cell's. Run so on branch i22-lo (``nenmix optest -sizing design/first_cut.sizing.tcl`` on the schematics that ``nenmix netlist -sizing design/first_cut.sizing.tcl`` writes, 2026-12-23), the cases bound at the crossing read as in the table, and the three bound at the LO peak keep 114.7 mV (ss_hot), 115.1 mV (ff_hot_1v62) and 86.0 mV (ss_hot_split). ff_cold gives no figure, because the top cell's coupling run stops on ngspice's "out of range for ^" in a res_xhigh_po body source at its first operating-point iteration, the error that voids two of the gain's mismatch samples (``doc/benches.rst``).
 
 Known weak points
 -----------------

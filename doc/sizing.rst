@@ -402,7 +402,9 @@ Checks against second simulations
 
 The tail's margin is the least accurate. The sizer moves the tail and the switch source from their strips' voltages by the difference between the V_GS of each diode-connected replica and that of the device it stands for, read from the tables between their two V_DS points. At tt this takes the tail from 0.257 V to 0.214 V and the switch source from 0.404 V to 0.412 V (the prediction's ``tail_vds`` and ``switch_source`` in a tclsh run of the search at commit 84db48f), where the top cell has 0.236 V and 0.426 V (``make toptest`` in the CI run). The sizer thus puts the tail's margin 22 mV under the top cell's. The LO coupling is the closest to its limit, and the sizer's figure is the lower one.
 
-The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on each output and the LO held high, so that one switch of each pair carries its side's current as the sizer's R_out assumes. The pole is where the differential impedance has fallen 3 dB from its value at 1 MHz. With the filter counted once, the sizer would have put the pole at 124.3 MHz (+72.5 % against the top cell), and the test requires that figure to miss by more than 10 %. ``make toptest`` runs the same AC run at every case (``bw_mhz`` of ``build/toptest/report.txt`` in the CI run of commit 84db48f, where every case passes):
+With the LO held at the design's drive (Static LO states, below), ``sizer-second-1`` reads the conducting switch at the LO peak at 640 mV against the top cell's 638 mV (+0.36 %), and ``sizer-second-2`` the IF pole at 72.40 MHz against 72.04 MHz (+0.50 %), the model taking the gate amplitude of the top cell's coupling run (``tclsh tests/all.tcl -file sizer.test`` on branch i22-lo, 2026-12-23, where both pass).
+
+The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on each output and the LO held high at the gate amplitude of the coupling run, so that one switch of each pair carries its side's current as the sizer's R_out assumes. The pole is where the differential impedance has fallen 3 dB from its value at 1 MHz. With the filter counted once, the sizer would have put the pole at 124.3 MHz (+72.5 % against the top cell), and the test requires that figure to miss by more than 10 %. ``make toptest`` runs the same AC run at every case (``bw_mhz`` of ``build/toptest/report.txt`` in the CI run of commit 84db48f, where every case passes):
 
 .. list-table::
    :header-rows: 1
@@ -439,13 +441,83 @@ The IF run drives a differential AC current into IFP and IFN, with 0.5 pF on eac
 
 At ss_hot the top cell's pole is 54.7 MHz, under the sizer's 55 MHz target and over the specification's 50 MHz. The two split-resistor cases of ``make toptest``, which the sizer does not predict, read 54.7 MHz (ss_hot_split) and 75.6 MHz (ss_cold_split). The noise figure and IIP3 have no bench yet (their rows stand in ``signoff/pending``). The conversion gain and the supply current are measured by sign-off on the joined top cell (``doc/benches.rst``), and ``nenmix compare`` holds the prediction against them within 0.5 dB and 2 %. The sizer reads the gain 2.16 to 2.61 dB high and the supply current 0.7 to 5.1 % high (the sign-off run of ``make`` on branch gain, 2026-12-23).
 
+Static LO states
+----------------
+
+Every test drives the LO as the sign-off benches do, from ``lo_dbm`` available from ``source_ohm`` of ``design/mixer.tcl``: 0 dBm from 50 Ω differential, a peak differential EMF of 0.632 V behind 25 Ω a side (``nenmix::top::lo_source``). The sizer takes the same figures for its ``lo_amplitude``, the EMF times its modelled LO coupling.
+
+``make toptest`` and ``make optest`` hold the LO at the crossing and at each static peak. The peak is taken from the built top cell: at each case the coupling deck of ``nenmix::top`` drives the top cell's schematic from the design's source at 2.39 GHz in an AC run at the LO crossing, and the static states put the EMF times that run's LO coupling across the gates (LOP high and LON high) or nothing (crossing). The IF pole run of ``make toptest`` holds the LO high at the same amplitude. ``make optest`` runs the core without its coupling network, so it runs the same AC deck on the top cell (``-top``, ``build/netlist/mixer.spice``) and holds the core's gates at the amplitude that the source gives at the top cell's gates, because the core's margins at the LO peak mean something only at the drive the core has inside the top cell. Both reports print the amplitude as ``lo_v``. It is the linear coupling of the LO fundamental, which the gain bench's ``lo_gate_v`` confirms within 1 % at tt (``doc/benches.rst``). It replaces the sizing's ``lo_amplitude`` of 0.57 V, which the tests applied at the gates until branch i22-lo and which now drives only the core benches of ``nenmix transienttimes``.
+
+The drive at the gates and the margins that moved, from ``nenmix optest -jobs 3`` and ``nenmix toptest -jobs 3`` on branch i22-lo (2026-12-23) against the same commands at its base, commit 016e74d, on the same netlists. The margin is that of the conducting switch at the LO peak, the least of the quad at the peaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - case
+     - ``lo_v``, V
+     - optest before, mV
+     - optest after, mV
+     - toptest before, mV
+     - toptest after, mV
+   * - tt
+     - 0.600
+     - 671.4
+     - 658.0
+     - 651.6
+     - 638.2
+   * - ss_cold
+     - 0.603
+     - 705.3
+     - 690.8
+     - 710.5
+     - 695.9
+   * - ss_hot
+     - 0.604
+     - 196.1
+     - 181.3
+     - 204.4
+     - 189.7
+   * - ff_cold
+     - 0.596
+     - 1044.8
+     - 1033.0
+     - 1005.6
+     - 993.8
+   * - ff_hot
+     - 0.596
+     - 522.0
+     - 510.3
+     - 472.9
+     - 461.2
+   * - ff_hot_1v62
+     - 0.595
+     - 187.2
+     - 175.9
+     - 180.0
+     - 168.7
+   * - ss_hot_split
+     - 0.603
+     - 169.5
+     - 154.9
+     - 180.6
+     - 166.0
+   * - ss_cold_split
+     - 0.603
+     - 703.3
+     - 688.8
+     - 708.3
+     - 693.8
+
+The gates take 0.595 to 0.604 V in place of 0.57 V. At the peaks the conducting switch loses 11 to 15 mV, the other switch of its pair 11 to 14 mV, the RF pair gains 10 to 14 mV and the tail 0.7 to 0.8 mV. Nothing moves at the crossing, where the least device of every case sits, so no worst margin of either report moves, and no bias device moves by 0.5 mV. The IF pole of ``make toptest`` is unchanged to 0.1 MHz at every case.
+
 Known weak points
 -----------------
 
 * The gain model reads the RF pair's g_m 3.1 % high at ss_cold through the bias (tail current 3.9 % over ``make toptest``'s), and its loss from 240 MHz to 2.4 GHz is 0.23 dB more than the run's on the schematic (Split of the loss). The two nearly cancel at 2.4 GHz on the schematic and leave +0.30 dB at ss_cold on the joined netlist.
 * The supply current reads 0.4 to 5.1 % high against sign-off. The extraction lowers the supply by up to 2 % through nets that the annotation does not hold, and the reference's output and the tail mirror read high.
 * The gain model takes the switches' drains at a fixed voltage at the RF and the LO gates as ideal sources. The IF nodes' impedance at the RF and the LO gates' own impedance are not in it.
-* The LO at the gates is the coupling's linear figure at the crossing. The switches' C_gs changes by three times over the period, which the run's gates show as a waveform that is not a pure sine (``make toptest`` does not read it).
+* The LO at the gates is the coupling's linear figure at the crossing, in the sizer and in the static states of ``make optest`` and ``make toptest``. The switches' C_gs changes by three times over the period, which the run's gates show as a waveform that is not a pure sine. The gain bench reads only its fundamental (``lo_gate_v``), so a peak of the waveform above the fundamental's is not held by any test.
 * Scaling the annotated wiring with the finger count takes the whole core part of a net as growing with the device named in the file (``doc/annotation.rst``). With the held sizing the count never differs, so the scaling has not yet been used.
 * The noise figure rests on equation 5 as printed and on the added flicker term, neither yet compared with a simulation. It now takes the gain model's output resistance and gain.
 * IIP3 comes from the RF pair alone.

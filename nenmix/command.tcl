@@ -72,15 +72,19 @@ namespace eval nenmix::command {
         optest {
             summary "operating point of mixer_core with the reference at every case"
             -sizing "sized dict"
+            -design "design file whose lo_dbm and source_ohm drive the LO"
             -netlist "schematic of mixer_core"
             -reference "schematic of ptat_reference"
+            -top "schematic of mixer, whose coupling sets the LO at the gates"
             -o "folder of the runs and the report"
             -pending "pending list whose miss rows are read"
             -only "one case alone"
+            -jobs "ngspice runs at once"
         }
         toptest {
             summary "operating point, coupling and IF pole of mixer at every corner"
             -sizing "sized dict"
+            -design "design file whose lo_dbm and source_ohm drive the LO"
             -netlists "folder of the three schematics"
             -o "folder of the runs and the report"
             -only "one corner alone"
@@ -117,6 +121,7 @@ namespace eval nenmix::command {
         transienttimes {
             summary "CPU time of one two-tone transient on each view, a benchmark figure"
             -sizing "sized dict"
+            -design "design file whose lo_dbm and source_ohm drive the top cell's LO"
             -o "folder of the runs"
             -views "views to run: schematic, joined, fingers, top"
             -stop "simulated time, a multiple of 200 ns"

@@ -138,9 +138,13 @@ proc nenmix::compare::entry {values name} {
     dict create value $value
 }
 
-# the sizer's figures by corner; a line whose fields don't match the header is refused
-proc nenmix::compare::prediction {path} {
+# the sizer's figures by corner, those of the columns given or the compared ones; a line whose
+# fields don't match the header is refused
+proc nenmix::compare::prediction {path {columns {}}} {
     variable figures
+    if {![llength $columns]} {
+        set columns [dict keys $figures]
+    }
     if {![file readable $path]} {
         error "prediction $path is missing"
     }
@@ -153,7 +157,7 @@ proc nenmix::compare::prediction {path} {
         }
     }
     set header [split [lindex $lines 1] \t]
-    foreach column [list corner {*}[dict keys $figures]] {
+    foreach column [list corner {*}$columns] {
         if {$column ni $header} {
             error "prediction $path has no column $column"
         }
@@ -173,11 +177,31 @@ proc nenmix::compare::prediction {path} {
         if {[dict exists $found $corner]} {
             error "prediction $path line $number repeats corner $corner"
         }
-        foreach figure [dict keys $figures] {
+        foreach figure $columns {
             dict set found $corner $figure [entry $row $figure]
         }
     }
     return $found
+}
+
+# the sizer's lo amplitude at the gates against the one that the gain bench printed (lo_gate_v)
+# at one corner, the error in parts of the bench's
+proc nenmix::compare::lo_drive {path corner values {limit 0.05}} {
+    set found [prediction $path lo_amplitude]
+    if {![dict exists $found $corner]} {
+        error "prediction $path has no corner $corner"
+    }
+    set predicted [dict get $found $corner lo_amplitude]
+    if {[dict exists $predicted reason]} {
+        error "prediction $path at $corner: [dict get $predicted reason]"
+    }
+    set predicted [dict get $predicted value]
+    set measured [nenmix::spice::value $values lo_gate_v]
+    if {$measured <= 0.0} {
+        error "the bench's lo_gate_v is $measured V"
+    }
+    set error [expr {$predicted / $measured - 1.0}]
+    dict create predicted $predicted measured $measured error $error pass [expr {abs($error) <= $limit}]
 }
 
 # sign-off's figures at the sign-off corners by corner, from values.csv; rows of other figures

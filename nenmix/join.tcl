@@ -433,18 +433,18 @@ proc nenmix::join::stop {text} {
     list %stop% ${nanoseconds}n %settle% [expr {$nanoseconds / 2}]n
 }
 
-# the top cell with its own bias, driven through 25 ohm from each pin and
-# loaded with 0.5 pF at each output, for the cost of the benches that will run it
+# the top cell with its own bias, each pin driven through its half of the design's source, the lo
+# at the design's power, and loaded with 0.5 pF at each output, for the cost of the benches that run it
 namespace eval nenmix::join {
     variable top_common {
         .param rf_amplitude=0.01
         .csparam rf_amplitude={rf_amplitude}
         vvdd VDD 0 dc 1.8
         xdut VDD 0 RFP RFN LOP LON IFP IFN mixer
-        rrfp RFP rf_p 25
-        rrfn RFN rf_n 25
-        rlop LOP lo_p 25
-        rlon LON lo_n 25
+        rrfp RFP rf_p {source_side_ohm}
+        rrfn RFN rf_n {source_side_ohm}
+        rlop LOP lo_p {source_side_ohm}
+        rlon LON lo_n {source_side_ohm}
         cifp IFP 0 0.5p
         cifn IFN 0 0.5p
     }
@@ -452,13 +452,13 @@ namespace eval nenmix::join {
         tones {
             vrfp rf_p 0 dc 0 sin(0 {rf_amplitude/2} 2.4g)
             vrfn rf_n 0 dc 0 sin(0 {-rf_amplitude/2} 2.4g)
-            vlop lo_p 0 dc 0 sin(0 {lo_amplitude/2} 2.39g)
-            vlon lo_n 0 dc 0 sin(0 {-lo_amplitude/2} 2.39g)
+            vlop lo_p 0 dc 0 sin(0 {lo_emf/2} 2.39g)
+            vlon lo_n 0 dc 0 sin(0 {-lo_emf/2} 2.39g)
         }
     }
 }
 
-proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n} {cell mixer_core}} {
+proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n} {cell mixer_core} {design {}}} {
     variable common
     variable analyses
     variable top_common
@@ -474,6 +474,11 @@ proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n} {cell 
         set control [string range $analysis_text [string first .control $analysis_text] end]
         set analysis_text "[string trim [dict get $top_analyses $analysis]]\n$control"
         set common_text $top_common
+        if {![dict size $design]} {
+            error "the bench of mixer needs the design's lo source"
+        }
+        lassign [nenmix::top::lo_source $design] emf side
+        lappend lines ".param lo_emf=$emf source_side_ohm=$side"
     } elseif {$cell ne "mixer_core"} {
         error "the benches run mixer_core or mixer, not $cell"
     }
@@ -485,13 +490,13 @@ proc nenmix::join::bench {sizing netlist analysis {corner tt} {stop 800n} {cell 
 }
 
 # cpu seconds and gain of the two-tone transient on each view, run side by side
-proc nenmix::join::times {sizing views folder jobs {stop 800n}} {
+proc nenmix::join::times {sizing views folder jobs {stop 800n} {design {}}} {
     set work {}
     dict for {view netlist} $views {
         set run [file join $folder $view]
         file mkdir $run
         set cell [expr {$view eq "top" ? "mixer" : "mixer_core"}]
-        nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones tt $stop $cell]
+        nenmix::gmid::write [file join $run tones.sp] [bench $sizing $netlist tones tt $stop $cell $design]
         lappend work $run tones.sp
     }
     set results [nenmix::spice::simulate_many $work $jobs transienttimes]
@@ -513,6 +518,7 @@ proc nenmix::join::times {sizing views folder jobs {stop 800n}} {
 
 proc nenmix::command::transienttimes {args} {
     set source [option args -sizing build/mixer.sizing.tcl]
+    set design_path [option args -design design/mixer.tcl]
     set output [option args -o build/joined/times]
     set chosen [option args -views {schematic joined fingers}]
     set stop [option args -stop 800n]
@@ -536,7 +542,7 @@ proc nenmix::command::transienttimes {args} {
         error "-views names no view"
     }
     set sizing [nenmix::sizing::read $source]
-    set rows [nenmix::join::times $sizing $views $output $jobs $stop]
+    set rows [nenmix::join::times $sizing $views $output $jobs $stop [nenmix::sizer::design $design_path]]
 
     # benchmark lines, not gated on time
     puts "mixer_core (top: the joined mixer) at tt, $stop transient at 10 ps, rf 2.400 GHz and lo 2.390 GHz"

@@ -18,7 +18,7 @@ namespace eval nenmix::optest {
     }
 }
 
-proc nenmix::optest::header {name sizing netlist reference} {
+proc nenmix::optest::header {name sizing netlist reference lo_gate} {
     variable cases
     variable deck
     set corner [dict get $cases $name]
@@ -26,7 +26,7 @@ proc nenmix::optest::header {name sizing netlist reference} {
     set lines [list "* core_op at $name"]
     lappend lines {*}[nenmix::spice::models [dict get $corner process] [dict get $corner passives] $split]
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines {*}[nenmix::spice::parameters $sizing] {*}[replicas $sizing]
+    lappend lines {*}[nenmix::spice::parameters $sizing] ".param lo_gate_amplitude=$lo_gate" {*}[replicas $sizing]
     lappend lines ".include \"[file normalize $netlist]\"" ".include \"[file normalize $reference]\""
     lappend lines ".include \"[file normalize [file join $nenmix::home $deck]]\""
     lappend lines .end
@@ -111,30 +111,38 @@ proc nenmix::optest::settle {results misses} {
     return [list $rows $problems]
 }
 
-proc nenmix::optest::table {rows times} {
-    set lines [list [format "%-13s %-6s %-9s %9s %-7s %5s" case worst state margin_mv verdict cpu_s]]
+proc nenmix::optest::table {rows times drives} {
+    set lines [list [format "%-13s %-6s %-9s %9s %-7s %6s %5s" case worst state margin_mv verdict lo_v cpu_s]]
     foreach row $rows {
         lassign $row name device state margin verdict
         set seconds -
         if {[dict exists $times $name]} {
             set seconds [format %.2f [dict get $times $name]]
         }
-        lappend lines [format "%-13s %-6s %-9s %9s %-7s %5s" $name $device $state $margin $verdict $seconds]
+        set drive -
+        if {[dict exists $drives $name lo_gate]} {
+            set drive [format %.3f [dict get $drives $name lo_gate]]
+        }
+        lappend lines [format "%-13s %-6s %-9s %9s %-7s %6s %5s" $name $device $state $margin $verdict $drive $seconds]
     }
     join $lines \n
 }
 
 proc nenmix::command::optest {args} {
     set source [option args -sizing build/mixer.sizing.tcl]
+    set design_path [option args -design design/mixer.tcl]
     set netlist [option args -netlist build/netlist/mixer_core.spice]
     set reference [option args -reference build/netlist/ptat_reference.spice]
+    set top [option args -top build/netlist/mixer.spice]
     set output [option args -o build/optest]
     set pending [option args -pending signoff/pending]
     set only [option args -only ""]
+    set jobs [option args -jobs [nenmix::spice::cores]]
     done $args
 
     set sizing [nenmix::sizing::read $source]
-    foreach path [list $netlist $reference] {
+    set design [nenmix::sizer::design $design_path]
+    foreach path [list $netlist $reference $top] {
         if {![file readable $path]} {
             error "netlist $path is missing"
         }
@@ -154,15 +162,24 @@ proc nenmix::command::optest {args} {
     }
     set limit [dict get $sizing headroom margin]
 
+    # The core has no coupling network, so each case holds its gates at the amplitude that the
+    # design's source gives at the top cell's gates, from an ac run of the top cell there.
+    set drives [nenmix::top::gate_amplitudes $sizing $design [list $netlist $reference $top] $output $names $jobs]
+
     set results {}
     set times {}
     set count 0
     foreach name $names {
         nenmix::progress::say "optest: case $name ([incr count] of [llength $names])"
+        set drive [dict get $drives $name]
+        if {[dict exists $drive error]} {
+            dict set results $name [dict create error [dict get $drive error]]
+            continue
+        }
         set folder [file join $output $name]
         file mkdir $folder
         set channel [open [file join $folder core_op.sp] w]
-        puts -nonewline $channel [nenmix::optest::header $name $sizing $netlist $reference]
+        puts -nonewline $channel [nenmix::optest::header $name $sizing $netlist $reference [dict get $drive lo_gate]]
         close $channel
         if {[catch {
             lassign [nenmix::spice::simulate $folder core_op.sp "optest $name"] text seconds
@@ -175,7 +192,7 @@ proc nenmix::command::optest {args} {
     }
 
     lassign [nenmix::optest::settle $results $misses] rows problems
-    set report [nenmix::optest::table $rows $times]
+    set report [nenmix::optest::table $rows $times $drives]
     if {[llength $problems]} {
         append report \n\n [join $problems \n]
     }

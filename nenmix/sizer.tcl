@@ -514,7 +514,7 @@ proc nenmix::sizer::couplings {sizing design passive rf quad parasitics} {
     set lo_load [expr {2.0 * [dict get $quad cgg] + $lo_wire}]
     lassign [coupling $frequency $rf_c $rf_load $bias_r [expr {$source / 2.0}]] rf_ratio rf_pin
     lassign [coupling [expr {1e9 * [dict get $design lo_ghz]}] $lo_c $lo_load $bias_r [expr {$source / 2.0}]] lo_ratio -
-    set lo_emf [expr {sqrt(8.0 * $source * 1e-3 * pow(10.0, [dict get $design lo_dbm] / 10.0))}]
+    lassign [nenmix::top::lo_source $design] lo_emf
     list $rf_ratio $rf_pin $lo_ratio [expr {$lo_emf * $lo_ratio}]
 }
 
@@ -1143,7 +1143,7 @@ proc nenmix::sizer::data {base folder jobs} {
 
 namespace eval nenmix::sizer {
     variable prediction_columns {corner gain_db nf_dsb_db nf_guarded_db nf_no_flicker_db flicker_share iip3_dbm idd_ma
-        idd_3sigma_ma bw_mhz rf_coupling lo_coupling margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
+        idd_3sigma_ma bw_mhz rf_coupling lo_coupling lo_amplitude margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
     variable split_columns {corner gain_db gm_rf_ms load_ohm rout gate_db commutation_db small_signal_db resistive_db
         node_db gm_period_db rout_db pole_db}
 }

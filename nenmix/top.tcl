@@ -149,6 +149,14 @@ proc nenmix::top::write_all {sizing folder {source {}}} {
     write $sizing [file join $folder mixer.spice] $source
 }
 
+# the lo source of the design: peak differential EMF of lo_dbm available from source_ohm, and
+# the resistance of each side
+proc nenmix::top::lo_source {design} {
+    set ohm [dict get $design source_ohm]
+    set emf [expr {sqrt(8.0 * $ohm * 1e-3 * pow(10.0, [dict get $design lo_dbm] / 10.0))}]
+    list $emf [expr {$ohm / 2.0}]
+}
+
 # a deck at one operating-point case: models, corner, parameters and the three netlists
 proc nenmix::top::header {title name sizing netlists} {
     set corner [dict get $nenmix::optest::cases $name]
@@ -163,16 +171,18 @@ proc nenmix::top::header {title name sizing netlists} {
     return $lines
 }
 
-proc nenmix::top::op_deck {name sizing netlists} {
+proc nenmix::top::op_deck {name sizing netlists lo_gate} {
     variable deck
     set lines [header top_op $name $sizing $netlists]
+    lappend lines ".param lo_gate_amplitude=$lo_gate"
     lappend lines ".include \"[file normalize [file join $nenmix::home $deck]]\"" .end
     return "[join $lines \n]\n"
 }
 
 # ac run of the coupling network with the gate load of the core at the lo crossing: each side
-# driven in turn from a 50 ohm differential source through an ideal balun, the other silent
-proc nenmix::top::coupling_deck {sizing name netlists {rf_hz 2.4e9} {lo_hz 2.39e9}} {
+# driven in turn from the design's differential source through an ideal balun, the other silent
+proc nenmix::top::coupling_deck {sizing design name netlists {rf_hz 2.4e9} {lo_hz 2.39e9}} {
+    lassign [lo_source $design] - side
     set lines [header coupling $name $sizing $netlists]
     lappend lines "vvdd VDD 0 dc {vdd}" "xdut VDD 0 RFP RFN LOP LON IFP IFN mixer"
     lappend lines "cifp IFP 0 0.5p" "cifn IFN 0 0.5p"
@@ -180,7 +190,7 @@ proc nenmix::top::coupling_deck {sizing name netlists {rf_hz 2.4e9} {lo_hz 2.39e
         lassign $pins positive negative
         lappend lines "v${port}_emf ${port}_emf 0 dc 0 ac 0"
         lappend lines "e${port}_p ${port}_emf_p 0 ${port}_emf 0 0.5" "e${port}_n ${port}_emf_n 0 ${port}_emf 0 -0.5"
-        lappend lines "r${port}_p ${port}_emf_p $positive 25" "r${port}_n ${port}_emf_n $negative 25"
+        lappend lines "r${port}_p ${port}_emf_p $positive $side" "r${port}_n ${port}_emf_n $negative $side"
     }
     lappend lines .control "set num_threads=1" op
     foreach port {rf lo} frequency [list $rf_hz $lo_hz] pins {{RFP RFN} {LOP LON}} {
@@ -197,15 +207,15 @@ proc nenmix::top::coupling_deck {sizing name netlists {rf_hz 2.4e9} {lo_hz 2.39e
 # ac run of the if outputs with the lo held high, so that one switch of each pair carries its
 # side's current: a differential current into IFP and IFN, and the frequency where the
 # differential impedance has fallen 3 dB from its value at 1 MHz
-proc nenmix::top::bandwidth_deck {sizing name netlists} {
+proc nenmix::top::bandwidth_deck {sizing name netlists lo_gate side} {
     set lines [header bandwidth $name $sizing $netlists]
     lappend lines "vvdd VDD 0 dc {vdd}" "xdut VDD 0 RFP RFN LOP LON IFP IFN mixer"
     foreach pin {RFP RFN LOP LON} {
-        lappend lines "r[string tolower $pin] $pin 0 25"
+        lappend lines "r[string tolower $pin] $pin 0 $side"
     }
     lappend lines "cifp IFP 0 0.5p" "cifn IFN 0 0.5p"
-    lappend lines "vlop xdut.lo_gate_p xdut.lo_common dc {lo_amplitude/2}" \
-        "vlon xdut.lo_gate_n xdut.lo_common dc {-lo_amplitude/2}"
+    lappend lines "vlop xdut.lo_gate_p xdut.lo_common dc [expr {$lo_gate / 2.0}]" \
+        "vlon xdut.lo_gate_n xdut.lo_common dc [expr {-$lo_gate / 2.0}]"
     lappend lines "iif IFN IFP dc 0 ac 1"
     lappend lines .control "set num_threads=1" op "ac dec 100 1meg 1g"
     lappend lines "let if_impedance = mag(v(IFP) - v(IFN))" "let if_ohm = if_impedance\[0\]" \
@@ -267,42 +277,80 @@ proc nenmix::top::bandwidth {text} {
         if_ohm [nenmix::spice::value $values if_ohm]
 }
 
-# the three decks at each named case, every run on one thread and as many at once as jobs; a dict
-# by case of the op, coupling and bandwidth results, or of the error
-proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance 0.03}} {
+# the lo amplitude at the gates of the built top cell at each case, the design's source times the
+# coupling of an ac run at the crossing (differential peak); a dict by case of the coupling
+# results with lo_gate and cpu, or of the error
+proc nenmix::top::gate_amplitudes {sizing design netlists folder names jobs} {
+    lassign [lo_source $design] emf
     set work {}
     foreach name $names {
         if {![dict exists $nenmix::optest::cases $name]} {
             error "no case $name; the cases are [join [dict keys $nenmix::optest::cases] {, }]"
         }
+        set place [file join $folder $name coupling]
+        file mkdir $place
+        nenmix::gmid::write [file join $place coupling.sp] [coupling_deck $sizing $design $name $netlists]
+        lappend work $place coupling.sp
+    }
+    set outputs [nenmix::spice::simulate_many $work $jobs "lo drive"]
+    set results {}
+    foreach name $names {
+        set output [dict get $outputs [file join $folder $name coupling]]
+        if {[dict exists $output error]} {
+            dict set results $name [dict create error [dict get $output error]]
+        } elseif {[catch {coupling [dict get $output output]} result]} {
+            dict set results $name [dict create error $result]
+        } else {
+            dict set result lo_gate [expr {$emf * [dict get $result lo_coupling]}]
+            dict set result cpu [dict get $output cpu]
+            dict set results $name $result
+        }
+    }
+    return $results
+}
+
+# the coupling runs first, then the op and bandwidth decks with the lo held at the gate amplitude
+# that the coupling gives; every run on one thread and as many at once as jobs; a dict by case
+# of the op, coupling and bandwidth results, or of the error
+proc nenmix::top::run {sizing design netlists folder names jobs {limit 0.05} {tolerance 0.03}} {
+    lassign [lo_source $design] - side
+    set drives [gate_amplitudes $sizing $design $netlists $folder $names $jobs]
+    set work {}
+    dict for {name drive} $drives {
+        if {[dict exists $drive error]} {
+            continue
+        }
         set place [file join $folder $name]
-        foreach kind {op coupling bandwidth} {
+        set lo_gate [dict get $drive lo_gate]
+        foreach kind {op bandwidth} {
             switch $kind {
-                op {set deck [op_deck $name $sizing $netlists]}
-                coupling {set deck [coupling_deck $sizing $name $netlists]}
-                bandwidth {set deck [bandwidth_deck $sizing $name $netlists]}
+                op {set deck [op_deck $name $sizing $netlists $lo_gate]}
+                bandwidth {set deck [bandwidth_deck $sizing $name $netlists $lo_gate $side]}
             }
             file mkdir [file join $place $kind]
             nenmix::gmid::write [file join $place $kind $kind.sp] $deck
             lappend work [file join $place $kind] $kind.sp
         }
     }
-    set outputs [nenmix::spice::simulate_many $work $jobs toptest]
+    set outputs [expr {[llength $work] ? [nenmix::spice::simulate_many $work $jobs toptest] : {}}]
     set results {}
     foreach name $names {
+        set drive [dict get $drives $name]
         if {[catch {
+            if {[dict exists $drive error]} {
+                error [dict get $drive error]
+            }
             set op [dict get $outputs [file join $folder $name op]]
-            set ac [dict get $outputs [file join $folder $name coupling]]
             set response [dict get $outputs [file join $folder $name bandwidth]]
-            foreach output [list $op $ac $response] {
+            foreach output [list $op $response] {
                 if {[dict exists $output error]} {
                     error [dict get $output error]
                 }
             }
             set result [judge [dict get $op output] $limit $tolerance]
-            set result [dict merge $result [coupling [dict get $ac output]] [bandwidth [dict get $response output]]]
+            set result [dict merge $result $drive [bandwidth [dict get $response output]]]
             dict set result pass [expr {[dict get $result pass] && [couples $result]}]
-            dict set result cpu [expr {[dict get $op cpu] + [dict get $ac cpu] + [dict get $response cpu]}]
+            dict set result cpu [expr {[dict get $op cpu] + [dict get $drive cpu] + [dict get $response cpu]}]
         } message]} {
             set result [dict create error $message]
         }
@@ -312,9 +360,9 @@ proc nenmix::top::run {sizing netlists folder names jobs {limit 0.05} {tolerance
 }
 
 proc nenmix::top::table {results} {
-    set format "%-13s %7s %7s %7s %6s %6s %6s %6s %6s %-20s %-23s %6s %6s %6s %s"
+    set format "%-13s %7s %7s %7s %6s %6s %6s %6s %6s %-20s %-23s %6s %6s %6s %6s %s"
     set lines [list [format $format case iref_ua tail_ma error_% idd_ma rf_cm lo_cm switch tail "worst core, mV" \
-        "worst bias, mV" rf_c lo_c bw_mhz verdict]]
+        "worst bias, mV" rf_c lo_c lo_v bw_mhz verdict]]
     dict for {name result} $results {
         if {[dict exists $result error]} {
             lappend lines [format "%-13s ERROR %s" $name [dict get $result error]]
@@ -330,13 +378,14 @@ proc nenmix::top::table {results} {
             [format "%s %s %.1f" [dict get $worst device] [dict get $worst state] [expr {1000 * [dict get $worst margin]}]] \
             [format "%s %s %.1f" [dict get $bias device] [dict get $bias state] [expr {1000 * [dict get $bias margin]}]] \
             [format %.3f [dict get $result rf_coupling]] [format %.3f [dict get $result lo_coupling]] \
-            [format %.1f [dict get $result bw_mhz]] [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
+            [format %.3f [dict get $result lo_gate]] [format %.1f [dict get $result bw_mhz]] [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
     }
     join $lines \n
 }
 
 proc nenmix::command::toptest {args} {
     set source [option args -sizing build/mixer.sizing.tcl]
+    set design_path [option args -design design/mixer.tcl]
     set folder [option args -netlists build/netlist]
     set output [option args -o build/toptest]
     set only [option args -only ""]
@@ -344,6 +393,7 @@ proc nenmix::command::toptest {args} {
     done $args
 
     set sizing [nenmix::sizing::read $source]
+    set design [nenmix::sizer::design $design_path]
     set netlists [lmap cell {mixer_core ptat_reference mixer} {file join $folder $cell.spice}]
     foreach path $netlists {
         if {![file readable $path]} {
@@ -352,7 +402,7 @@ proc nenmix::command::toptest {args} {
     }
     set names [expr {$only eq "" ? [dict keys $nenmix::optest::cases] : [list $only]}]
     set limit [dict get $sizing headroom margin]
-    set results [nenmix::top::run $sizing $netlists $output $names $jobs $limit]
+    set results [nenmix::top::run $sizing $design $netlists $output $names $jobs $limit]
 
     set problems {}
     dict for {name result} $results {

@@ -173,12 +173,18 @@ test join-times-view {an unknown view fails} -body {
     nenmix::command::transienttimes -views {schematic layout}
 } -returnCodes error -result {the views are schematic, joined, fingers and top, not layout}
 
-test join-times-top {the top cell's bench drives the pins through 25 ohm and keeps the control section} -body {
-    set text [nenmix::join::bench $sizing build/joined/mixer.spice tones tt 800n mixer]
-    list [regexp -line {^xdut VDD 0 RFP RFN LOP LON IFP IFN mixer$} $text] [regexp -line {^rlop LOP lo_p 25$} $text] \
-        [regexp -line {^vlop lo_p 0 dc 0 sin\(0 \{lo_amplitude/2\} 2.39g\)$} $text] [regexp -line {^tran 10p 800n 0 10p$} $text] \
-        [regexp -line {BIAS} $text]
-} -result {1 1 1 1 0}
+test join-times-top {the top cell's bench drives the pins from the design's lo source and keeps the control section} -body {
+    set text [nenmix::join::bench $sizing build/joined/mixer.spice tones tt 800n mixer {lo_dbm 0 source_ohm 50}]
+    list [regexp -line {^xdut VDD 0 RFP RFN LOP LON IFP IFN mixer$} $text] \
+        [regexp -line {^rlop LOP lo_p \{source_side_ohm\}$} $text] \
+        [regexp -line {^\.param lo_emf=0\.632455\d* source_side_ohm=25\.0$} $text] \
+        [regexp -line {^vlop lo_p 0 dc 0 sin\(0 \{lo_emf/2\} 2.39g\)$} $text] [regexp -line {^tran 10p 800n 0 10p$} $text] \
+        [regexp -line {BIAS} $text] [regexp {lo_amplitude/} $text]
+} -result {1 1 1 1 1 0 0}
+
+test join-times-top-design {the top cell's bench without a design fails} -body {
+    nenmix::join::bench $sizing build/joined/mixer.spice tones tt 800n mixer
+} -returnCodes error -result {the bench of mixer needs the design's lo source}
 
 test join-times-cell {a bench of another cell fails} -body {
     nenmix::join::bench $sizing build/joined/mixer.spice tones tt 800n ptat_reference

@@ -12,10 +12,10 @@ set scratch [file join $root build tests optest]
 file delete -force $scratch
 file mkdir $scratch
 set sizing [nenmix::sizing::read [file join $root design first_cut.sizing.tcl]]
+nenmix::top::write_all $sizing $scratch
 set netlist [file join $scratch mixer_core.spice]
-nenmix::netlist::write $sizing $netlist
 set reference [file join $scratch ptat_reference.spice]
-nenmix::reference::write $sizing $reference
+set top [file join $scratch mixer.spice]
 
 proc captured {name} {
     nenmix::spice::slurp [file join $::cases $name]
@@ -135,7 +135,7 @@ test optest-header-4 {every include is a whole path to a file} -body {
 } -result {13 {}}
 
 test optest-header-5 {the case sets temperature and supply, and a split takes one sheet resistance from the other corner} -body {
-    set text [split [nenmix::optest::header ss_hot_split $sizing mixer_core.spice ptat_reference.spice] \n]
+    set text [split [nenmix::optest::header ss_hot_split $sizing mixer_core.spice ptat_reference.spice 0.6] \n]
     list [lsearch -inline $text .temp*] [lsearch -inline $text ".param vdd=*"] \
         [regexp {corner_factor\*-300\.0} [lsearch -inline $text "*sw_sky130_fd_pr__res_xhigh_po_rs *"]] \
         [regexp {corner_factor\*45\.0} [lsearch -inline $text "*sw_sky130_fd_pr__res_high_po_rs *"]] \
@@ -145,6 +145,11 @@ test optest-header-5 {the case sets temperature and supply, and a split takes on
 test optest-cpu-1 {cpu time is the children's user and system time} -body {
     nenmix::spice::cpu "0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
 } -result 62.75
+
+test optest-header-6 {the deck holds the lo at the gate amplitude it is given} -body {
+    set text [split [nenmix::optest::header tt $sizing mixer_core.spice ptat_reference.spice 0.6012] \n]
+    lsearch -inline $text ".param lo_gate_amplitude=*"
+} -result {.param lo_gate_amplitude=0.6012}
 
 # inputs that are missing
 test optest-input-1 {a missing sizing file is an error} -body {
@@ -157,7 +162,7 @@ test optest-input-2 {a missing netlist is an error} -body {
 } -returnCodes error -match glob -result {netlist * is missing}
 
 test optest-input-3 {an unknown case is an error} -body {
-    nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist \
+    nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist -top $top \
         -pending [file join $cases pending] -o $scratch -only sf_hot
 } -returnCodes error -match glob -result {no case sf_hot*}
 
@@ -167,7 +172,7 @@ test optest-input-4 {without ngspice the case fails and is reported} -setup {
     auto_reset
 } -body {
     set output [file join $scratch no_ngspice]
-    list [catch {nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist \
+    list [catch {nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist -top $top \
         -pending [file join $cases pending] -o $output -only ss_hot} message] $message \
         [string match "*ss_hot: ngspice is not on the path*" [nenmix::spice::slurp [file join $output report.txt]]]
 } -cleanup {
@@ -180,7 +185,7 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
     set folder [file join $scratch tt]
     file mkdir $folder
     set channel [open [file join $folder core_op.sp] w]
-    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist $reference]
+    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist $reference 0.6]
     close $channel
     set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
     foreach name {margin_rf_p_cross v_switch_p_cross v_rf_cross v_tail_cross} {
@@ -218,12 +223,27 @@ test optest-ngspice-1 {the reported margin of rf_p matches a one-device operatin
         [expr {abs($margin_rf_p_cross - ($vds - $vdsat)) < 1e-4}]
 } -result {1 1 1}
 
+test optest-ngspice-drive {the static peaks put exactly the gate amplitude across the gates, and the crossing none} -body {
+    set folder [file join $scratch tt_drive]
+    file mkdir $folder
+    nenmix::gmid::write [file join $folder core_op.sp] [nenmix::optest::header tt $sizing $netlist $reference 0.6012]
+    set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
+    lmap state {lop_high cross lon_high} {
+        format %.4f [expr {[nenmix::spice::value $values v_lop_$state] - [nenmix::spice::value $values v_lon_$state]}]
+    }
+} -result {0.6012 0.0000 -0.6012}
+
+test optest-drive-missing {a missing top cell netlist fails before ngspice runs} -body {
+    nenmix::command::optest -sizing design/first_cut.sizing.tcl -netlist $netlist \
+        -top [file join $scratch none.spice] -o $scratch
+} -returnCodes error -match glob -result {netlist *none.spice is missing}
+
 # ngspice: supply current and IF node of the tt case against the bias and the load resistance from the model equation
 test optest-ngspice-2 {the tail copies the reference, and the IF node and I(VDD) follow from the tail current and the load} -body {
     set folder [file join $scratch tt_stack]
     file mkdir $folder
     set channel [open [file join $folder core_op.sp] w]
-    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist $reference]
+    puts -nonewline $channel [nenmix::optest::header tt $sizing $netlist $reference 0.6]
     close $channel
     set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $folder core_op.sp] 0]]
     set idd [nenmix::spice::value $values idd_ma_cross]

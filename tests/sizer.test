@@ -208,7 +208,7 @@ test sizer-second-1 {coupling, margins, tail and supply at tt against an ac and 
     set tt [dict get $nenmix::sizer::corners tt]
     set data [nenmix::sizer::data $sized [file join $scratch sized] [nenmix::spice::cores]]
     set prediction [nenmix::sizer::predict $sized $design tt $tt [dict get $data passives tt] [dict get $data curves tt]]
-    set top [dict get [nenmix::top::run $sized $netlists [file join $scratch top] tt [nenmix::spice::cores]] tt]
+    set top [dict get [nenmix::top::run $sized $design $netlists [file join $scratch top] tt [nenmix::spice::cores]] tt]
     set margins [dict get $prediction static_margins]
     set output [nenmix::spice::parse [nenmix::spice::slurp [file join $scratch top tt op output.log]]]
     list [compare rf_coupling [dict get $prediction rf_coupling] [dict get $top rf_coupling] 0.02] \
@@ -222,9 +222,9 @@ test sizer-second-1 {coupling, margins, tail and supply at tt against an ac and 
 } -result {within within within within within within within within}
 
 # the model's output resistance and pole with the LO held high, as the AC run holds it
-proc held_high {sized design corner passive} {
+proc held_high {sized design corner passive amplitude} {
     set op [nenmix::sizer::operating_point $sized $corner $passive]
-    set half [expr {[dict get $sized headroom lo_amplitude] / 2.0}]
+    set half [expr {$amplitude / 2.0}]
     set common [expr {[dict get $op switch_source] + [dict get $op quad vgs]}]
     set quad [list nenmix::sizer::switch_device $corner [dict get $sized quad length] [dict get $sized quad fingers] \
         [dict get $sized unit_width]]
@@ -245,8 +245,8 @@ test sizer-second-2 {the IF pole at tt against an ac run of the top cell from IF
     set tt [dict get $nenmix::sizer::corners tt]
     set data [nenmix::sizer::data $sized [file join $scratch pole] [nenmix::spice::cores]]
     set passive [dict get $data passives tt]
-    lassign [held_high $sized $design $tt $passive] rout pole capacitance
-    set top [dict get [nenmix::top::run $sized $netlists [file join $scratch pole_top] tt [nenmix::spice::cores]] tt]
+    set top [dict get [nenmix::top::run $sized $design $netlists [file join $scratch pole_top] tt [nenmix::spice::cores]] tt]
+    lassign [held_high $sized $design $tt $passive [dict get $top lo_gate]] rout pole capacitance
 
     # the pole with the filter taken once
     set filter [nenmix::sizer::mim $passive [dict get $sized top if_filter]]

@@ -11,6 +11,7 @@ set scratch [file join $root build tests top]
 file delete -force $scratch
 file mkdir $scratch
 set good [nenmix::sizing::read [file join $root design first_cut.sizing.tcl]]
+set design [nenmix::sizer::design [file join $root design mixer.tcl]]
 
 proc altered {args} {
     set sizing $::good
@@ -125,7 +126,7 @@ set netlists [lmap cell {mixer_core ptat_reference mixer} {file join $scratch ne
 nenmix::top::write_all $good [file join $scratch netlist]
 
 test top-ngspice-1 {the tail copies the reference through the cascoded mirror, and every core device keeps its margin} -body {
-    set result [dict get [nenmix::top::run $good $netlists [file join $scratch run] tt 2] tt]
+    set result [dict get [nenmix::top::run $good $design $netlists [file join $scratch run] tt 2] tt]
     if {[dict exists $result error]} {
         error [dict get $result error]
     }
@@ -140,11 +141,38 @@ test top-ngspice-1 {the tail copies the reference through the cascoded mirror, a
 } -result {within 1 1 1}
 
 test top-ngspice-2 {the coupling network passes most of the source EMF to the gates} -body {
-    set result [dict get [nenmix::top::run $good $netlists [file join $scratch run] tt 2] tt]
+    set result [dict get [nenmix::top::run $good $design $netlists [file join $scratch run] tt 2] tt]
     set rf [dict get $result rf_coupling]
     list [expr {$rf > 0.9 && $rf < [dict get $result rf_pin] && [dict get $result rf_pin] <= 1.0}] \
         [expr {[dict get $result lo_coupling] > 0.7 && [dict get $result lo_coupling] < 1.0}]
 } -result {1 1}
+
+test top-ngspice-drive {the static peaks hold the gates at the source's EMF times the coupling of the ac run} -body {
+    set result [dict get [nenmix::top::run $good $design $netlists [file join $scratch run] tt 2] tt]
+    set expected [expr {sqrt(8 * 50 * 1e-3) * [dict get $result lo_coupling]}]
+    set values [nenmix::spice::parse [nenmix::spice::slurp [file join $scratch run tt op output.log]]]
+    set high [expr {[nenmix::spice::value $values v_lop_lop_high] - [nenmix::spice::value $values v_lon_lop_high]}]
+    set low [expr {[nenmix::spice::value $values v_lop_lon_high] - [nenmix::spice::value $values v_lon_lon_high]}]
+    list [expr {abs([dict get $result lo_gate] - $expected) < 1e-9}] [expr {abs($high - $expected) < 1e-4}] \
+        [expr {abs($low + $expected) < 1e-4}]
+} -result {1 1 1}
+
+test top-ngspice-drive-failed {a coupling run that fails leaves the case an error, and no op deck is run for it} -body {
+    set broken [file join $scratch broken.spice]
+    nenmix::gmid::write $broken "* mixer\n.subckt mixer VDD VSS RFP RFN LOP LON IFP IFN\nx1 IFP LOP a VSS no_such_model w=1 l=0.15\n.ends mixer\n"
+    set result [dict get [nenmix::top::run $good $design [lreplace $netlists 2 2 $broken] [file join $scratch broken] tt 1] tt]
+    list [dict exists $result error] [file exists [file join $scratch broken tt op op.sp]]
+} -result {1 0}
+
+test top-lo-source {0 dBm from 50 ohm is 0.632 V of differential EMF from 25 ohm a side, and 3 dB less is 1/sqrt(2) of it} -body {
+    lassign [nenmix::top::lo_source {lo_dbm 0 source_ohm 50}] emf side
+    lassign [nenmix::top::lo_source {lo_dbm -3 source_ohm 50}] lower
+    list [format %.5f $emf] $side [format %.3f [expr {$lower / $emf}]]
+} -result {0.63246 25.0 0.708}
+
+test top-lo-source-missing {a design without lo_dbm fails} -body {
+    nenmix::top::lo_source {source_ohm 50}
+} -returnCodes error -match glob -result {*lo_dbm*}
 
 cd $start
 test top-couples-1 {coupling just under 0.92 at either port fails, just over passes} -body {
