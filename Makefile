@@ -91,7 +91,7 @@ build/joined/times/report.txt: $(JOINED) $(NETLISTS) $(SOURCES)
 
 # the checker against the gain bench at every run of the last sign-off, and the prediction against
 # sign-off and against the benches alone on the schematic
-compare: build/signoff.out build/sim/schematic.txt
+compare: build/signoff.out build/sim/schematic.txt build/sim/headroom.txt
 	@$(call timed,compare) $(NENMIX) compare
 
 # both sign-off benches alone on the schematic at the five sign-off corners
@@ -101,12 +101,19 @@ build/sim/schematic.txt: $(NETLISTS) benches/conversion_gain.sp benches/supply_c
 	@$(call timed,sim schematic) { $(NENMIX) sim -bench conversion_gain -corner all -jobs $(SIM_JOBS) && \
 	$(NENMIX) sim -bench supply_current -corner all -jobs $(SIM_JOBS); } | tee $@
 
+# the headroom bench at the sizer's corners, at the slow-hot crossing on the joined netlist, and
+# there with an rf tone at the sizer's IIP3-test swing
+build/sim/headroom.txt: $(NETLISTS) $(JOINED) build/mixer.prediction.schematic.tsv benches/headroom.sp \
+		benches/conversion_gain.sp benches/models.spice $(SOURCES)
+	@mkdir -p $(@D)
+	@$(call timed,sim headroom) $(NENMIX) headroom -jobs $(SIM_JOBS) | tee $@
+
 # one deck alone on the schematic: make sim BENCH=conversion_gain CORNER=ss_cold (or CORNER=all).
 # It overwrites run folders that compare reads, so their list is removed and made again for compare.
 BENCH ?= conversion_gain
 CORNER ?= tt
 sim: $(NETLISTS)
-	@rm -f build/sim/schematic.txt
+	@rm -f build/sim/schematic.txt build/sim/headroom.txt
 	@$(call timed,sim $(BENCH) $(CORNER)) $(NENMIX) sim -bench $(BENCH) -corner $(CORNER) -jobs $(SIM_JOBS)
 
 # the output is kept only when sign-off ends PASS or OPEN with exit status 0; MAKEFLAGS is

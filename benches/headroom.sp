@@ -1,4 +1,4 @@
-* headroom of the quad and the RF pair of mixer over one LO period, LO 2.390 GHz at 0 dBm
+* headroom of the quad and the RF pair of mixer over LO periods, LO 2.390 GHz at 0 dBm, RF off or one tone
 
 * standalone models and netlist, which sign-off drops and supplies itself
 .include "benches/models.spice"
@@ -7,12 +7,19 @@
 .param vdd=1.8
 .param settle=150n
 .param lo_emf={sqrt(8*50*1e-3)}
+
+* an rf tone, off unless set; 239 LO periods make one 10 MHz IF period
+.param rf_emf=0
+.param periods=1
 .csparam settle={settle}
+.csparam periods={periods}
 
 vvdd VDD 0 dc {vdd}
 xdut VDD 0 RFP RFN LOP LON IFP IFN mixer
-rrfp 0 RFP 25
-rrfn 0 RFN 25
+vrfp rf_p 0 dc 0 sin(0 {rf_emf/2} 2.4g)
+vrfn rf_n 0 dc 0 sin(0 {-rf_emf/2} 2.4g)
+rrfp rf_p RFP 25
+rrfn rf_n RFN 25
 vlop lo_p 0 dc 0 sin(0 {lo_emf/2} 2.39g)
 vlon lo_n 0 dc 0 sin(0 {-lo_emf/2} 2.39g)
 rlop lo_p LOP 25
@@ -23,21 +30,33 @@ vmark mark 0 pwl(0 0 {settle} 0 {settle+1n} 1)
 
 * the margin moves fast at each LO crossing, so the step is 5 ps, not the gain benches' 20 ps
 .control
-foreach device xrf_p xrf_n xsw_1 xsw_2 xsw_3 xsw_4
-  save @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+* devices of the schematic as drawn, which nenmix sim sets from the netlist by their connections;
+* the extraction writes some with drain and source swapped, so V_DS is taken as a magnitude
+set probe_rf_devices = ( m.xdut.xcore.xrf_p.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xrf_n.msky130_fd_pr__nfet_01v8 )
+set probe_switch_devices = ( m.xdut.xcore.xsw_1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xsw_2.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xsw_3.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xsw_4.msky130_fd_pr__nfet_01v8 )
+foreach device $probe_rf_devices $probe_switch_devices
+  save @{$device}[vds] @{$device}[vdsat]
 end
-let stop = settle + 1 / 2.39e9
+save v(IFP) v(IFN)
+let stop = settle + periods / 2.39e9
 tran 5p $&stop $&settle 5p
-let headroom_mv = 1e3
-foreach device xrf_p xrf_n xsw_1 xsw_2 xsw_3 xsw_4
-  let margin = @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-  let least = 1e3 * vecmin(margin)
-  let least_{$device}_mv = least
-  print least_{$device}_mv
-  if least < headroom_mv
-    let headroom_mv = least
+let rf_margin_mv = 1e3
+let quad_margin_mv = 1e3
+foreach device $probe_rf_devices
+  let margin = 1e3 * vecmin(abs(@{$device}[vds]) - @{$device}[vdsat])
+  if margin < rf_margin_mv
+    let rf_margin_mv = margin
   end
 end
-print headroom_mv
+foreach device $probe_switch_devices
+  let margin = 1e3 * vecmin(abs(@{$device}[vds]) - @{$device}[vdsat])
+  if margin < quad_margin_mv
+    let quad_margin_mv = margin
+  end
+end
+let headroom_mv = min(rf_margin_mv, quad_margin_mv)
+let if_out = v(IFP) - v(IFN)
+let if_peak_mv = 1e3 * (vecmax(if_out) - vecmin(if_out)) / 2
+print headroom_mv rf_margin_mv quad_margin_mv if_peak_mv
 .endc
 .end

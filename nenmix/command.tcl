@@ -23,6 +23,13 @@ namespace eval nenmix::command {
             -sizing "sizing dict that sets the finger's bias"
             -tables "folder of the tables"
         }
+        headroom {
+            summary "the headroom bench at every corner of the sizer on the schematic, at the slow-hot crossing on the joined netlist, and there with an rf tone at the sizer's IIP3-test swing"
+            -prediction "prediction without wiring, which gives the swing"
+            -netlist "joined netlist of mixer"
+            -o "folder of the runs"
+            -jobs "runs at once"
+        }
         size {
             summary "the sizer: the sized dict and its prediction at every corner, or the held sizing's prediction"
             -design "targets and choices of the design"

@@ -5,11 +5,28 @@ namespace eval nenmix::compare {
     variable figures {
         gain_db {row conversion_gain bench conversion_gain limit 0.5 unit dB}
         idd_ma {row supply_current bench supply_current limit 2 unit %}
+        rf_margin_mv {bench headroom limit 15 unit mV}
+        quad_margin_mv {bench headroom limit 15 unit mV}
+        quad_swing_margin_mv {bench headroom limit 15 unit mV}
     }
     variable comparisons {
-        joined {bench sign-off about "the prediction with the back-annotated parasitics against sign-off on the joined top cell"}
-        schematic {bench schematic about "the prediction without annotation against the benches alone on the schematic"}
+        joined {bench sign-off about "the prediction with the back-annotated parasitics against sign-off on the joined top cell"
+            figures {gain_db idd_ma}}
+        schematic {bench schematic about "the prediction without annotation against the benches alone on the schematic"
+            figures {gain_db idd_ma}}
+        headroom {bench headroom about "the least V_DS - V_DS,sat of the rf pair and the quad with the LO alone, the prediction without annotation against the headroom bench on the schematic"
+            figures {rf_margin_mv quad_margin_mv}}
+        headroom_joined {bench headroom about "the same at the slow-hot crossing with low passives, the prediction with the annotation against the bench on the joined top cell"
+            figures {rf_margin_mv quad_margin_mv} corners {ss_hot_low}}
+        headroom_swing {bench headroom about "the same with one rf tone whose IF peak is the swing that the sizer takes for the IIP3 test, on the schematic"
+            figures {rf_margin_mv quad_swing_margin_mv} corners {ss_hot_low}}
     }
+
+    # the headroom bench runs at every corner of the sizer
+    variable headroom_corners {tt ss_cold ss_hot ff_cold ff_hot ff_hot_1v62 ss_hot_low}
+
+    # where the sizer's margin with the IIP3 swing under the headroom rule stands as a corner: row
+    variable crossing ss_hot_low
 }
 
 # run folders with the corners first, in the operating-point cases' order, then the samples
@@ -139,8 +156,7 @@ proc nenmix::compare::entry {values name} {
 }
 
 # the sizer's figures by corner; a line whose fields don't match the header is refused
-proc nenmix::compare::prediction {path} {
-    variable figures
+proc nenmix::compare::prediction {path {wanted {gain_db idd_ma}}} {
     if {![file readable $path]} {
         error "prediction $path is missing"
     }
@@ -153,7 +169,7 @@ proc nenmix::compare::prediction {path} {
         }
     }
     set header [split [lindex $lines 1] \t]
-    foreach column [list corner {*}[dict keys $figures]] {
+    foreach column [list corner {*}$wanted] {
         if {$column ni $header} {
             error "prediction $path has no column $column"
         }
@@ -173,8 +189,23 @@ proc nenmix::compare::prediction {path} {
         if {[dict exists $found $corner]} {
             error "prediction $path line $number repeats corner $corner"
         }
-        foreach figure [dict keys $figures] {
+        foreach figure $wanted {
             dict set found $corner $figure [entry $row $figure]
+        }
+    }
+    return $found
+}
+
+# the headroom bench's least margins by corner, from FOLDER/headroom_CORNER/output.log; the bench
+# prints quad_margin_mv, which the swing run compares with the prediction's swing margin
+proc nenmix::compare::headroom_figures {folder corners {names {rf_margin_mv rf_margin_mv quad_margin_mv quad_margin_mv}}} {
+    if {![file isdirectory $folder]} {
+        error "no folder $folder of headroom runs"
+    }
+    set found {}
+    foreach corner $corners {
+        foreach {figure printed} $names {
+            dict set found $corner $figure [run_figure [file join $folder headroom_$corner] $printed]
         }
     }
     return $found
@@ -271,7 +302,7 @@ proc nenmix::compare::judge {figure predicted measured bench} {
     }
     set predicted [dict get $predicted value]
     set measured [dict get $measured value]
-    if {[dict get $figures $figure unit] eq "dB"} {
+    if {[dict get $figures $figure unit] in {dB mV}} {
         set error [expr {$predicted - $measured}]
     } elseif {$measured <= 0} {
         return [dict create status problem reason "$bench: $figure $measured is not positive"]
@@ -307,8 +338,12 @@ proc nenmix::compare::comparison {name read_prediction read_bench} {
     }
 
     set unread [llength [dict get $result problems]]
-    foreach figure [dict keys $figures] {
-        foreach corner $nenmix::sim::corners {
+    set corners [expr {[dict exists $comparisons $name corners] ? [dict get $comparisons $name corners] : $nenmix::sim::corners}]
+    if {$name eq "headroom"} {
+        set corners $nenmix::compare::headroom_corners
+    }
+    foreach figure [dict get $comparisons $name figures] {
+        foreach corner $corners {
             set pair [lmap side {prediction bench} {
                 look [dict get $sources $side found] $corner $figure [dict get $sources $side missing]
             }]
@@ -343,7 +378,7 @@ proc nenmix::compare::error_text {figure error} {
 
 # a miss as the pending row gives it, the error then both figures
 proc nenmix::compare::detail {figure row bench} {
-    set digits [expr {[dict get $nenmix::compare::figures $figure unit] eq "dB" ? 2 : 3}]
+    set digits [dict get {dB 2 % 3 mV 1} [dict get $nenmix::compare::figures $figure unit]]
     format "%s (%.*f predicted, %.*f %s)" [error_text $figure [dict get $row error]] \
         $digits [dict get $row predicted] $digits [dict get $row measured] $bench
 }
@@ -373,25 +408,25 @@ proc nenmix::compare::comparison_table {result} {
     variable figures
     set name [dict get $result name]
     set bench [dict get $comparisons $name bench]
-    set limits [join [dict values [dict map {figure about} $figures {
-        format "%s within %g %s" $figure [dict get $about limit] [dict get $about unit]
-    }]] ", "]
+    set limits [join [lmap figure [dict get $comparisons $name figures] {
+        format "%s within %g %s" $figure [dict get $figures $figure limit] [dict get $figures $figure unit]
+    }] ", "]
     set lines [list "$name: [dict get $comparisons $name about], error = prediction - $bench, $limits" ""]
-    lappend lines [format "%-8s %-8s %10s %10s %10s  %s" figure corner prediction $bench error verdict]
+    lappend lines [format "%-20s %-11s %10s %10s %10s  %s" figure corner prediction $bench error verdict]
     dict for {figure corners} [dict get $result rows] {
-        set digits [expr {[dict get $figures $figure unit] eq "dB" ? 3 : 4}]
+        set digits [dict get {dB 3 % 4 mV 1} [dict get $figures $figure unit]]
         dict for {corner row} $corners {
             if {[dict get $row status] eq "problem"} {
-                lappend lines [format "%-8s %-8s %10s %10s %10s  ERROR (%s)" $figure $corner - - - [dict get $row reason]]
+                lappend lines [format "%-20s %-11s %10s %10s %10s  ERROR (%s)" $figure $corner - - - [dict get $row reason]]
                 continue
             }
-            lappend lines [format "%-8s %-8s %10.*f %10.*f %10s  %s" $figure $corner $digits [dict get $row predicted] \
+            lappend lines [format "%-20s %-11s %10.*f %10.*f %10s  %s" $figure $corner $digits [dict get $row predicted] \
                 $digits [dict get $row measured] [error_text $figure [dict get $row error]] \
                 [expr {[dict get $row status] eq "miss" ? "MISS" : "pass"}]]
         }
     }
     lappend lines ""
-    foreach figure [dict keys $figures] {
+    foreach figure [dict get $comparisons $name figures] {
         set worst [worst $result $figure]
         if {[llength $worst]} {
             lappend lines "worst $figure error [error_text $figure [lindex $worst 1]] at [lindex $worst 0]"
@@ -416,9 +451,19 @@ proc nenmix::compare::misses_table {misses listed pending} {
 
 # both comparisons held against the pending list's prediction rows; the report and what fails
 proc nenmix::compare::predictions {csv joined schematic runs pending} {
+    variable headroom_corners
+    variable crossing
+    set margins {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
     set results [list \
         [comparison joined [list nenmix::compare::prediction $joined] [list nenmix::compare::signoff_figures $csv]] \
-        [comparison schematic [list nenmix::compare::prediction $schematic] [list nenmix::compare::schematic_figures $runs]]]
+        [comparison schematic [list nenmix::compare::prediction $schematic] [list nenmix::compare::schematic_figures $runs]] \
+        [comparison headroom [list nenmix::compare::prediction $schematic $margins] \
+            [list nenmix::compare::headroom_figures $runs $headroom_corners]] \
+        [comparison headroom_joined [list nenmix::compare::prediction $joined $margins] \
+            [list nenmix::compare::headroom_figures [file join $runs joined] $crossing]] \
+        [comparison headroom_swing [list nenmix::compare::prediction $schematic $margins] \
+            [list nenmix::compare::headroom_figures [file join $runs swing] $crossing \
+                {rf_margin_mv rf_margin_mv quad_swing_margin_mv quad_margin_mv}]]]
     set problems [concat {*}[lmap result $results {dict get $result problems}]]
     lassign [keys $results] verdicts misses
     if {[catch {nenmix::pending::predictions $pending} listed]} {

@@ -13,7 +13,7 @@ namespace eval nenmix::gmid {
     variable noise_frequencies {10meg 1g}
 
     # the model's cgg and cgs leave out the overlap capacitances, which come in beside them
-    variable saved_parameters {id gm gds gmbs cgs cgg cgso cgdo cgbo}
+    variable saved_parameters {id gm gds gmbs cgs cgg cgso cgdo cgbo vdsat}
 
     variable pnps {
         w0p68 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -23,7 +23,7 @@ namespace eval nenmix::gmid {
     variable pnp_floor 1e-7
     variable pnp_points 31
 
-    variable columns {vgs vds vsb id_w gm_id gmb_id gds_id cgg_w cgs_w ft sid_10meg_w sid_1g_w}
+    variable columns {vgs vds vsb id_w gm_id gmb_id gds_id cgg_w cgs_w vdsat ft sid_10meg_w sid_1g_w}
     variable pnp_columns {ie vbe}
 
     variable folder build/tables
@@ -258,7 +258,8 @@ proc nenmix::gmid::curve_rows {curve grid parameters densities metres noise_path
             error "$noise_path has no noise at vgs $vgs for curve $curve"
         }
         lappend rows [list $vgs $vds $vsb [expr {$id / $metres}] [expr {$gm / $id}] [expr {$gmbs / $id}] \
-            [expr {$gds / $id}] [expr {$cgg / $metres}] [expr {$cgs / $metres}] [expr {$gm / (2 * acos(-1) * $cgg)}] \
+            [expr {$gds / $id}] [expr {$cgg / $metres}] [expr {$cgs / $metres}] [expr {abs($vdsat)}] \
+            [expr {$gm / (2 * acos(-1) * $cgg)}] \
             [dict get $densities $vgs 0] [dict get $densities $vgs 1]]
     }
     return $rows

@@ -4,8 +4,8 @@ namespace eval nenmix::optest {
     variable nodes {v_ifp v_ifn v_switch_p v_switch_n v_tail v_lop v_lon v_rf v_bias idd_ma}
     variable deck benches/core_op.sp
 
-    # the sign-off corners, the fast-hot crossing at the lowest supply, and the two resistor
-    # types at opposite corners
+    # the sign-off corners, the fast-hot crossing at the lowest supply, the slow-hot crossing
+    # with low passives, and the two resistor types at opposite corners
     variable cases {
         tt            {process tt temp 27  vdd 1.80 passives nominal}
         ss_cold       {process ss temp -40 vdd 1.62 passives high}
@@ -13,6 +13,7 @@ namespace eval nenmix::optest {
         ff_cold       {process ff temp -40 vdd 1.98 passives low}
         ff_hot        {process ff temp 125 vdd 1.98 passives low}
         ff_hot_1v62   {process ff temp 125 vdd 1.62 passives low}
+        ss_hot_low    {process ss temp 125 vdd 1.62 passives low}
         ss_hot_split  {process ss temp 125 vdd 1.62 passives high split {sw_sky130_fd_pr__res_xhigh_po_rs low}}
         ss_cold_split {process ss temp -40 vdd 1.62 passives high split {sw_sky130_fd_pr__res_high_po_rs low}}
     }

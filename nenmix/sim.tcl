@@ -147,3 +147,60 @@ proc nenmix::command::sim {args} {
         error [join $failed \n]
     }
 }
+
+namespace eval nenmix::sim {
+    # the headroom bench's corners: every corner of the sizer, the slow-hot crossing the last
+    variable headroom_corners {tt ss_cold ss_hot ff_cold ff_hot ff_hot_1v62 ss_hot_low}
+    variable crossing ss_hot_low
+
+    # 239 LO periods are one period of the 10 MHz IF
+    variable swing_periods 239
+}
+
+# one group of runs, its figures printed; a failed run stops the command after the others
+proc nenmix::sim::group {bench names netlist parameters output jobs} {
+    set failed {}
+    dict for {corner run} [run_many $bench $names $netlist $parameters $output $jobs] {
+        if {[dict exists $run error]} {
+            lappend failed "$bench at $corner: [dict get $run error]"
+            continue
+        }
+        dict for {figure value} [dict get $run figures] {
+            puts [format "%s = %s" $figure $value]
+        }
+        puts [format "%s at %s on %s: %.1f s cpu, run in %s" $bench $corner $netlist [dict get $run cpu] [dict get $run folder]]
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
+}
+
+# the rf EMF whose IF peak is the sizer's IIP3-test swing at the crossing: the swing over the
+# schematic's own gain from the source EMF there
+proc nenmix::sim::swing_emf {prediction output jobs} {
+    variable crossing
+    set row [dict get [nenmix::compare::prediction $prediction {swing_mv}] $crossing swing_mv]
+    if {[dict exists $row reason]} {
+        error "$prediction: [dict get $row reason]"
+    }
+    set gain [lindex [run conversion_gain $crossing build/netlist/mixer.spice {} [file join $output conversion_gain_$crossing]] 0]
+    set emf_db [nenmix::spice::value $gain gain_emf_db]
+    list [expr {1e-3 * [dict get $row value] / pow(10.0, $emf_db / 20.0)}] [dict get $row value] $emf_db
+}
+
+proc nenmix::command::headroom {args} {
+    set prediction [option args -prediction build/mixer.prediction.schematic.tsv]
+    set joined [option args -netlist build/joined/mixer.spice]
+    set output [option args -o build/sim]
+    set jobs [option args -jobs 1]
+    done $args
+    set crossing $nenmix::sim::crossing
+
+    nenmix::sim::group headroom $nenmix::sim::headroom_corners build/netlist/mixer.spice {} $output $jobs
+    nenmix::sim::group headroom $crossing $joined {} [file join $output joined] $jobs
+    lassign [nenmix::sim::swing_emf $prediction [file join $output swing] $jobs] emf swing gain
+    puts [format "rf tone of %.4g V EMF for the sizer's swing of %.1f mV at %s, the schematic's gain from the EMF %.3f dB" \
+        $emf $swing $crossing $gain]
+    nenmix::sim::group headroom $crossing build/netlist/mixer.spice \
+        [dict create rf_emf $emf periods $nenmix::sim::swing_periods] [file join $output swing] $jobs
+}

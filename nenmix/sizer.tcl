@@ -3,8 +3,11 @@ namespace eval nenmix::sizer {
     variable pi [expr {acos(-1)}]
 
     # the corners of make ptattest, the five sign-off corners and the fast-hot crossing at the
-    # lowest supply with low resistors (ptattest.tcl is sourced first)
-    variable corners $nenmix::ptattest::corners
+    # lowest supply with low resistors (ptattest.tcl is sourced first), and the slow-hot crossing
+    # with low passives, where headroom binds
+    variable corners [dict merge $nenmix::ptattest::corners {
+        ss_hot_low {process ss temp 125 vdd 1.62 passives low table ss_125}
+    }]
 
     # choices the search walks through
     variable choices {
@@ -17,7 +20,6 @@ namespace eval nenmix::sizer {
 
     # Estimates that no table holds, each named where it is used in doc/sizing.rst.
     variable estimates {
-        vdsat_factor 1.2
         poly_sheet 48.2
         estimator_sigma_db 0.36
         avt_nfet 5e-3
@@ -231,7 +233,6 @@ proc nenmix::sizer::device {corner length fingers width current vds vsb} {
     set gm [expr {[dict get $point gm_id] * $current}]
     dict set point gm $gm
     dict set point gds [expr {[dict get $point gds_id] * $current}]
-    dict set point vdsat [expr {[dict get $estimates vdsat_factor] / [dict get $point gm_id]}]
     dict set point cgg [expr {[dict get $point cgg_w] * $fingers * $width * 1e-6 * $length / $table_length}]
     dict set point sid_thermal [expr {[dict get $point sid_1g_w] * $fingers * $width * 1e-6}]
     dict set point sid_flicker [expr {([dict get $point sid_10meg_w] - [dict get $point sid_1g_w]) * $fingers * $width * 1e-6}]
@@ -428,7 +429,7 @@ proc nenmix::sizer::predict {sizing design name corner passive curve {parasitics
     set gate_intercept [intercept_kept $name $curve [expr {[dict get $sizing rf_pair fingers] * $width * 1e-6}] $tail \
         [expr {1.0 / [dict get $rf gm_id]}]]
     set iip3 [dbm [expr {$gate_intercept / $rf_ratio}] [dict get $design source_ohm]]
-    set headroom [headroom $sizing $design $corner $op $emf_gain $lo_amplitude]
+    set headroom [headroom $sizing $design $corner $op $emf_gain $lo_amplitude $conversion]
 
     # supply, with the reference's three-sigma error on everything it biases
     set supply [expr {$tail + [reference_supply $solved] + [replica_supply $sizing $iref]}]
@@ -524,7 +525,8 @@ proc nenmix::sizer::switch_device {corner length fingers width vgs vds vsb} {
     set point [nenmix::gmid::point nfet_01v8 $length [dict get $corner table] -vgs $vgs -vds $vds -vsb $vsb]
     set id [expr {[dict get $point id_w] * $metres}]
     dict create id $id gm [expr {[dict get $point gm_id] * $id}] gmb [expr {[dict get $point gmb_id] * $id}] \
-        gds [expr {[dict get $point gds_id] * $id}] cgs [expr {[dict get $point cgs_w] * $metres}]
+        gds [expr {[dict get $point gds_id] * $id}] cgs [expr {[dict get $point cgs_w] * $metres}] \
+        vdsat [dict get $point vdsat]
 }
 
 # the rf pair's junction and overlap at the switch source, the switches' sources, and the wiring
@@ -571,7 +573,23 @@ proc nenmix::sizer::conversion {sizing design corner passive op lo_amplitude par
         transfer output
     set nodes [lmap state $states {dict get $state node}]
     dict merge $static [dict create static [dict get $static transfer] transfer $transfer output $output \
-        node_low [tcl::mathfunc::min {*}$nodes] node_high [tcl::mathfunc::max {*}$nodes]]
+        node_low [tcl::mathfunc::min {*}$nodes] node_high [tcl::mathfunc::max {*}$nodes]] \
+        [least_margins $states $if_node $tail_vds]
+}
+
+# the least V_DS - V_DS,sat of the rf pair and of the switches over the trajectory
+proc nenmix::sizer::least_margins {states drain tail} {
+    set rf Inf
+    set quad Inf
+    foreach state $states {
+        set node [dict get $state node]
+        set rf [expr {min($rf, $node - $tail - [dict get $state rf vdsat])}]
+        foreach side {a b} {
+            set point [dict get $state $side]
+            set quad [expr {min($quad, $drain - $node - [dict get $point vdsat])}]
+        }
+    }
+    dict create rf_least $rf quad_least $quad
 }
 
 # where the switches' source may be sought, so that every lookup stays on the table's grid
@@ -635,7 +653,7 @@ proc nenmix::sizer::noise {sizing design corner op rf_ratio lo_amplitude rout em
 }
 
 # headroom with the LO at its crossing and at its peak, less the IF swing of the IIP3 test
-proc nenmix::sizer::headroom {sizing design corner op emf_gain lo_amplitude} {
+proc nenmix::sizer::headroom {sizing design corner op emf_gain lo_amplitude conversion} {
     variable estimates
     dict with op {}
     set source [dict get $design source_ohm]
@@ -648,13 +666,22 @@ proc nenmix::sizer::headroom {sizing design corner op emf_gain lo_amplitude} {
         rf [expr {$switch_source - $tail_vds - [dict get $rf vdsat]}] \
         quad_crossing [expr {$if_node - $swing - $switch_source - [dict get $quad vdsat]}] \
         quad_peak [expr {$if_node - $swing - $node - [dict get $peak vdsat]}]]
+    # the node's trajectory, where the full model ran, in place of the static crossing and peak
+    if {[dict exists $conversion rf_least]} {
+        dict set margins rf [dict get $conversion rf_least]
+        dict set margins quad_crossing [expr {[dict get $conversion quad_least] - $swing}]
+        dict set margins quad_peak [dict get $margins quad_crossing]
+    }
     set static [dict create \
         tail [dict get $margins tail] rf [dict get $margins rf] \
         quad_crossing [expr {[dict get $margins quad_crossing] + $swing}] \
         quad_peak [expr {[dict get $margins quad_peak] + $swing}]]
     lassign [lsort -real -stride 2 -index 1 $margins] device least
     dict create margin_mv [expr {1e3 * $least}] margin_device $device margins $margins static_margins $static \
-        swing $swing lift [expr {$node - $switch_source}]
+        swing $swing lift [expr {$node - $switch_source}] rf_margin_mv [expr {1e3 * [dict get $static rf]}] \
+        quad_margin_mv [expr {1e3 * min([dict get $static quad_crossing], [dict get $static quad_peak])}] \
+        quad_swing_margin_mv [expr {1e3 * min([dict get $margins quad_crossing], [dict get $margins quad_peak])}] \
+        swing_mv [expr {1e3 * $swing}]
 }
 
 # the copy of the reference current and the replica feeds of the top cell
@@ -1144,6 +1171,7 @@ proc nenmix::sizer::data {base folder jobs} {
 namespace eval nenmix::sizer {
     variable prediction_columns {corner gain_db nf_dsb_db nf_guarded_db nf_no_flicker_db flicker_share iip3_dbm idd_ma
         idd_3sigma_ma bw_mhz rf_coupling lo_coupling margin_mv margin_device iref_ua tail_ma load_ohm gm_id_rf}
+    variable headroom_columns {corner margin_mv margin_device rf_margin_mv quad_margin_mv quad_swing_margin_mv swing_mv}
     variable split_columns {corner gain_db gm_rf_ms load_ohm rout gate_db commutation_db small_signal_db resistive_db
         node_db gm_period_db rout_db pole_db}
 }
@@ -1152,8 +1180,9 @@ namespace eval nenmix::sizer {
 proc nenmix::sizer::prediction_rows {predictions {columns {}}} {
     variable prediction_columns
     variable split_columns
+    variable headroom_columns
     if {![llength $columns]} {
-        set columns [concat $prediction_columns [lrange $split_columns 2 end]]
+        set columns [concat $prediction_columns [lrange $split_columns 2 end] [lrange $headroom_columns 3 end]]
     }
     set rows [list $columns]
     foreach prediction $predictions {
@@ -1228,6 +1257,8 @@ proc nenmix::command::size {args} {
     puts [nenmix::sizer::aligned $predictions $nenmix::sizer::prediction_columns]
     puts "\nthe gain's chain, each part in dB against its ideal (doc/sizing.rst)"
     puts [nenmix::sizer::aligned $predictions $nenmix::sizer::split_columns]
+    puts "\nleast V_DS - V_DS,sat in mV, with the LO alone and with the IF swing of the IIP3 test"
+    puts [nenmix::sizer::aligned $predictions $nenmix::sizer::headroom_columns]
     puts "the same without wiring, for the schematic, in $plain"
     foreach violation [nenmix::sizer::held_violations $design $predictions] {
         puts $violation

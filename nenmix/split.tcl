@@ -1,5 +1,5 @@
 namespace eval nenmix::split {
-    variable probes {probe_saves probe_rf_gate probe_rf_current probe_if_current}
+    variable probes {probe_saves probe_rf_gate probe_rf_current probe_if_current probe_rf_devices probe_switch_devices}
     variable agreement_db 0.05
     variable product_db 0.01
 }
@@ -146,7 +146,15 @@ proc nenmix::split::settings {cells card} {
         set index [lsearch -exact $ports $net]
         expr {$index < 0 ? "v($instance.$net)" : "v([lindex $nets $index])"}
     }]
+    set paths [list apply {{instance devices} {
+        lmap device $devices {
+            lassign $device path model
+            string cat m.$instance.$path.m$model
+        }
+    }} $instance]
     dict create probe_saves "( [join $saves] )" probe_rf_gate "\"[join $gates -]\"" \
+        probe_rf_devices "( [join [{*}$paths [concat {*}[dict values [dict get $roles pair]]]]] )" \
+        probe_switch_devices "( [join [{*}$paths [concat {*}[dict values [dict get $roles switches]]]]] )" \
         probe_rf_current "\"[difference $instance {*}[dict values [dict get $roles pair]]]\"" \
         probe_if_current "\"[difference $instance [dict get $roles switches ifp] [dict get $roles switches ifn]]\""
 }
