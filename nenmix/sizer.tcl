@@ -661,26 +661,27 @@ proc nenmix::sizer::headroom {sizing design corner op emf_gain lo_amplitude conv
     set swing [expr {$emf_gain * $test_emf}]
     set lo_gate [expr {$switch_source + [dict get $quad vgs] + $lo_amplitude / 2.0}]
     lassign [peak_node $corner $sizing [expr {$tail / 2.0}] $lo_gate $if_node $switch_source] node peak
-    set margins [dict create \
+
+    # the LO held at its crossing and at its peak, as the operating-point tests hold it
+    set static [dict create \
         tail [expr {$tail_vds - $tail_vdsat}] \
         rf [expr {$switch_source - $tail_vds - [dict get $rf vdsat]}] \
-        quad_crossing [expr {$if_node - $swing - $switch_source - [dict get $quad vdsat]}] \
-        quad_peak [expr {$if_node - $swing - $node - [dict get $peak vdsat]}]]
-    # the node's trajectory, where the full model ran, in place of the static crossing and peak
+        quad_crossing [expr {$if_node - $switch_source - [dict get $quad vdsat]}] \
+        quad_peak [expr {$if_node - $node - [dict get $peak vdsat]}]]
+
+    # the LO running: the node's trajectory where the full model ran, else the static states
     if {[dict exists $conversion rf_least]} {
-        dict set margins rf [dict get $conversion rf_least]
-        dict set margins quad_crossing [expr {[dict get $conversion quad_least] - $swing}]
-        dict set margins quad_peak [dict get $margins quad_crossing]
+        set running [dict create rf [dict get $conversion rf_least] quad [dict get $conversion quad_least]]
+    } else {
+        set running [dict create rf [dict get $static rf] \
+            quad [expr {min([dict get $static quad_crossing], [dict get $static quad_peak])}]]
     }
-    set static [dict create \
-        tail [dict get $margins tail] rf [dict get $margins rf] \
-        quad_crossing [expr {[dict get $margins quad_crossing] + $swing}] \
-        quad_peak [expr {[dict get $margins quad_peak] + $swing}]]
+    set margins [dict create tail [dict get $static tail] rf [dict get $running rf] \
+        quad [expr {[dict get $running quad] - $swing}]]
     lassign [lsort -real -stride 2 -index 1 $margins] device least
     dict create margin_mv [expr {1e3 * $least}] margin_device $device margins $margins static_margins $static \
-        swing $swing lift [expr {$node - $switch_source}] rf_margin_mv [expr {1e3 * [dict get $static rf]}] \
-        quad_margin_mv [expr {1e3 * min([dict get $static quad_crossing], [dict get $static quad_peak])}] \
-        quad_swing_margin_mv [expr {1e3 * min([dict get $margins quad_crossing], [dict get $margins quad_peak])}] \
+        swing $swing lift [expr {$node - $switch_source}] rf_margin_mv [expr {1e3 * [dict get $running rf]}] \
+        quad_margin_mv [expr {1e3 * [dict get $running quad]}] quad_swing_margin_mv [expr {1e3 * [dict get $margins quad]}] \
         swing_mv [expr {1e3 * $swing}]
 }
 
@@ -840,7 +841,7 @@ proc nenmix::sizer::balance {sizing predictions} {
             set shift [expr {[dict get $prediction switch_source] * ($count - $strips) / double($strips)}]
             set margins [dict get $prediction margins]
             set least [expr {min($least, [dict get $margins tail], [dict get $margins rf] + $shift,
-                [dict get $margins quad_crossing] - $shift, [dict get $margins quad_peak] - $shift)}]
+                [dict get $margins quad] - $shift)}]
         }
         if {$best eq "" || $least > [lindex $best 0]} {
             set best [list $least $count]
