@@ -18,6 +18,10 @@
 .csparam tmax={tmax}
 .csparam rf_emf={rf_emf}
 
+* gmin stepping at a factor of 1.5 replaces the direct iteration, because from the default start about
+* 5 % of mismatch samples overflow the voltage coefficient of a res_xhigh_po body and sign-off voids them
+.option noopiter gminfactor=1.5
+
 vvdd VDD 0 dc {vdd}
 xdut VDD 0 RFP RFN LOP LON IFP IFN mixer
 vrfp rf_p 0 dc 0 sin(0 {rf_emf/2} 2.4g)

@@ -9,6 +9,10 @@
 .param lo_emf={sqrt(8*50*1e-3)}
 .csparam settle={settle}
 
+* gmin stepping at a factor of 1.5 replaces the direct iteration, because from the default start about
+* 5 % of mismatch samples overflow the voltage coefficient of a res_xhigh_po body and sign-off voids them
+.option noopiter gminfactor=1.5
+
 vvdd VDD 0 dc {vdd}
 xdut VDD 0 RFP RFN LOP LON IFP IFN mixer
 rrfp 0 RFP 25

@@ -3,7 +3,7 @@ Benches
 
 The conversion gain and supply current rows of the specification are measured by two ngspice decks in ``benches/``, ``conversion_gain.sp`` and ``supply_current.sp``. Sign-off runs both on the joined extraction of ``mixer`` (``build/joined/mixer.spice``) at the five sign-off corners, runs the gain at ss_cold and the current at ff_hot in 40 mismatch samples each, and runs the checker ``checks/spectrum.py`` after every run of the gain deck. A third deck, ``headroom.sp``, reads the least V_DS - V_DS,sat of the RF pair and the quad with the LO running. It is a study bench on the schematic and holds no sign-off row. A fourth, ``gain_split.sp``, splits the gain into the gate divider, the RF pair's transconductance, the switches' current ratio and the output resistance (``gain_split.rst``), and is a study bench as well.
 
-Each deck instantiates ``mixer`` and feeds it from ``{vdd}``. For a run alone it includes ``benches/models.spice``, which holds comments only, and ``build/netlist/mixer.spice``. ``make sim BENCH=name CORNER=name`` (``nenmix sim``, where ``CORNER=all`` runs the five sign-off corners) replaces these two lines with the corner's models, temperature and supply and with the netlist, together with the netlists of the cells that the schematic uses but does not define. Sign-off drops both lines and supplies its own models and cells. A deck prints its figures as ``name = number``.
+Each deck instantiates ``mixer`` and feeds it from ``{vdd}``. For a run alone it includes ``benches/models.spice``, which holds comments only, and ``build/netlist/mixer.spice``. ``make sim BENCH=name CORNER=name`` (``nenmix sim``, where ``CORNER=all`` runs the five sign-off corners) replaces these two lines with the corner's models, temperature and supply and with the netlist, together with the netlists of the cells that the schematic uses but does not define. Sign-off drops both lines and supplies its own models and cells. A deck prints its figures as ``name = number``. ``nenmix sim -seed N`` draws mismatch sample N as sign-off does, from the kit's mismatch section of the corner's process (``ss_mm`` at ss_cold) with ``.option seed=N``.
 
 Stimulus
 --------
@@ -57,6 +57,52 @@ The transient runs as ``tran TMAX STOP SETTLE TMAX`` with a 20 ps maximum step (
      - one LO period after 150 ns, at a 5 ps step
 
 The long form is chosen by ``.param long=1`` (``nenmix sim -param {long 1}``). The 100 ns window holds one IF cycle, 239 LO cycles and 240 RF cycles. The headroom deck runs at a 5 ps step because the margin moves fast at each LO crossing. Its probes name the schematic's instances (``xdut.xcore.xrf_p`` and so on), which the joined netlist renumbers, so it runs on the schematic only.
+
+Operating point
+---------------
+
+Every deck sets ``.option noopiter gminfactor=1.5``, so ngspice finds the operating point by dynamic gmin stepping with a factor of 1.5 in place of the direct Newton iteration, and by true gmin stepping where that fails. From the default start the first iterations of some mismatch samples drive the voltage across a res_xhigh_po body to about 1e110 V. The kit's behavioural body resistor squares that voltage and stops with ``Error: ..., 2 out of range for ^``. ngspice then recovers and prints its figures, but sign-off voids every run whose log holds an ``Error:`` line.
+
+The starts below were tried on copies of the run decks of ``signoff run signoff/mixer.toml --only spec`` on branch i22-void, each with a 2 ps transient in place of its analysis, so that only the operating point of the transient was solved. The first set holds samples 1 to 40 of both mismatch benches and the five corners of both (90 runs), the second samples 41 to 160 of both (240 runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 28 16 16
+
+   * - start
+     - options
+     - errors, first set
+     - errors, second set
+   * - default: direct iteration, dynamic gmin stepping (factor 10), source stepping
+     - none
+     - 2 (gain 13 and 34)
+     - 12
+   * - dynamic gmin stepping first
+     - ``noopiter``
+     - 1
+     - not run
+   * - source stepping alone
+     - ``noopiter gminsteps=0``
+     - 2 (gain 23, supply 33)
+     - not run
+   * - gmin stepping by decades from 1e-2 S
+     - ``noopiter gminsteps=10``
+     - 3
+     - not run
+   * - dynamic gmin stepping, factor 2, 3 or 5
+     - ``noopiter gminfactor=F``
+     - 1 each
+     - not run
+   * - dynamic gmin stepping, factor 1.2
+     - ``noopiter gminfactor=1.2``
+     - not run
+     - 1
+   * - dynamic gmin stepping, factor 1.5
+     - ``noopiter gminfactor=1.5``
+     - 0
+     - 0
+
+Source stepping in ten fixed steps (``noopiter gminsteps=0 srcsteps=10``) gave no error either, but its first step, with every source at zero, meets a singular matrix, and the operating point then comes from ngspice's transient fallback, which is no DC solution (the supply current at the start of the transient moved by up to 0.3 %). With the factor of 1.5, every operating point of the first set equals that of the default start to 1e-10 of the supply current, and so does every one of the second set but two gain samples at ss_cold. The kit's models give this netlist more than one operating point there, and the two starts reach different ones. In sample 108 the default start reaches 7.71 mA of supply current and the factor of 1.5 reaches 1.61 mA. In sample 85 the default start reaches 0.96 mA and the factor of 1.5 reaches a state in which the supply takes in 3.74 mA and both IF outputs sit at the supply, which no physical circuit of one supply can hold. The dynamic stepping fails over to true gmin stepping in 4 runs of the first set and 21 of the second. On the joined top cell at the five corners, the gain and the supply current moved by at most 2e-10 dB and 1e-10 mA (``nenmix sim -corner all -jobs 3`` for both benches on ``build/joined/mixer.spice``, before and after the option, branch i22-void).
 
 Proofs
 ------
@@ -255,15 +301,15 @@ Sign-off runs ``conversion_gain`` at ss_cold and ``supply_current`` at ff_hot in
      - range
      - outside the limit
    * - ``conversion_gain_mismatch``, ss_cold
-     - 38 of 40
+     - 40 of 40
      - 1.70 dB (sample 10) to 10.88 dB (sample 1)
-     - 18 under 8 dB
+     - 19 under 8 dB
    * - ``supply_current_mismatch``, ff_hot
      - 40 of 40
      - 1.69 mA (sample 10) to 3.44 mA (sample 1)
      - 9 over 3 mA
 
-The gain samples have a standard deviation of 2.03 dB and the current samples 0.42 mA. Samples 13 and 34 of the gain were voided by sign-off. They printed 8.24 and 6.55 dB, so 19 of the 40 printed gains are under 8 dB. Because two runs gave no value, sign-off reports the gain row as an error rather than a failure.
+The gain samples have a standard deviation of 2.03 dB and the current samples 0.42 mA. In that run sign-off voided gain samples 13 and 34 for the overflow of the default start (see Operating point). With the start of gmin stepping, ``signoff run signoff/mixer.toml --only spec -j 3`` on branch i22-void gave every one of the 90 runs a value. Samples 13 and 34 read 8.24 and 6.55 dB, the figures that they had printed when voided, and the other 88 runs equal those of the earlier run to 1e-8. ``tests/samples.test`` runs samples 13 and 34 of the gain deck on the joined top cell through ``nenmix sim``'s deck and fails on any ngspice error.
 
 The spread is one of bias current. Each gain sample follows the supply current of its operating point (``vvdd#branch`` in its ``run.log``), which spreads from 0.51 to 1.87 mA across the 38 samples against 1.17 mA without mismatch, with a correlation of 0.97. Sample 10 is the lowest and sample 1 the highest in both rows. The sizer allows 0.336 mA for three sigmas of the reference's error at ff_hot (``idd_3sigma_ma`` 2.958 mA against ``idd_ma`` 2.622 mA), while the samples show 0.42 mA for one sigma. ``doc/ptat_reference.rst`` gives 4.6 % at tt and 6.0 % at ss_cold of the reference's output for 3 mV of its amplifier's offset, and that offset is the likely carrier of the spread. No run here separates the amplifier's share from that of the mirrors and the resistors.
 
@@ -359,6 +405,6 @@ Known weak points
 * The gain misses 8 dB at ss_cold on the joined top cell (7.9314 dB), and the row stands in ``signoff/pending``. ff_cold passes by 0.019 dB.
 * The sizer's equation 6 reads 2.16 to 2.61 dB above sign-off and 1.17 to 1.74 dB above the schematic. ``nenmix compare`` counts each of these as a miss and fails while any of them lacks its row in ``signoff/pending``. The gain model is to replace equation 6 (``doc/sizing.rst``).
 * Neither mismatch row holds. The spread of the bias current is about four times the sizer's allowance at ff_hot. The reference's amplifier offset is the likely carrier, which no run here has confirmed.
-* ngspice reports "out of range for ^" in the behavioural body source of the kit's res_xhigh_po model in some samples, during the first operating-point solution (sample 13 in the RF gate bias resistor on ``rf_gate_p``, sample 34 in a unit of R2 at the ``ptat`` node). The run then converges and prints a gain, but sign-off voids every run whose log holds an ngspice ``Error:`` line, so those samples give no value.
+* The operating-point start is chosen from 330 runs, not proved. A sample beyond those tried can still overflow a res_xhigh_po body. In 2 of 240 samples beyond sign-off's 40 the start decides which of several operating points the run begins from (sample 85 and 108 at ss_cold), and no bench checks the operating point it begins from. The 400-sample study meets both.
 * At ss_cold the 20 ps step reads the gain 0.0119 dB under a 5 ps run. A low reading can fail a good block but cannot pass a bad one. The step is proved at ss_cold only.
 * The headroom deck runs on the schematic only and judges nothing. It is not yet run at the fast-hot crossing.

@@ -104,6 +104,7 @@ namespace eval nenmix::command {
             -param "deck parameters to set, as a list of name value"
             -o "folder of the runs"
             -jobs "ngspice runs at once"
+            -seed "mismatch sample to draw, as sign-off's seed, or none for no mismatch"
         }
         compare {
             summary "the checker's gain against ngspice's at every conversion gain run, and the sizer's prediction against sign-off and the schematic, each a gate"

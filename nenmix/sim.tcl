@@ -8,8 +8,9 @@ namespace eval nenmix::sim {
 
 # the deck with the corner's models, temperature and supply and the netlist in place of its
 # standalone includes, its probe settings found in the netlist, and each parameter of the dict
-# set in place of the deck's own value
-proc nenmix::sim::deck {text name netlist parameters} {
+# set in place of the deck's own value; a seed draws one mismatch sample as sign-off does, from the
+# kit's mismatch section of the corner's process with that seed
+proc nenmix::sim::deck {text name netlist parameters {seed {}}} {
     variable models_line
     variable netlist_line
     if {![dict exists $nenmix::optest::cases $name]} {
@@ -17,10 +18,18 @@ proc nenmix::sim::deck {text name netlist parameters} {
     }
     set corner [dict get $nenmix::optest::cases $name]
     set split [expr {[dict exists $corner split] ? [dict get $corner split] : {}}]
+    set process [dict get $corner process]
+    set start [list ".temp [dict get $corner temp]"]
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "a mismatch seed is a whole number of at least 1, not '$seed'"
+        }
+        append process _mm
+        set start [linsert $start 0 ".option seed=$seed"]
+    }
     set lines [split $text \n]
-    foreach {line replacement} [list $models_line [concat [nenmix::spice::models [dict get $corner process] \
-            [dict get $corner passives] $split] [list ".temp [dict get $corner temp]"]] \
-            $netlist_line [includes $netlist]] {
+    foreach {line replacement} [list $models_line [concat [nenmix::spice::models $process \
+            [dict get $corner passives] $split] $start] $netlist_line [includes $netlist]] {
         set index [lsearch -exact $lines $line]
         if {$index < 0} {
             error "the deck has no line '$line'"
@@ -66,7 +75,7 @@ proc nenmix::sim::included {netlist} {
 }
 
 # one deck written into its own folder for a standalone run; returns the folder and the deck
-proc nenmix::sim::prepare {bench name netlist parameters folder} {
+proc nenmix::sim::prepare {bench name netlist parameters folder {seed {}}} {
     set path [file join benches $bench.sp]
     if {![file readable $path]} {
         error "no bench $path"
@@ -76,13 +85,13 @@ proc nenmix::sim::prepare {bench name netlist parameters folder} {
     }
     file delete -force $folder
     file mkdir $folder
-    nenmix::gmid::write [file join $folder $bench.sp] [deck [nenmix::spice::slurp $path] $name $netlist $parameters]
+    nenmix::gmid::write [file join $folder $bench.sp] [deck [nenmix::spice::slurp $path] $name $netlist $parameters $seed]
     list $folder $bench.sp
 }
 
 # one deck alone; returns the figures it printed and its cpu seconds
-proc nenmix::sim::run {bench name netlist parameters folder} {
-    lassign [prepare $bench $name $netlist $parameters $folder] folder deck
+proc nenmix::sim::run {bench name netlist parameters folder {seed {}}} {
+    lassign [prepare $bench $name $netlist $parameters $folder $seed] folder deck
     lassign [nenmix::spice::simulate $folder $deck "sim $bench $name"] output cpu
     figures $bench $folder $output $cpu
 }
@@ -96,10 +105,11 @@ proc nenmix::sim::figures {bench folder output cpu} {
 }
 
 # one deck at several corners, jobs at once; a dict by corner of {figures cpu folder} or {error}
-proc nenmix::sim::run_many {bench names netlist parameters output jobs} {
+proc nenmix::sim::run_many {bench names netlist parameters output jobs {seed {}}} {
     set work {}
+    set sample [expr {$seed eq "" ? "" : "_sample_$seed"}]
     foreach name $names {
-        lappend work {*}[prepare $bench $name $netlist $parameters [file join $output ${bench}_$name]]
+        lappend work {*}[prepare $bench $name $netlist $parameters [file join $output ${bench}_$name$sample] $seed]
     }
     set results [nenmix::spice::simulate_many $work $jobs "sim $bench"]
     set runs {}
@@ -124,6 +134,7 @@ proc nenmix::command::sim {args} {
     set parameters [option args -param {}]
     set output [option args -o build/sim]
     set jobs [option args -jobs 1]
+    set seed [option args -seed {}]
     done $args
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs must be a whole number of at least 1, not '$jobs'"
@@ -133,7 +144,7 @@ proc nenmix::command::sim {args} {
     }
 
     set failed {}
-    dict for {corner run} [nenmix::sim::run_many $bench $names $netlist $parameters $output $jobs] {
+    dict for {corner run} [nenmix::sim::run_many $bench $names $netlist $parameters $output $jobs $seed] {
         if {[dict exists $run error]} {
             lappend failed [expr {[llength $names] > 1 ? "$bench at $corner: [dict get $run error]" : [dict get $run error]}]
             continue
