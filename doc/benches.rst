@@ -405,6 +405,6 @@ Known weak points
 * The gain misses 8 dB at ss_cold on the joined top cell (7.9314 dB), and the row stands in ``signoff/pending``. ff_cold passes by 0.019 dB.
 * The sizer's equation 6 reads 2.16 to 2.61 dB above sign-off and 1.17 to 1.74 dB above the schematic. ``nenmix compare`` counts each of these as a miss and fails while any of them lacks its row in ``signoff/pending``. The gain model is to replace equation 6 (``doc/sizing.rst``).
 * Neither mismatch row holds. The spread of the bias current is about four times the sizer's allowance at ff_hot. The reference's amplifier offset is the likely carrier, which no run here has confirmed.
-* The operating-point start is chosen from 330 runs, not proved. A sample beyond those tried can still overflow a res_xhigh_po body. In 2 of 240 samples beyond sign-off's 40 the start decides which of several operating points the run begins from (sample 85 and 108 at ss_cold), and no bench checks the operating point it begins from. The 400-sample study meets both.
+* The operating-point start is chosen from 330 runs, not proved. A sample beyond those tried can still overflow a res_xhigh_po body. In 2 of 240 samples beyond sign-off's 40 the start decides which of several operating points the run begins from (sample 85 and 108 at ss_cold), and no bench checks the operating point it begins from. The state lasts through the transient. Sample 108 reads -85.1 dB from the default start and 9.94 dB with the factor of 1.5, and sample 85 reads 6.58 dB from the default start and -0.31 dB with the factor of 1.5 (the gain deck of that sign-off run with seed 85 or 108, branch i22-void). The 400-sample study meets both.
 * At ss_cold the 20 ps step reads the gain 0.0119 dB under a 5 ps run. A low reading can fail a good block but cannot pass a bad one. The step is proved at ss_cold only.
 * The headroom deck runs on the schematic only and judges nothing. It is not yet run at the fast-hot crossing.
