@@ -118,13 +118,15 @@ namespace eval nenmix::command {
             -seed "mismatch sample to draw, as sign-off's seed, or none for no mismatch"
         }
         compare {
-            summary "the checker's gain against ngspice's at every conversion gain run, and the sizer's prediction against sign-off and the schematic, each a gate"
+            summary "the checker's gain against ngspice's at every conversion gain run, and the sizer's prediction of gain, supply and headroom against sign-off and the benches, each a gate"
             -signoff "sign-off folder whose runs and values.csv are read, and where compare.txt is written"
             -prediction "prediction of the sizer with the back-annotated parasitics, held against sign-off"
             -schematic "prediction of the sizer without annotation, held against the runs on the schematic"
-            -runs "folder of the runs of nenmix sim -corner all on the schematic"
-            -pending "pending list whose prediction rows are read"
+            -runs "folder of the runs of nenmix sim -corner all and nenmix headroom"
+            -pending "pending list whose prediction and crossing rows are read"
             -limit "largest difference in dB between gain_db and gain_db_check"
+            -comparisons "comparisons to make"
+            -design "design file whose margin_mv is the headroom rule at the crossing"
         }
         transienttimes {
             summary "CPU time of one two-tone transient on each view, a benchmark figure"

@@ -241,7 +241,9 @@ proc nenmix::compare::signoff_figures {path} {
     }
     set rows {}
     dict for {figure about} $figures {
-        dict set rows [dict get $about row] $figure
+        if {[dict exists $about row]} {
+            dict set rows [dict get $about row] $figure
+        }
     }
     set lines [split [nenmix::spice::slurp $path] \n]
     set header [split [lindex $lines 0] ,]
@@ -288,8 +290,8 @@ proc nenmix::compare::schematic_figures {folder} {
     }
     set found {}
     foreach corner $nenmix::sim::corners {
-        dict for {figure about} $figures {
-            dict set found $corner $figure [run_figure [file join $folder [dict get $about bench]_$corner] $figure]
+        foreach figure [dict get $nenmix::compare::comparisons schematic figures] {
+            dict set found $corner $figure [run_figure [file join $folder [dict get $figures $figure bench]_$corner] $figure]
         }
     }
     return $found
@@ -471,20 +473,21 @@ proc nenmix::compare::misses_table {misses listed pending} {
 }
 
 # both comparisons held against the pending list's prediction rows; the report and what fails
-proc nenmix::compare::predictions {csv joined schematic runs pending} {
+proc nenmix::compare::predictions {csv joined schematic runs pending {names {joined schematic}} {margin {}}} {
     variable headroom_corners
     variable crossing
     set margins {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
-    set results [list \
-        [comparison joined [list nenmix::compare::prediction $joined] [list nenmix::compare::signoff_figures $csv]] \
-        [comparison schematic [list nenmix::compare::prediction $schematic] [list nenmix::compare::schematic_figures $runs]] \
-        [comparison headroom [list nenmix::compare::prediction $schematic $margins] \
+    set readers [dict create \
+        joined [list [list nenmix::compare::prediction $joined] [list nenmix::compare::signoff_figures $csv]] \
+        schematic [list [list nenmix::compare::prediction $schematic] [list nenmix::compare::schematic_figures $runs]] \
+        headroom [list [list nenmix::compare::prediction $schematic $margins] \
             [list nenmix::compare::headroom_figures $runs $headroom_corners]] \
-        [comparison headroom_joined [list nenmix::compare::prediction $joined $margins] \
+        headroom_joined [list [list nenmix::compare::prediction $joined $margins] \
             [list nenmix::compare::headroom_figures [file join $runs joined] $crossing]] \
-        [comparison headroom_swing [list nenmix::compare::prediction $schematic $margins] \
+        headroom_swing [list [list nenmix::compare::prediction $schematic $margins] \
             [list nenmix::compare::headroom_figures [file join $runs swing] $crossing \
                 {rf_margin_mv rf_margin_mv quad_swing_margin_mv quad_margin_mv}]]]
+    set results [lmap name $names {comparison $name {*}[dict get $readers $name]}]
     set problems [concat {*}[lmap result $results {dict get $result problems}]]
     lassign [keys $results] verdicts misses
     if {[catch {nenmix::pending::predictions $pending} listed]} {
@@ -495,7 +498,42 @@ proc nenmix::compare::predictions {csv joined schematic runs pending} {
     }
     set tables [lmap result $results {comparison_table $result}]
     lappend tables [misses_table $misses $listed $pending]
+    if {$margin ne ""} {
+        lassign [crossing_rule $joined $pending $margin] text failed
+        lappend tables $text
+        lappend problems {*}$failed
+    }
     list [join $tables \n\n] $problems
+}
+
+# The headroom rule at the slow-hot crossing with low passives, which the resize takes on: the
+# prediction with the wiring must hold the margin there, or the row corner:CROSSING:margin_mv
+# stands in the pending list, and not otherwise. Returns the report line and what fails.
+proc nenmix::compare::crossing_rule {joined pending limit} {
+    variable crossing
+    set key corner:$crossing:margin_mv
+    if {[catch {prediction $joined margin_mv} found]} {
+        return [list "headroom rule at $crossing: not read" [list "crossing: $found"]]
+    }
+    set entry [look $found $crossing margin_mv "no value at this corner"]
+    if {[dict exists $entry reason]} {
+        return [list "headroom rule at $crossing: no value" [list "crossing: prediction: [dict get $entry reason]"]]
+    }
+    set value [dict get $entry value]
+    if {![file readable $pending]} {
+        return [list "" [list "pending list $pending is missing"]]
+    }
+    set listed [regexp -line "^\\s*$key\\s+\\S" [nenmix::spice::slurp $pending]]
+    set holds [expr {$value >= $limit}]
+    set text [format "headroom rule at %s: the least margin with the IIP3 swing %.1f mV against %g mV, %s" \
+        $crossing $value $limit [expr {$holds ? "held" : "missed"}]]
+    set failed {}
+    if {!$holds && !$listed} {
+        lappend failed "$key: [format %.1f $value] mV under $limit mV, and $pending has no row for it"
+    } elseif {$holds && $listed} {
+        lappend failed "$key holds ([format %.1f $value] mV), so its row must be removed from $pending"
+    }
+    list $text $failed
 }
 
 proc nenmix::command::compare {args} {
@@ -505,6 +543,8 @@ proc nenmix::command::compare {args} {
     set runs [option args -runs build/sim]
     set pending [option args -pending signoff/pending]
     set limit [option args -limit 0.2]
+    set names [option args -comparisons {joined schematic headroom headroom_joined headroom_swing}]
+    set design [option args -design design/mixer.tcl]
     done $args
 
     if {![string is double -strict $limit] || $limit < 0} {
@@ -517,8 +557,14 @@ proc nenmix::command::compare {args} {
         append report \n\n [join $problems \n]
     }
 
-    lassign [nenmix::compare::predictions [file join $signoff spec values.csv] $joined $schematic $runs $pending] \
-        tables failed
+    foreach name $names {
+        if {![dict exists $nenmix::compare::comparisons $name]} {
+            error "no comparison $name; the comparisons are [join [dict keys $nenmix::compare::comparisons] {, }]"
+        }
+    }
+    set margin [expr {"headroom_joined" in $names ? [dict get [nenmix::sizer::design $design] margin_mv] : ""}]
+    lassign [nenmix::compare::predictions [file join $signoff spec values.csv] $joined $schematic $runs $pending \
+        $names $margin] tables failed
     append report \n\n $tables
     if {[llength $failed]} {
         append report \n\n [join $failed \n]

@@ -196,7 +196,15 @@ proc nenmix::sim::swing_emf {prediction output jobs} {
     }
     set gain [lindex [run conversion_gain $crossing build/netlist/mixer.spice {} [file join $output conversion_gain_$crossing]] 0]
     set emf_db [nenmix::spice::value $gain gain_emf_db]
-    list [expr {1e-3 * [dict get $row value] / pow(10.0, $emf_db / 20.0)}] [dict get $row value] $emf_db
+    list [swing_source [dict get $row value] $emf_db] [dict get $row value] $emf_db
+}
+
+# the rf EMF in volts, differential peak, whose IF peak is the swing in mV at a gain in dB
+proc nenmix::sim::swing_source {swing_mv gain_db} {
+    if {!($swing_mv > 0)} {
+        error "the swing must be a positive number of mV, not '$swing_mv'"
+    }
+    expr {1e-3 * $swing_mv / pow(10.0, $gain_db / 20.0)}
 }
 
 proc nenmix::command::headroom {args} {

@@ -112,22 +112,26 @@ test bench-gain-emf {the gain over the EMF is the gain at the pins less the coup
 
 # the headroom bench's time-domain reading against an operating point, with the LO held at its crossing
 
-test bench-headroom {with no LO the least margin over a period equals the margin of the operating point, and the bench's least is the least of its six devices} -body {
+test bench-headroom {with no LO the least margins over a period equal those of the operating point, and the bench's least is the smaller of the two} -body {
     set folder [file join $scratch headroom_still]
     lassign [nenmix::sim::run headroom tt build/netlist/mixer.spice {lo_emf 0} $folder] still
     set text [nenmix::sim::deck [nenmix::spice::slurp benches/headroom.sp] tt build/netlist/mixer.spice {lo_emf 0}]
-    set probe @m.xdut.xcore.xrf_p.msky130_fd_pr__nfet_01v8
-    set control ".control\nop\nlet margin_mv = 1e3 * ($probe\[vds\] - $probe\[vdsat\])\nprint margin_mv\n.endc\n.end\n"
+    set lines {.control op}
+    foreach device {rf_p rf_n sw_1 sw_4} {
+        set probe @m.xdut.xcore.x$device.msky130_fd_pr__nfet_01v8
+        lappend lines "let ${device}_mv = 1e3 * ($probe\[vds\] - $probe\[vdsat\])" "print ${device}_mv"
+    }
     set op [file join $scratch headroom_op]
-    nenmix::gmid::write [file join $op op.sp] "[string range $text 0 [string first .control $text]-1]$control"
-    lassign [nenmix::spice::simulate $op op.sp] output
-    set static [nenmix::spice::value [nenmix::spice::parse $output] margin_mv]
-    set dynamic [nenmix::spice::value $still least_xrf_p_mv]
-    compare headroom_rf_mv $dynamic $static 1.0
-    set least [tcl::mathfunc::min {*}[lmap device {xrf_p xrf_n xsw_1 xsw_2 xsw_3 xsw_4} {
-        nenmix::spice::value $still least_${device}_mv
-    }]]
-    list [expr {abs($dynamic - $static) <= 1.0}] [expr {[nenmix::spice::value $still headroom_mv] == $least}]
-} -result {1 1}
+    nenmix::gmid::write [file join $op op.sp] "[string range $text 0 [string first .control $text]-1][join $lines \n]\n.endc\n.end\n"
+    set values [nenmix::spice::parse [lindex [nenmix::spice::simulate $op op.sp] 0]]
+    set static_rf [expr {min([nenmix::spice::value $values rf_p_mv], [nenmix::spice::value $values rf_n_mv])}]
+    set static_quad [expr {min([nenmix::spice::value $values sw_1_mv], [nenmix::spice::value $values sw_4_mv])}]
+    set rf [nenmix::spice::value $still rf_margin_mv]
+    set quad [nenmix::spice::value $still quad_margin_mv]
+    compare headroom_rf_mv $rf $static_rf 1.0
+    compare headroom_quad_mv $quad $static_quad 1.0
+    list [expr {abs($rf - $static_rf) <= 1.0}] [expr {abs($quad - $static_quad) <= 1.0}] \
+        [expr {[nenmix::spice::value $still headroom_mv] == min($rf, $quad)}]
+} -result {1 1 1}
 
 ::tcltest::cleanupTests

@@ -254,7 +254,7 @@ test compare-schematic-1 {the prediction without annotation against the runs on 
 # the pending list
 proc predictions {joined schematic pending} {
     nenmix::compare::predictions $::values [file join $::predictions $joined] [file join $::predictions $schematic] \
-        $::runs $pending
+        $::runs $pending {joined schematic}
 }
 
 set listed_joined {prediction:joined:gain_db:tt       +0.51 dB (9.01 predicted, 8.50 sign-off)
@@ -309,7 +309,7 @@ test compare-pending-8 {both comparisons together, one miss of each unlisted} -b
 # the command
 proc command {folder args} {
     set defaults [list -prediction [file join $::predictions inside.tsv] -schematic [file join $::predictions schematic.tsv] \
-        -runs $::runs -pending [pending no_rows ""]]
+        -runs $::runs -pending [pending no_rows ""] -comparisons {joined schematic}]
     nenmix::command::compare -signoff $folder {*}[dict merge $defaults $args]
 }
 
@@ -403,4 +403,76 @@ test sim-jobs {-jobs must be a whole number} -body {
 } -returnCodes error -result {-jobs must be a whole number of at least 1, not '0'}
 
 cd $start
+# headroom: the least V_DS - V_DS,sat against the headroom bench, 15 mV either way
+set headroom_cases [file join $cases headroom]
+set margin_columns {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
+
+proc headroom {name file {runs runs} {corners {}}} {
+    if {![llength $corners]} {
+        set corners [expr {$name eq "headroom" ? $nenmix::compare::headroom_corners : "ss_hot_low"}]
+    }
+    set folder [file join $::headroom_cases $runs]
+    set names {rf_margin_mv rf_margin_mv quad_margin_mv quad_margin_mv}
+    switch $name {
+        headroom_joined {set folder [file join $folder joined]}
+        headroom_swing {
+            set folder [file join $folder swing]
+            set names {rf_margin_mv rf_margin_mv quad_swing_margin_mv quad_margin_mv}
+        }
+    }
+    nenmix::compare::comparison $name [list nenmix::compare::prediction [file join $::headroom_cases $file] $::margin_columns] \
+        [list nenmix::compare::headroom_figures $folder $corners $names]
+}
+
+test compare-headroom-1 {errors of 14.9 mV pass in both signs, at the seven corners} -body {
+    set result [headroom headroom schematic_inside.tsv]
+    list [dict get $result problems] [lsearch -all -inline [verdicts $result] *14.9*] [llength [verdicts $result]]
+} -result {{} {rf_margin_mv:tt:pass:+14.900 rf_margin_mv:ss_cold:pass:-14.900 quad_margin_mv:ff_hot:pass:+14.900} 14}
+
+test compare-headroom-2 {errors of 15.1 mV are misses in both signs} -body {
+    misses [headroom headroom schematic_past.tsv]
+} -result {prediction:headroom:rf_margin_mv:tt {+15.10 mV (135.1 predicted, 120.0 headroom)} prediction:headroom:quad_margin_mv:ss_hot_low {-15.10 mV (124.9 predicted, 140.0 headroom)}}
+
+test compare-headroom-3 {the worst error is found first and last in the list} -body {
+    list [nenmix::compare::worst [headroom headroom schematic_worst_first.tsv] rf_margin_mv] \
+        [nenmix::compare::worst [headroom headroom schematic_worst_last.tsv] rf_margin_mv]
+} -result {{tt 14.0} {ss_hot_low 14.0}}
+
+test compare-headroom-4 {the joined run and the swing run at the crossing, one inside and one past} -body {
+    list [verdicts [headroom headroom_joined joined_inside.tsv]] [verdicts [headroom headroom_swing schematic_inside.tsv]] \
+        [misses [headroom headroom_swing schematic_past.tsv]]
+} -result {{rf_margin_mv:ss_hot_low:pass:+0.000 quad_margin_mv:ss_hot_low:pass:+0.000} {rf_margin_mv:ss_hot_low:miss:+24.000 quad_swing_margin_mv:ss_hot_low:pass:+14.900} {prediction:headroom_swing:rf_margin_mv:ss_hot_low {+24.00 mV (80.0 predicted, 56.0 headroom)} prediction:headroom_swing:quad_swing_margin_mv:ss_hot_low {-15.10 mV (81.9 predicted, 97.0 headroom)}}}
+
+test compare-headroom-5 {a corner with no run and a run that ngspice failed have no value} -body {
+    set result [headroom headroom schematic_inside.tsv runs_error {tt ss_cold}]
+    list [lindex [verdicts $result] 0] [string match "*ngspice: Error: no such vector*" [lindex [dict get $result problems] 0]] \
+        [string match "*no output.log*" [lindex [dict get $result problems] 1]]
+} -result {rf_margin_mv:tt:problem 1 1}
+
+test compare-headroom-6 {a prediction without the margin columns is not read} -body {
+    set result [nenmix::compare::comparison headroom \
+        [list nenmix::compare::prediction [file join $predictions inside.tsv] $margin_columns] \
+        [list nenmix::compare::headroom_figures [file join $headroom_cases runs] $nenmix::compare::headroom_corners]]
+    dict get $result problems
+} -match glob -result {{headroom: prediction */inside.tsv has no column rf_margin_mv}}
+
+# the headroom rule at the crossing against the pending list's corner row
+proc crossing {file text} {
+    nenmix::compare::crossing_rule [file join $::headroom_cases $file] [pending crossing $text] 50
+}
+
+test compare-crossing-1 {a margin just under the rule needs its corner row, and passes with it} -body {
+    list [lindex [crossing joined_under.tsv ""] 1] \
+        [lindex [crossing joined_under.tsv "corner:ss_hot_low:margin_mv  49.9 mV\n"] 1]
+} -match glob -result {{{corner:ss_hot_low:margin_mv: 49.9 mV under 50 mV, and */crossing has no row for it}} {}}
+
+test compare-crossing-2 {a margin just over the rule passes without the row and fails with it} -body {
+    list [lindex [crossing joined_over.tsv ""] 1] \
+        [lindex [crossing joined_over.tsv "corner:ss_hot_low:margin_mv  50.1 mV\n"] 1]
+} -match glob -result {{} {{corner:ss_hot_low:margin_mv holds (50.1 mV), so its row must be removed from */crossing}}}
+
+test compare-crossing-3 {a missing prediction fails the rule} -body {
+    lindex [crossing absent.tsv ""] 1
+} -match glob -result {{crossing: prediction */absent.tsv is missing}}
+
 ::tcltest::cleanupTests

@@ -256,4 +256,20 @@ test sizer-second-2 {the IF pole at tt against an ac run of the top cell from IF
         [expr {[compare bw_mhz_filter_once $once [dict get $top bw_mhz] 0.10] ne "within"}]
 } -result {within within 1}
 
+# the least margins over the node's trajectory, worked by hand
+test sizer-least-1 {the rf pair's least margin is at the node's lowest, a switch's where its drain voltage less V_DS,sat is least} -body {
+    set states {}
+    foreach node {0.40 0.45 0.50} vdsat {0.10 0.12 0.16} {
+        lappend states [dict create node $node rf [dict create vdsat 0.07] \
+            a [dict create vdsat $vdsat] b [dict create vdsat 0.05]]
+    }
+    set least [nenmix::sizer::least_margins $states 1.2 0.25]
+    lmap key {rf_least quad_least} {format %.3f [dict get $least $key]}
+} -result {0.080 0.540}
+
+test sizer-swing-1 {the rf EMF for the IIP3-test swing, worked by hand, and a swing that is no number fails} -body {
+    list [format %.5f [nenmix::sim::swing_source 103.3 9.0992]] [format %.5f [nenmix::sim::swing_source 100.0 0.0]] \
+        [catch {nenmix::sim::swing_source NaN 9.0}]
+} -result {0.03624 0.10000 1}
+
 ::tcltest::cleanupTests
