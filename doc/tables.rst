@@ -58,6 +58,9 @@ The RF pair's V_DS is near 0.15 V at ss_cold (Known weak points, below) and the 
    * - cgs_w
      - F/m
      - gate-source capacitance over W, the overlap cgso less the model's cgs
+   * - vdsat
+     - V
+     - V_DS,sat, the model's vdsat as a magnitude
    * - ft
      - Hz
      - g_m / (2π·C_gg)
@@ -71,6 +74,8 @@ The RF pair's V_DS is near 0.15 V at ss_cold (Known weak points, below) and the 
 The model's own cgg leaves out the overlap capacitances, so they are added. With them f_T of the RF pair finger reads 20.1 GHz at tt (Figures, below), and the gate admittance of an AC run agrees with the table's C_gg within 0.6 % (the cgg_w check below).
 
 C_gs is the current out of the gate per unit rate of change of the source voltage with gate, drain and bulk held, which is the capacitance that a switch presents from its source to its gate when the gate is an AC ground at the RF. The BSIM4 instance reports cgs as the derivative of the intrinsic gate charge in the source voltage, which is negative, and reports the overlap cgso apart, so the column holds cgso less cgs. The source's junction capacitance (capbs) and its capacitance to the drain are not part of C_gs and belong to the node.
+
+The vdsat column is the V_DS,sat that the BSIM4 instance reports at the point. The sizer reads the V_DS,sat of the RF pair and the quad from it in place of the 1.2/(gm/I_D) it assumed before. The tail's V_DS,sat still comes from the passives run. For the RF pair finger at ss, -40 °C (12.5 µA/µm, V_DS 0.15 V, V_SB 0.15 V) the column gives 90.6 mV against 90.3 mV from 1.2/(gm/I_D) (case tables-vdsat-estimate of ``tests/tables.test`` on branch i22, 2026-12-23, which holds the two to no limit).
 
 The noise columns come from a ``.noise`` run at every V_GS step. Each finger's drain current is copied by a current-controlled source into a shared noiseless node, and the per-device output noise of each finger is read at 10 MHz and 1 GHz. At 1 GHz the flicker part is negligible, so ``nenmix::gmid::gamma`` gives γ = S_id(1 GHz) / (4kT·g_m), and ``nenmix::gmid::flicker`` gives the flicker density at 10 MHz as the difference of the two columns. The noise runs keep the full 10 mV step and are most of each run's time.
 
@@ -90,7 +95,7 @@ Lookups
 
 The sizer looks up every nfet_01v8 device of the core at its own V_SB and its own V_DS, and a bias off the grid stops it with the lookup's error (``doc/design_review.rst``, R5-3). In the operating points of ``make optest`` in the CI run of commit 84db48f the quad's source lies between 0.31 V (ss_cold_split, LO at its crossing) and 0.75 V (ff_hot, LO at its peak), which the V_SB range covers (``doc/design_review.rst``, DR-9). The PTAT amplifier's input pair is nfet_01v8_lvt, which has no table, so the reference reads only the PNP tables.
 
-A loaded table is checked before use: its columns and grid must match the sweep, every value must be a number, and id_w, ft and the noise columns must be positive. A truncated or garbled file, a table written before the gmb_id and cgs_w columns, or a missing corner stops the lookup with the file's name. gmb_id and cgs_w are interpolated linearly, as gm_id and cgg_w are. The table run itself stops when a row's I_D, g_m, C_gg or C_gs is not positive.
+A loaded table is checked before use: its columns and grid must match the sweep, every value must be a number, and id_w, vdsat, ft and the noise columns must be positive. A truncated or garbled file, a table written before the vdsat column or before the gmb_id and cgs_w columns, or a missing corner stops the lookup with the file's name. gmb_id, cgs_w and vdsat are interpolated linearly, as gm_id and cgg_w are. The table run itself stops when a row's I_D, g_m, C_gg or C_gs is not positive.
 
 Checks against second simulations
 ---------------------------------
@@ -166,6 +171,11 @@ Checks against second simulations
      - 0.7064 nF/m
      - -0.28 %
      - 3 %
+   * - vdsat
+     - the model's vdsat in a one-device ``.op`` at the table's V_GS, RF pair finger off the grid in I_D/W, V_DS and V_SB (12.5 µA/µm, V_DS 0.275 V, V_SB 0.30 V, tt)
+     - 0.1019 V
+     - -0.22 %
+     - 3 %
    * - vbe
      - ``.op`` of each PNP at 3 µA, tt
      - 0.77407, 0.70839 V
@@ -173,6 +183,8 @@ Checks against second simulations
      - 0.5 mV
 
 The gds_id, cgg_w, f_T, noise and pfet checks sit on the grid at V_DS 0.9 V, V_SB 0 and V_GS 0.8 V, so the f_T figure differs from the RF pair's 20.1 GHz. The gmb_id and cgs_w checks are signed, so a column of the wrong sign would read -200 %, and a factor of two would read -50 % or +100 %. The table's f_T is g_m/(2π·C_gg) from the operating point, while the AC run finds where the current gain falls to one, and the 7 % between them was not traced further. The noise second simulation uses the same noise model as the table runs, so its 0.00 % shows that the tables are read and scaled correctly, not that the model is right.
+
+The vdsat row comes from ``tclsh tests/all.tcl -file tables.test`` on branch i22, 2026-12-23, whose other rows read the figures above. A factor of two in the column would read -50 % or +100 % there. Like the noise check it compares the model with itself, so it covers the reading and interpolation of the column, not how well the model's V_DS,sat marks the onset of saturation.
 
 A lookup at V_SB = 1.1 V fails and names V_SB (``tests/tables.test``, case tables-vsb-1.1), and so does a lookup at V_DS = 0.05 V, naming V_DS (tables-vds-0.05). For the RF pair finger at 12.5 µA/µm and V_SB 0.3 V at ss, -40 °C, the lookup at V_DS = 0.15 V lies between the 0.1 and 0.2 V curves (tables-vds-between). In the tables of commit 64afe3e it reads:
 

@@ -457,8 +457,9 @@ proc nenmix::gmid::load {path} {
     foreach row $rows {
         lassign $row vgs vds vsb
         set key [list [expr {double($vds)}] [expr {double($vsb)}]]
+        # a V_DS,sat of zero would count as headroom, so it must be positive like the logarithmic columns
         foreach name $columns value $row {
-            if {$name in $logarithmic && $value <= 0} {
+            if {($name in $logarithmic || $name eq "vdsat") && $value <= 0} {
                 error "$path: $name $value at vgs $vgs vds $vds vsb $vsb is not positive"
             }
         }

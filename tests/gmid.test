@@ -80,7 +80,7 @@ test gmid-lookup-1 {a grid point returns its row} -body {
     set point [cut -vds 0.9 -vsb 0.2 -vgs 0.5]
     set expected [row 0.500 0.9 0.2]
     lmap name $nenmix::gmid::columns {expr {abs([dict get $point $name] - [dict get $expected $name]) <= 1e-12 * abs([dict get $expected $name])}}
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test gmid-lookup-2 {halfway along V_GS, I_D/W is the geometric mean and gm/I_D the mean} -body {
     set point [cut -vds 0.9 -vsb 0.0 -vgs 0.705]
@@ -95,17 +95,17 @@ test gmid-lookup-3 {halfway between two source-bulk voltages gm/I_D is the mean 
     near [dict get $point gm_id] [expr {([dict get [row 0.600 0.2 0.0] gm_id] + [dict get [row 0.600 0.2 0.2] gm_id]) / 2}] 1e-9
 } -result near
 
-test gmid-lookup-7 {gmb/I_D and C_gs/W are the means halfway along V_GS and halfway between two drain voltages} -body {
+test gmid-lookup-7 {gmb/I_D, C_gs/W and V_DS,sat are the means halfway along V_GS and halfway between two drain voltages} -body {
     set along [cut -vds 0.15 -vsb 0.2 -vgs 0.705]
     set low [row 0.700 0.15 0.2]
     set high [row 0.710 0.15 0.2]
     set across [cut -vds 0.125 -vsb 0.2 -vgs 0.7]
     set first [row 0.700 0.1 0.2]
-    lmap name {gmb_id cgs_w} {
+    lmap name {gmb_id cgs_w vdsat} {
         list [near [dict get $along $name] [expr {([dict get $low $name] + [dict get $high $name]) / 2}] 1e-9] \
             [near [dict get $across $name] [expr {([dict get $first $name] + [dict get $low $name]) / 2}] 1e-9]
     }
-} -result {{near near} {near near}}
+} -result {{near near} {near near} {near near}}
 
 test gmid-lookup-4 {a point given by I_D/W of a row lands on that row} -body {
     set expected [row 0.650 0.9 0.2]
@@ -152,11 +152,11 @@ test gmid-edge-3 {just below the first source-bulk voltage fails} -body {
 
 test gmid-edge-4 {just under the lowest drain voltage fails, naming V_DS} -body {
     cut -vds 0.099999 -vsb 0.0 -vgs 0.6
-} -returnCodes error -match glob -result {*vds 0.099999 V is outside the table's 0.1 to 0.9 V}
+} -returnCodes error -match glob -result {*vds 0.099999 V is outside the table's 0.1 to 1.5 V}
 
-test gmid-edge-5 {just over the highest drain voltage fails} -body {
-    cut -vds 0.900001 -vsb 0.0 -vgs 0.6
-} -returnCodes error -match glob -result {*vds 0.900001 V is outside*}
+test gmid-edge-5 {the highest drain voltage is inside, just over it fails} -body {
+    list [format %.4f [dict get [cut -vds 1.5 -vsb 0.0 -vgs 0.6] vds]] [catch {cut -vds 1.500001 -vsb 0.0 -vgs 0.6} message] $message
+} -result {1.5000 1 {nfet_01v8 l 0.15 at tt_27: vds 1.500001 V is outside the table's 0.1 to 1.5 V}}
 
 test gmid-edge-6 {both ends of the gate axis are inside, just past either fails} -body {
     list [format %.3f [dict get [cut -vds 0.9 -vsb 0.0 -vgs 0.3] vgs]] \
@@ -211,12 +211,12 @@ test gmid-table-1 {a garbled number fails, naming the line and column} -body {
 test gmid-table-2 {a file cut off inside a row fails} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {string range $text 0 [string last \t [string trimright $text]]-1}
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
-} -cleanup {use $cases} -returnCodes error -match glob -result {*line 1105: 11 values for 12 columns}
+} -cleanup {use $cases} -returnCodes error -match glob -result {*line 1349: 12 values for 13 columns}
 
 test gmid-table-3 {a file cut off between rows leaves its last curve short} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {join [lrange [split $text \n] 0 end-20] \n}
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
-} -cleanup {use $cases} -returnCodes error -match glob -result {*the curve at vds 0.9 vsb 0.2 has 42 points, not the 61 of the first curve}
+} -cleanup {use $cases} -returnCodes error -match glob -result {*the curve at vds 1.5 vsb 0.2 has 42 points, not the 61 of the first curve}
 
 test gmid-table-4 {a file without a whole curve fails} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {join [lsearch -all -inline -not -glob [split $text \n] "*\t0.2\t0.2\t*"] \n}
@@ -238,18 +238,36 @@ test gmid-table-7 {a current density that is not positive fails} -body {
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
 } -cleanup {use $cases} -returnCodes error -match glob -result {*id_w -1.378748e-04 at vgs 0.300 vds 0.2 vsb 0.0 is not positive}
 
-test gmid-table-8 {a table written before gmb_id and cgs_w fails, naming its columns} -body {
+test gmid-table-8 {a table written before gmb_id, cgs_w and vdsat fails, naming its columns} -body {
     altered nfet_01v8_l0p15_tt_27.tsv {
         join [lmap line [split $text \n] {
             if {[string match #* $line] || $line eq ""} {
                 set line
             } else {
-                join [lreplace [lreplace [split $line \t] 8 8] 5 5] \t
+                join [lreplace [lreplace [split $line \t] 8 9] 5 5] \t
             }
         }] \n
     }
     cut -vds 0.9 -vsb 0.0 -vgs 0.6
 } -cleanup {use $cases} -returnCodes error -match glob -result {*the columns are 'vgs vds vsb id_w gm_id gds_id cgg_w ft sid_10meg_w sid_1g_w', not *}
+
+test gmid-table-9 {a table written before vdsat fails, naming its columns} -body {
+    altered nfet_01v8_l0p15_tt_27.tsv {
+        join [lmap line [split $text \n] {
+            if {[string match #* $line] || $line eq ""} {
+                set line
+            } else {
+                join [lreplace [split $line \t] 9 9] \t
+            }
+        }] \n
+    }
+    cut -vds 0.9 -vsb 0.0 -vgs 0.6
+} -cleanup {use $cases} -returnCodes error -match glob -result {*the columns are 'vgs vds vsb id_w gm_id gmb_id gds_id cgg_w cgs_w ft sid_10meg_w sid_1g_w', not *}
+
+test gmid-table-10 {a V_DS,sat of zero fails} -body {
+    altered nfet_01v8_l0p15_tt_27.tsv {string map {"\t9.139199e-02\t" "\t0.000000e+00\t"} $text}
+    cut -vds 0.9 -vsb 0.0 -vgs 0.6
+} -cleanup {use $cases} -returnCodes error -match glob -result {*vdsat 0.000000e+00 at vgs 0.800 vds 0.9 vsb 0.0 is not positive}
 
 # pnp
 test gmid-pnp-1 {V_BE at a row of the table and halfway in log current} -body {

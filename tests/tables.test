@@ -185,6 +185,25 @@ test tables-cgs {C_gs/W against the gate current of an ac run driven at the sour
     ratio cgs_w [expr {[value $values cgs] / $metres}] [dict get $point cgs_w] 0.03
 } -result within
 
+# the rf pair finger off the grid on every axis: 12.5 uA/um, V_DS 0.275 V, V_SB 0.3 V
+test tables-vdsat {V_DS,sat against the model's own in a one-device operating point, off the grid} -body {
+    set point [nenmix::gmid::point nfet_01v8 0.15 tt_27 -vds 0.275 -vsb 0.3 -id_w 12.5]
+    set gate [expr {[dict get $point vgs] + 0.3}]
+    set values [simulated vdsat [list {*}[nfet 0.575 $gate 0.3] .control op \
+        "let vdsat = abs(@m.x1.msky130_fd_pr__nfet_01v8\[vdsat\])" "print vdsat" .endc]]
+    ratio vdsat [value $values vdsat] [dict get $point vdsat] 0.03
+} -result within
+
+# the sizer's former estimate beside the table, printed for the log and held to no limit
+test tables-vdsat-estimate {V_DS,sat beside 1.2/(gm/I_D) at the rf pair's ss_cold point} -body {
+    set point [nenmix::gmid::point nfet_01v8 0.15 ss_m40 -vds 0.15 -vsb 0.15 -id_w 12.5]
+    set table [dict get $point vdsat]
+    set estimate [expr {1.2 / [dict get $point gm_id]}]
+    puts [format "compare %-28s table %.4g V against 1.2/(gm/I_D) %.4g V, %+.2f %% (no limit)" \
+        vdsat_estimate_ss_m40 $table $estimate [expr {100 * ($table / $estimate - 1)}]]
+    expr {$table > 0 && $estimate > 0}
+} -result 1
+
 # the rf pair finger at the first cut's 12.5 uA/um and V_SB 0.3 V, at ss_cold
 proc rf_pair {drain} {
     nenmix::gmid::point nfet_01v8 0.15 ss_m40 -vds $drain -vsb 0.3 -id_w 12.5
@@ -284,16 +303,16 @@ test tables-run-6 {each run's result passes through the finish command, and its 
     list [dict get $results $good written] [dict get $results $other error]
 } -result [list run_good "no tables from [file join $scratch run_other]"]
 
-# one gate step of a model's values: 1 uA, gm 10 uS, gmbs 2 uS, intrinsic cgs -1 fF, cgso 0.5 fF
+# one gate step of a model's values: 1 uA, gm 10 uS, gmbs 2 uS, intrinsic cgs -1 fF, cgso 0.5 fF, vdsat -0.12 V
 proc one_row {cgs} {
     nenmix::gmid::curve_rows {nfet_01v8 0.15 0.2 0.0} 0.000 \
-        [list id 1e-6 gm 1e-5 gds 1e-6 gmbs 2e-6 cgs $cgs cgg 2e-15 cgso 5e-16 cgdo 5e-16 cgbo 0] \
+        [list id 1e-6 gm 1e-5 gds 1e-6 gmbs 2e-6 cgs $cgs cgg 2e-15 cgso 5e-16 cgdo 5e-16 cgbo 0 vdsat -0.12] \
         {0.000 {0 1e-20 1 1e-21}} 2e-6 noise.txt
 }
 
-test tables-row-1 {gmb/I_D is gmbs over I_D and C_gs/W the overlap less the model's cgs} -body {
+test tables-row-1 {gmb/I_D is gmbs over I_D, C_gs/W the overlap less the model's cgs, V_DS,sat a magnitude} -body {
     lmap value [lindex [one_row -1e-15] 0] {format %.4g $value}
-} -result {0 0.2 0 0.5 10 2 1 1.5e-09 7.5e-10 5.305e+08 1e-20 1e-21}
+} -result {0 0.2 0 0.5 10 2 1 1.5e-09 7.5e-10 0.12 5.305e+08 1e-20 1e-21}
 
 test tables-row-2 {a C_gs of zero fails} -body {
     one_row 5e-16
