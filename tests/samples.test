@@ -38,9 +38,11 @@ test sample-deck-5 {every bench that sign-off and the studies run starts its ope
     }
 } -result {1 1 1 1}
 
-# the two samples at ss_cold that the default start voided in sign-off
+# the two samples at ss_cold that the default start voided in sign-off, and one whose transient
+# starts from a state with both IF outputs at the supply in sign-off's run of the joined netlist
+# that leaves out the one-net resistors
 
-set seeds {13 34}
+set seeds {13 34 5}
 set work {}
 foreach seed $seeds {
     lappend work {*}[nenmix::sim::prepare conversion_gain ss_cold build/joined/mixer.spice {} \
@@ -65,5 +67,12 @@ test sample-gain-13 {sample 13 at ss_cold runs without an ngspice error and give
 test sample-gain-34 {sample 34 at ss_cold runs without an ngspice error and gives a gain} -body {
     string is double -strict [sample_gain 34]
 } -result 1
+
+set misses [nenmix::pending::misses [file join $root signoff pending] samples {start_5}]
+
+test sample-start-5 {sample 5 at ss_cold starts its transient in a working state and gains more than 0 dB} -body {
+    set gain [sample_gain 5]
+    nenmix::pending::settle samples start_5 [expr {$gain > 0.0}] [dict exists $misses start_5] [format "%.2f dB" $gain]
+} -match regexp -result {^(pass|listed miss)$}
 
 ::tcltest::cleanupTests
