@@ -54,11 +54,11 @@ The transient runs as ``tran TMAX STOP SETTLE TMAX`` with a 20 ps maximum step (
      - mean of -I(vvdd) by the trapezoid rule over the window, which holds whole LO periods
      - as ``conversion_gain``
    * - ``headroom``
-     - ``least_<device>_mv`` for ``xrf_p``, ``xrf_n`` and ``xsw_1`` to ``xsw_4``, and ``headroom_mv``
-     - least V_DS - V_DS,sat of each device from its operating-point probes, and the least of all
-     - one LO period after 150 ns, at a 5 ps step
+     - ``rf_margin_mv``, ``quad_margin_mv``, ``headroom_mv`` and ``if_peak_mv``
+     - least \|V_DS\| - V_DS,sat of the RF pair's and of the switches' devices from their operating-point probes, the smaller of the two, and the IF output's peak
+     - one LO period after 150 ns at a 5 ps step, or 239 LO periods (one IF period) with an RF tone
 
-The long form is chosen by ``.param long=1`` (``nenmix sim -param {long 1}``). The 100 ns window holds one IF cycle, 239 LO cycles and 240 RF cycles. The headroom deck runs at a 5 ps step because the margin moves fast at each LO crossing. Its probes name the schematic's instances (``xdut.xcore.xrf_p`` and so on), which the joined netlist renumbers, so it runs on the schematic only.
+The long form is chosen by ``.param long=1`` (``nenmix sim -param {long 1}``). The 100 ns window holds one IF cycle, 239 LO cycles and 240 RF cycles. The headroom deck runs at a 5 ps step because the margin moves fast at each LO crossing. Its probes name the schematic's devices, and ``nenmix sim`` sets them from the netlist by their connections, as for ``gain_split.sp``, so the deck runs on the joined netlist too. The extraction writes some devices with drain and source swapped, so the deck takes V_DS as a magnitude. Its RF source is silent unless ``rf_emf`` is set, and ``periods`` sets the window in LO periods.
 
 Operating point
 ---------------
@@ -256,38 +256,64 @@ The sign-off figures come from the sign-off run of make on branch gain, 2026-12-
 
 The gain misses its 8 dB limit at ss_cold only. The joined top cell reads 0.87 to 1.02 dB under the schematic at every corner. In the sign-off runs ``gain_emf_db`` lies 0.084 to 0.095 dB under ``gain_db``, which is the loss from the source EMF to the RF pins. The supply current stays under its 3 mA limit at every corner, and the joined top cell draws 0.4 to 2.0 % less than the schematic. Sign-off does not run the sizer's sixth corner, ff_hot_1v62 (``unbuilt:study:crossings`` in ``signoff/pending``).
 
-The headroom deck was run on the schematic at each corner (``nenmix sim -bench headroom -corner C`` on the tree of branch gain, 2026-12-23). The devices of each pair read the same within 0.2 mV.
+``nenmix headroom`` (``make build/sim/headroom.txt``, which ``make test`` runs before ``nenmix compare``) runs the headroom deck with the LO alone on the schematic at every corner of the sizer, the five sign-off corners, ff_hot_1v62 and the slow-hot crossing with low passives (ss_hot_low: ss, 125 °C, 1.62 V, low resistors and capacitors), then at ss_hot_low on the joined netlist, and there once more on the schematic with one RF tone whose IF peak is the swing that the sizer takes for the IIP3 test. The tone's EMF is the sizer's swing over the schematic's gain from the EMF at that corner (a run of the gain deck), 36.24 mV for a swing of 103.3 mV at 9.099 dB, and the run's IF peak read 104.5 mV. ``nenmix compare`` holds the sizer's least margins of the RF pair and the quad against these runs within 15 mV: the prediction without wiring against the schematic, the one with wiring against the joined netlist, and the margin with the swing against the tone's run. A miss is a ``prediction:`` row of ``signoff/pending``. The sizer's least margin with the IIP3 swing at ss_hot_low, from the prediction with wiring, is also held to the headroom rule of 50 mV, and a shortfall stands as the row ``corner:ss_hot_low:margin_mv``.
 
-.. list-table:: Least V_DS - V_DS,sat over one LO period, schematic, mV
+.. list-table:: Least V_DS - V_DS,sat, mV, prediction against bench (``make compare`` on branch i22, 2026-12-23)
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 24 19 19 19 19
 
-   * - corner
-     - RF pair
-     - quad
-     - ``headroom_mv``
+   * - corner, run
+     - RF pair, sizer
+     - RF pair, bench
+     - quad, sizer
+     - quad, bench
    * - tt
+     - 143.8
      - 126.1
+     - 650.3
      - 613.4
-     - 126.1
    * - ss_cold
+     - 151.6
      - 131.1
+     - 687.3
      - 675.5
-     - 131.1
    * - ss_hot
-     - 102.6
-     - 165.4
-     - 102.6
+     - 125.7
+     - 102.5
+     - 183.2
+     - 165.5
    * - ff_cold
+     - 154.7
      - 139.6
+     - 1018.0
      - 968.9
-     - 139.6
    * - ff_hot
-     - 130.3
+     - 143.8
+     - 130.2
+     - 500.0
      - 434.2
-     - 130.3
+   * - ff_hot_1v62
+     - 119.2
+     - 96.3
+     - 159.7
+     - 142.6
+   * - ss_hot_low
+     - 105.5
+     - 78.5
+     - 148.3
+     - 141.7
+   * - ss_hot_low, joined netlist
+     - 115.6
+     - 86.8
+     - 161.7
+     - 160.7
+   * - ss_hot_low, RF tone at the swing
+     - 105.5
+     - 56.2
+     - 44.9 (with the swing)
+     - 96.7
 
-Every device keeps more than the 50 mV of the headroom rule. The sizer's margin (``margin_mv`` of the prediction) includes the IF swing of the IIP3 test, which this deck does not apply, so the two are not compared.
+Every device keeps more than the 50 mV of the headroom rule in every run. The sizer reads the RF pair 14 to 29 mV high at every corner: at ss_hot_low its switch source from the replicas sits 12 mV over the top cell's and its tail node 13 mV under it (``make toptest`` with the LO held at its crossing). With the tone the RF pair loses a further 22 mV to the swing of its own gates, which the sizer leaves out, and the sizer takes the whole differential IF swing off each side's switch, where each IF node moves by half of it, so it reads the quad's margin with the swing 52 mV low. With its wiring the sizer holds 68.7 mV at ss_hot_low with the swing, over the rule. The quad's figures at tt and the fast corners stand far over the rule, and their errors of 37 to 66 mV were not traced.
 
 LO at the gates
 ---------------
@@ -340,6 +366,8 @@ The gain samples have a standard deviation of 2.03 dB and the current samples 0.
 The spread is one of bias current. Each gain sample follows the supply current of its operating point (``vvdd#branch`` in its ``run.log``), which spreads from 0.51 to 1.87 mA across the 38 samples against 1.17 mA without mismatch, with a correlation of 0.97. Sample 10 is the lowest and sample 1 the highest in both rows. The sizer allows 0.336 mA for three sigmas of the reference's error at ff_hot (``idd_3sigma_ma`` 2.958 mA against ``idd_ma`` 2.622 mA), while the samples show 0.42 mA for one sigma. ``doc/ptat_reference.rst`` gives 4.6 % at tt and 6.0 % at ss_cold of the reference's output for 3 mV of its amplifier's offset, and that offset is the likely carrier of the spread. No run here separates the amplifier's share from that of the mirrors and the resistors.
 
 An earlier sign-off run of the same benches, made before the one-net dummies were left out, drew other values with the same seeds (gain -0.05 to 10.96 dB with 22 of 40 under 8 dB, current 1.60 to 3.51 mA with 9 over 3 mA). The spread is of the same size.
+
+The join now leaves out the 18 resistors that lie wholly on one net as well, and the kit draws its mismatch per instance, so the same seeds draw other values again. In the sign-off run of ``make`` on branch i22 (2026-12-23) both rows give 40 values, none voided. The gain runs from 3.62 dB (sample 21) to 11.43 dB (sample 16) with 24 of 40 under 8 dB, and the current from 1.98 to 3.73 mA (sample 16) with 6 over 3 mA. Sample 5 reads -83.48 dB: its transient begins from a state with both IF outputs at the 1.62 V supply and 7.69 mA drawn, while an operating point of the same sample in the same settings draws 1.49 mA, and the deck run without sign-off's ngspice settings (``ngbehavior=hsa`` and one thread) reads 7.90 dB. ``tests/samples.test`` (sample-start-5) runs it and stands as the listed miss ``miss:samples:start_5``.
 
 Checker
 -------
@@ -433,4 +461,4 @@ Known weak points
 * Neither mismatch row holds. The spread of the bias current is about four times the sizer's allowance at ff_hot. The reference's amplifier offset is the likely carrier, which no run here has confirmed.
 * The operating-point start is chosen from 330 runs, not proved. A sample beyond those tried can still overflow a res_xhigh_po body. In 2 of 240 samples beyond sign-off's 40 the start decides which of several operating points the run begins from (sample 85 and 108 at ss_cold), and no bench checks the operating point it begins from. The state lasts through the transient. Sample 108 reads -85.1 dB from the default start and 9.94 dB with the factor of 1.5, and sample 85 reads 6.58 dB from the default start and -0.31 dB with the factor of 1.5 (the gain deck of that sign-off run with seed 85 or 108, branch i22-void). The 400-sample study meets both.
 * At ss_cold the 20 ps step reads the gain 0.0119 dB under a 5 ps run. A low reading can fail a good block but cannot pass a bad one. The step is proved at ss_cold only.
-* The headroom deck runs on the schematic only and judges nothing. It is not yet run at the fast-hot crossing.
+* The headroom bench judges no row of the specification. Its comparison with the sizer misses at 14 of 18 points (the table above), each a ``prediction:`` row.

@@ -188,6 +188,10 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - 2 cores x 1235 s
      - 41.2
      - bound from the CI run of commit 016e74d
+   * - the headroom bench at seven corners, on the joined netlist at ss_hot_low and with the RF tone there (``make build/sim/headroom.txt``), and the three mismatch samples of ``tests/samples.test``, added after that run
+     - 20.0 s x 7 + 24.1 s + 9.1 s + 32.0 s, and 3 x 13 s
+     - 4.1
+     - measured on branch i22, 2026-12-23
    * - ``iip3`` at five corners
      - 5 x 1.3 µs x r
      - 7.7
@@ -210,7 +214,7 @@ The benches not written yet are priced at the measured top-cell rate r = 70.7 s/
      - estimate
    * - total
      -
-     - 135
+     - 139
      -
 
-The whole plan comes to about 135 CPU minutes, about 67 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 104 CPU minutes, 52 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 14 in the joined top cell since the join leaves out the four that lie wholly on VSS, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.
+The whole plan comes to about 139 CPU minutes, about 69 minutes on two cores, over the 60-minute limit. The two noise rows carry 69 of it. With the architecture's trim of the noise window to 2 µs they fall to 19.1 and 19.5 minutes and the total to about 108 CPU minutes, 54 minutes on two cores. The res_xhigh_po instances of the reference and the gate bias, 14 in the joined top cell since the join leaves out the four that lie wholly on VSS, are the other lever that the architecture names. The top-cell rate is printed by every CI run as the ``top`` line of the transient times.

@@ -49,7 +49,7 @@ First review
      - serious
      - Mixer headroom binds hot, not cold. I·R_L reaches about 0.73 V at ss_hot and at the fast-hot crossing at 1.62 V, and with the 0.2 V LO lift and the RF pair's V_DS,sat the stack needs about 1.66 V.
      - The stack is computed at every corner with the LO lift and the IIP3 test's IF swing, and less than 50 mV of V_DS - V_DS,sat on any device is refused.
-     - Partly: ``make sizing`` computes the stack at six corners with the LO lift and the IIP3 test's IF swing and refuses under 50 mV, and ``tests/sizer.test`` (sizer-second-1) compares its margins with the top cell's operating point. ``make optest`` (the core with the reference and the top cell's replicas fed by ideal copies) and ``make toptest`` (the whole top cell) run the sign-off corners and the review crossings with the LO at the crossing and at each static peak, and fail under 50 mV. The ``headroom`` bench runs with the LO on the schematic and reads 102.6 mV at the RF pair and 165.4 mV at the quad at ss_hot (``nenmix sim -bench headroom`` on the tree of branch gain, 2026-12-23, ``doc/benches.rst``). It judges no row and is not run at the fast-hot crossing yet. The IIP3 slope check comes with the IIP3 bench.
+     - The sizer computes the stack at seven corners, the slow-hot crossing with low passives among them, with V_DS,sat from the tables and the least margins over the source node's trajectory, takes the IIP3 test's IF swing off the quad and refuses under 50 mV (``doc/sizing.rst``). ``make optest`` and ``make toptest`` run the sign-off corners and the crossings with the LO held at its crossing and at each static peak, and fail under 50 mV. ``nenmix headroom`` runs the headroom bench with the LO on the schematic at the seven corners, on the joined netlist at ss_hot_low and with an RF tone at the sizer's swing there, and ``nenmix compare`` holds the sizer's margins against them within 15 mV, each miss a ``prediction:`` row, and the sizer's margin with the swing at ss_hot_low against the rule (68.7 mV with the annotated wiring, ``make compare`` on branch i22, 2026-12-23; ``doc/benches.rst``). The least margin of any run is 56.2 mV (the RF pair with the tone at ss_hot_low). The IIP3 slope check comes with the IIP3 bench.
    * - DR-8
      - serious
      - In the ΔV_BE loop both branches stand as tall as the small PNP's V_BE (0.90 V at -40 °C), and a self-biased NMOS loop needs about 1.71 V at ss_cold, more than 1.62 V.

@@ -10,7 +10,7 @@ The sizer writes two predictions. ``build/mixer.prediction.tsv`` includes the an
 Corners
 -------
 
-Every target is held at the five sign-off corners and at the fast-hot crossing, each from its own tables and passives.
+Every target is held at the five sign-off corners, at the fast-hot crossing and at the slow-hot crossing with low passives, where the first sized schematic had its least margins, each from its own tables and passives.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +48,11 @@ Every target is held at the five sign-off corners and at the fast-hot crossing, 
      - low
    * - ff_hot_1v62
      - ff
+     - 125 °C
+     - 1.62 V
+     - low
+   * - ss_hot_low
+     - ss
      - 125 °C
      - 1.62 V
      - low
@@ -122,7 +127,7 @@ Each figure at each corner is computed as follows.
    * - coupling
      - The capacitive divider of the coupling MIM, with the annotated wiring across it, into the gate's C_gg (twice the quad's on the LO side) and its annotated wiring, with the gate bias resistor, from half the 50 Ω source.
    * - margins
-     - V_DS,sat is 1.2/(gm/I_D) for the RF pair and the quad (fitted to BSIM4's vdsat at the first-cut points) and the passives run's value for the tail. The LO's peak moves the switch source to where one switch carries the whole pair current.
+     - V_DS,sat of the RF pair and the quad is the tables' own column (``doc/tables.rst``), and the tail's comes from the passives run. With the LO running, the least margin of each is taken over the source node's trajectory of the gain model, and the IF swing of the IIP3 test comes off the quad's. With the LO held at its crossing and at its peak, as the operating-point tests hold it, the peak moves the switch source to where one switch carries the whole pair current.
 
 Area
 ~~~~
@@ -281,6 +286,8 @@ From ``nenmix size`` on the held sizing in the CI run of commit 016e74d (a clean
      - 94.61
      - 0.906 / 0.903
      - 88.8 quad peak
+
+The sizer's seventh corner, the slow-hot crossing with low passives (ss_hot_low), was added after that run. ``nenmix size`` on branch i22 (2026-12-23) predicts there, with the wiring, a gain of 8.388 dB, NF + 4σ 13.46 dB, IIP3 -1.2 dBm, 2.642 mA of supply (2.981 mA with the reference's three sigmas), 92.17 MHz, coupling 0.907 / 0.904 and a least margin of 68.65 mV at the quad with the IIP3 swing. The other six corners' figures are unchanged by the corner and by V_DS,sat from the tables, but for the margins, which now come from the node's trajectory (``doc/benches.rst`` compares them with the headroom bench).
 
 Against the benches (``nenmix compare`` in the same CI run, on its sign-off and on the benches alone on the schematic, ``make build/sim/schematic.txt``):
 

@@ -21,7 +21,7 @@ On a fresh clone, two commands do all the work.
 
 Every target of the Makefile is a file, so `make` redoes only the steps whose inputs changed and says `Nothing to be done` on an unchanged tree. A change to `design/mixer.tcl` redoes every step, and a change to any file of `nenmix/` redoes every step but the tables. Each step prints one line with its wall time (`make: sizing took N s of wall time`), and the project's own commands print a progress line at least every ten seconds while they run. Sign-off's own output is that of `signoff`. `make -n` lists only the first step after a changed file, because GNU make 4.4 does not follow a grouped target in a dry run.
 
-Smaller targets: `make sizing` (`nenmix size`, which writes `build/mixer.sizing.tcl` and the prediction `build/mixer.prediction.tsv`, `doc/sizing.rst`), `make netlist`, `make layout` (the three cells, the top cell in `doc/top_cell.rst`), `make layoutcheck` (the guard ring rule on `mixer_core` and both rules on `mixer`, `doc/layout_check.rst`), `make optest`, `make toptest` (the top cell's operating point, coupling and IF pole at every corner), `make ptattest` (the PTAT reference on its schematic and its extracted netlist, `doc/ptat_reference.rst`), `make joined` (Magic's extraction of every cell into `build/extracted/` and `nenmix joinfingers` into `build/joined/`, the netlists that sign-off simulates), `make annotate` (`nenmix annotate -rounds 3`, which sizes, draws, extracts and writes the wiring capacitance of the named nets again until `build/annotate/mixer.parasitics.tsv` equals the committed `design/mixer.parasitics.tsv` that the sizer reads, at most three rounds, `doc/annotation.rst`), `make transienttimes` (`nenmix transienttimes`, the CPU time of a 0.8 µs transient of `mixer_core` at tt on the schematic, the joined and the per-finger netlist, and with `-views top` of the joined top cell, `doc/ci_budget.rst`), `make sim BENCH=conversion_gain CORNER=ss_cold` (one bench deck of `benches/` alone on the schematic at one corner, or at the five sign-off corners with `CORNER=all`, `doc/benches.rst`), `make compare` (the checker against every gain run of the last sign-off, and the sizer's predicted gain and supply current against sign-off on the joined top cell and against both benches on the schematic, within 0.5 dB and 2 % at every corner unless the miss stands in `signoff/pending`), and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix help` lists every command, and `nenmix COMMAND -h` lists a command's options with their defaults.
+Smaller targets: `make sizing` (`nenmix size`, which writes `build/mixer.sizing.tcl` and the prediction `build/mixer.prediction.tsv`, `doc/sizing.rst`), `make netlist`, `make layout` (the three cells, the top cell in `doc/top_cell.rst`), `make layoutcheck` (the guard ring rule on `mixer_core` and both rules on `mixer`, `doc/layout_check.rst`), `make optest`, `make toptest` (the top cell's operating point, coupling and IF pole at every corner), `make ptattest` (the PTAT reference on its schematic and its extracted netlist, `doc/ptat_reference.rst`), `make joined` (Magic's extraction of every cell into `build/extracted/` and `nenmix joinfingers` into `build/joined/`, the netlists that sign-off simulates), `make annotate` (`nenmix annotate -rounds 3`, which sizes, draws, extracts and writes the wiring capacitance of the named nets again until `build/annotate/mixer.parasitics.tsv` equals the committed `design/mixer.parasitics.tsv` that the sizer reads, at most three rounds, `doc/annotation.rst`), `make transienttimes` (`nenmix transienttimes`, the CPU time of a 0.8 µs transient of `mixer_core` at tt on the schematic, the joined and the per-finger netlist, and with `-views top` of the joined top cell, `doc/ci_budget.rst`), `make sim BENCH=conversion_gain CORNER=ss_cold` (one bench deck of `benches/` alone on the schematic at one corner, or at the five sign-off corners with `CORNER=all`, `doc/benches.rst`), `make compare` (the checker against every gain run of the last sign-off, the sizer's predicted gain and supply current against sign-off on the joined top cell and against both benches on the schematic, within 0.5 dB and 2 % at every corner, and its least V_DS - V_DS,sat against the headroom bench of `nenmix headroom` within 15 mV, each miss standing in `signoff/pending`), and `make tables`, which runs `nenmix gmid` to build the gm/ID and PNP tables of the fifteen process and temperature corners in `build/tables/` (`doc/tables.rst`). `nenmix help` lists every command, and `nenmix COMMAND -h` lists a command's options with their defaults.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part not yet built.
 
