@@ -109,11 +109,21 @@ test split-probes-no-if-port {a mixer without its IF port fails} -body {
 
 test split-probes-unknown {a probe setting the helper does not know fails} -body {
     nenmix::split::fill [linsert $deck end {set probe_nokit = 1}] $renamed
-} -returnCodes error -result {the deck sets probe_nokit, which is none of probe_saves, probe_rf_gate, probe_rf_current, probe_if_current}
+} -returnCodes error -result {the deck sets probe_nokit, which is none of probe_saves, probe_rf_gate, probe_rf_current, probe_if_current, probe_rf_devices, probe_switch_devices}
 
 test split-probes-no-card {a deck without a card of mixer fails} -body {
     nenmix::split::fill [lsearch -all -inline -not -regexp $deck {^xdut }] $renamed
 } -returnCodes error -result {the deck has no card of mixer}
+
+# the headroom deck's device probes
+set headroom_deck [split [nenmix::spice::slurp benches/headroom.sp] \n]
+
+test split-probes-headroom {the headroom deck's rf pair and switches are found by their connections, renamed and joined} -body {
+    set lines [nenmix::split::fill $headroom_deck $renamed]
+    set joined [split [nenmix::sim::deck [join $headroom_deck \n] tt build/joined/mixer.spice {}] \n]
+    list [probe $lines probe_rf_devices] [llength [probe $lines probe_switch_devices]] \
+        [llength [probe $joined probe_rf_devices]] [llength [probe $joined probe_switch_devices]]
+} -result {{( m.xdut.xbig.xlower_b.msky130_fd_pr__nfet_01v8 m.xdut.xbig.xlower_a.msky130_fd_pr__nfet_01v8 )} 6 4 6}
 
 # the judgement of a split run against the gain bench
 
