@@ -21,12 +21,6 @@ namespace eval nenmix::compare {
         headroom_swing {bench headroom about "the same with one rf tone whose IF peak is the swing that the sizer takes for the IIP3 test, on the schematic"
             figures {rf_margin_mv quad_swing_margin_mv} corners {ss_hot_low}}
     }
-
-    # the headroom bench runs at every corner of the sizer
-    variable headroom_corners {tt ss_cold ss_hot ff_cold ff_hot ff_hot_1v62 ss_hot_low}
-
-    # where the sizer's margin with the IIP3 swing under the headroom rule stands as a corner: row
-    variable crossing ss_hot_low
 }
 
 # run folders with the corners first, in the operating-point cases' order, then the samples
@@ -363,7 +357,7 @@ proc nenmix::compare::comparison {name read_prediction read_bench} {
     set unread [llength [dict get $result problems]]
     set corners [expr {[dict exists $comparisons $name corners] ? [dict get $comparisons $name corners] : $nenmix::sim::corners}]
     if {$name eq "headroom"} {
-        set corners $nenmix::compare::headroom_corners
+        set corners $nenmix::sim::headroom_corners
     }
     foreach figure [dict get $comparisons $name figures] {
         foreach corner $corners {
@@ -474,8 +468,8 @@ proc nenmix::compare::misses_table {misses listed pending} {
 
 # both comparisons held against the pending list's prediction rows; the report and what fails
 proc nenmix::compare::predictions {csv joined schematic runs pending {names {joined schematic}} {margin {}}} {
-    variable headroom_corners
-    variable crossing
+    set headroom_corners $nenmix::sim::headroom_corners
+    set crossing $nenmix::sim::crossing
     set margins {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
     set readers [dict create \
         joined [list [list nenmix::compare::prediction $joined] [list nenmix::compare::signoff_figures $csv]] \
@@ -510,7 +504,7 @@ proc nenmix::compare::predictions {csv joined schematic runs pending {names {joi
 # prediction with the wiring must hold the margin there, or the row corner:CROSSING:margin_mv
 # stands in the pending list, and not otherwise. Returns the report line and what fails.
 proc nenmix::compare::crossing_rule {joined pending limit} {
-    variable crossing
+    set crossing $nenmix::sim::crossing
     set key corner:$crossing:margin_mv
     if {[catch {prediction $joined margin_mv} found]} {
         return [list "headroom rule at $crossing: not read" [list "crossing: $found"]]

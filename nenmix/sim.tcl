@@ -143,20 +143,7 @@ proc nenmix::command::sim {args} {
         set names $nenmix::sim::corners
     }
 
-    set failed {}
-    dict for {corner run} [nenmix::sim::run_many $bench $names $netlist $parameters $output $jobs $seed] {
-        if {[dict exists $run error]} {
-            lappend failed [expr {[llength $names] > 1 ? "$bench at $corner: [dict get $run error]" : [dict get $run error]}]
-            continue
-        }
-        dict for {figure value} [dict get $run figures] {
-            puts [format "%s = %s" $figure $value]
-        }
-        puts [format "%s at %s on %s: %.1f s cpu, run in %s" $bench $corner $netlist [dict get $run cpu] [dict get $run folder]]
-    }
-    if {[llength $failed]} {
-        error [join $failed \n]
-    }
+    nenmix::sim::group $bench $names $netlist $parameters $output $jobs $seed
 }
 
 namespace eval nenmix::sim {
@@ -169,11 +156,11 @@ namespace eval nenmix::sim {
 }
 
 # one group of runs, its figures printed; a failed run stops the command after the others
-proc nenmix::sim::group {bench names netlist parameters output jobs} {
+proc nenmix::sim::group {bench names netlist parameters output jobs {seed {}}} {
     set failed {}
-    dict for {corner run} [run_many $bench $names $netlist $parameters $output $jobs] {
+    dict for {corner run} [run_many $bench $names $netlist $parameters $output $jobs $seed] {
         if {[dict exists $run error]} {
-            lappend failed "$bench at $corner: [dict get $run error]"
+            lappend failed [expr {[llength $names] > 1 ? "$bench at $corner: [dict get $run error]" : [dict get $run error]}]
             continue
         }
         dict for {figure value} [dict get $run figures] {

@@ -409,7 +409,7 @@ set margin_columns {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
 
 proc headroom {name file {runs runs} {corners {}}} {
     if {![llength $corners]} {
-        set corners [expr {$name eq "headroom" ? $nenmix::compare::headroom_corners : "ss_hot_low"}]
+        set corners [expr {$name eq "headroom" ? $nenmix::sim::headroom_corners : "ss_hot_low"}]
     }
     set folder [file join $::headroom_cases $runs]
     set names {rf_margin_mv rf_margin_mv quad_margin_mv quad_margin_mv}
@@ -452,7 +452,7 @@ test compare-headroom-5 {a corner with no run and a run that ngspice failed have
 test compare-headroom-6 {a prediction without the margin columns is not read} -body {
     set result [nenmix::compare::comparison headroom \
         [list nenmix::compare::prediction [file join $predictions inside.tsv] $margin_columns] \
-        [list nenmix::compare::headroom_figures [file join $headroom_cases runs] $nenmix::compare::headroom_corners]]
+        [list nenmix::compare::headroom_figures [file join $headroom_cases runs] $nenmix::sim::headroom_corners]]
     dict get $result problems
 } -match glob -result {{headroom: prediction */inside.tsv has no column rf_margin_mv}}
 
