@@ -15,7 +15,7 @@ On a fresh clone, two commands do all the work.
 | command | what it does |
 |---|---|
 | `make` | the main job: the gm/ID tables, the sizer, the schematics, the layouts, the joined extraction, then `signoff run signoff/mixer.toml` |
-| `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test, the PTAT reference benches, the whole sign-off run through `make signoff`, both sign-off benches alone on the schematic at the five corners (`build/sim/schematic.txt`), `nenmix compare`, a check that `make` then has nothing left to do and that a change of `design/mixer.tcl` would redo every step, the proofs of the benches' short forms on the joined `mixer` (`tests/benches.test`), and the CPU times of one transient of the schematic and the joined `mixer_core` and of the joined `mixer`; the last line is `N passed, N failed` |
+| `make test` | installs the pinned Python packages of the checks, then runs the unit tests, the flow from source, the layout check, the core operating-point test, the PTAT reference benches, the whole sign-off run through `make signoff`, both sign-off benches alone on the schematic at the five corners (`build/sim/schematic.txt`), the headroom bench of `nenmix headroom` (`build/sim/headroom.txt`), `nenmix compare`, a check that `make` then has nothing left to do and that a change of `design/mixer.tcl` would redo every step, the proofs of the benches' short forms on the joined `mixer` (`tests/benches.test`), and the CPU times of one transient of the schematic and the joined `mixer_core` and of the joined `mixer`; the last line is `N passed, N failed` |
 
 `bash .ci/run` installs the Debian packages that the tests use and then runs `make test`.
 
