@@ -15,11 +15,11 @@ namespace eval nenmix::compare {
         schematic {bench schematic about "the prediction without annotation against the benches alone on the schematic"
             figures {gain_db idd_ma}}
         headroom {bench headroom about "the least V_DS - V_DS,sat of the rf pair and the quad with the LO alone, the prediction without annotation against the headroom bench on the schematic"
-            figures {rf_margin_mv quad_margin_mv}}
+            figures {rf_margin_mv quad_margin_mv} corners sizer}
         headroom_joined {bench headroom about "the same at the slow-hot crossing with low passives, the prediction with the annotation against the bench on the joined top cell"
-            figures {rf_margin_mv quad_margin_mv} corners {ss_hot_low}}
+            figures {rf_margin_mv quad_margin_mv} corners crossing}
         headroom_swing {bench headroom about "the same with one rf tone whose IF peak is the swing that the sizer takes for the IIP3 test, on the schematic"
-            figures {rf_margin_mv quad_swing_margin_mv} corners {ss_hot_low}}
+            figures {rf_margin_mv quad_swing_margin_mv} corners crossing}
     }
 }
 
@@ -355,9 +355,10 @@ proc nenmix::compare::comparison {name read_prediction read_bench} {
     }
 
     set unread [llength [dict get $result problems]]
-    set corners [expr {[dict exists $comparisons $name corners] ? [dict get $comparisons $name corners] : $nenmix::sim::corners}]
-    if {$name eq "headroom"} {
-        set corners $nenmix::sim::headroom_corners
+    switch [expr {[dict exists $comparisons $name corners] ? [dict get $comparisons $name corners] : "sign-off"}] {
+        sizer {set corners [nenmix::sim::headroom_corners]}
+        crossing {set corners [list $nenmix::sim::crossing]}
+        default {set corners $nenmix::sim::corners}
     }
     foreach figure [dict get $comparisons $name figures] {
         foreach corner $corners {
@@ -468,7 +469,7 @@ proc nenmix::compare::misses_table {misses listed pending} {
 
 # both comparisons held against the pending list's prediction rows; the report and what fails
 proc nenmix::compare::predictions {csv joined schematic runs pending {names {joined schematic}} {margin {}}} {
-    set headroom_corners $nenmix::sim::headroom_corners
+    set headroom_corners [nenmix::sim::headroom_corners]
     set crossing $nenmix::sim::crossing
     set margins {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
     set readers [dict create \

@@ -147,12 +147,21 @@ proc nenmix::command::sim {args} {
 }
 
 namespace eval nenmix::sim {
-    # the headroom bench's corners: every corner of the sizer, the slow-hot crossing the last
-    variable headroom_corners {tt ss_cold ss_hot ff_cold ff_hot ff_hot_1v62 ss_hot_low}
+    # the sizer's corner where the headroom bench also runs on the joined netlist and with a tone
     variable crossing ss_hot_low
 
     # 239 LO periods are one period of the 10 MHz IF
     variable swing_periods 239
+}
+
+# the headroom bench's corners, every corner of the sizer
+proc nenmix::sim::headroom_corners {} {
+    variable crossing
+    set corners [dict keys $nenmix::sizer::corners]
+    if {$crossing ni $corners} {
+        error "the crossing $crossing is no corner of the sizer"
+    }
+    return $corners
 }
 
 # one group of runs, its figures printed; a failed run stops the command after the others
@@ -202,7 +211,7 @@ proc nenmix::command::headroom {args} {
     done $args
     set crossing $nenmix::sim::crossing
 
-    nenmix::sim::group headroom $nenmix::sim::headroom_corners build/netlist/mixer.spice {} $output $jobs
+    nenmix::sim::group headroom [nenmix::sim::headroom_corners] build/netlist/mixer.spice {} $output $jobs
     nenmix::sim::group headroom $crossing $joined {} [file join $output joined] $jobs
     lassign [nenmix::sim::swing_emf $prediction [file join $output swing] $jobs] emf swing gain
     puts [format "rf tone of %.4g V EMF for the sizer's swing of %.1f mV at %s, the schematic's gain from the EMF %.3f dB" \

@@ -409,7 +409,7 @@ set margin_columns {rf_margin_mv quad_margin_mv quad_swing_margin_mv}
 
 proc headroom {name file {runs runs} {corners {}}} {
     if {![llength $corners]} {
-        set corners [expr {$name eq "headroom" ? $nenmix::sim::headroom_corners : "ss_hot_low"}]
+        set corners [expr {$name eq "headroom" ? [nenmix::sim::headroom_corners] : $nenmix::sim::crossing}]
     }
     set folder [file join $::headroom_cases $runs]
     set names {rf_margin_mv rf_margin_mv quad_margin_mv quad_margin_mv}
@@ -452,9 +452,17 @@ test compare-headroom-5 {a corner with no run and a run that ngspice failed have
 test compare-headroom-6 {a prediction without the margin columns is not read} -body {
     set result [nenmix::compare::comparison headroom \
         [list nenmix::compare::prediction [file join $predictions inside.tsv] $margin_columns] \
-        [list nenmix::compare::headroom_figures [file join $headroom_cases runs] $nenmix::sim::headroom_corners]]
+        [list nenmix::compare::headroom_figures [file join $headroom_cases runs] [nenmix::sim::headroom_corners]]]
     dict get $result problems
 } -match glob -result {{headroom: prediction */inside.tsv has no column rf_margin_mv}}
+
+test compare-headroom-7 {the headroom corners are the sizer's, and a crossing that is none of them fails} -body {
+    set kept $nenmix::sim::crossing
+    set nenmix::sim::crossing nokit
+    set failed [catch {nenmix::sim::headroom_corners} message]
+    set nenmix::sim::crossing $kept
+    list [expr {[nenmix::sim::headroom_corners] eq [dict keys $nenmix::sizer::corners]}] $failed $message
+} -result {1 1 {the crossing nokit is no corner of the sizer}}
 
 # the headroom rule at the crossing against the pending list's corner row
 proc crossing {file text} {
