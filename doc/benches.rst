@@ -254,7 +254,7 @@ The sign-off figures come from the sign-off run of make on branch gain, 2026-12-
      - 2.622
      - +0.7 %
 
-The gain misses its 8 dB limit at ss_cold only. The joined top cell reads 0.87 to 1.02 dB under the schematic at every corner. In the sign-off runs ``gain_emf_db`` lies 0.084 to 0.095 dB under ``gain_db``, which is the loss from the source EMF to the RF pins. The supply current stays under its 3 mA limit at every corner, and the joined top cell draws 0.4 to 2.0 % less than the schematic. Sign-off does not run the sizer's sixth corner, ff_hot_1v62 (``unbuilt:study:crossings`` in ``signoff/pending``).
+Of the five sign-off corners, the gain misses its 8 dB limit at ss_cold only. It also misses at -40 °C and 1.8 V with tt, ss and fs transistors, and at the cold crossings at -40 °C and 1.62 V (ss and ff transistors with low passives, fs transistors with typical ones), where no bench of the project runs yet. The PTAT tail current falls with temperature, and the gain with it. The joined top cell reads 0.87 to 1.02 dB under the schematic at every corner. In the sign-off runs ``gain_emf_db`` lies 0.084 to 0.095 dB under ``gain_db``, which is the loss from the source EMF to the RF pins. The supply current stays under its 3 mA limit at every corner, and the joined top cell draws 0.4 to 2.0 % less than the schematic. Sign-off does not run the sizer's sixth corner, ff_hot_1v62 (``unbuilt:study:crossings`` in ``signoff/pending``).
 
 ``nenmix headroom`` (``make build/sim/headroom.txt``, which ``make test`` runs before ``nenmix compare``) runs the headroom deck with the LO alone on the schematic at every corner of the sizer, the five sign-off corners, ff_hot_1v62 and the slow-hot crossing with low passives (ss_hot_low: ss, 125 °C, 1.62 V, low resistors and capacitors), then at ss_hot_low on the joined netlist, and there once more on the schematic with one RF tone whose IF peak is the swing that the sizer takes for the IIP3 test. The tone's EMF is the sizer's swing over the schematic's gain from the EMF at that corner (a run of the gain deck), 36.24 mV for a swing of 103.3 mV at 9.099 dB, and the run's IF peak read 104.5 mV. ``nenmix compare`` holds the sizer's least margins of the RF pair and the quad against these runs within 15 mV: the prediction without wiring against the schematic, the one with wiring against the joined netlist, and the margin with the swing against the tone's run. A miss is a ``prediction:`` row of ``signoff/pending``. The sizer's least margin with the IIP3 swing at ss_hot_low, from the prediction with wiring, is also held to the headroom rule of 50 mV, and a shortfall stands as the row ``corner:ss_hot_low:margin_mv``.
 
@@ -456,7 +456,7 @@ Every corner fails the 8 dB limit with the fault. Sign-off still counts no catch
 Known weak points
 -----------------
 
-* The gain misses 8 dB at ss_cold on the joined top cell (7.9314 dB), and the row stands in ``signoff/pending``. ff_cold passes by 0.019 dB.
+* The gain misses 8 dB at ss_cold on the joined top cell (7.9314 dB), and the row stands in ``signoff/pending``. ff_cold passes by 0.019 dB. Outside the sign-off corners the gain also misses at the cold cases that Results names.
 * The sizer's equation 6 reads 2.16 to 2.61 dB above sign-off and 1.17 to 1.74 dB above the schematic. ``nenmix compare`` counts each of these as a miss and fails while any of them lacks its row in ``signoff/pending``. The gain model is to replace equation 6 (``doc/sizing.rst``).
 * Neither mismatch row holds. The spread of the bias current is about four times the sizer's allowance at ff_hot. The reference's amplifier offset is the likely carrier, which no run here has confirmed.
 * The operating-point start is chosen from 330 runs, not proved. A sample beyond those tried can still overflow a res_xhigh_po body. In 2 of 240 samples beyond sign-off's 40 the start decides which of several operating points the run begins from (sample 85 and 108 at ss_cold), and no bench checks the operating point it begins from. The state lasts through the transient. Sample 108 reads -85.1 dB from the default start and 9.94 dB with the factor of 1.5, and sample 85 reads 6.58 dB from the default start and -0.31 dB with the factor of 1.5 (the gain deck of that sign-off run with seed 85 or 108, branch i22-void). The 400-sample study meets both.
