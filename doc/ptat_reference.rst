@@ -213,7 +213,7 @@ Known weak points
 
 The core loop has 29.9 to 31.5 dB of gain, so the emitters meet within 0.2 mV (at most 0.198 mV, at ss_hot_split) only because the amplifier's halves carry the current of one source finger each, which cancels its systematic offset. Random offset is not simulated yet. An amplifier offset of 3 mV against the ΔV_BE across R1 (65.3 mV at tt, 50.3 mV at ss_cold, the core current times R1 in the CI run of commit 84db48f) moves the output by 4.6 % at tt and 6.0 % at ss_cold, which the mismatch rows of the supply current and the conversion gain must show once their benches exist.
 
-After a supply dropout of a few microseconds the small emitter keeps its charge, so xstartup_sense holds the switch off and the reference restarts only once the emitter has discharged through its PNP, which at -40 °C takes far longer than a start from 0 V. The ramp benches start from 0 V, and no bench covers a restart after a dropout. No row of the specification sets a restart time.
+After a supply dropout of a few microseconds the small emitter keeps its charge, so xstartup_sense holds xstartup off and the reference restarts only once the emitter has discharged through its PNP, which at -40 °C takes far longer than a start from 0 V. The ramp benches start from 0 V, and no bench covers a restart after a dropout. No row of the specification sets a restart time.
 
 The start-up pull-up draws 0.35 µA (ss_cold) to 1.09 µA (ff_cold) at all times, 0.64 µA at tt. These are its drain current, printed from the operating-point decks of the CI run of commit 84db48f, rerun at the same commit. The lone-resistor readings of R1, R2 and R3 use the same models as the circuit, so the current comparison checks the loop solution and the mirrors, not the resistor models.
 

@@ -1,6 +1,6 @@
 # Nenmix
 
-Nenmix sizes double-balanced Gilbert-cell downconversion mixers from equations and gm/ID tables, and builds the sized cell through schematic, layout, extraction and sign-off. Its first product is an inductorless mixer on SKY130 for a 2.4 GHz sensor-link receiver with a 10 MHz low IF. The cells `mixer_core`, `ptat_reference` and the top cell `mixer` are built and clean in DRC and LVS. Sign-off simulates the conversion gain and the supply current of the joined extraction of `mixer` at the five corners and in 40 mismatch samples (`doc/benches.rst`). The gain misses its 8 dB at ss_cold, at -40 °C and 1.8 V with typical, slow and fs transistors, at the cold crossings at 1.62 V, and in many mismatch samples, and the benches of the noise figure, IIP3, IF bandwidth and feedthrough are not written yet, so sign-off ends `SIGNOFF OPEN` with those rows in `signoff/pending`. The sizer's gain model (commutation and current division over the LO period, with the wiring that `make annotate` extracts) predicts the gain within 0.5 dB of both benches at every corner, and `design/mixer.tcl` holds the first sized mixer unchanged until the resize (`doc/sizing.rst`).
+Nenmix sizes double-balanced Gilbert-cell downconversion mixers from equations and gm/ID tables, and builds the sized cell through schematic, layout, extraction and sign-off. Its first product is an inductorless mixer on SKY130 for a 2.4 GHz sensor-link receiver with a 10 MHz low IF. The cells `mixer_core`, `ptat_reference` and the top cell `mixer` are built and clean in DRC and LVS. Sign-off simulates the conversion gain and the supply current of the joined extraction of `mixer` at the five corners and in 40 mismatch samples (`doc/benches.rst`). The gain misses its 8 dB at ss_cold, at -40 °C and 1.8 V with tt, ss and fs transistors, at the cold crossings at 1.62 V, and in many mismatch samples, and the benches of the noise figure, IIP3, IF bandwidth and feedthrough are not written yet, so sign-off ends `SIGNOFF OPEN` with those rows in `signoff/pending`. The sizer's gain model (commutation and current division over the LO period, with the wiring that `make annotate` extracts) predicts the gain within 0.5 dB of both benches at every corner, and `design/mixer.tcl` holds the first sized mixer unchanged until the resize (`doc/sizing.rst`).
 
 The tool is a Tcl 8.6 package (`nenmix/`) with a command-line front end (`bin/nenmix`). It characterises the process into gm/ID tables, holds the hand equations of the mixer (`nenmix::equations`) and its gain model (`nenmix::gain`), writes SPICE netlists and ngspice decks, draws the layout with Magic's SKY130 device generators, and hands the result to `signoff`. Python with numpy serves only the independent checks in `checks/`: the layout check and the spectrum checker, which recomputes the bench's gain from its raw vectors.
 
